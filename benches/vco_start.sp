@@ -1,0 +1,62 @@
+vco_start: master VCO start-up at both ends of the code range
+* ----------------------------------------------------------------------------
+* vco_start.sp : master VCO start-up at both ends of the code range
+* ----------------------------------------------------------------------------
+* The code is held at the DAC inputs through the top-level kit buffers and the
+* bench gives one kick, as the search does after enable. There is no .ic, so
+* the run starts from a plain operating point.
+
+.include $ROOT/circuits/frost_ladder.spice
+.include $ROOT/circuits/frost_top.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param high=0
+
+XTOP inp inn outp outn vcm vb clk rst_n enable done error
++ code0 code1 code2 code3 code4 code5
++ lclk lrst_n lenable lvco_clk lcode0 lcode1 lcode2 lcode3 lcode4 lcode5 ldone lerror lkick
++ vdda vddl 0 frost_top
+
+* supplies and reference
+VDDA vdda 0 {vdd}
+VDDL vddl 0 {vdd_logic}
+VB   vbsrc 0 1.2
+RB   vbsrc vb 1k
+
+* code held by the bench, logic outputs at rest
+VC0 lcode0 0 {high*vdd_logic}
+VC1 lcode1 0 {high*vdd_logic}
+VC2 lcode2 0 {high*vdd_logic}
+VC3 lcode3 0 {high*vdd_logic}
+VC4 lcode4 0 {high*vdd_logic}
+VC5 lcode5 0 {high*vdd_logic}
+VDN ldone  0 0
+VER lerror 0 0
+VCK clk    0 0
+VRS rst_n  0 0
+VEN enable 0 0
+
+* kick for two clocks, 100 ohm and 0.5 ns edges
+VKS kicksrc 0 pulse(0 {vdd_logic} 50n 0.5n 0.5n 80n 1)
+RKS kicksrc lkick 100
+
+* input at rest on the common-mode reference, ADC load
+RINP inp vcm 50
+RINN inn vcm 50
+XADP outp 0 cap_cmim w=12.9u l=12.9u
+XADN outn 0 cap_cmim w=12.9u l=12.9u
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xtop.xcore.xvco.xp) v(xtop.xcore.xvco.xn) v(xtop.vqm) v(lvco_clk)
+alterparam high = 0
+reset
+tran 50p 650n 0 25p
+wrdata vco_start_low.dat v(xtop.xcore.xvco.xp) v(xtop.xcore.xvco.xn) v(xtop.vqm)
+alterparam high = 1
+reset
+tran 50p 650n 0 25p
+wrdata vco_start_high.dat v(xtop.xcore.xvco.xp) v(xtop.xcore.xvco.xn) v(xtop.vqm)
+.endc
+.end

@@ -1,0 +1,369 @@
+* ----------------------------------------------------------------------------
+* frost_dac.spice : 6-bit string DAC and VF buffer
+* ----------------------------------------------------------------------------
+
+.subckt frost_dac vb code0 code1 code2 code3 code4 code5 vf fsense vdda vddl vss
+
+* ============================================================================
+* Level shifters, 1.2 V to VDDA
+* ============================================================================
+* The cross-coupled pull-ups are long and narrow so that the pull-downs win at
+* vddl = 1.08 V, slow and cold, with VDDA at 3.6 V.
+
+* bit 0
+XL0N  c0n code0 vss  vss  sg13_lv_nmos w=0.5u l=0.13u   $ local complement on vddl
+XL0P  c0n code0 vddl vddl sg13_lv_pmos w=1u   l=0.13u   $ balanced rise and fall
+XH0NA h0n code0 vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ strong pull-down, gate at vddl only
+XH0NB h0  c0n   vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ as XH0NA
+XH0PA h0n h0    vdda vdda sg13_hv_pmos w=0.45u l=2u   $ weak latch pull-up
+XH0PB h0  h0n   vdda vdda sg13_hv_pmos w=0.45u l=2u   $ as XH0PA
+XD0NA s0  h0n   vss  vss  sg13_hv_nmos w=2u   l=0.45u   $ drives 32 switch gates
+XD0PA s0  h0n   vdda vdda sg13_hv_pmos w=4u   l=0.45u   $ as XD0NA
+XD0NB s0n h0    vss  vss  sg13_hv_nmos w=2u   l=0.45u   $ complement driver
+XD0PB s0n h0    vdda vdda sg13_hv_pmos w=4u   l=0.45u   $ as XD0NB
+
+* bit 1
+XL1N  c1n code1 vss  vss  sg13_lv_nmos w=0.5u l=0.13u   $ local complement on vddl
+XL1P  c1n code1 vddl vddl sg13_lv_pmos w=1u   l=0.13u   $ balanced rise and fall
+XH1NA h1n code1 vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ strong pull-down, gate at vddl only
+XH1NB h1  c1n   vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ as XH1NA
+XH1PA h1n h1    vdda vdda sg13_hv_pmos w=0.45u l=2u   $ weak latch pull-up
+XH1PB h1  h1n   vdda vdda sg13_hv_pmos w=0.45u l=2u   $ as XH1PA
+XD1NA s1  h1n   vss  vss  sg13_hv_nmos w=2u   l=0.45u   $ drives 16 switch gates
+XD1PA s1  h1n   vdda vdda sg13_hv_pmos w=4u   l=0.45u   $ as XD1NA
+XD1NB s1n h1    vss  vss  sg13_hv_nmos w=2u   l=0.45u   $ complement driver
+XD1PB s1n h1    vdda vdda sg13_hv_pmos w=4u   l=0.45u   $ as XD1NB
+
+* bit 2
+XL2N  c2n code2 vss  vss  sg13_lv_nmos w=0.5u l=0.13u   $ local complement on vddl
+XL2P  c2n code2 vddl vddl sg13_lv_pmos w=1u   l=0.13u   $ balanced rise and fall
+XH2NA h2n code2 vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ strong pull-down, gate at vddl only
+XH2NB h2  c2n   vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ as XH2NA
+XH2PA h2n h2    vdda vdda sg13_hv_pmos w=0.45u l=2u   $ weak latch pull-up
+XH2PB h2  h2n   vdda vdda sg13_hv_pmos w=0.45u l=2u   $ as XH2PA
+XD2NA s2  h2n   vss  vss  sg13_hv_nmos w=2u   l=0.45u   $ drives 8 switch gates
+XD2PA s2  h2n   vdda vdda sg13_hv_pmos w=4u   l=0.45u   $ as XD2NA
+XD2NB s2n h2    vss  vss  sg13_hv_nmos w=2u   l=0.45u   $ complement driver
+XD2PB s2n h2    vdda vdda sg13_hv_pmos w=4u   l=0.45u   $ as XD2NB
+
+* bit 3
+XL3N  c3n code3 vss  vss  sg13_lv_nmos w=0.5u l=0.13u   $ local complement on vddl
+XL3P  c3n code3 vddl vddl sg13_lv_pmos w=1u   l=0.13u   $ balanced rise and fall
+XH3NA h3n code3 vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ strong pull-down, gate at vddl only
+XH3NB h3  c3n   vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ as XH3NA
+XH3PA h3n h3    vdda vdda sg13_hv_pmos w=0.45u l=2u   $ weak latch pull-up
+XH3PB h3  h3n   vdda vdda sg13_hv_pmos w=0.45u l=2u   $ as XH3PA
+XD3NA s3  h3n   vss  vss  sg13_hv_nmos w=2u   l=0.45u   $ drives 4 switch gates
+XD3PA s3  h3n   vdda vdda sg13_hv_pmos w=4u   l=0.45u   $ as XD3NA
+XD3NB s3n h3    vss  vss  sg13_hv_nmos w=2u   l=0.45u   $ complement driver
+XD3PB s3n h3    vdda vdda sg13_hv_pmos w=4u   l=0.45u   $ as XD3NB
+
+* bit 4
+XL4N  c4n code4 vss  vss  sg13_lv_nmos w=0.5u l=0.13u   $ local complement on vddl
+XL4P  c4n code4 vddl vddl sg13_lv_pmos w=1u   l=0.13u   $ balanced rise and fall
+XH4NA h4n code4 vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ strong pull-down, gate at vddl only
+XH4NB h4  c4n   vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ as XH4NA
+XH4PA h4n h4    vdda vdda sg13_hv_pmos w=0.45u l=2u   $ weak latch pull-up
+XH4PB h4  h4n   vdda vdda sg13_hv_pmos w=0.45u l=2u   $ as XH4PA
+XD4NA s4  h4n   vss  vss  sg13_hv_nmos w=2u   l=0.45u   $ drives 2 switch gates
+XD4PA s4  h4n   vdda vdda sg13_hv_pmos w=4u   l=0.45u   $ as XD4NA
+XD4NB s4n h4    vss  vss  sg13_hv_nmos w=2u   l=0.45u   $ complement driver
+XD4PB s4n h4    vdda vdda sg13_hv_pmos w=4u   l=0.45u   $ as XD4NB
+
+* bit 5
+XL5N  c5n code5 vss  vss  sg13_lv_nmos w=0.5u l=0.13u   $ local complement on vddl
+XL5P  c5n code5 vddl vddl sg13_lv_pmos w=1u   l=0.13u   $ balanced rise and fall
+XH5NA h5n code5 vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ strong pull-down, gate at vddl only
+XH5NB h5  c5n   vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ as XH5NA
+XH5PA h5n h5    vdda vdda sg13_hv_pmos w=0.45u l=2u   $ weak latch pull-up
+XH5PB h5  h5n   vdda vdda sg13_hv_pmos w=0.45u l=2u   $ as XH5PA
+XD5NA s5  h5n   vss  vss  sg13_hv_nmos w=2u   l=0.45u   $ drives 1 switch gates
+XD5PA s5  h5n   vdda vdda sg13_hv_pmos w=4u   l=0.45u   $ as XD5NA
+XD5NB s5n h5    vss  vss  sg13_hv_nmos w=2u   l=0.45u   $ complement driver
+XD5PB s5n h5    vdda vdda sg13_hv_pmos w=4u   l=0.45u   $ as XD5NB
+
+* ============================================================================
+* Resistor string
+* ============================================================================
+* Every tap segment is the same unit (about 330 ohm) so that the steps do not
+* depend on the contact heads. The bottom leg is one bent resistor of 126 units'
+* worth, which puts tap 0 at 2/3 of vb and saves 125 devices in the whole-circuit
+* transient; its ratio error only moves the range, which calibration absorbs.
+* About 19 uA flows from vb in all.
+
+* taps 0 to 63
+XRS0   t1     t0    vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS1   t2     t1    vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS2   t3     t2    vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS3   t4     t3    vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS4   t5     t4    vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS5   t6     t5    vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS6   t7     t6    vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS7   t8     t7    vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS8   t9     t8    vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS9   t10    t9    vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS10  t11    t10   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS11  t12    t11   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS12  t13    t12   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS13  t14    t13   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS14  t15    t14   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS15  t16    t15   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS16  t17    t16   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS17  t18    t17   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS18  t19    t18   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS19  t20    t19   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS20  t21    t20   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS21  t22    t21   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS22  t23    t22   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS23  t24    t23   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS24  t25    t24   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS25  t26    t25   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS26  t27    t26   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS27  t28    t27   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS28  t29    t28   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS29  t30    t29   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS30  t31    t30   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS31  t32    t31   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS32  t33    t32   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS33  t34    t33   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS34  t35    t34   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS35  t36    t35   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS36  t37    t36   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS37  t38    t37   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS38  t39    t38   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS39  t40    t39   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS40  t41    t40   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS41  t42    t41   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS42  t43    t42   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS43  t44    t43   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS44  t45    t44   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS45  t46    t45   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS46  t47    t46   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS47  t48    t47   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS48  t49    t48   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS49  t50    t49   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS50  t51    t50   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS51  t52    t51   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS52  t53    t52   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS53  t54    t53   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS54  t55    t54   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS55  t56    t55   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS56  t57    t56   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS57  t58    t57   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS58  t59    t58   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS59  t60    t59   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS60  t61    t60   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS61  t62    t61   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+XRS62  vb     t62   vss rppd w=1u l=1u   $ one LSB, 6.3 mV
+
+* bottom leg, 0.80 V
+XRB    t0     vss    vss rppd w=1u l=19u b=7   $ 126 units in one bent resistor, 41.4 kohm
+
+* ============================================================================
+* Switch tree
+* ============================================================================
+* Bit 0 picks between neighbouring taps, bit 5 picks the half. The gates swing
+* to VDDA, so each switch keeps 1.8 V of drive at the 1.20 V tap.
+
+* bit 0
+XS0_0  n0_0    s0n t0      vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_1  n0_0    s0  t1      vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_2  n0_1    s0n t2      vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_3  n0_1    s0  t3      vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_4  n0_2    s0n t4      vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_5  n0_2    s0  t5      vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_6  n0_3    s0n t6      vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_7  n0_3    s0  t7      vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_8  n0_4    s0n t8      vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_9  n0_4    s0  t9      vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_10 n0_5    s0n t10     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_11 n0_5    s0  t11     vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_12 n0_6    s0n t12     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_13 n0_6    s0  t13     vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_14 n0_7    s0n t14     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_15 n0_7    s0  t15     vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_16 n0_8    s0n t16     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_17 n0_8    s0  t17     vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_18 n0_9    s0n t18     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_19 n0_9    s0  t19     vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_20 n0_10   s0n t20     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_21 n0_10   s0  t21     vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_22 n0_11   s0n t22     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_23 n0_11   s0  t23     vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_24 n0_12   s0n t24     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_25 n0_12   s0  t25     vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_26 n0_13   s0n t26     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_27 n0_13   s0  t27     vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_28 n0_14   s0n t28     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_29 n0_14   s0  t29     vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_30 n0_15   s0n t30     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_31 n0_15   s0  t31     vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_32 n0_16   s0n t32     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_33 n0_16   s0  t33     vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_34 n0_17   s0n t34     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_35 n0_17   s0  t35     vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_36 n0_18   s0n t36     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_37 n0_18   s0  t37     vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_38 n0_19   s0n t38     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_39 n0_19   s0  t39     vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_40 n0_20   s0n t40     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_41 n0_20   s0  t41     vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_42 n0_21   s0n t42     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_43 n0_21   s0  t43     vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_44 n0_22   s0n t44     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_45 n0_22   s0  t45     vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_46 n0_23   s0n t46     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_47 n0_23   s0  t47     vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_48 n0_24   s0n t48     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_49 n0_24   s0  t49     vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_50 n0_25   s0n t50     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_51 n0_25   s0  t51     vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_52 n0_26   s0n t52     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_53 n0_26   s0  t53     vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_54 n0_27   s0n t54     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_55 n0_27   s0  t55     vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_56 n0_28   s0n t56     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_57 n0_28   s0  t57     vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_58 n0_29   s0n t58     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_59 n0_29   s0  t59     vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_60 n0_30   s0n t60     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_61 n0_30   s0  t61     vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_62 n0_31   s0n t62     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS0_63 n0_31   s0  vb      vss sg13_hv_nmos w=1u l=0.45u $ as above
+
+* bit 1
+XS1_0  n1_0    s1n n0_0    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS1_1  n1_0    s1  n0_1    vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS1_2  n1_1    s1n n0_2    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS1_3  n1_1    s1  n0_3    vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS1_4  n1_2    s1n n0_4    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS1_5  n1_2    s1  n0_5    vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS1_6  n1_3    s1n n0_6    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS1_7  n1_3    s1  n0_7    vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS1_8  n1_4    s1n n0_8    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS1_9  n1_4    s1  n0_9    vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS1_10 n1_5    s1n n0_10   vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS1_11 n1_5    s1  n0_11   vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS1_12 n1_6    s1n n0_12   vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS1_13 n1_6    s1  n0_13   vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS1_14 n1_7    s1n n0_14   vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS1_15 n1_7    s1  n0_15   vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS1_16 n1_8    s1n n0_16   vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS1_17 n1_8    s1  n0_17   vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS1_18 n1_9    s1n n0_18   vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS1_19 n1_9    s1  n0_19   vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS1_20 n1_10   s1n n0_20   vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS1_21 n1_10   s1  n0_21   vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS1_22 n1_11   s1n n0_22   vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS1_23 n1_11   s1  n0_23   vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS1_24 n1_12   s1n n0_24   vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS1_25 n1_12   s1  n0_25   vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS1_26 n1_13   s1n n0_26   vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS1_27 n1_13   s1  n0_27   vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS1_28 n1_14   s1n n0_28   vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS1_29 n1_14   s1  n0_29   vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS1_30 n1_15   s1n n0_30   vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS1_31 n1_15   s1  n0_31   vss sg13_hv_nmos w=1u l=0.45u $ as above
+
+* bit 2
+XS2_0  n2_0    s2n n1_0    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS2_1  n2_0    s2  n1_1    vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS2_2  n2_1    s2n n1_2    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS2_3  n2_1    s2  n1_3    vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS2_4  n2_2    s2n n1_4    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS2_5  n2_2    s2  n1_5    vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS2_6  n2_3    s2n n1_6    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS2_7  n2_3    s2  n1_7    vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS2_8  n2_4    s2n n1_8    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS2_9  n2_4    s2  n1_9    vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS2_10 n2_5    s2n n1_10   vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS2_11 n2_5    s2  n1_11   vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS2_12 n2_6    s2n n1_12   vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS2_13 n2_6    s2  n1_13   vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS2_14 n2_7    s2n n1_14   vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS2_15 n2_7    s2  n1_15   vss sg13_hv_nmos w=1u l=0.45u $ as above
+
+* bit 3
+XS3_0  n3_0    s3n n2_0    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS3_1  n3_0    s3  n2_1    vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS3_2  n3_1    s3n n2_2    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS3_3  n3_1    s3  n2_3    vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS3_4  n3_2    s3n n2_4    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS3_5  n3_2    s3  n2_5    vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS3_6  n3_3    s3n n2_6    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS3_7  n3_3    s3  n2_7    vss sg13_hv_nmos w=1u l=0.45u $ as above
+
+* bit 4
+XS4_0  n4_0    s4n n3_0    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS4_1  n4_0    s4  n3_1    vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS4_2  n4_1    s4n n3_2    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS4_3  n4_1    s4  n3_3    vss sg13_hv_nmos w=1u l=0.45u $ as above
+
+* bit 5
+XS5_0  dac     s5n n4_0    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
+XS5_1  dac     s5  n4_1    vss sg13_hv_nmos w=1u l=0.45u $ as above
+
+* ============================================================================
+* Bias
+* ============================================================================
+* The reference current follows VDDA and the sheet resistance, about +-20 %,
+* which the loop tolerates.
+XRREF vdda nb   vss  rppd         w=0.5u l=20u b=11  $ about 125 kohm, 20 uA
+XB0   nb   nb   vss  vss  sg13_hv_nmos w=4u   l=2u   $ reference diode, long for matching
+XB1   pb   nb   vss  vss  sg13_hv_nmos w=4u   l=2u   $ 20 uA into the PMOS diode
+XB2   pb   pb   vdda vdda sg13_hv_pmos w=8u   l=2u   $ PMOS reference diode
+XB3   ncas ncas vss  vss  sg13_hv_nmos w=1u   l=4u   $ weak diode, one Vdsat above the cascode Vgs
+XB4   ncas pb   vdda vdda sg13_hv_pmos w=4u   l=2u   $ 10 uA
+
+* class-AB control references
+XB5   nb2  pb   vdda vdda sg13_hv_pmos w=8u   l=2u   $ 20 uA
+XB6   nb2  nb2  nx   vss  sg13_hv_nmos w=4u   l=0.45u $ copy of XFN
+XB7   nx   nx   vss  vss  sg13_hv_nmos w=2.5u l=0.45u $ 1/16 of XON, 320 uA at rest
+XB8   pb2  nb   vss  vss  sg13_hv_nmos w=4u   l=2u   $ 20 uA
+XB9   pb2  pb2  px   vdda sg13_hv_pmos w=10u  l=0.45u $ copy of XFP
+XB10  px   px   vdda vdda sg13_hv_pmos w=160u l=0.45u ng=8 $ 1/15 of XOP, 300 uA at rest
+
+* ============================================================================
+* F buffer
+* ============================================================================
+
+* PMOS input pair, folded
+XMT   tail pb   vdda vdda sg13_hv_pmos w=80u  l=2u  ng=8 $ 200 uA tail
+XM1   f1   fb   tail tail sg13_hv_pmos w=40u  l=1u  ng=4 $ wide for gm and offset, 100 uA
+XM2   f2   dac  tail tail sg13_hv_pmos w=40u  l=1u  ng=4 $ as XM1
+XMN1  f1   nb   vss  vss  sg13_hv_nmos w=28u  l=2u  ng=4 $ 140 uA fold sink
+XMN2  f2   nb   vss  vss  sg13_hv_nmos w=28u  l=2u  ng=4 $ as XMN1
+XMC1  xl   ncas f1   vss  sg13_hv_nmos w=8u   l=0.45u  $ cascode, short for speed
+XMC2  gn   ncas f2   vss  sg13_hv_nmos w=8u   l=0.45u  $ as XMC1
+XMP1  xl   xl   vdda vdda sg13_hv_pmos w=16u  l=2u     $ mirror diode, 40 uA
+XMP2  gp   xl   vdda vdda sg13_hv_pmos w=16u  l=2u     $ mirror output
+
+* floating class-AB control
+XFP   gn   pb2  gp   vdda sg13_hv_pmos w=10u  l=0.45u  $ 20 uA at rest
+XFN   gp   nb2  gn   vss  sg13_hv_nmos w=4u   l=0.45u  $ 20 uA at rest
+
+* output
+XOP   vf   gp   vdda vdda sg13_hv_pmos w=2400u l=0.45u ng=120 $ 11 mA with 0.3 V drop, slow and cold
+XON   vf   gn   vss  vss  sg13_hv_nmos w=40u  l=0.45u ng=4   $ pull-down for falling steps
+
+* gain 2.25 from nine equal units
+* XRF0 raises the gain by 1.6 % to make up for the 19 mV that the string drops
+* across the 1 kohm source of vb.
+XRF0  fsense rf0  vss rppd w=1u l=2u   $ 580 ohm trim
+XRF1  rf0    rf1  vss rppd w=1u l=15u  $ 3.9 kohm unit, 75 uA through the divider at 2.7 V
+XRF2  rf1    rf2  vss rppd w=1u l=15u  $ unit
+XRF3  rf2    rf3  vss rppd w=1u l=15u  $ unit
+XRF4  rf3    rf4  vss rppd w=1u l=15u  $ unit
+XRF5  rf4    fb   vss rppd w=1u l=15u  $ unit
+XRF6  fb     rf6  vss rppd w=1u l=15u  $ unit
+XRF7  rf6    rf7  vss rppd w=1u l=15u  $ unit
+XRF8  rf7    rf8  vss rppd w=1u l=15u  $ unit
+XRF9  rf8    vss  vss rppd w=1u l=15u  $ unit
+
+* VF decoupling
+XCF1  vf vss cap_cmim w=40u l=40u  $ 2.4 pF
+XCF2  vf vss cap_cmim w=40u l=40u  $ 2.4 pF
+XCF3  vf vss cap_cmim w=40u l=40u  $ 2.4 pF
+XCF4  vf vss cap_cmim w=40u l=40u  $ 2.4 pF
+
+.ends frost_dac

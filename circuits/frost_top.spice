@@ -1,0 +1,48 @@
+* ----------------------------------------------------------------------------
+* frost_top.spice : whole FROST filter without its search logic
+* ----------------------------------------------------------------------------
+* The search logic is co-simulated, so it sits outside this subcircuit on the
+* nets named l*: buffered inputs towards it and its raw outputs back.
+
+.subckt frost_top inp inn outp outn vcm vb clk rst_n enable
++ done error code0 code1 code2 code3 code4 code5
++ lclk lrst_n lenable lvco_clk lcode0 lcode1 lcode2 lcode3 lcode4 lcode5 ldone lerror lkick
++ vdda vddl vss
+
+* logic inputs
+XBCK lclk    clk    vddl vss sg13g2_buf_1
+XBRS lrst_n  rst_n  vddl vss sg13g2_buf_1
+XBEN lenable enable vddl vss sg13g2_buf_1
+XBVC lvco_clk vco_clk vddl vss sg13g2_buf_1
+
+* logic outputs
+XBC0 code0 lcode0 vddl vss sg13g2_buf_1
+XBC1 code1 lcode1 vddl vss sg13g2_buf_1
+XBC2 code2 lcode2 vddl vss sg13g2_buf_1
+XBC3 code3 lcode3 vddl vss sg13g2_buf_1
+XBC4 code4 lcode4 vddl vss sg13g2_buf_1
+XBC5 code5 lcode5 vddl vss sg13g2_buf_1
+XBDN done  ldone  vddl vss sg13g2_buf_1
+XBER error lerror vddl vss sg13g2_buf_1
+XBKK kick  lkick  vddl vss sg13g2_buf_1
+
+* frequency and Q supplies
+XDAC vb code0 code1 code2 code3 code4 code5 vf vf vdda vddl vss frost_dac
+XQB  vqm vq vq vdda vss frost_qbuf
+
+* master, current generator and the slave load termination
+XCORE vf vqm vq kick vco_clk rsup rsup outn outp outp outn vdda vddl vss frost_core
+
+* slave ladder
+XLAD inp inn outp outn vf vq vss frost_ladder
+
+* common-mode reference: two main inverters diode-connected, about 0.5 kohm
+XMVN1 vcm vcm vss vss sg13_hv_nmos w=4u  l=0.45u ng=2
+XMVP1 vcm vcm vf  vf  sg13_hv_pmos w=12u l=0.45u ng=4
+XMVN2 vcm vcm vss vss sg13_hv_nmos w=4u  l=0.45u ng=2
+XMVP2 vcm vcm vf  vf  sg13_hv_pmos w=12u l=0.45u ng=4
+
+* core wiring
+XWVQM vqm   vss cparasitic c=50f
+XWCK  vco_clk vss cparasitic c=10f
+.ends frost_top

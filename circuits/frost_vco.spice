@@ -1,0 +1,39 @@
+* ----------------------------------------------------------------------------
+* frost_vco.spice : master two-integrator VCO with slicer and kick
+* ----------------------------------------------------------------------------
+
+.subckt frost_vco vf vqm kick vco_clk vddl vss
+
+* integrators
+XGA xp xn yp yn vf vqm vss frost_gm
+XGB yp yn xn xp vf vqm vss frost_gm
+
+* integrating capacitors: 0.80 pF a node in all, less the cell parasitics (about 0.10 pF)
+XCXP xp vss cap_cmim w=20.5u l=20.5u
+XCXN xn vss cap_cmim w=20.5u l=20.5u
+XCYP yp vss cap_cmim w=21.5u l=21.5u
+XCYN yn vss cap_cmim w=21.5u l=21.5u
+
+* kick: pulls xp down for two clocks so a noiseless start is not left to round-off
+XMK xp kick vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+
+* Q supply decoupling with series damping resistor for the amplitude loop
+XCQ  vqm qdamp cap_cmim w=40u l=40u
+XRQ  qdamp vss vss rppd w=1u l=7u b=0
+
+* slicer: AC-coupled self-biased LV inverter, then a skewed inverter that rests low
+XCS   xp sin cap_cmim w=6u l=6u
+XRS   sin smid vss rppd w=0.5u l=97u b=15
+XMS1N smid sin vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
+XMS1P smid sin vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1
+XMS2N sout smid vss  vss  sg13_lv_nmos w=2u    l=0.13u ng=1
+XMS2P sout smid vddl vddl sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMS3N vco_clk sout vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
+XMS3P vco_clk sout vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1
+
+* equal dummy load on xn
+XCD   xn dn cap_cmim w=6u l=6u
+XRD   dn dmid vss rppd w=0.5u l=97u b=15
+XMD1N dmid dn vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
+XMD1P dmid dn vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1
+.ends frost_vco

@@ -1,0 +1,71 @@
+=====================
+FROST design notes
+=====================
+
+1. Design failures
+==================
+
+Each failure met while building the blocks is listed with its cause and its
+fix. Runs named "standalone" are plain ngspice decks of the block with ideal
+bench supplies at the typical models, made while designing and not kept.
+
+1.1 Master Q supply resting at 1.1 V
+------------------------------------
+
+The first current generator found an operating point with vqm at 1.1 V, the
+replica off and no current into the VCO. Any state with no current is
+self-consistent, because the replica is held at a copy of vqm. A 0.8 Mohm
+rppd from VDDA to vqm now lifts the node out of that state.
+
+1.2 Replica out of step with the VCO's common mode
+--------------------------------------------------
+
+With the replica input taken from the trip point of one main inverter, the
+VCO at VF = 2.7 V never started (vqm settled at 1.76 V, standalone run). The
+VCO nodes rest where two main inverters and one Q inverter balance, 80 mV
+below a main inverter's trip point, so the replica saw less drive than the Q
+inverters did. The replica's input and output are now referred to a node
+built from the same mix of inverters.
+
+1.3 Regulator offset equal to Vd
+--------------------------------
+
+With 24 um pass devices the regulator's five-transistor amplifier carried a
+systematic offset of 17 mV, which cancelled the replica's input offset. The
+pass and mirror devices are now 80 um at 1 um, so the amplifier's output
+sits near its diode node, and the amplifier devices are 2 um long.
+
+1.4 VCO locked in a large-amplitude state
+-----------------------------------------
+
+A replica biased only below the trip point adds a current that is first order
+in Vd, while the VCO's extra draw is second order in the amplitude. Where the
+transfer of the kit's devices is nearly straight (fast, 100 C) the amplitude
+grew past 2.5 Vpp differential and vqm stayed near the rail. The replica is
+now two halves at +Vd and -Vd, so its extra current is the curvature term
+alone, as in the VCO, and the amplitude is about sqrt(2) Vd whatever the
+curvature.
+
+1.5 Resting VCO leaves vqm at the rail
+--------------------------------------
+
+With no oscillation the supply into vqm always exceeds the resting draw, so
+vqm climbs until the mirror runs out of headroom, and the VCO then starts
+into the large-amplitude state and recovers in 300 to 600 ns. The kick now
+closes a PMOS switch from vqm to vf for its two clocks, so the VCO starts
+from the lossless point. This replaces the lift of vqm that the plan gave
+the kick.
+
+1.6 Code-63 amplitude over the row
+----------------------------------
+
+The first vco_start run at tt (schematic) gave 530 mVpp at code 0 and 876 mVpp
+at code 63, against at most 800 mVpp. Vd was cut from 100 mV to 85 mV.
+
+2. Departures from the plan
+===========================
+
+The replica offset Vd is taken from a string on VF, centred on the replica's
+common-mode node, and not from vb. The string keeps the two halves
+symmetric about a node that moves with VF, which a fraction of vb can't do
+without an amplifier. The amplitude then grows with VF.

@@ -1,0 +1,350 @@
+# =============================================================================
+# measure.py  Measurements on ngspice waveforms and sweeps
+# =============================================================================
+
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+HALF_POWER_DB     = 10 * math.log10(0.5)
+POINTS_PER_PERIOD = 64
+
+# Design ladder, normalised to -3 dB at 1 rad/s with 1 ohm terminations
+LADDER_C1 = 1.4401
+LADDER_L2 = 1.3111
+LADDER_C2 = 0.1323
+LADDER_C3 = 1.4401
+LADDER_RS = 1.0
+LADDER_RL = 1.0
+
+
+# =============================================================================
+# ngspice wrdata files
+# =============================================================================
+
+def read_wrdata(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns (scale, vectors), vectors mapping each name to a numpy array,
+    complex where the vector was written as a real and imaginary pair.
+    """
+    lines = Path(path).read_text().splitlines()
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+
+    names = lines[0].split()
+    if not names or _is_number(names[0]):
+        raise ValueError(f"{path}: first line holds no vector names")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, "
+                             f"the header names {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: non-numeric field") from None
+    if not rows:
+        raise ValueError(f"{path}: no data rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: non-finite value")
+
+    # Complex vectors
+    # ngspice writes a complex vector as two columns under one repeated name.
+    # A real vector written twice side by side would read as complex, so a
+    # bench must not list one vector twice in a row.
+    vectors = {}
+    column = 1
+    while column < len(names):
+        name = names[column]
+        if column + 1 < len(names) and names[column + 1] == name:
+            vector = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            vector = data[:, column]
+            column += 1
+        if name in vectors:
+            raise ValueError(f"{path}: vector {name} written twice")
+        vectors[name] = vector
+
+    return data[:, 0], vectors
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+# =============================================================================
+# Transient tones
+# =============================================================================
+
+def tone_amplitude(t, v, freq, periods=4):
+    """Peak amplitude of the tone at freq over the last periods of the record."""
+    _check_periods(periods)
+    samples = _uniform_window(t, v, periods / freq, periods * POINTS_PER_PERIOD)
+    return _dft_amplitude(samples, periods)
+
+
+def thd_dbc(t, v, f0, harmonics=5, periods=4):
+    """THD in dBc from harmonics 2..harmonics over the last periods of f0."""
+    _check_periods(periods)
+    if harmonics < 2:
+        raise ValueError("harmonics must be 2 or more")
+    points = periods * max(POINTS_PER_PERIOD, 4 * harmonics)
+    samples = _uniform_window(t, v, periods / f0, points)
+
+    fundamental = _dft_amplitude(samples, periods)
+    distortion = sum(_dft_amplitude(samples, k * periods) ** 2
+                     for k in range(2, harmonics + 1))
+    return 10 * math.log10(distortion / fundamental ** 2)
+
+
+def rejection_db(t, vin, vout, f_pass, f_stop, periods=1):
+    """Gain at f_pass minus gain at f_stop, both tones applied at once.
+
+    The window is periods times the shortest time holding whole periods of
+    both tones (50 ns for 40 MHz and 500 MHz), at the end of the record.
+    """
+    _check_periods(periods)
+    common = _common_frequency(f_pass, f_stop)
+    window = periods / common
+    points = periods * POINTS_PER_PERIOD * round(max(f_pass, f_stop) / common)
+    inputs = _uniform_window(t, vin, window, points)
+    outputs = _uniform_window(t, vout, window, points)
+
+    gains_db = []
+    for freq in (f_pass, f_stop):
+        cycles = round(periods * freq / common)
+        gain = _dft_amplitude(outputs, cycles) / _dft_amplitude(inputs, cycles)
+        gains_db.append(20 * math.log10(gain))
+    return gains_db[0] - gains_db[1]
+
+
+def _check_periods(periods):
+    if int(periods) != periods or periods < 1:
+        raise ValueError("periods must be a whole number, 1 or more")
+
+
+def _common_frequency(f_first, f_second):
+    whole = [round(f_first), round(f_second)]
+    if min(whole) <= 0 or not np.allclose(whole, [f_first, f_second],
+                                          rtol=0, atol=1e-6):
+        raise ValueError("tone frequencies must be positive whole hertz")
+    return math.gcd(*whole)
+
+
+def _uniform_window(t, v, window, points):
+    """Resample v onto points uniform steps over the last window of t."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 4:
+        raise ValueError("time and value records differ in length or are short")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time is not strictly increasing")
+    if not window > 0:
+        raise ValueError("frequencies must be positive")
+
+    t_start = t[-1] - window
+    if t_start < t[0]:
+        raise ValueError(f"record of {t[-1] - t[0]:.4g} s is shorter than "
+                         f"the {window:.4g} s window")
+    grid = t_start + window * np.arange(points) / points
+    return CubicSpline(t, v)(grid)
+
+
+def _dft_amplitude(samples, cycles):
+    """Peak amplitude of the tone making whole cycles across the samples."""
+    n = np.arange(len(samples))
+    phasor = np.exp(-2j * np.pi * cycles * n / len(samples))
+    return 2 * abs(np.sum(samples * phasor)) / len(samples)
+
+
+# =============================================================================
+# Frequency sweeps
+# =============================================================================
+
+def gain_at_db(f, h, freq):
+    """Gain in dB at freq, linear in dB against log frequency."""
+    f, gain = _sweep_db(f, h)
+    if not f[0] <= freq <= f[-1]:
+        raise ValueError(f"{freq:.4g} Hz lies outside the sweep")
+    return float(np.interp(np.log(freq), np.log(f), gain))
+
+
+def cutoff_hz(f, h):
+    """First -3 dB crossing relative to the gain at the lowest frequency."""
+    f, gain = _sweep_db(f, h)
+    level = gain[0] + HALF_POWER_DB
+    below = np.flatnonzero(gain < level)
+    if below.size == 0:
+        raise ValueError("the response never falls 3 dB below its start")
+
+    i = below[0]
+    log_f = np.interp(level, [gain[i], gain[i - 1]],
+                      [np.log(f[i]), np.log(f[i - 1])])
+    return float(np.exp(log_f))
+
+
+def design_response(f, fc=200e6):
+    """Complex response of the design ladder at f, 0 dB at DC.
+
+    Nodal equations with the source Vs = 1 behind RS, V1 and V3 the shunt
+    capacitor nodes and L2 parallel C2 between them:
+        (1/RS + s C1 + Y2) V1 - Y2 V3 = 1/RS
+        -Y2 V1 + (1/RL + s C3 + Y2) V3 = 0
+    """
+    f = np.asarray(f, dtype=float)
+    if np.any(f <= 0):
+        raise ValueError("frequencies must be positive")
+    s = 1j * f / fc
+
+    bridge = 1 / (s * LADDER_L2) + s * LADDER_C2
+    node1 = 1 / LADDER_RS + s * LADDER_C1 + bridge
+    node3 = 1 / LADDER_RL + s * LADDER_C3 + bridge
+
+    v3 = bridge / LADDER_RS / (node1 * node3 - bridge ** 2)
+    return 2 * v3
+
+
+def passband_error_db(f, h, f_lo=1e6, f_hi=150e6, fc=200e6):
+    """Largest absolute deviation in dB from the design response, f_lo..f_hi."""
+    f, gain = _sweep_db(f, h)
+    if f[0] > f_lo or f[-1] < f_hi:
+        raise ValueError("the sweep does not cover the passband")
+
+    deviation = gain - 20 * np.log10(np.abs(design_response(f, fc)))
+    inside = (f > f_lo) & (f < f_hi)
+    edges = np.interp(np.log([f_lo, f_hi]), np.log(f), deviation)
+    return float(np.max(np.abs(np.concatenate((edges, deviation[inside])))))
+
+
+def _sweep_db(f, h):
+    f = np.asarray(f, dtype=float)
+    magnitude = np.abs(np.asarray(h))
+    if f.shape != magnitude.shape or f.size < 2:
+        raise ValueError("frequency and response differ in length or are short")
+    if f[0] <= 0 or np.any(np.diff(f) <= 0):
+        raise ValueError("frequencies must be positive and increasing")
+    if np.any(magnitude <= 0) or not np.all(np.isfinite(magnitude)):
+        raise ValueError("response must be finite and non-zero")
+    return f, 20 * np.log10(magnitude)
+
+
+# =============================================================================
+# Noise
+# =============================================================================
+
+def integrated_noise_vrms(f, density, f_lo, f_hi):
+    """Rms over f_lo..f_hi of a density in V/sqrt(Hz), sqrt(integral density^2 df)."""
+    f = np.asarray(f, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if f.shape != density.shape or f.size < 2 or np.any(np.diff(f) <= 0):
+        raise ValueError("frequencies must increase, one density each")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise ValueError("density must be finite and not negative")
+    if not f[0] <= f_lo < f_hi <= f[-1]:
+        raise ValueError("the sweep does not cover the band")
+
+    inside = (f > f_lo) & (f < f_hi)
+    band = np.concatenate(([f_lo], f[inside], [f_hi]))
+    power = np.interp(band, f, density ** 2)
+    return float(math.sqrt(np.trapezoid(power, band)))
+
+
+# =============================================================================
+# Supply power
+# =============================================================================
+
+def average_power_w(t, currents_and_volts, t_start, t_stop):
+    """Mean power delivered by supplies over t_start..t_stop.
+
+    currents_and_volts holds one (voltage, current) pair per supply, each a
+    record over t or a constant.
+    """
+    t = np.asarray(t, dtype=float)
+    if t.size < 2 or np.any(np.diff(t) <= 0):
+        raise ValueError("time is not strictly increasing")
+    if not t[0] <= t_start < t_stop <= t[-1]:
+        raise ValueError("window lies outside the record")
+    if not currents_and_volts:
+        raise ValueError("no supplies given")
+
+    # ngspice reports a voltage source's current flowing into its plus node,
+    # so a supply that delivers power reads negative and the sum is negated.
+    power = -sum(np.asarray(volts, dtype=float) * np.asarray(amps, dtype=float)
+                 for volts, amps in currents_and_volts)
+    power = np.broadcast_to(power, t.shape)
+    if not np.all(np.isfinite(power)):
+        raise ValueError("non-finite supply record")
+
+    inside = (t > t_start) & (t < t_stop)
+    window = np.concatenate(([t_start], t[inside], [t_stop]))
+    samples = np.interp(window, t, power)
+    return float(np.trapezoid(samples, window) / (t_stop - t_start))
+
+
+# =============================================================================
+# Start-up and settling
+# =============================================================================
+
+def sliding_peak_to_peak(t, v, width, step=1e-9):
+    """Peak-to-peak of v in windows of the given width, ending every step.
+
+    Returns (window end times, peak-to-peak values)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 2 or t.size != v.size or np.any(np.diff(t) <= 0):
+        raise ValueError("time and values do not form a record")
+    if width <= 0 or t[-1] - t[0] < width:
+        raise ValueError("record shorter than one window")
+    grid = np.arange(t[0], t[-1], width / POINTS_PER_PERIOD)
+    samples = np.interp(grid, t, v)
+    per_window = POINTS_PER_PERIOD
+    ends = np.arange(t[0] + width, t[-1] + 1e-15, step)
+    values = np.empty(ends.size)
+    for index, end in enumerate(ends):
+        stop = np.searchsorted(grid, end, side="right")
+        chunk = samples[max(stop - per_window, 0):stop]
+        values[index] = chunk.max() - chunk.min()
+    return ends, values
+
+
+def settle_time(t, y, final, tolerance, t_start):
+    """Time from t_start until y stays within tolerance of final.
+
+    Fails when y is still outside the band at the end of the record."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.size != y.size or t.size < 2:
+        raise ValueError("time and values do not form a record")
+    outside = (np.abs(y - final) > tolerance) & (t >= t_start)
+    if not outside.any():
+        return 0.0
+    last = int(np.flatnonzero(outside)[-1])
+    if last == t.size - 1:
+        raise ValueError("never settles within the record")
+    return float(t[last + 1] - t_start)
+
+
+def sliding_mean(t, v, width, step=1e-9):
+    """Mean of v over windows of the given width, ending every step."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 2 or t.size != v.size or np.any(np.diff(t) <= 0):
+        raise ValueError("time and values do not form a record")
+    if width <= 0 or t[-1] - t[0] < width:
+        raise ValueError("record shorter than one window")
+    ends = np.arange(t[0] + width, t[-1] + 1e-15, step)
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    return ends, (np.interp(ends, t, integral) - np.interp(ends - width, t, integral)) / width

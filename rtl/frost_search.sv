@@ -1,0 +1,252 @@
+// ----------------------------------------------------------------------------
+// frost_search.sv : successive-approximation search of the frequency supply
+// ----------------------------------------------------------------------------
+
+module frost_search #(
+    parameter int KICK_CYCLES   = 2,
+    parameter int WAIT_CYCLES   = 8,
+    parameter int SETTLE_CYCLES = 2,
+    parameter int COUNT_CYCLES  = 10,
+    parameter int TARGET_COUNT  = 160,   // 200 MHz, both edges, 400 ns
+    // Half of the largest DAC step (2.6 %, 4.2 counts) is added to the target, so
+    // the search keeps the code nearest 200 MHz instead of the last one below it.
+    parameter int ROUND_OFFSET  = 2,
+    parameter int DEAD_COUNT    = 32
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       enable,
+    input  logic       vco_clk,
+    output logic [5:0] code,
+    output logic       done,
+    output logic       error,
+    output logic       kick
+);
+
+    localparam int THRESHOLD = TARGET_COUNT + ROUND_OFFSET;
+
+    typedef enum logic [2:0] {
+        IDLE,
+        KICKING,
+        WAITING,
+        SETTLING,
+        COUNTING,
+        READING,
+        FINISHED
+    } state_t;
+
+    function automatic logic [8:0] gray_to_binary(input logic [8:0] gray);
+        logic [8:0] binary;
+        binary[8] = gray[8];
+        for (int i = 7; i >= 0; i--)
+            binary[i] = binary[i + 1] ^ gray[i];
+        return binary;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // clk domain
+    // ------------------------------------------------------------------------
+
+    // reset synchroniser
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) reset_sync <= '0;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+
+    assign reset_n = reset_sync[1];
+
+    // enable synchroniser and edge
+    // An enable that is already high when reset releases counts as an edge.
+    logic [2:0] enable_sync;
+    logic       start;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) enable_sync <= '0;
+        else          enable_sync <= {enable_sync[1:0], enable};
+
+    assign start = enable_sync[1] & ~enable_sync[2];
+
+    // window result
+    logic [8:0] rise_gray, fall_gray;
+    logic       running_before;
+    logic [9:0] count;
+    logic       window_failed;
+    logic       too_slow;
+
+    assign count         = {1'b0, gray_to_binary(rise_gray)} + {1'b0, gray_to_binary(fall_gray)};
+    assign window_failed = !running_before || count < 10'(DEAD_COUNT);
+    assign too_slow      = window_failed || count < 10'(THRESHOLD);
+
+    // sequencer
+    state_t     state;
+    logic [3:0] timer;
+    logic [2:0] bit_index;
+    logic       gate;
+    logic       clear;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            state     <= IDLE;
+            timer     <= '0;
+            bit_index <= 3'd5;
+            code      <= 6'b100000;
+            done      <= 1'b0;
+            error     <= 1'b0;
+            kick      <= 1'b0;
+            gate      <= 1'b0;
+            clear     <= 1'b0;
+        end else begin
+            clear <= 1'b0;
+
+            case (state)
+                IDLE:
+                    if (start) begin
+                        state <= KICKING;
+                        kick  <= 1'b1;
+                        timer <= 4'(KICK_CYCLES - 1);
+                    end
+
+                KICKING:
+                    if (timer == 0) begin
+                        state <= WAITING;
+                        kick  <= 1'b0;
+                        timer <= 4'(WAIT_CYCLES - 1);
+                    end else begin
+                        timer <= timer - 4'd1;
+                    end
+
+                WAITING:
+                    if (timer == 0) begin
+                        state     <= SETTLING;
+                        code      <= 6'b100000;
+                        bit_index <= 3'd5;
+                        clear     <= 1'b1;
+                        timer     <= 4'(SETTLE_CYCLES - 1);
+                    end else begin
+                        timer <= timer - 4'd1;
+                    end
+
+                SETTLING:
+                    if (timer == 0) begin
+                        state <= COUNTING;
+                        gate  <= 1'b1;
+                        timer <= 4'(COUNT_CYCLES - 1);
+                    end else begin
+                        timer <= timer - 4'd1;
+                    end
+
+                COUNTING:
+                    if (timer == 0) begin
+                        state <= READING;
+                        gate  <= 1'b0;
+                    end else begin
+                        timer <= timer - 4'd1;
+                    end
+
+                // The count is taken one cycle after the gate falls. The vco_clk side
+                // needs three VCO periods to stop and update its Gray copies, which
+                // fits for any VCO above about 90 MHz, the bottom of its range. A
+                // slower VCO can miss its last edges. That only lowers a count far
+                // below the target, and the Gray copies keep it within one edge.
+                READING: begin
+                    code[bit_index] <= too_slow;
+                    if (window_failed)
+                        error <= 1'b1;
+
+                    if (bit_index == 3'd0) begin
+                        state <= FINISHED;
+                        done  <= 1'b1;
+                    end else begin
+                        state               <= SETTLING;
+                        code[bit_index - 1] <= 1'b1;
+                        bit_index           <= bit_index - 3'd1;
+                        clear               <= 1'b1;
+                        timer               <= 4'(SETTLE_CYCLES - 1);
+                    end
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // vco_clk domain
+    // ------------------------------------------------------------------------
+
+    // Clear is applied at once and released on vco_clk, so a dead VCO still
+    // reads zero and never a count left from the previous window. Each edge
+    // releases its own flops, which keeps every recovery path a full period.
+    logic       clear_n;
+    logic [1:0] rise_clear_sync, fall_clear_sync;
+    logic       rise_reset_n, fall_reset_n;
+
+    assign clear_n = rst_n & ~clear;
+
+    always_ff @(posedge vco_clk or negedge clear_n)
+        if (!clear_n) rise_clear_sync <= '0;
+        else          rise_clear_sync <= {rise_clear_sync[0], 1'b1};
+
+    always_ff @(negedge vco_clk or negedge clear_n)
+        if (!clear_n) fall_clear_sync <= '0;
+        else          fall_clear_sync <= {fall_clear_sync[0], 1'b1};
+
+    assign rise_reset_n = rise_clear_sync[1];
+    assign fall_reset_n = fall_clear_sync[1];
+
+    // Each edge has its own gate synchroniser, so the two windows end on
+    // independent edges and the sum resolves one edge, not a pair.
+    logic [1:0] rise_sync, fall_sync;
+    logic       rise_gate, fall_gate;
+
+    always_ff @(posedge vco_clk or negedge rst_n)
+        if (!rst_n) rise_sync <= '0;
+        else        rise_sync <= {rise_sync[0], gate};
+
+    always_ff @(negedge vco_clk or negedge rst_n)
+        if (!rst_n) fall_sync <= '0;
+        else        fall_sync <= {fall_sync[0], gate};
+
+    assign rise_gate = rise_sync[1];
+    assign fall_gate = fall_sync[1];
+
+    // edge counters, saturating, each with a Gray copy for the clk domain
+    logic [8:0] rise_count, fall_count;
+
+    always_ff @(posedge vco_clk or negedge rise_reset_n)
+        if (!rise_reset_n) begin
+            rise_count <= '0;
+            rise_gray  <= '0;
+        end else begin
+            if (rise_gate && !(&rise_count))
+                rise_count <= rise_count + 9'd1;
+            rise_gray <= rise_count ^ (rise_count >> 1);
+        end
+
+    always_ff @(negedge vco_clk or negedge fall_reset_n)
+        if (!fall_reset_n) begin
+            fall_count <= '0;
+            fall_gray  <= '0;
+        end else begin
+            if (fall_gate && !(&fall_count))
+                fall_count <= fall_count + 9'd1;
+            fall_gray <= fall_count ^ (fall_count >> 1);
+        end
+
+    // Edges between the clear and the window show that the VCO ran for the
+    // whole window. One that starts inside the window reads low and is flagged.
+    logic window_seen;
+
+    always_ff @(posedge vco_clk or negedge rise_reset_n)
+        if (!rise_reset_n) begin
+            window_seen    <= 1'b0;
+            running_before <= 1'b0;
+        end else if (rise_gate) begin
+            window_seen <= 1'b1;
+        end else if (!window_seen) begin
+            running_before <= 1'b1;
+        end
+
+endmodule

@@ -1,0 +1,23 @@
+// ----------------------------------------------------------------------------
+// frost_search_cosim.sv : search logic with one input and one output vector
+// ----------------------------------------------------------------------------
+// vlnggen orders the ports of the top module its own way, so the d_cosim
+// instance sees one vector each way. Both are listed MSB first on its pins.
+
+module frost_search_cosim (
+    input  logic [3:0] in,    // {vco_clk, enable, rst_n, clk}
+    output logic [8:0] out    // {error, kick, done, code[5:0]}
+);
+
+    frost_search search (
+        .clk     (in[0]),
+        .rst_n   (in[1]),
+        .enable  (in[2]),
+        .vco_clk (in[3]),
+        .code    (out[5:0]),
+        .done    (out[6]),
+        .kick    (out[7]),
+        .error   (out[8])
+    );
+
+endmodule

@@ -1,0 +1,97 @@
+# ----------------------------------------------------------------------------
+# test_circuits.py : blocks are kit transistors and passives only
+# ----------------------------------------------------------------------------
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CIRCUITS = sorted((ROOT / "circuits").glob("*.spice"))
+KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos",
+               "rppd", "cap_cmim", "cparasitic"}
+KIT_CELLS = re.compile(r"^sg13g2_\w+$")
+
+
+def statements(path):
+    """Logical lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def own_subcircuits():
+    names = set()
+    for path in CIRCUITS:
+        for line in statements(path):
+            if line.lower().startswith(".subckt"):
+                names.add(line.split()[1])
+    return names
+
+
+def instances(path):
+    for line in statements(path):
+        if not line.startswith("."):
+            yield line
+
+
+def master(line):
+    words = [word for word in line.split() if "=" not in word]
+    return words[-1]
+
+
+@pytest.mark.parametrize("path", CIRCUITS, ids=lambda path: path.name)
+def test_only_subcircuit_instances(path):
+    for line in instances(path):
+        assert line[0] in "Xx", f"{path.name}: ideal element '{line}'"
+
+
+@pytest.mark.parametrize("path", CIRCUITS, ids=lambda path: path.name)
+def test_instances_are_kit_devices_or_own_blocks(path):
+    own = own_subcircuits()
+    for line in instances(path):
+        name = master(line)
+        assert name in KIT_DEVICES or name in own or KIT_CELLS.match(name), \
+            f"{path.name}: unknown master '{name}' in '{line}'"
+
+
+@pytest.mark.parametrize("path", CIRCUITS, ids=lambda path: path.name)
+def test_no_multiplier_on_own_blocks(path):
+    own = own_subcircuits()
+    for line in instances(path):
+        if master(line) in own:
+            assert not re.search(r"\bm\s*=", line), f"{path.name}: m= on '{line}'"
+
+
+def test_transistor_counts():
+    """Each block holds transistors, not a behavioural stand-in."""
+    for path in CIRCUITS:
+        if path.stem in ("frost_top", "frost_core", "frost_ladder"):
+            continue
+        count = sum(1 for line in instances(path) if "sg13_" in master(line))
+        assert count >= 6, f"{path.name}: only {count} transistors"
+
+
+def test_corners_are_configured():
+    limits = tomllib.loads((ROOT / "signoff" / "frost.limits.toml").read_text())
+    corners = {corner["name"]: corner for corner in limits["corner"]}
+    assert set(corners) == {"tt", "slow", "fast"}
+    assert corners["slow"]["process"] == "ss" and corners["slow"]["temp"] == 0
+    assert corners["fast"]["process"] == "ff" and corners["fast"]["temp"] == 100
+    config = tomllib.loads((ROOT / "signoff" / "frost.toml").read_text())
+    assert config["include"] == "signoff/frost.limits.toml"
+
+
+def test_detects_an_ideal_element(tmp_path):
+    bad = tmp_path / "bad.spice"
+    bad.write_text(".subckt bad a b\nR1 a b 1k\n.ends bad\n")
+    with pytest.raises(AssertionError):
+        test_only_subcircuit_instances(bad)

@@ -1,0 +1,401 @@
+# =============================================================================
+# test_measure.py  Known-answer tests of the measurement code
+# =============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+TESTS = Path(__file__).resolve().parent
+sys.path.insert(0, str(TESTS.parent / "model"))
+
+import measure  # noqa: E402
+
+CASES    = TESTS / "cases"
+FIXTURES = TESTS / "fixtures"
+
+# RC low-pass of the fixture decks
+R_OHM    = 1e3
+C_FARAD  = 10e-12
+RC_FC    = 1 / (2 * math.pi * R_OHM * C_FARAD)
+KT       = 1.380649e-23 * 300.15
+
+
+def nonuniform_time(t_stop, step_min, step_max, seed=7):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(step_min, step_max, int(2 * t_stop / step_min))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t <= t_stop]
+
+
+def rc_response(f, fc=RC_FC):
+    return 1 / (1 + 1j * np.asarray(f) / fc)
+
+
+def tone(t, amplitude, freq, phase=0.0):
+    return amplitude * np.sin(2 * math.pi * freq * t + phase)
+
+
+# =============================================================================
+# read_wrdata
+# =============================================================================
+
+def test_read_wrdata_transient():
+    t, vectors = measure.read_wrdata(FIXTURES / "rc_tran.dat")
+    assert list(vectors) == ["v(in)", "v(out)", "i(v1)"]
+    assert t.shape == (208,) and t[1] == pytest.approx(1e-11)
+    assert not np.iscomplexobj(vectors["v(out)"])
+    np.testing.assert_allclose(vectors["v(in)"], np.sin(2 * math.pi * 1e7 * t),
+                               atol=1e-9)
+
+
+def test_read_wrdata_ac_is_complex():
+    f, vectors = measure.read_wrdata(FIXTURES / "rc_ac.dat")
+    assert list(vectors) == ["v(out)", "v(in)"]
+    assert f[0] == pytest.approx(1e6) and f[-1] == pytest.approx(1e9)
+    assert np.iscomplexobj(vectors["v(out)"])
+    np.testing.assert_allclose(vectors["v(out)"], rc_response(f), rtol=1e-6)
+    np.testing.assert_allclose(vectors["v(in)"], 1 + 0j)
+
+
+def test_read_wrdata_noise_spectrum():
+    f, vectors = measure.read_wrdata(FIXTURES / "rc_noise.dat")
+    expected = math.sqrt(4 * KT * R_OHM) * np.abs(rc_response(f))
+    assert not np.iscomplexobj(vectors["onoise_spectrum"])
+    np.testing.assert_allclose(vectors["onoise_spectrum"], expected, rtol=1e-4)
+
+
+def test_read_wrdata_noise_totals_have_no_scale():
+    # With no scale in the plot ngspice writes the first vector as the scale
+    scale, vectors = measure.read_wrdata(FIXTURES / "rc_noise_total.dat")
+    assert list(vectors) == ["onoise_total", "inoise_total"]
+    assert scale[0] == vectors["onoise_total"][0] == pytest.approx(1.9834826233e-5)
+
+
+@pytest.mark.parametrize("name", [
+    "missing.dat",
+    "wrdata_empty.dat",
+    "wrdata_header_only.dat",
+    "wrdata_no_names.dat",
+    "wrdata_short_row.dat",
+    "wrdata_extra_field.dat",
+    "wrdata_text_field.dat",
+    "wrdata_nan.dat",
+])
+def test_read_wrdata_rejects_bad_files(name):
+    with pytest.raises((OSError, ValueError)):
+        measure.read_wrdata(CASES / name)
+
+
+# =============================================================================
+# Transient tones
+# =============================================================================
+
+F0 = 40e6
+
+
+def distorted(t, levels_dbc, start_junk=True):
+    """40 MHz tone of 0.1 V with harmonics at the given dBc and an offset."""
+    v = 0.3 + tone(t, 0.1, F0)
+    for harmonic, level in levels_dbc.items():
+        v = v + tone(t, 0.1 * 10 ** (level / 20), harmonic * F0, 0.3 * harmonic)
+    if start_junk:
+        v = v + np.where(t < 150e-9, tone(t, 1.0, 7e6), 0.0)
+    return v
+
+
+def test_tone_amplitude_known_answer():
+    t = nonuniform_time(300e-9, 20e-12, 80e-12)
+    v = distorted(t, {3: -20})
+    assert measure.tone_amplitude(t, v, F0) == pytest.approx(0.1, rel=1e-4)
+    assert measure.tone_amplitude(t, v, 3 * F0, periods=12) == pytest.approx(0.01, rel=1e-3)
+
+
+def test_tone_amplitude_ngspice_rc():
+    t, vectors = measure.read_wrdata(FIXTURES / "rc_tran.dat")
+    source = measure.tone_amplitude(t, vectors["v(in)"], 10e6, periods=1)
+    output = measure.tone_amplitude(t, vectors["v(out)"], 10e6, periods=1)
+    assert source == pytest.approx(1, rel=1e-3)
+    assert output == pytest.approx(abs(rc_response(10e6)), rel=5e-3)
+
+
+def test_tone_amplitude_rejects_bad_records():
+    t = nonuniform_time(300e-9, 20e-12, 80e-12)
+    v = distorted(t, {})
+    with pytest.raises(ValueError):
+        measure.tone_amplitude(t, v, F0, periods=20)
+    with pytest.raises(ValueError):
+        measure.tone_amplitude(t, v, F0, periods=2.5)
+    with pytest.raises(ValueError):
+        measure.tone_amplitude(t, v[:-1], F0)
+    with pytest.raises(ValueError):
+        measure.tone_amplitude(t[::-1], v[::-1], F0)
+
+
+def test_thd_third_harmonic_at_minus_40():
+    t = nonuniform_time(300e-9, 20e-12, 80e-12)
+    assert measure.thd_dbc(t, distorted(t, {3: -40}), F0) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_thd_sums_harmonic_powers_up_to_the_last():
+    t = nonuniform_time(300e-9, 20e-12, 80e-12)
+    v = distorted(t, {2: -50, 3: -46, 6: -30})
+    expected_5 = 10 * math.log10(10 ** -5 + 10 ** -4.6)
+    expected_6 = 10 * math.log10(10 ** -5 + 10 ** -4.6 + 10 ** -3)
+    assert measure.thd_dbc(t, v, F0) == pytest.approx(expected_5, abs=0.1)
+    assert measure.thd_dbc(t, v, F0, harmonics=6) == pytest.approx(expected_6, abs=0.1)
+
+
+def test_thd_rejects_bad_records():
+    t = nonuniform_time(300e-9, 20e-12, 80e-12)
+    v = distorted(t, {3: -40})
+    with pytest.raises(ValueError):
+        measure.thd_dbc(t[t < 80e-9], v[t < 80e-9], F0)
+    with pytest.raises(ValueError):
+        measure.thd_dbc(t, v, F0, harmonics=1)
+    with pytest.raises(ValueError):
+        measure.thd_dbc(t, v[:-2], F0)
+
+
+# =============================================================================
+# Rejection
+# =============================================================================
+
+F_PASS = 40e6
+F_STOP = 500e6
+
+
+def two_tone_record(t_stop=200e-9):
+    t = nonuniform_time(t_stop, 10e-12, 30e-12)
+    vin = tone(t, 0.1, F_PASS) + tone(t, 0.1, F_STOP)
+    vout = tone(t, 0.09, F_PASS, -0.4) + tone(t, 0.001, F_STOP, 2.0)
+    vout = vout + np.where(t < t_stop - 110e-9, 0.05, 0.0)
+    return t, vin, vout
+
+
+def test_rejection_known_answer_and_sign():
+    t, vin, vout = two_tone_record()
+    expected = 20 * math.log10(0.9 / 0.01)
+    assert measure.rejection_db(t, vin, vout, F_PASS, F_STOP) == pytest.approx(expected, abs=0.01)
+    assert measure.rejection_db(t, vin, vout, F_STOP, F_PASS) == pytest.approx(-expected, abs=0.01)
+    longer = measure.rejection_db(t, vin, vout, F_PASS, F_STOP, periods=2)
+    assert longer == pytest.approx(expected, abs=0.01)
+
+
+def test_rejection_fails_without_a_common_window():
+    t, vin, vout = two_tone_record(t_stop=45e-9)
+    with pytest.raises(ValueError):
+        measure.rejection_db(t, vin, vout, F_PASS, F_STOP)
+
+    t, vin, vout = two_tone_record()
+    with pytest.raises(ValueError):
+        measure.rejection_db(t, vin, vout, F_PASS, 500.5e6)
+    with pytest.raises(ValueError):
+        measure.rejection_db(t, vin, vout, F_PASS, 500e6 + 0.25)
+
+
+# =============================================================================
+# Sweeps
+# =============================================================================
+
+def test_cutoff_of_first_order_rc():
+    f = np.logspace(5, 9, 81)
+    assert measure.cutoff_hz(f, rc_response(f)) == pytest.approx(RC_FC, rel=1e-3)
+    assert measure.cutoff_hz(f, 2 * rc_response(f)) == pytest.approx(RC_FC, rel=1e-3)
+
+
+def test_cutoff_of_ngspice_rc():
+    f, vectors = measure.read_wrdata(FIXTURES / "rc_ac.dat")
+    h = vectors["v(out)"] / vectors["v(in)"]
+    assert measure.cutoff_hz(f, h) == pytest.approx(RC_FC, rel=5e-3)
+
+
+def test_cutoff_takes_the_first_crossing():
+    f = np.logspace(6, 9, 301)
+    gain_db = np.where((f > 10e6) & (f < 30e6), -6.0, 0.0) - np.where(f > 100e6, 20.0, 0.0)
+    assert 9.5e6 < measure.cutoff_hz(f, 10 ** (gain_db / 20)) < 10.5e6
+
+
+def test_cutoff_fails_without_crossing():
+    f = np.logspace(6, 9, 31)
+    with pytest.raises(ValueError):
+        measure.cutoff_hz(f, np.ones_like(f))
+    with pytest.raises(ValueError):
+        measure.cutoff_hz(f[::-1], rc_response(f[::-1]))
+    with pytest.raises(ValueError):
+        measure.cutoff_hz(f, rc_response(f)[:-1])
+
+
+def test_gain_at_rc_cutoff():
+    f = np.logspace(5, 9, 401)
+    assert measure.gain_at_db(f, rc_response(f), RC_FC) == pytest.approx(-3.0103, abs=0.005)
+    expected = -10 * math.log10(1 + (1e5 / RC_FC) ** 2)
+    assert measure.gain_at_db(f, rc_response(f), 1e5) == pytest.approx(expected, abs=1e-6)
+    with pytest.raises(ValueError):
+        measure.gain_at_db(f, rc_response(f), 2e9)
+
+
+# =============================================================================
+# Design response and passband error
+# =============================================================================
+
+FC = 200e6
+
+
+def test_design_response_cutoff_and_dc():
+    f = np.logspace(6, 9, 3001)
+    h = measure.design_response(f, FC)
+    assert measure.cutoff_hz(f, h) == pytest.approx(FC, rel=5e-3)
+    assert 20 * math.log10(abs(measure.design_response(1e3, FC))) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_design_response_zero_ripple_and_stopband():
+    f = np.linspace(0.01 * FC, 5 * FC, 50000)
+    gain_db = 20 * np.log10(np.abs(measure.design_response(f, FC)))
+
+    assert f[np.argmin(gain_db)] / FC == pytest.approx(2.40, abs=0.01)
+
+    passband = f < 0.75 * FC
+    assert gain_db[passband].max() - gain_db[passband].min() == pytest.approx(0.2, abs=0.01)
+
+    stopband = f >= 2.10 * FC
+    assert -gain_db[stopband].max() == pytest.approx(35.0, abs=0.2)
+
+
+def design_with_deviations(f, deviations_db):
+    gain_db = np.zeros_like(f)
+    for freq, deviation in deviations_db.items():
+        gain_db[np.argmin(np.abs(f - freq))] = deviation
+    return measure.design_response(f, FC) * 10 ** (gain_db / 20)
+
+
+@pytest.mark.parametrize("deviations_db", [
+    {10e6: +0.3, 100e6: -0.5},
+    {10e6: -0.3, 100e6: +0.5},
+    {10e6: +0.5, 100e6: -0.3},
+    {10e6: -0.5, 100e6: +0.3},
+])
+def test_passband_error_picks_the_worst(deviations_db):
+    f = np.logspace(5, 9, 401)
+    h = design_with_deviations(f, deviations_db)
+    assert measure.passband_error_db(f, h) == pytest.approx(0.5, abs=1e-6)
+
+
+def test_passband_error_ignores_out_of_band():
+    f = np.logspace(5, 9, 401)
+    h = design_with_deviations(f, {0.5e6: 2.0, 10e6: 0.1, 180e6: -3.0})
+    assert measure.passband_error_db(f, h) == pytest.approx(0.1, abs=1e-6)
+    assert measure.passband_error_db(f, measure.design_response(f, FC)) < 1e-9
+
+
+@pytest.mark.parametrize("deviations_db", [
+    {1e6: -0.7, 1.2e6: 0.2},
+    {150e6: 0.7, 140e6: -0.2},
+])
+def test_passband_error_includes_the_band_edges(deviations_db):
+    f = np.unique(np.concatenate((np.logspace(5, 9, 401), [150e6])))
+    h = design_with_deviations(f, deviations_db)
+    assert measure.passband_error_db(f, h) == pytest.approx(0.7, abs=1e-6)
+
+
+def test_passband_error_needs_the_whole_band():
+    f = np.logspace(6.5, 9, 201)
+    with pytest.raises(ValueError):
+        measure.passband_error_db(f, measure.design_response(f, FC))
+    f = np.logspace(5, 8, 201)
+    with pytest.raises(ValueError):
+        measure.passband_error_db(f, measure.design_response(f, FC))
+
+
+# =============================================================================
+# Noise
+# =============================================================================
+
+def test_white_noise_integrates_to_known_rms():
+    f = np.linspace(0.5e6, 200e6, 100)
+    density = np.full_like(f, 10e-9)
+    assert measure.integrated_noise_vrms(f, density, 1e6, 101e6) == pytest.approx(100e-6, rel=1e-9)
+
+
+def test_noise_outside_the_band_is_ignored():
+    f = np.linspace(0.5e6, 200.5e6, 101)
+    density = np.where(f < 150e6, 10e-9, 1e-6)
+    assert measure.integrated_noise_vrms(f, density, 1e6, 101e6) == pytest.approx(100e-6, rel=1e-9)
+
+
+def test_noise_band_edges_are_interpolated():
+    # density^2 rising linearly with f has an exact trapezoid integral
+    f = np.logspace(5.5, 8.5, 37)
+    density = np.sqrt(1e-24 * f)
+    expected = math.sqrt(1e-24 * (200e6 ** 2 - 1e6 ** 2) / 2)
+    assert measure.integrated_noise_vrms(f, density, 1e6, 200e6) == pytest.approx(expected, rel=1e-9)
+
+
+def test_rc_noise_against_analytic_and_ngspice():
+    f = np.logspace(6, 9, 301)
+    density = math.sqrt(4 * KT * R_OHM) * np.abs(rc_response(f))
+    arc = math.atan(1e9 / RC_FC) - math.atan(1e6 / RC_FC)
+    analytic = math.sqrt(4 * KT * R_OHM * RC_FC * arc)
+    assert measure.integrated_noise_vrms(f, density, 1e6, 1e9) == pytest.approx(analytic, rel=2e-3)
+
+    f, vectors = measure.read_wrdata(FIXTURES / "rc_noise.dat")
+    _, totals = measure.read_wrdata(FIXTURES / "rc_noise_total.dat")
+    measured = measure.integrated_noise_vrms(f, vectors["onoise_spectrum"], 1e6, 1e9)
+    assert measured == pytest.approx(totals["onoise_total"][0], rel=1e-2)
+
+
+def test_noise_fails_outside_the_sweep():
+    f = np.logspace(6, 9, 31)
+    density = np.full_like(f, 10e-9)
+    with pytest.raises(ValueError):
+        measure.integrated_noise_vrms(f, density, 0.5e6, 200e6)
+    with pytest.raises(ValueError):
+        measure.integrated_noise_vrms(f, density, 1e6, 2e9)
+    with pytest.raises(ValueError):
+        measure.integrated_noise_vrms(f, density, 200e6, 1e6)
+    with pytest.raises(ValueError):
+        measure.integrated_noise_vrms(f, -density, 1e6, 200e6)
+
+
+# =============================================================================
+# Supply power
+# =============================================================================
+
+def test_average_power_is_time_weighted():
+    # Dense steps early and sparse late, so a plain sample mean would be wrong
+    t = np.concatenate((np.linspace(0, 1e-6, 1001), np.linspace(2e-6, 10e-6, 9)))
+    vdda = np.full_like(t, 3.0)
+    idda = -(2e-3 + 1e-3 * t / 1e-6)
+    expected = 3.0 * 6.5e-3 + 1.2 * 1e-3
+    supplies = [(vdda, idda), (1.2, np.full_like(t, -1e-3))]
+    assert measure.average_power_w(t, supplies, 0.5e-6, 8.5e-6) == pytest.approx(expected, rel=1e-9)
+
+
+def test_average_power_sign_of_an_absorbing_source():
+    t = np.linspace(0, 1e-6, 11)
+    absorbing = [(3.0, np.full_like(t, 2e-3))]
+    assert measure.average_power_w(t, absorbing, 0, 1e-6) == pytest.approx(-6e-3)
+
+
+def test_average_power_ngspice_rc():
+    t, vectors = measure.read_wrdata(FIXTURES / "rc_tran.dat")
+    reactance = 1 / (2 * math.pi * 10e6 * C_FARAD)
+    expected = 0.5 * R_OHM / (R_OHM ** 2 + reactance ** 2)
+    supplies = [(vectors["v(in)"], vectors["i(v1)"])]
+    assert measure.average_power_w(t, supplies, 100e-9, 200e-9) == pytest.approx(expected, rel=1e-2)
+
+
+def test_average_power_rejects_bad_windows():
+    t = np.linspace(0, 1e-6, 11)
+    supplies = [(3.0, np.full_like(t, -1e-3))]
+    with pytest.raises(ValueError):
+        measure.average_power_w(t, supplies, 0.5e-6, 2e-6)
+    with pytest.raises(ValueError):
+        measure.average_power_w(t, supplies, 0.6e-6, 0.5e-6)
+    with pytest.raises(ValueError):
+        measure.average_power_w(t, [], 0, 1e-6)
+    with pytest.raises(ValueError):
+        measure.average_power_w(t, [(3.0, np.full(5, -1e-3))], 0, 1e-6)
