@@ -23,10 +23,10 @@ F_PASS      = 40e6
 F_STOP      = 500e6
 AMP_PASS    = 0.100        # 200 mVpp differential
 AMP_STOP    = 0.050
-T_RESET     = 40e-9
-T_ENABLE    = 120e-9
-T_SETTLE    = 150e-9       # after done, before the measurement window
-T_WINDOW    = 200e-9       # integer periods of 40 MHz and 500 MHz
+T_RESET     = 20e-9
+T_ENABLE    = 60e-9
+T_SETTLE    = 100e-9       # after done, before the measurement window
+T_WINDOW    = 100e-9       # integer periods of 40 MHz and 500 MHz
 T_STOP      = 4.0e-6       # done by 3.65 us leaves the settling time and the window
 MAX_STEP    = "25p"
 # reltol 1e-3 halves the run against 1e-4; over a 300 ns test the output
@@ -112,17 +112,16 @@ VEN  ensrc 0 pulse(0 {{vdd_logic}} {T_ENABLE} 0.5n 0.5n 1 2)
 REN  ensrc enable 100
 
 * two tones
-VSIG sig 0 dc 0 sin(0 {2*AMP_PASS} {F_PASS}) 
-VSTP stp 0 dc 0 sin(0 {2*AMP_STOP} {F_STOP})
-ESUM sigsum 0 sig 0 1
+VSIG sig stp dc 0 sin(0 {AMP_PASS} {F_PASS})
+VSTP stp 0   dc 0 sin(0 {AMP_STOP} {F_STOP})
 .control
 set wr_singlescale
 set wr_vecnames
 op
 echo "transient_bias = $&v(xtop.xcore.xgen.bias)"
-save v(inp) v(inn) v(outp) v(outn) v(done) v(error) v(enable) v(xtop.vqm) {' '.join(f'v(code{b})' for b in range(6))} i(vdda) i(vddl)
+save v(inp) v(inn) v(outp) v(outn) v(done) v(error) v(enable) v(xtop.vqm) v(lvco_clk) v(lkick) v(xtop.vf) {' '.join(f'v(code{b})' for b in range(6))} i(vdda) i(vddl)
 tran 50p {with_window} 0 {MAX_STEP}
-wrdata transient.dat v(inp) v(inn) v(outp) v(outn) v(done) v(error) v(enable) v(xtop.vqm) {' '.join(f'v(code{b})' for b in range(6))} i(vdda) i(vddl)
+wrdata transient.dat v(inp) v(inn) v(outp) v(outn) v(done) v(error) v(enable) v(xtop.vqm) v(lvco_clk) v(lkick) v(xtop.vf) {' '.join(f'v(code{b})' for b in range(6))} i(vdda) i(vddl)
 .endc
 .end
 """
@@ -227,7 +226,8 @@ def main():
     stop = start + T_WINDOW
     if stop > time[-1]:
         fail("no room for the measurement window after done")
-    window = (time >= start) & (time <= stop)
+    # a little more than the window; the measurements take its last periods
+    window = (time >= start - 2e-9) & (time <= stop)
     tw = time[window]
     vin = waves["v(inp)"][window] - waves["v(inn)"][window]
     vout = waves["v(outp)"][window] - waves["v(outn)"][window]

@@ -12,7 +12,7 @@ module logic_bench_tb;
     localparam real THRESHOLD    = 162.0;   // TARGET_COUNT + ROUND_OFFSET
     localparam int  DONE_CYCLE   = 91;
     localparam int  KICK_CYCLE   = 3;
-    localparam int  KICK_LENGTH  = 2;
+    localparam int  KICK_LENGTH  = 2 + 5;   // start kick, then one cycle before each later trial
     localparam int  TIMEOUT      = 200;
 
     // ------------------------------------------------------------------------

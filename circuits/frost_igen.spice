@@ -41,9 +41,10 @@ XMP2 vqm  gate vdda vdda sg13_hv_pmos w=80u l=1u ng=8
 XMP3 vqm  gate vdda vdda sg13_hv_pmos w=80u l=1u ng=8
 XMP4 vqm  gate vdda vdda sg13_hv_pmos w=80u l=1u ng=8
 
-* regulator: NMOS pair, the gate rises when rsense is above vq
+* regulator: NMOS pair, the gate rises when rsense is above vqm. It senses vqm
+* itself, not the Q buffer's copy, to keep that buffer's offset out of the loop.
 XMA1 da   rsense tail vss sg13_hv_nmos w=8u l=2u ng=2
-XMA2 gate vq   tail vss sg13_hv_nmos w=8u l=2u ng=2
+XMA2 gate vqm  tail vss sg13_hv_nmos w=8u l=2u ng=2
 XMA3 da   da   vdda vdda sg13_hv_pmos w=4u l=2u ng=2
 XMA4 gate da   vdda vdda sg13_hv_pmos w=4u l=2u ng=2
 XMAT tail bias vss vss sg13_hv_nmos w=4u l=2u ng=2

@@ -20,20 +20,20 @@ XGB  outn outp v2p v2n vf vq vss frost_gm
 XGD  v2p v2n outp outn vf vq vss frost_gm
 
 * C1 = 1.4401 units, less four cell outputs and two inputs
-XC1P v1p vss cap_cmim w=22.5u l=22.5u
-XC1N v1n vss cap_cmim w=22.5u l=22.5u
+XC1P v1p vss cap_cmim w=22.74u l=22.74u
+XC1N v1n vss cap_cmim w=22.74u l=22.74u
 
 * L2 = 1.3111 units, less two outputs and two inputs
-XC2P v2p vss cap_cmim w=23.1u l=23.1u
-XC2N v2n vss cap_cmim w=23.1u l=23.1u
+XC2P v2p vss cap_cmim w=23.34u l=23.34u
+XC2N v2n vss cap_cmim w=23.34u l=23.34u
 
 * C3 = 1.4401 units, less two outputs, two inputs and the 250 fF ADC load
-XC3P outp vss cap_cmim w=20.8u l=20.8u
-XC3N outn vss cap_cmim w=20.8u l=20.8u
+XC3P outp vss cap_cmim w=21.02u l=21.02u
+XC3N outn vss cap_cmim w=21.02u l=21.02u
 
 * bridging capacitor across L2, sets the zero at 2.40 fc
-XCBP v1p outp cap_cmim w=8.2u l=8.2u
-XCBN v1n outn cap_cmim w=8.2u l=8.2u
+XCBP v1p outp cap_cmim w=8.29u l=8.29u
+XCBN v1n outn cap_cmim w=8.29u l=8.29u
 
 * node wiring
 XW1P v1p  vss cparasitic c=10f

@@ -17,9 +17,11 @@ XCYN yn vss cap_cmim w=21.5u l=21.5u
 * kick: pulls xp down for two clocks so a noiseless start is not left to round-off
 XMK xp kick vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 
-* Q supply decoupling with series damping resistor for the amplitude loop
+* Q supply decoupling with series damping resistor for the amplitude loop. It
+* returns to vf, not to ground, so that vqm follows the search's steps of vf;
+* otherwise an upward step leaves the VCO damped and it dies within the window.
 XCQ  vqm qdamp cap_cmim w=40u l=40u
-XRQ  qdamp vss vss rppd w=1u l=7u b=0
+XRQ  qdamp vf vss rppd w=1u l=7u b=0
 
 * slicer: AC-coupled self-biased LV inverter, then a skewed inverter that rests low
 XCS   xp sin cap_cmim w=6u l=6u

@@ -111,3 +111,72 @@ The table lists the ten findings in the order they were raised.
        average by more than 1 mV or the 40 MHz gains by more than 0.3 dB.
      - calibrate at every corner
      - see README
+
+3. Review of the changed Q loop
+===============================
+
+The Q loop and the start-up were changed while building (design notes,
+sections 1.4 and 1.5): the replica is split into two halves at +Vd and -Vd
+from a string on VF, and the kick returns VQM to VF instead of lifting it.
+The changed plan was reviewed again in the same way, from the specification
+and the changed plan alone. The table lists its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Passes
+   * - 11
+     - A regulator offset of -3 mV, a Q buffer offset of -2 mV and the
+       mirror 1% low take 14.3 uA of a 16.7 uA amplitude term, so the VCO
+       falls to 0.18 Vpp or stops. The limits referred to the replica supply
+       are about -5 mV (150 mVpp) and +10 mV (800 mVpp).
+     - fatal
+     - The regulator now senses VQM itself, which takes the Q buffer's offset
+       out of the loop. An offset budget of 3 mV at 3 sigma, a mirror within
+       0.3% and a longer mismatch sweep are not done yet.
+     - vco_starts_mismatch
+     - open
+   * - 12
+     - An upward step of VF by 16 LSB (+0.229 V, code 32 to 48) leaves VQM
+       0.2 V below the lossless point. The amplitude decays with a 3 ns time
+       constant and the VCO is dead for the window, so the count reads below
+       32 and error is set. A standalone run at tt showed the VCO dead for
+       400 ns after such a step.
+     - fatal
+     - The VQM capacitor's damping resistor returns to VF, and the search
+       asserts kick for one cycle at the start of every later trial, which
+       returns VQM to VF.
+     - calibrate at every corner, logic_bench kick count
+     - see README
+   * - 13
+     - No bench runs the VQM and amplitude loop through code steps, so
+       findings 11 and 12 pass the short benches unseen.
+     - serious
+     - A vco_step bench with code steps 32 to 48, 48 to 56 and the largest
+       upward step at the slow, hot and fast corners.
+     - not built
+     - open
+   * - 14
+     - The amplitude is 5.66 Vd differential, 0.40 to 0.59 Vpp with Vd in
+       proportion to VF under a square law, not the 0.5 to 0.9 Vpp first
+       stated. At 800 mVpp the amplitude term of the cutoff budget is 1.07%
+       and the total 5.27%.
+     - serious
+     - State the amplitude from the vco_start runs, and hold the budget term
+       at the amplitude that the offset budget allows.
+     - vco_starts, cutoff
+     - open
+   * - 15
+     - The common-mode nodes add a Q inverter each on VQ and four main
+       inverters and a string on VF, about 0.76 mA that the loop benches and
+       the power budget leave out.
+     - minor
+     - Add these loads to qbuf_loop and fbuf_loop.
+     - qbuf_phase_margin, fbuf_phase_margin
+     - open

@@ -128,7 +128,8 @@ module frost_search #(
                         timer <= timer - 4'd1;
                     end
 
-                SETTLING:
+                SETTLING: begin
+                    kick <= 1'b0;
                     if (timer == 0) begin
                         state <= COUNTING;
                         gate  <= 1'b1;
@@ -136,6 +137,7 @@ module frost_search #(
                     end else begin
                         timer <= timer - 4'd1;
                     end
+                end
 
                 COUNTING:
                     if (timer == 0) begin
@@ -159,7 +161,12 @@ module frost_search #(
                         state <= FINISHED;
                         done  <= 1'b1;
                     end else begin
+                        // Each later trial opens with a one-cycle kick, which
+                        // returns the master Q supply to vf. A step of vf up
+                        // by 16 LSB otherwise leaves the VCO damped and dead
+                        // for the whole window.
                         state               <= SETTLING;
+                        kick                <= 1'b1;
                         code[bit_index - 1] <= 1'b1;
                         bit_index           <= bit_index - 3'd1;
                         clear               <= 1'b1;
