@@ -6,6 +6,7 @@
 .ac and .noise at the code found, and prints the calibrate figures."""
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -166,6 +167,11 @@ wrdata noise.dat onoise_spectrum
 """
 
 
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
@@ -187,17 +193,6 @@ def echoed(log, name):
     fail(f"{name} missing from the ngspice log")
 
 
-def first_rise(t, v, level, after=0.0):
-    above = (v > level) & (t > after)
-    if not above.any():
-        return None
-    index = int(np.argmax(above))
-    if index == 0:
-        return float(t[0])
-    t0, t1, v0, v1 = t[index - 1], t[index], v[index - 1], v[index]
-    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
-
-
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -209,10 +204,11 @@ def main():
 
     # transient with the logic acting
     log = run(folder, "transient", transient_deck(env))
+    cpu_transient = child_cpu_seconds()
     time, waves = measure.read_wrdata(folder / "transient.dat")
     half = vdd_logic / 2
-    t_enable = first_rise(time, waves["v(enable)"], half)
-    t_done = first_rise(time, waves["v(done)"], half, after=t_enable or 0.0)
+    t_enable = measure.first_rise(time, waves["v(enable)"], half)
+    t_done = measure.first_rise(time, waves["v(done)"], half, after=t_enable or 0.0)
     if t_enable is None:
         fail("enable never rose")
     if t_done is None:
@@ -241,6 +237,7 @@ def main():
 
     # held state at the found code
     held_log = run(folder, "held", held_deck(env, code, vqm))
+    cpu_held = child_cpu_seconds() - cpu_transient
     frequency, ac = measure.read_wrdata(folder / "ac.dat")
     response = ac["v(outp,outn)"] if "v(outp,outn)" in ac else next(iter(ac.values()))
     cutoff = measure.cutoff_hz(frequency, response)
@@ -266,6 +263,8 @@ def main():
         "gain_40mhz_held_db": gain_held,
         "dc_bias_transient_v": echoed(log, "transient_bias"),
         "dc_bias_held_v":    echoed(held_log, "held_bias"),
+        "cpu_transient_s":   cpu_transient,
+        "cpu_held_s":        cpu_held,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

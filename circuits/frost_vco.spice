@@ -14,14 +14,16 @@ XCXN xn vss cap_cmim w=20.5u l=20.5u
 XCYP yp vss cap_cmim w=21.5u l=21.5u
 XCYN yn vss cap_cmim w=21.5u l=21.5u
 
-* kick: pulls xp down for two clocks so a noiseless start is not left to round-off
-XMK xp kick vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+* kick: a few uA pull xp off balance, so a noiseless start is not left to
+* round-off. It is kept weak because every trial of the search kicks, and a
+* stronger pull stopped the running VCO for 50 ns after each kick.
+XMK xp kick vss vss sg13_hv_nmos w=0.5u l=2u ng=1
 
 * Q supply decoupling with series damping resistor for the amplitude loop. It
 * returns to vf, not to ground, so that vqm follows the search's steps of vf;
 * otherwise an upward step leaves the VCO damped and it dies within the window.
 XCQ  vqm qdamp cap_cmim w=40u l=40u
-XRQ  qdamp vf vss rppd w=1u l=7u b=0
+XRQ  qdamp vf vss rppd w=1u l=14u b=0
 
 * slicer: AC-coupled self-biased LV inverter, then a skewed inverter that rests low
 XCS   xp sin cap_cmim w=6u l=6u

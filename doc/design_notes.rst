@@ -62,6 +62,28 @@ the kick.
 The first vco_start run at tt (schematic) gave 530 mVpp at code 0 and 876 mVpp
 at code 63, against at most 800 mVpp. Vd was cut from 100 mV to 85 mV.
 
+1.7 VCO dead after an upward step of VF
+---------------------------------------
+
+The first calibrate run at tt (schematic) ended at code 31 with error set.
+After an upward step of VF the lossless point rises at once, while vqm only
+follows through the amplitude loop, so the VCO is damped and its amplitude
+falls to microvolts. A standalone run showed the VCO dead for 400 ns after a
+step of 16 LSB, and a window that sees no edges reads as too slow. The search
+now kicks for one cycle at the start of every later trial, which returns vqm
+to vf, and the VQM capacitor's damping resistor returns to vf instead of
+ground.
+
+1.8 Counts low after each kick
+------------------------------
+
+With the per-trial kick the second calibrate run at tt ended at code 31
+again, with no error but a cutoff of 206 MHz. The saved vco_clk showed a gap
+of 83 ns after each kick, so each window lost about 20 of its 160 edges. The
+2 um device that pulls xp off balance stopped the running VCO. It is now
+0.5 um by 2 um, a few microamps, which still starts a VCO at rest and leaves
+a gap of 29 ns that ends before the window opens.
+
 2. Departures from the plan
 ===========================
 
@@ -69,3 +91,10 @@ The replica offset Vd is taken from a string on VF, centred on the replica's
 common-mode node, and not from vb. The string keeps the two halves
 symmetric about a node that moves with VF, which a fraction of vb can't do
 without an amplifier. The amplitude then grows with VF.
+
+The search takes 91 clock cycles, not 85, because each trial needs one cycle
+after its window closes to read the count before the next code is set. Done
+comes 3.67 us after enable in the calibrate run at tt.
+
+The kick, beyond the two cycles after enable, is also asserted for the first
+settle cycle of each later trial (design note 1.7).

@@ -348,3 +348,23 @@ def sliding_mean(t, v, width, step=1e-9):
     ends = np.arange(t[0] + width, t[-1] + 1e-15, step)
     integral = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
     return ends, (np.interp(ends, t, integral) - np.interp(ends - width, t, integral)) / width
+
+
+# =============================================================================
+# Logic edges
+# =============================================================================
+
+def first_rise(t, v, level, after=0.0):
+    """Time at which v first rises through level after the given time.
+
+    Returns None when it never does."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 2 or t.size != v.size or np.any(np.diff(t) <= 0):
+        raise ValueError("time and values do not form a record")
+    crossing = np.flatnonzero((v[1:] >= level) & (v[:-1] < level) & (t[1:] > after))
+    if crossing.size == 0:
+        return None
+    index = crossing[0]
+    t0, t1, v0, v1 = t[index], t[index + 1], v[index], v[index + 1]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))

@@ -399,3 +399,63 @@ def test_average_power_rejects_bad_windows():
         measure.average_power_w(t, [], 0, 1e-6)
     with pytest.raises(ValueError):
         measure.average_power_w(t, [(3.0, np.full(5, -1e-3))], 0, 1e-6)
+
+
+# =============================================================================
+# first_rise, sliding windows and settling
+# =============================================================================
+
+def test_first_rise_interpolates_the_rising_edge():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 0.0, 1.2, 1.2, 0.0])
+    assert measure.first_rise(t, v, 0.6) == pytest.approx(1.5)
+    assert measure.first_rise(t, v, 0.3) == pytest.approx(1.25)
+
+
+def test_first_rise_ignores_falling_edges_and_respects_after():
+    t = np.arange(8.0)
+    v = np.array([1.2, 0.0, 0.0, 1.2, 1.2, 0.0, 1.2, 1.2])
+    assert measure.first_rise(t, v, 0.6) == pytest.approx(2.5)
+    assert measure.first_rise(t, v, 0.6, after=4.0) == pytest.approx(5.5)
+    assert measure.first_rise(t, v, 0.6, after=7.0) is None
+
+
+def test_first_rise_rejects_a_garbled_record():
+    with pytest.raises(ValueError):
+        measure.first_rise([0.0, 0.0, 1.0], [0.0, 1.0, 1.0], 0.5)
+    with pytest.raises(ValueError):
+        measure.first_rise([0.0, 1.0], [0.0], 0.5)
+
+
+def test_sliding_peak_to_peak_of_a_sine():
+    t = np.linspace(0.0, 100e-9, 20001)
+    v = 0.3 * np.sin(2 * np.pi * 200e6 * t)
+    ends, swing = measure.sliding_peak_to_peak(t, v, 10e-9)
+    assert np.all(np.abs(swing - 0.6) < 0.002)
+
+
+def test_sliding_mean_of_a_ramp():
+    t = np.linspace(0.0, 100e-9, 1001)
+    ends, mean = measure.sliding_mean(t, 2.0 + 1e7 * t, 10e-9)
+    assert mean[0] == pytest.approx(2.0 + 1e7 * 5e-9)
+    assert mean[-1] == pytest.approx(2.0 + 1e7 * 95e-9, rel=1e-3)
+
+
+def test_settle_time_known_exponential():
+    t = np.linspace(0.0, 1e-6, 100001)
+    y = 2.2 + 0.1 * np.exp(-t / 40e-9)
+    settled = measure.settle_time(t, y, 2.2, 5e-3, 0.0)
+    assert settled == pytest.approx(40e-9 * np.log(20), rel=1e-3)
+
+
+def test_settle_time_from_below_and_above():
+    t = np.linspace(0.0, 1e-6, 10001)
+    above = measure.settle_time(t, 2.2 + 0.1 * np.exp(-t / 40e-9), 2.2, 5e-3, 0.0)
+    below = measure.settle_time(t, 2.2 - 0.1 * np.exp(-t / 80e-9), 2.2, 5e-3, 0.0)
+    assert below == pytest.approx(2 * above, rel=1e-2)
+
+
+def test_settle_time_fails_when_never_settled():
+    t = np.linspace(0.0, 1e-6, 1001)
+    with pytest.raises(ValueError):
+        measure.settle_time(t, 2.2 + 0.1 * np.exp(-t / 1e-6), 2.2, 5e-3, 0.0)
