@@ -28,7 +28,7 @@ T_RESET     = 20e-9
 T_ENABLE    = 60e-9
 T_SETTLE    = 100e-9       # after done, before the measurement window
 T_WINDOW    = 100e-9       # integer periods of 40 MHz and 500 MHz
-T_STOP      = 4.0e-6       # done by 3.65 us leaves the settling time and the window
+T_STOP      = 4.2e-6       # done by 3.95 us leaves the settling time and the window
 MAX_STEP    = "25p"
 # reltol 1e-3 halves the run against 1e-4; over a 300 ns test the output
 # moved by 4 mV of a 200 mVpp tone, with the 25 ps step kept

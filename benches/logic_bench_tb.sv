@@ -10,9 +10,9 @@ module logic_bench_tb;
     localparam real WINDOW       = 400.0;   // ns
     localparam real TARGET_MHZ   = 200.0;
     localparam real THRESHOLD    = 162.0;   // TARGET_COUNT + ROUND_OFFSET
-    localparam int  DONE_CYCLE   = 91;
+    localparam int  DONE_CYCLE   = 97;
     localparam int  KICK_CYCLE   = 3;
-    localparam int  KICK_LENGTH  = 2 + 5;   // start kick, then one cycle before each later trial
+    localparam int  KICK_LENGTH  = 2 + 5 * 2;   // start kick, then two cycles opening each later trial
     localparam int  TIMEOUT      = 200;
 
     // ------------------------------------------------------------------------

@@ -5,7 +5,8 @@
 module frost_search #(
     parameter int KICK_CYCLES   = 2,
     parameter int WAIT_CYCLES   = 8,
-    parameter int SETTLE_CYCLES = 2,
+    parameter int SETTLE_CYCLES = 3,
+    parameter int TRIAL_KICKS   = 2,   // kick cycles opening each later trial
     parameter int COUNT_CYCLES  = 10,
     parameter int TARGET_COUNT  = 160,   // 200 MHz, both edges, 400 ns
     // Half of the largest DAC step (2.6 %, 4.2 counts) is added to the target, so
@@ -128,16 +129,17 @@ module frost_search #(
                         timer <= timer - 4'd1;
                     end
 
-                SETTLING: begin
-                    kick <= 1'b0;
+                SETTLING:
                     if (timer == 0) begin
                         state <= COUNTING;
+                        kick  <= 1'b0;
                         gate  <= 1'b1;
                         timer <= 4'(COUNT_CYCLES - 1);
                     end else begin
+                        if (timer == 4'(SETTLE_CYCLES - TRIAL_KICKS))
+                            kick <= 1'b0;
                         timer <= timer - 4'd1;
                     end
-                end
 
                 COUNTING:
                     if (timer == 0) begin
@@ -161,10 +163,10 @@ module frost_search #(
                         state <= FINISHED;
                         done  <= 1'b1;
                     end else begin
-                        // Each later trial opens with a one-cycle kick, which
-                        // returns the master Q supply to vf. A step of vf up
-                        // by 16 LSB otherwise leaves the VCO damped and dead
-                        // for the whole window.
+                        // Each later trial opens with a kick, which holds the
+                        // master Q supply at vf while vf settles. A step of vf
+                        // up by 16 LSB otherwise leaves the VCO damped and
+                        // dead for the whole window.
                         state               <= SETTLING;
                         kick                <= 1'b1;
                         code[bit_index - 1] <= 1'b1;
