@@ -18,11 +18,12 @@ XMP4 outp outp vf  vf  sg13_hv_pmos w=12u l=0.45u ng=4
 XMN5 outn outn vss vss sg13_hv_nmos w=4u  l=0.45u ng=2
 XMP5 outn outn vf  vf  sg13_hv_pmos w=12u l=0.45u ng=4
 
-* negative conductance, wider than Inv4 to cancel the output conductances at vq = vf
-XMN3 outn outp vss vss sg13_hv_nmos w=4.24u l=0.45u ng=2
-XMP3 outn outp vq  vq  sg13_hv_pmos w=12.72u l=0.45u ng=4
-XMN6 outp outn vss vss sg13_hv_nmos w=4.24u l=0.45u ng=2
-XMP6 outp outn vq  vq  sg13_hv_pmos w=12.72u l=0.45u ng=4
+* negative conductance, 12% wider than Inv4, so the lossless point sits 20 to
+* 60 mV below vf and a kick that returns vq to vf leaves the VCO growing
+XMN3 outn outp vss vss sg13_hv_nmos w=4.48u l=0.45u ng=2
+XMP3 outn outp vq  vq  sg13_hv_pmos w=13.44u l=0.45u ng=4
+XMN6 outp outn vss vss sg13_hv_nmos w=4.48u l=0.45u ng=2
+XMP6 outp outn vq  vq  sg13_hv_pmos w=13.44u l=0.45u ng=4
 
 * local wiring
 XCWP outp vss cparasitic c=8f

@@ -9,8 +9,8 @@ XMCN1 cmr cmr vss vss sg13_hv_nmos w=4u    l=0.45u ng=2
 XMCP1 cmr cmr vf  vf  sg13_hv_pmos w=12u   l=0.45u ng=4
 XMCN2 cmr cmr vss vss sg13_hv_nmos w=4u    l=0.45u ng=2
 XMCP2 cmr cmr vf  vf  sg13_hv_pmos w=12u   l=0.45u ng=4
-XMCN3 cmr cmr vss vss sg13_hv_nmos w=4.24u l=0.45u ng=2
-XMCP3 cmr cmr vq  vq  sg13_hv_pmos w=12.72u l=0.45u ng=4
+XMCN3 cmr cmr vss vss sg13_hv_nmos w=4.48u l=0.45u ng=2
+XMCP3 cmr cmr vq  vq  sg13_hv_pmos w=13.44u l=0.45u ng=4
 
 * Vd string: 10 uA through 2 x 8.4 kohm centred on the resting common mode puts
 * the two replica halves 85 mV above and below it
@@ -21,18 +21,18 @@ XRDB rlo  vss vss rppd w=0.5u l=30u b=5
 
 * replica of Inv3 split in two halves at +Vd and -Vd, so the extra current
 * is the curvature term alone, as in the VCO (amplitude sqrt(2) Vd)
-XMRNH rout rhi vss  vss  sg13_hv_nmos w=2.12u l=0.45u ng=1
-XMRPH rout rhi rsup rsup sg13_hv_pmos w=6.36u l=0.45u ng=2
-XMRNL rout rlo vss  vss  sg13_hv_nmos w=2.12u l=0.45u ng=1
-XMRPL rout rlo rsup rsup sg13_hv_pmos w=6.36u l=0.45u ng=2
+XMRNH rout rhi vss  vss  sg13_hv_nmos w=2.24u l=0.45u ng=1
+XMRPH rout rhi rsup rsup sg13_hv_pmos w=6.72u l=0.45u ng=2
+XMRNL rout rlo vss  vss  sg13_hv_nmos w=2.24u l=0.45u ng=1
+XMRPL rout rlo rsup rsup sg13_hv_pmos w=6.72u l=0.45u ng=2
 
 * replica output held like a VCO node
 XMHN1 rout rout vss vss sg13_hv_nmos w=4u    l=0.45u ng=2
 XMHP1 rout rout vf  vf  sg13_hv_pmos w=12u   l=0.45u ng=4
 XMHN2 rout rout vss vss sg13_hv_nmos w=4u    l=0.45u ng=2
 XMHP2 rout rout vf  vf  sg13_hv_pmos w=12u   l=0.45u ng=4
-XMHN3 rout rout vss vss sg13_hv_nmos w=4.24u l=0.45u ng=2
-XMHP3 rout rout vq  vq  sg13_hv_pmos w=12.72u l=0.45u ng=4
+XMHN3 rout rout vss vss sg13_hv_nmos w=4.48u l=0.45u ng=2
+XMHP3 rout rout vq  vq  sg13_hv_pmos w=13.44u l=0.45u ng=4
 
 * pass device and the four mirror devices, long and drain-matched
 XMP0 rsup gate vdda vdda sg13_hv_pmos w=80u l=1u ng=8

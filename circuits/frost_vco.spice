@@ -25,15 +25,20 @@ XMK xp kick vss vss sg13_hv_nmos w=0.5u l=2u ng=1
 XCQ  vqm qdamp cap_cmim w=40u l=40u
 XRQ  qdamp vf vss rppd w=1u l=14u b=0
 
-* slicer: AC-coupled self-biased LV inverter, then a skewed inverter that rests low
+* slicer: AC-coupled self-biased LV inverter, a second equal inverter for
+* gain, then a skewed inverter whose trip point sits below the others', so the
+* output rests high with no oscillation. Two stages of gain before the skew
+* keep a 0.4 Vpp VCO toggling it at vddl = 1.08 V, slow and cold.
 XCS   xp sin cap_cmim w=6u l=6u
 XRS   sin smid vss rppd w=0.5u l=97u b=15
-XMS1N smid sin vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
-XMS1P smid sin vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1
-XMS2N sout smid vss  vss  sg13_lv_nmos w=2u    l=0.13u ng=1
-XMS2P sout smid vddl vddl sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMS3N vco_clk sout vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
-XMS3P vco_clk sout vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1
+XMS1N smid sin vss  vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+XMS1P smid sin vddl vddl sg13_lv_pmos w=2u   l=0.13u ng=1
+XMS2N sgain smid vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
+XMS2P sgain smid vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1
+XMS3N sout sgain vss  vss  sg13_lv_nmos w=2u   l=0.13u ng=1
+XMS3P sout sgain vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMS4N vco_clk sout vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
+XMS4P vco_clk sout vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1
 
 * equal dummy load on xn
 XCD   xn dn cap_cmim w=6u l=6u

@@ -84,6 +84,18 @@ of 83 ns after each kick, so each window lost about 20 of its 160 edges. The
 0.5 um by 2 um, a few microamps, which still starts a VCO at rest and leaves
 a gap of 29 ns that ends before the window opens.
 
+1.9 Late-start flag after each kick
+-----------------------------------
+
+With the weaker unbalance the third calibrate run at tt ended at code 29 and
+a cutoff of 201.6 MHz, but with error set. The VF step that comes with each
+trial settles for 30 to 60 ns, longer than the one-cycle kick, so vqm lagged
+the lossless point again after the kick and the VCO paused for 29 to 67 ns.
+That pause fell between the count's clear and the window, where the search
+looks for edges to rule out a late start. The kick now lasts two cycles,
+which covers the DAC's settling, and a third settle cycle follows it before
+the window opens.
+
 2. Departures from the plan
 ===========================
 
@@ -92,9 +104,9 @@ common-mode node, and not from vb. The string keeps the two halves
 symmetric about a node that moves with VF, which a fraction of vb can't do
 without an amplifier. The amplitude then grows with VF.
 
-The search takes 91 clock cycles, not 85, because each trial needs one cycle
-after its window closes to read the count before the next code is set. Done
-comes 3.67 us after enable in the calibrate run at tt.
+The search takes 97 clock cycles, not 85. Each trial needs one cycle after
+its window closes to read the count before the next code is set, and each
+trial settles for three cycles instead of two (design note 1.9).
 
 The kick, beyond the two cycles after enable, is also asserted for the first
-settle cycle of each later trial (design note 1.7).
+two settle cycles of each later trial (design notes 1.7 and 1.9).
