@@ -12,11 +12,11 @@ XMCP2 cmr cmr vf  vf  sg13_hv_pmos w=12u   l=0.45u ng=4
 XMCN3 cmr cmr vss vss sg13_hv_nmos w=4.48u l=0.45u ng=2
 XMCP3 cmr cmr vq  vq  sg13_hv_pmos w=13.44u l=0.45u ng=4
 
-* Vd string: 10 uA through 2 x 8.4 kohm centred on the resting common mode puts
-* the two replica halves 85 mV above and below it
+* Vd string: 10 uA through 2 x 6.3 kohm centred on the resting common mode puts
+* the two replica halves 65 mV above and below it
 XRDA vf   rhi vss rppd w=0.5u l=50u b=3
-XRDH rhi  cmr vss rppd w=0.5u l=16u b=0
-XRDL cmr  rlo vss rppd w=0.5u l=16u b=0
+XRDH rhi  cmr vss rppd w=0.5u l=12u b=0
+XRDL cmr  rlo vss rppd w=0.5u l=12u b=0
 XRDB rlo  vss vss rppd w=0.5u l=30u b=5
 
 * replica of Inv3 split in two halves at +Vd and -Vd, so the extra current

@@ -96,7 +96,76 @@ looks for edges to rule out a late start. The kick now lasts two cycles,
 which covers the DAC's settling, and a third settle cycle follows it before
 the window opens.
 
-2. Departures from the plan
+1.10 Slicer silent at the slow corner
+-------------------------------------
+
+The first whole sign-off run (schematic) ended the slow calibrate at code 63
+with error set, and no window saw an edge. A standalone run of the whole
+circuit at slow, code 32, showed the VCO at 0.56 Vpp and vco_clk still. At
+vddl = 1.08 V, slow and cold, one self-biased inverter did not swing its
+output past the skewed trip point of the next. The slicer now has a second,
+equal inverter before the skewed one, and vco_clk toggles at 0.4 Vpp there.
+
+1.11 VCO slow to restart after a kick at the fast corner
+--------------------------------------------------------
+
+In the same run the fast calibrate ended at code 24 (205.7 MHz) with error
+set, after pauses of 87 to 106 ns that followed each kick. At fast and
+100 C the lossless point sat 26 to 49 mV above vf, so each kick, which
+holds vqm at vf, damped the VCO for two cycles. Inv3 and Inv6 are now 12%
+wider than Inv4 and Inv5 (6% before), which puts the lossless point 36 to
+57 mV below vf at all three corners (standalone runs of the whole circuit),
+so the VCO grows during a kick instead of decaying.
+
+1.12 Start time at code 0 just over the row
+-------------------------------------------
+
+The vco_start bench starts from an operating point in which the VCO already
+runs at its rail amplitude, and at code 0 the amplitude loop rings for
+about 300 ns after the kick. The row allows 300 ns. The records so far are
+310 ns (damping resistor 2 kohm, tt), 302 ns (4 kohm, tt) and 401 ns (4 kohm,
+slow, first whole sign-off run).
+
+1.13 Code-63 amplitude over the row at the fast corner
+-----------------------------------------------------
+
+After the changes above, vco_start gave 990 mVpp at code 63 at the fast corner
+and 773 mVpp at tt (schematic), against at most 800 mVpp, because the
+regulator's offset adds to the replica's term. Vd was cut from 85 mV to
+65 mV. The amplitude at code 0 falls with it, to an estimated 320 to
+360 mVpp.
+
+2. Calibrate run time
+=====================
+
+The calibrate transient runs to 4.2 us with ngspice options method=gear
+reltol=1e-3 and a maximum step of 25 ps, and saves 20 nodes. Against
+reltol=1e-4 it runs in half the time, and over a 300 ns comparison the output
+moved by 4 mV of a 200 mVpp tone. In the first whole sign-off run, with
+eight calibrate runs sharing eight cores, the transient took the CPU times
+below. Each held-state deck took 5 to 8 s more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Transient CPU time
+   * - tt
+     - 1258 s
+   * - slow
+     - 1359 s
+   * - fast
+     - 1334 s
+   * - slow at 100 C
+     - 1152 s
+   * - tt, mismatch samples 1 to 3
+     - 1230 to 1243 s
+
+This is over the 20 minutes aimed at. A 300 ns piece of the same deck took
+73 s alone, which puts a lone run near 17 minutes, so most of the excess
+comes from sharing the machine.
+
+3. Departures from the plan
 ===========================
 
 The replica offset Vd is taken from a string on VF, centred on the replica's
@@ -110,3 +179,10 @@ trial settles for three cycles instead of two (design note 1.9).
 
 The kick, beyond the two cycles after enable, is also asserted for the first
 two settle cycles of each later trial (design notes 1.7 and 1.9).
+
+Inv3 and Inv6 are 12% wider than Inv4 and Inv5, so the lossless point lies
+36 to 57 mV below VF rather than at VF (design note 1.11). The slave's Q
+supply is a copy of the master's, so the slave follows it.
+
+The slicer has three inverters ahead of its output buffer instead of two
+(design note 1.10).
