@@ -160,6 +160,12 @@ below. Each held-state deck took 5 to 8 s more.
      - 1152 s
    * - tt, mismatch samples 1 to 3
      - 1230 to 1243 s
+   * - tt, later round with eight runs sharing the machine
+     - 1627 s
+   * - slow, later round
+     - 1853 s
+   * - fast, later round
+     - 1679 s
 
 This is over the 20 minutes aimed at. A 300 ns piece of the same deck took
 73 s alone, which puts a lone run near 17 minutes, so most of the excess

@@ -9,7 +9,7 @@ The plan was reviewed before any design work, from the specification and
 the plan alone, by working concrete cases through it. Each finding below has
 the case that failed, its severity, the fix now in the design, and the run
 that covers it. The last column says whether that run passes at the time of
-writing, from the schematic runs named in the README.
+writing, from the schematic runs named in the README and the design notes.
 
 2. Findings
 ===========
@@ -52,7 +52,7 @@ The table lists the ten findings in the order they were raised.
      - The search asserts kick for two cycles after enable. Kick unbalances
        one master integrator through a small kit MOS and sets VQM.
      - vco_start_time at every corner, from a plain operating point
-     - tt yes
+     - tt and fast yes, slow open
    * - 4
      - Replica current sensed by a diode PMOS: the replica supply sits at
        VDDA - Vsg (2.1 V against 2.5 V needed at slow), and an NMOS sense
@@ -69,7 +69,7 @@ The table lists the ten findings in the order they were raised.
      - A count below 32 sets error, both edges are counted and the counters
        are cleared from the clk domain.
      - logic_bench dead and late VCO cases, calibrate
-     - see README
+     - yes
    * - 6
      - ss at 100 C needs VF of 2.75 to 2.95 V, above the 2.70 V top, so the
        code rails at 111111 with fc near 170 to 194 MHz.
@@ -93,7 +93,7 @@ The table lists the ten findings in the order they were raised.
      - Both edges counted, target offset by half a DAC step, master nodes
        padded, larger main inverters, fixed terms added linearly (4.8%).
      - cutoff at every corner, cutoff_mismatch
-     - see README
+     - cutoff yes at tt, slow and fast
    * - 9
      - Calibrate run time not measured: a forced 10 ps step makes the 3.9 us
        transient take 61 minutes.
@@ -101,7 +101,7 @@ The table lists the ten findings in the order they were raised.
      - Run time measured with the first whole circuit and kept under 20
        minutes by an explicit maximum step and few saved nodes.
      - calibrate run time, recorded in the design notes
-     - see design notes
+     - no, 20 to 31 CPU minutes on a shared machine
    * - 10
      - Held state not checked: the transient and held gains at 40 MHz were
        only printed, and a 0.1 V error in the held VQM moves that gain by only
@@ -110,7 +110,7 @@ The table lists the ten findings in the order they were raised.
      - calibrate exits non-zero if the held VQM differs from its transient
        average by more than 1 mV or the 40 MHz gains by more than 0.3 dB.
      - calibrate at every corner
-     - see README
+     - yes at tt, slow and fast
 
 3. Review of the changed Q loop
 ===============================
@@ -153,7 +153,7 @@ and the changed plan alone. The table lists its findings.
        asserts kick for one cycle at the start of every later trial, which
        returns VQM to VF.
      - calibrate at every corner, logic_bench kick count
-     - see README
+     - yes at tt, slow and fast
    * - 13
      - No bench runs the VQM and amplitude loop through code steps, so
        findings 11 and 12 pass the short benches unseen.
