@@ -298,16 +298,21 @@ def average_power_w(t, currents_and_volts, t_start, t_stop):
 # Start-up and settling
 # =============================================================================
 
-def sliding_peak_to_peak(t, v, width, step=1e-9):
-    """Peak-to-peak of v in windows of the given width, ending every step.
-
-    Returns (window end times, peak-to-peak values)."""
+def _windowed_record(t, v, width):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.size < 2 or t.size != v.size or np.any(np.diff(t) <= 0):
         raise ValueError("time and values do not form a record")
     if width <= 0 or t[-1] - t[0] < width:
         raise ValueError("record shorter than one window")
+    return t, v
+
+
+def sliding_peak_to_peak(t, v, width, step=1e-9):
+    """Peak-to-peak of v in windows of the given width, ending every step.
+
+    Returns (window end times, peak-to-peak values)."""
+    t, v = _windowed_record(t, v, width)
     grid = np.arange(t[0], t[-1], width / POINTS_PER_PERIOD)
     samples = np.interp(grid, t, v)
     per_window = POINTS_PER_PERIOD
@@ -339,12 +344,7 @@ def settle_time(t, y, final, tolerance, t_start):
 
 def sliding_mean(t, v, width, step=1e-9):
     """Mean of v over windows of the given width, ending every step."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.size < 2 or t.size != v.size or np.any(np.diff(t) <= 0):
-        raise ValueError("time and values do not form a record")
-    if width <= 0 or t[-1] - t[0] < width:
-        raise ValueError("record shorter than one window")
+    t, v = _windowed_record(t, v, width)
     ends = np.arange(t[0] + width, t[-1] + 1e-15, step)
     integral = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
     return ends, (np.interp(ends, t, integral) - np.interp(ends - width, t, integral)) / width
