@@ -459,3 +459,11 @@ def test_settle_time_fails_when_never_settled():
     t = np.linspace(0.0, 1e-6, 1001)
     with pytest.raises(ValueError):
         measure.settle_time(t, 2.2 + 0.1 * np.exp(-t / 1e-6), 2.2, 5e-3, 0.0)
+
+
+def test_sliding_windows_reject_a_short_or_garbled_record():
+    t = np.linspace(0.0, 5e-9, 11)
+    with pytest.raises(ValueError):
+        measure.sliding_peak_to_peak(t, np.zeros(11), 10e-9)
+    with pytest.raises(ValueError):
+        measure.sliding_mean(t, np.zeros(10), 1e-9)
