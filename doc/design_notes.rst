@@ -135,6 +135,17 @@ regulator's offset adds to the replica's term. Vd was cut from 85 mV to
 65 mV. The amplitude at code 0 falls with it, to an estimated 320 to
 360 mVpp.
 
+1.14 A mismatch sample rails at code 63
+---------------------------------------
+
+In the whole sign-off runs one of the four fixed-seed samples at tt ended at
+code 63 with no error set (253.1 MHz in the first run, 249.9 MHz after the
+slicer and Inv3 changes), while the other three landed between 198.8 and
+202.8 MHz. Its master read slow at every trial. The same sample family shows
+a VCO amplitude that is still ringing at the end of the vco_start record. The
+cause is taken to be the regulator and mirror offsets against the amplitude
+term (review finding 11), which is not yet mended.
+
 2. Calibrate run time
 =====================
 
