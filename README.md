@@ -30,11 +30,38 @@ The signal path is the bottom row. The two tuning loops sit above it.
 
 ## 2. Results
 
-The table gives each figure with the run that made it. All come from the
-schematic (no block is drawn yet), through `signoff sim` on one corner, as
-listed. Open rows and parts are listed in signoff/pending.
+The table below gives the figures of the sign-off run made by `.ci/run` on a
+clean clone of commit b0275b8 (the circuits as committed now), from the
+schematic of every block, since no block is drawn yet. Each figure comes from
+the bench named in the limits file: calibrate (transient with the search
+logic acting, then held-state .ac and .noise at the code found), vco_start
+and the three loop benches. Power is judged at tt alone and the last column
+is the slow corner at 100 C, where the code rails (design review, finding 6).
 
-RESULTS_TABLE
+| Figure | Unit | tt | slow | fast | slow at 100 C |
+|---|---|---|---|---|---|
+| Rejection, 40 MHz against 500 MHz | dB | 48.2 | 47.5 | 49.3 | 41.4 |
+| Cutoff after calibration | MHz | 200.4 | 201.3 | 199.3 | 189.3 |
+| Code found |  | 29 | 45 | 22 | 63 |
+| Calibration time | us | 3.91 | 3.91 | 3.91 | 3.91 |
+| Passband error, 1 to 150 MHz | dB | 0.17 | 0.20 | 0.06 | 0.07 |
+| THD, 200 mVpp at 40 MHz | dBc | -54.3 | -56.9 | -51.9 | -59.6 |
+| Output noise, 1 to 200 MHz | uVrms | 236 | 221 | 277 | 276 |
+| Power, both supplies | mW | 34.1 | 35.0 | 40.4 | 46.1 |
+| VCO amplitude, codes 0 and 63 | mVpp | 393 to 536 | 368 to 470 | 498 to 810 | |
+| VCO start time | ns | 295 to 409 | 491 to 505 | 260 to 278 | |
+| Q supply settling | ns | 205 to 370 | 401 to 518 | 215 to 256 | |
+| F buffer phase margin | deg | 68 | 66 | 69 | |
+| Q buffer phase margin | deg | 73 | 71 | 74 | |
+| Regulator phase margin | deg | 74 | 70 | 77 | |
+
+The four fixed-seed mismatch samples at tt ended at 201.5, 249.9, 200.1 and
+198.8 MHz. The sample at 249.9 MHz railed at code 63 (design notes, 1.14).
+The logic bench ran 757 checks with no failure, the Icarus reset test left
+no output unknown, and the stock OpenROAD flow routed the search logic with
+no violation and 0.21 ns of setup and 0.12 ns of hold slack at its slow and
+fast corners with a 5% derate. Every row not met stands in signoff/pending with its
+records.
 
 ## 3. Getting started
 
