@@ -36,6 +36,10 @@ OPTIONS     = "method=gear reltol=1e-3"
 VQM_TOL     = 1e-3
 GAIN_TOL_DB = 0.3
 
+SAVED = " ".join(["v(inp) v(inn) v(outp) v(outn) v(done) v(error) v(enable)",
+                  "v(xtop.vqm) v(lvco_clk) v(lkick) v(xtop.vf)"]
+                 + [f"v(code{bit})" for bit in range(6)] + ["i(vdda) i(vddl)"])
+
 LEVELS_ABOVE = ["circuits/frost_ladder.spice", "circuits/frost_top.spice"]
 STDCELLS     = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 COSIM_DECK   = ROOT / "rtl" / "frost_search_cosim.spice"
@@ -95,7 +99,6 @@ XADN outn 0 cap_cmim w=12.9u l=12.9u
 
 
 def transient_deck(env):
-    with_window = T_STOP
     return f"""calibrate transient
 {common(env)}
 .include {COSIM_DECK}
@@ -120,9 +123,9 @@ set wr_singlescale
 set wr_vecnames
 op
 echo "transient_bias = $&v(xtop.xcore.xgen.bias)"
-save v(inp) v(inn) v(outp) v(outn) v(done) v(error) v(enable) v(xtop.vqm) v(lvco_clk) v(lkick) v(xtop.vf) {' '.join(f'v(code{b})' for b in range(6))} i(vdda) i(vddl)
-tran 50p {with_window} 0 {MAX_STEP}
-wrdata transient.dat v(inp) v(inn) v(outp) v(outn) v(done) v(error) v(enable) v(xtop.vqm) v(lvco_clk) v(lkick) v(xtop.vf) {' '.join(f'v(code{b})' for b in range(6))} i(vdda) i(vddl)
+save {SAVED}
+tran 50p {T_STOP} 0 {MAX_STEP}
+wrdata transient.dat {SAVED}
 .endc
 .end
 """
@@ -239,7 +242,7 @@ def main():
     held_log = run(folder, "held", held_deck(env, code, vqm))
     cpu_held = child_cpu_seconds() - cpu_transient
     frequency, ac = measure.read_wrdata(folder / "ac.dat")
-    response = ac["v(outp,outn)"] if "v(outp,outn)" in ac else next(iter(ac.values()))
+    response = ac["v(outp,outn)"]
     cutoff = measure.cutoff_hz(frequency, response)
     passband = measure.passband_error_db(frequency, response)
     gain_held = measure.gain_at_db(frequency, response, F_PASS)

@@ -298,11 +298,16 @@ def average_power_w(t, currents_and_volts, t_start, t_stop):
 # Start-up and settling
 # =============================================================================
 
-def _windowed_record(t, v, width):
+def _record(t, v):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.size < 2 or t.size != v.size or np.any(np.diff(t) <= 0):
         raise ValueError("time and values do not form a record")
+    return t, v
+
+
+def _windowed_record(t, v, width):
+    t, v = _record(t, v)
     if width <= 0 or t[-1] - t[0] < width:
         raise ValueError("record shorter than one window")
     return t, v
@@ -358,10 +363,7 @@ def first_rise(t, v, level, after=0.0):
     """Time at which v first rises through level after the given time.
 
     Returns None when it never does."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.size < 2 or t.size != v.size or np.any(np.diff(t) <= 0):
-        raise ValueError("time and values do not form a record")
+    t, v = _record(t, v)
     crossing = np.flatnonzero((v[1:] >= level) & (v[:-1] < level) & (t[1:] > after))
     if crossing.size == 0:
         return None
