@@ -36,8 +36,8 @@ OPTIONS     = "method=gear reltol=1e-3"
 VQM_TOL     = 1e-3
 GAIN_TOL_DB = 0.3
 
-SAVED = " ".join(["v(inp) v(inn) v(outp) v(outn) v(done) v(error) v(enable)",
-                  "v(xtop.vqm) v(lvco_clk) v(lkick) v(xtop.vf)"]
+SAVED = " ".join(["v(inp) v(inn) v(outp) v(outn) v(done) v(error) v(coarse) v(enable)",
+                  "v(xtop.vqm) v(lvco_clk) v(lkick) v(vf)"]
                  + [f"v(code{bit})" for bit in range(6)] + ["i(vdda) i(vddl)"])
 
 LEVELS_ABOVE = ["circuits/frost_ladder.spice", "circuits/frost_top.spice"]
@@ -103,9 +103,8 @@ def transient_deck(env):
 {common(env)}
 .include {COSIM_DECK}
 
-XTOP inp inn outp outn vcm vb clk rst_n enable done error {CODE_PINS}
-+ lclk lrst_n lenable lvco_clk {LOGIC_PINS} ldone lerror lkick vdda vddl 0 frost_top
-XLOG lclk lrst_n lenable lvco_clk {LOGIC_PINS} ldone lerror lkick vddl 0 frost_logic vlogic={{vdd_logic}}
+.include {ROOT / 'benches' / 'hookup.sp'}
+XLOG lclk lrst_n lenable lvco_clk {LOGIC_PINS} lcoarse ldone lerror lkick 0 frost_logic vlogic={{vdd_logic}}
 
 * bench logic through 100 ohm with 0.5 ns edges
 VCLK clksrc 0 pulse(0 {{vdd_logic}} 10n 0.5n 0.5n 19.5n 40n)
@@ -131,18 +130,18 @@ wrdata transient.dat {SAVED}
 """
 
 
-def held_deck(env, code, vqm):
+def held_deck(env, code, coarse, vqm):
     levels = "\n".join(
         f"VC{bit} lcode{bit} 0 {{{'vdd_logic' if (code >> bit) & 1 else '0'}}}" for bit in range(6)
     )
     return f"""calibrate held state
 {common(env)}
 
-XTOP inp inn outp outn vcm vb clk rst_n enable done error {CODE_PINS}
-+ lclk lrst_n lenable lvco_clk {LOGIC_PINS} ldone lerror lkick vdda vddl 0 frost_top
+.include {ROOT / 'benches' / 'hookup.sp'}
 
 * found code through the same kit buffers, kick and logic outputs at rest
 {levels}
+VCO lcoarse 0 {{{'vdd_logic' if coarse else '0'}}}
 VKK lkick  0 0
 VDN ldone  0 {{vdd_logic}}
 VER lerror 0 0
@@ -220,6 +219,7 @@ def main():
     cal_time = t_done - t_enable
     code = sum(1 << bit for bit in range(6) if waves[f"v(code{bit})"][-1] > half)
     error = int(waves["v(error)"][-1] > half)
+    coarse = int(waves["v(coarse)"][-1] > half)
 
     start = t_done + T_SETTLE
     stop = start + T_WINDOW
@@ -239,7 +239,7 @@ def main():
         time, [(vdd, waves["i(vdda)"]), (vdd_logic, waves["i(vddl)"])], start, stop)
 
     # held state at the found code
-    held_log = run(folder, "held", held_deck(env, code, vqm))
+    held_log = run(folder, "held", held_deck(env, code, coarse, vqm))
     cpu_held = child_cpu_seconds() - cpu_transient
     frequency, ac = measure.read_wrdata(folder / "ac.dat")
     response = ac["v(outp,outn)"]
@@ -254,6 +254,7 @@ def main():
     figures = {
         "cal_time_us":       cal_time * 1e6,
         "code":              code,
+        "coarse":            coarse,
         "error":             error,
         "cutoff_mhz":        cutoff / 1e6,
         "passband_error_db": passband,

@@ -33,7 +33,7 @@ xdrive_rst_n  rst_n  rst_n_r  vddl vss sg13g2_buf_1
 xdrive_vco    vco    vco_r    vddl vss sg13g2_buf_1
 
 * logic under test
-xlogic clk rst_n enable vco code0 code1 code2 code3 code4 code5 done error kick vddl vss
+xlogic clk rst_n enable vco code0 code1 code2 code3 code4 code5 coarse done error kick vss
 + frost_logic vlogic={vdd_logic}
 
 * next-stage loads
@@ -43,6 +43,7 @@ xload_code2 code2_l code2 vddl vss sg13g2_buf_1
 xload_code3 code3_l code3 vddl vss sg13g2_buf_1
 xload_code4 code4_l code4 vddl vss sg13g2_buf_1
 xload_code5 code5_l code5 vddl vss sg13g2_buf_1
+xload_coarse coarse_l coarse vddl vss sg13g2_buf_1
 xload_done  done_l  done  vddl vss sg13g2_buf_1
 xload_error error_l error vddl vss sg13g2_buf_1
 xload_kick  kick_l  kick  vddl vss sg13g2_buf_1

@@ -12,10 +12,7 @@ vco_start: master VCO start-up at both ends of the code range
 
 .param high=0
 
-XTOP inp inn outp outn vcm vb clk rst_n enable done error
-+ code0 code1 code2 code3 code4 code5
-+ lclk lrst_n lenable lvco_clk lcode0 lcode1 lcode2 lcode3 lcode4 lcode5 ldone lerror lkick
-+ vdda vddl 0 frost_top
+.include $ROOT/benches/hookup.sp
 
 * supplies and reference
 VDDA vdda 0 {vdd}
@@ -30,6 +27,7 @@ VC2 lcode2 0 {high*vdd_logic}
 VC3 lcode3 0 {high*vdd_logic}
 VC4 lcode4 0 {high*vdd_logic}
 VC5 lcode5 0 {high*vdd_logic}
+VCO lcoarse 0 0
 VDN ldone  0 0
 VER lerror 0 0
 VCK clk    0 0

@@ -2,7 +2,7 @@
 * frost_dac.spice : 6-bit string DAC and VF buffer
 * ----------------------------------------------------------------------------
 
-.subckt frost_dac vb code0 code1 code2 code3 code4 code5 vf fsense vdda vddl vss
+.subckt frost_dac vb code0 code1 code2 code3 code4 code5 coarse vf fsense seg vdda vddl vss
 
 * ============================================================================
 * Level shifters, 1.2 V to VDDA
@@ -81,6 +81,16 @@ XD5NA s5  h5n   vss  vss  sg13_hv_nmos w=2u   l=0.45u   $ drives 1 switch gates
 XD5PA s5  h5n   vdda vdda sg13_hv_pmos w=4u   l=0.45u   $ as XD5NA
 XD5NB s5n h5    vss  vss  sg13_hv_nmos w=2u   l=0.45u   $ complement driver
 XD5PB s5n h5    vdda vdda sg13_hv_pmos w=4u   l=0.45u   $ as XD5NB
+
+* coarse bit: seg sits at VDDA, segments in, while coarse is low
+XLCN  ccn coarse vss  vss  sg13_lv_nmos w=0.5u l=0.13u   $ local complement on vddl
+XLCP  ccn coarse vddl vddl sg13_lv_pmos w=1u   l=0.13u   $ balanced rise and fall
+XHCNA hcn coarse vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ strong pull-down, gate at vddl only
+XHCNB hc  ccn   vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ as XHCNA
+XHCPA hcn hc    vdda vdda sg13_hv_pmos w=0.45u l=2u   $ weak latch pull-up
+XHCPB hc  hcn   vdda vdda sg13_hv_pmos w=0.45u l=2u   $ as XHCPA
+XDCN  seg hc    vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ drives every segment switch gate
+XDCP  seg hc    vdda vdda sg13_hv_pmos w=8u   l=0.45u   $ as XDCN
 
 * ============================================================================
 * Resistor string

@@ -4,7 +4,7 @@
 * The load termination cell sits in frost_core beside the master and is tied
 * to outp and outn at the top level.
 
-.subckt frost_ladder inp inn outp outn vf vq vss
+.subckt frost_ladder inp inn outp outn vf vq seg vss
 
 * input, two cells in parallel for 0 dB at DC
 XIN1 inp inn v1p v1n vf vq vss frost_gm

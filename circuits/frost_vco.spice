@@ -2,7 +2,7 @@
 * frost_vco.spice : master two-integrator VCO with slicer and kick
 * ----------------------------------------------------------------------------
 
-.subckt frost_vco vf vqm kick vco_clk vddl vss
+.subckt frost_vco vf vqm kick vco_clk seg vddl vss
 
 * integrators
 XGA xp xn yp yn vf vqm vss frost_gm

@@ -19,12 +19,16 @@ module frost_search #(
     input  logic       enable,
     input  logic       vco_clk,
     output logic [5:0] code,
+    output logic       coarse,
     output logic       done,
     output logic       error,
     output logic       kick
 );
 
     localparam int THRESHOLD = TARGET_COUNT + ROUND_OFFSET;
+
+    // segments stay in until the coarse trial is built
+    assign coarse = 1'b0;
 
     typedef enum logic [2:0] {
         IDLE,

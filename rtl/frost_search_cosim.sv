@@ -6,7 +6,7 @@
 
 module frost_search_cosim (
     input  logic [3:0] in,    // {vco_clk, enable, rst_n, clk}
-    output logic [8:0] out    // {error, kick, done, code[5:0]}
+    output logic [9:0] out    // {error, kick, done, coarse, code[5:0]}
 );
 
     frost_search search (
@@ -15,9 +15,10 @@ module frost_search_cosim (
         .enable  (in[2]),
         .vco_clk (in[3]),
         .code    (out[5:0]),
-        .done    (out[6]),
-        .kick    (out[7]),
-        .error   (out[8])
+        .coarse  (out[6]),
+        .done    (out[7]),
+        .kick    (out[8]),
+        .error   (out[9])
     );
 
 endmodule
