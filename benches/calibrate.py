@@ -22,22 +22,28 @@ import measure  # noqa: E402
 # ============================================================================
 F_PASS      = 40e6
 F_STOP      = 500e6
+F_GUARD     = 180e6        # near the band edge, where an integrator loss shows
 AMP_PASS    = 0.100        # 200 mVpp differential
 AMP_STOP    = 0.050
+AMP_GUARD   = 0.010        # 20 mVpp, small enough not to compress
+T_RAMP      = 10e-9
 T_RESET     = 20e-9
 T_ENABLE    = 60e-9
 T_SETTLE    = 100e-9       # after done, before the measurement window
 T_WINDOW    = 100e-9       # integer periods of 40 MHz and 500 MHz
 T_STOP      = 4.2e-6       # done by 3.95 us leaves the settling time and the window
-MAX_STEP    = "25p"
-# reltol 1e-3 halves the run against 1e-4; over a 300 ns test the output
-# moved by 4 mV of a 200 mVpp tone, with the 25 ps step kept
-OPTIONS     = "method=gear reltol=1e-3"
-VQM_TOL     = 1e-3
+MAX_STEP    = "50p"
+# The transient runs at reltol 1e-3 with KLU, which .noise can't use, so the
+# held deck keeps the configuration's options. FROST_TRANSIENT_OPTIONS gives
+# the reference run at reltol 1e-4 that the design notes compare against.
+TRANSIENT_OPTIONS = os.environ.get("FROST_TRANSIENT_OPTIONS", "method=gear reltol=1e-3 klu")
 GAIN_TOL_DB = 0.3
 
+# a DC node whose value moves with the mismatch draw, printed from both decks
+BIAS_NODE = "xtop.xcore.xgen.bias"
+
 SAVED = " ".join(["v(inp) v(inn) v(outp) v(outn) v(done) v(error) v(coarse) v(enable)",
-                  "v(xtop.vqm) v(lvco_clk) v(lkick) v(vf)"]
+                  "v(xtop.vqm) v(lvco_clk) v(lkick) v(vf) v(vq)", f"v({BIAS_NODE})"]
                  + [f"v(code{bit})" for bit in range(6)] + ["i(vdda) i(vddl)"])
 
 LEVELS_ABOVE = ["circuits/frost_ladder.spice", "circuits/frost_top.spice"]
@@ -56,7 +62,7 @@ def fail(message):
 
 
 def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDD_LOGIC"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         fail("not run by signoff: " + ", ".join(missing) + " unset")
@@ -73,15 +79,15 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def common(env):
+def common(env, supply, options=""):
     includes = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
     includes += [f".include {ROOT / path}" for path in LEVELS_ABOVE]
     includes.append(f".include {os.path.expandvars(STDCELLS)}")
     return "\n".join(includes) + f"""
-.options {OPTIONS}
+{options}
 
 * supplies and reference
-VDDA vdda 0 {{vdd}}
+{supply}
 VDDL vddl 0 {{vdd_logic}}
 VB   vbsrc 0 1.2
 RB   vbsrc vb 1k
@@ -99,8 +105,11 @@ XADN outn 0 cap_cmim w=12.9u l=12.9u
 
 
 def transient_deck(env):
+    # VDDA ramps up from 0 V before enable, so the master's Q supply starts
+    # from the dead state of a real power-up and not from an operating point.
+    ramp = f"VDDA vdda 0 pwl(0 0 {T_RAMP} {{vdd}})"
     return f"""calibrate transient
-{common(env)}
+{common(env, ramp, '.options ' + TRANSIENT_OPTIONS)}
 .include {COSIM_DECK}
 
 .include {ROOT / 'benches' / 'hookup.sp'}
@@ -114,14 +123,13 @@ RRST rstsrc rst_n 100
 VEN  ensrc 0 pulse(0 {{vdd_logic}} {T_ENABLE} 0.5n 0.5n 1 2)
 REN  ensrc enable 100
 
-* two tones
+* two test tones and the small guard tone
 VSIG sig stp dc 0 sin(0 {AMP_PASS} {F_PASS})
-VSTP stp 0   dc 0 sin(0 {AMP_STOP} {F_STOP})
+VSTP stp grd dc 0 sin(0 {AMP_STOP} {F_STOP})
+VGRD grd 0   dc 0 sin(0 {AMP_GUARD} {F_GUARD})
 .control
 set wr_singlescale
 set wr_vecnames
-op
-echo "transient_bias = $&v(xtop.xcore.xgen.bias)"
 save {SAVED}
 tran 50p {T_STOP} 0 {MAX_STEP}
 wrdata transient.dat {SAVED}
@@ -131,11 +139,12 @@ wrdata transient.dat {SAVED}
 
 
 def held_deck(env, code, coarse, vqm):
+    steady = "VDDA vdda 0 {vdd}"
     levels = "\n".join(
         f"VC{bit} lcode{bit} 0 {{{'vdd_logic' if (code >> bit) & 1 else '0'}}}" for bit in range(6)
     )
     return f"""calibrate held state
-{common(env)}
+{common(env, steady)}
 
 .include {ROOT / 'benches' / 'hookup.sp'}
 
@@ -157,8 +166,7 @@ VSIG sig 0 dc 0 ac 1
 set wr_singlescale
 set wr_vecnames
 op
-echo "held_vqm = $&v(xtop.vqm)"
-echo "held_bias = $&v(xtop.xcore.xgen.bias)"
+echo "held_bias = $&v({BIAS_NODE})"
 ac dec 40 0.5meg 2g
 wrdata ac.dat v(outp,outn)
 noise v(outp,outn) VSIG dec 40 0.5meg 400meg
@@ -195,26 +203,31 @@ def echoed(log, name):
     fail(f"{name} missing from the ngspice log")
 
 
+def tone_gain_db(t, vin, vout, freq, window):
+    periods = round(window * freq)
+    return 20 * np.log10(measure.tone_amplitude(t, vout, freq, periods=periods)
+                         / measure.tone_amplitude(t, vin, freq, periods=periods))
+
+
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     spiceinit(folder)
-    vdd = float(os.environ.get("SIGNOFF_VDD", "3.3"))
-    vdd_logic = float(os.environ.get("SIGNOFF_VDD_LOGIC", "1.2"))
+    vdd = float(env["SIGNOFF_VDD"])
+    vdd_logic = float(env["SIGNOFF_VDD_LOGIC"])
     if not COSIM_LIB.exists():
         fail(f"{COSIM_LIB} is missing: run make first")
 
     # transient with the logic acting
-    log = run(folder, "transient", transient_deck(env))
+    run(folder, "transient", transient_deck(env))
     cpu_transient = child_cpu_seconds()
     time, waves = measure.read_wrdata(folder / "transient.dat")
     half = vdd_logic / 2
     t_enable = measure.first_rise(time, waves["v(enable)"], half)
-    t_done = measure.first_rise(time, waves["v(done)"], half, after=t_enable or 0.0)
     if t_enable is None:
         fail("enable never rose")
+    t_done = measure.first_rise(time, waves["v(done)"], half, after=t_enable)
     if t_done is None:
-        print("done = 0")
         fail("done never rose within the run")
     cal_time = t_done - t_enable
     code = sum(1 << bit for bit in range(6) if waves[f"v(code{bit})"][-1] > half)
@@ -232,9 +245,10 @@ def main():
     vout = waves["v(outp)"][window] - waves["v(outn)"][window]
     vqm = float(np.trapezoid(waves["v(xtop.vqm)"][window], tw) / (tw[-1] - tw[0]))
     rejection = measure.rejection_db(tw, vin, vout, F_PASS, F_STOP)
-    thd = measure.thd_dbc(tw, vout, F_PASS, periods=int(T_WINDOW * F_PASS))
-    gain_tran = 20 * np.log10(measure.tone_amplitude(tw, vout, F_PASS, periods=int(T_WINDOW * F_PASS))
-                              / measure.tone_amplitude(tw, vin, F_PASS, periods=int(T_WINDOW * F_PASS)))
+    thd = measure.thd_dbc(tw, vout, F_PASS, periods=round(T_WINDOW * F_PASS))
+    gains_transient = {freq: tone_gain_db(tw, vin, vout, freq, T_WINDOW) for freq in (F_PASS, F_GUARD)}
+    after_enable = time >= t_enable
+    vq_max = float(np.max(waves["v(vq)"][after_enable]))
     power = measure.average_power_w(
         time, [(vdd, waves["i(vdda)"]), (vdd_logic, waves["i(vddl)"])], start, stop)
 
@@ -245,38 +259,45 @@ def main():
     response = ac["v(outp,outn)"]
     cutoff = measure.cutoff_hz(frequency, response)
     passband = measure.passband_error_db(frequency, response)
-    gain_held = measure.gain_at_db(frequency, response, F_PASS)
+    gains_held = {freq: measure.gain_at_db(frequency, response, freq) for freq in (F_PASS, F_GUARD)}
     noise_f, noise = measure.read_wrdata(folder / "noise.dat")
     noise_rms = measure.integrated_noise_vrms(noise_f, noise["onoise_spectrum"], 1e6, 200e6)
 
-    held_vqm = echoed(held_log, "held_vqm")
-
     figures = {
-        "cal_time_us":       cal_time * 1e6,
-        "code":              code,
-        "coarse":            coarse,
-        "error":             error,
-        "cutoff_mhz":        cutoff / 1e6,
-        "passband_error_db": passband,
-        "thd_dbc":           thd,
-        "rejection_db":      rejection,
-        "noise_uvrms":       noise_rms * 1e6,
-        "power_mw":          power * 1e3,
-        "vqm_v":             vqm,
-        "gain_40mhz_tran_db": gain_tran,
-        "gain_40mhz_held_db": gain_held,
-        "dc_bias_transient_v": echoed(log, "transient_bias"),
-        "dc_bias_held_v":    echoed(held_log, "held_bias"),
-        "cpu_transient_s":   cpu_transient,
-        "cpu_held_s":        cpu_held,
+        "cal_time_us":        cal_time * 1e6,
+        "code":               code,
+        "coarse":             coarse,
+        "error":              error,
+        "cutoff_mhz":         cutoff / 1e6,
+        "passband_error_db":  passband,
+        "thd_dbc":            thd,
+        "rejection_db":       rejection,
+        "noise_uvrms":        noise_rms * 1e6,
+        "power_mw":           power * 1e3,
+        "vqm_v":              vqm,
+        "vq_max_v":           vq_max,
+        "gain_40mhz_tran_db":  gains_transient[F_PASS],
+        "gain_40mhz_held_db":  gains_held[F_PASS],
+        "gain_180mhz_tran_db": gains_transient[F_GUARD],
+        "gain_180mhz_held_db": gains_held[F_GUARD],
+        "dc_bias_transient_v": float(waves[f"v({BIAS_NODE})"][-1]),
+        "dc_bias_held_v":     echoed(held_log, "held_bias"),
+        "cpu_transient_s":    cpu_transient,
+        "cpu_held_s":         cpu_held,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
-    if abs(held_vqm - vqm) > VQM_TOL:
-        fail(f"held VQM {held_vqm} differs from the transient average {vqm:.6f}")
-    if abs(gain_held - gain_tran) > GAIN_TOL_DB:
-        fail(f"held 40 MHz gain {gain_held:.3f} dB differs from the transient's {gain_tran:.3f} dB")
+    # The held deck forces VQM, so VQM itself proves nothing there. The
+    # slave's response is compared instead, at 40 MHz and at the guard tone.
+    misses = measure.held_response_errors(gains_transient, gains_held, GAIN_TOL_DB)
+    for freq, tran, held in misses:
+        print(f"calibrate: held gain at {freq / 1e6:g} MHz is {held:.3f} dB, "
+              f"the transient gave {tran:.3f} dB", file=sys.stderr)
+    if misses:
+        fail("the held state does not reproduce the calibrated filter")
+    if error:
+        fail("the search ended with error set, so the calibration did not complete")
 
 
 if __name__ == "__main__":

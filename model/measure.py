@@ -303,6 +303,8 @@ def _record(t, v):
     v = np.asarray(v, dtype=float)
     if t.size < 2 or t.size != v.size or np.any(np.diff(t) <= 0):
         raise ValueError("time and values do not form a record")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("non-finite value in the record")
     return t, v
 
 
@@ -333,14 +335,17 @@ def sliding_peak_to_peak(t, v, width, step=1e-9):
 def settle_time(t, y, final, tolerance, t_start):
     """Time from t_start until y stays within tolerance of final.
 
-    Fails when y is still outside the band at the end of the record."""
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if t.size != y.size or t.size < 2:
-        raise ValueError("time and values do not form a record")
+    Fails when y is still outside the band at the end of the record, and
+    when it never leaves the band after t_start, since then nothing settled
+    and the figure would read 0."""
+    t, y = _record(t, y)
+    if not tolerance > 0 or not np.isfinite(final):
+        raise ValueError("the band must be finite and wider than zero")
+    if not t[0] <= t_start < t[-1]:
+        raise ValueError("start lies outside the record")
     outside = (np.abs(y - final) > tolerance) & (t >= t_start)
     if not outside.any():
-        return 0.0
+        raise ValueError("never leaves the band after the start, so no settling is seen")
     last = int(np.flatnonzero(outside)[-1])
     if last == t.size - 1:
         raise ValueError("never settles within the record")
@@ -370,3 +375,82 @@ def first_rise(t, v, level, after=0.0):
     index = crossing[0]
     t0, t1, v0, v1 = t[index], t[index + 1], v[index], v[index + 1]
     return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+# =============================================================================
+# Held state against the transient
+# =============================================================================
+
+def held_response_errors(gains_transient_db, gains_held_db, tolerance_db):
+    """Frequencies where the held .ac gain misses the transient gain.
+
+    Both arguments map a frequency to a gain in dB. Returns the list of
+    (frequency, transient, held) that differ by more than tolerance_db."""
+    if set(gains_transient_db) != set(gains_held_db) or not gains_transient_db:
+        raise ValueError("transient and held gains must name the same frequencies")
+    if not tolerance_db > 0:
+        raise ValueError("tolerance must be positive")
+    misses = []
+    for freq in sorted(gains_transient_db):
+        tran, held = float(gains_transient_db[freq]), float(gains_held_db[freq])
+        if not (math.isfinite(tran) and math.isfinite(held)):
+            raise ValueError(f"non-finite gain at {freq:.4g} Hz")
+        if abs(held - tran) > tolerance_db:
+            misses.append((freq, tran, held))
+    return misses
+
+
+# =============================================================================
+# Loop gain
+# =============================================================================
+
+def two_injection_loop_gain(v_input, v_output, i_source):
+    """Loop gain from one voltage and one current injection at a break.
+
+    The voltage run gives v_input (the sense pin, on the + side of the break
+    source) and v_output (the driven node, on its - side). The current run
+    injects 1 A into the driven node and gives i_source, the current that
+    ngspice reports through the break source (+ to -). Returns
+    T = (Tv Ti - 1) / (Tv + Ti + 2), positive at DC for negative feedback.
+    """
+    v_input = np.asarray(v_input, dtype=complex)
+    v_output = np.asarray(v_output, dtype=complex)
+    i_source = np.asarray(i_source, dtype=complex)
+    if not v_input.shape == v_output.shape == i_source.shape or v_input.size < 2:
+        raise ValueError("injection records differ in length or are short")
+    values = np.concatenate((v_input, v_output, i_source))
+    if not np.all(np.isfinite(values)) or np.any(v_input == 0) or np.any(i_source == 0):
+        raise ValueError("injection records must be finite and non-zero")
+
+    voltage_gain = -v_output / v_input
+    current_gain = -(1 + i_source) / i_source
+    return (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
+
+
+def phase_margin(f, loop_gain):
+    """Phase margin in degrees and crossover in Hz of a loop gain.
+
+    Takes the first fall of |T| through 1 and wraps the margin into
+    (-180, 180], so a loop whose feedback has the wrong sign reads negative."""
+    f = np.asarray(f, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if f.shape != loop_gain.shape or f.size < 2 or f[0] <= 0 or np.any(np.diff(f) <= 0):
+        raise ValueError("frequencies must be positive and increasing, one gain each")
+    if not np.all(np.isfinite(loop_gain)):
+        raise ValueError("non-finite loop gain")
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise ValueError("loop gain is below 1 at the lowest frequency")
+    falls = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
+    if falls.size == 0:
+        raise ValueError("loop gain never falls through 1")
+
+    k = int(falls[0])
+    x = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
+    crossover = math.exp(math.log(f[k]) + x * (math.log(f[k + 1]) - math.log(f[k])))
+    phase = np.unwrap(np.angle(loop_gain[k:k + 2]))
+    at_crossover = math.degrees(phase[0] + x * (phase[1] - phase[0]))
+    margin = (180 + at_crossover + 180) % 360 - 180
+    if margin == -180:
+        margin = 180.0
+    return float(margin), float(crossover)

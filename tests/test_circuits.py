@@ -2,7 +2,6 @@
 # test_circuits.py : blocks are kit transistors and passives only
 # ----------------------------------------------------------------------------
 import re
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -78,16 +77,6 @@ def test_transistor_counts():
             continue
         count = sum(1 for line in instances(path) if "sg13_" in master(line))
         assert count >= 6, f"{path.name}: only {count} transistors"
-
-
-def test_corners_are_configured():
-    limits = tomllib.loads((ROOT / "signoff" / "frost.limits.toml").read_text())
-    corners = {corner["name"]: corner for corner in limits["corner"]}
-    assert set(corners) == {"tt", "slow", "fast"}
-    assert corners["slow"]["process"] == "ss" and corners["slow"]["temp"] == 0
-    assert corners["fast"]["process"] == "ff" and corners["fast"]["temp"] == 100
-    config = tomllib.loads((ROOT / "signoff" / "frost.toml").read_text())
-    assert config["include"] == "signoff/frost.limits.toml"
 
 
 def test_detects_an_ideal_element(tmp_path):

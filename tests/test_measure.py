@@ -461,9 +461,133 @@ def test_settle_time_fails_when_never_settled():
         measure.settle_time(t, 2.2 + 0.1 * np.exp(-t / 1e-6), 2.2, 5e-3, 0.0)
 
 
+def test_settle_time_fails_for_a_dead_vco():
+    # A master that never starts leaves its swing at zero: the band around a
+    # zero final value is never left, and the figure must not read 0.
+    t = np.linspace(0.0, 650e-9, 6501)
+    ends, swing = measure.sliding_peak_to_peak(t, np.zeros(t.size), 10e-9)
+    with pytest.raises(ValueError):
+        measure.settle_time(ends, swing, 0.0, 1e-3, 50e-9)
+    with pytest.raises(ValueError):
+        measure.settle_time(ends, swing, float(np.mean(swing)), 0.0, 50e-9)
+
+
+def test_settle_time_of_a_start_up_envelope_scales_with_tau():
+    # amplitude 1 - exp(-t/tau) enters a 10 % band after tau ln 10
+    t = np.linspace(0.0, 2e-6, 200001)
+    fast = measure.settle_time(t, 0.6 * (1 - np.exp(-t / 40e-9)), 0.6, 0.06, 0.0)
+    slow = measure.settle_time(t, 0.6 * (1 - np.exp(-t / 80e-9)), 0.6, 0.06, 0.0)
+    assert fast == pytest.approx(40e-9 * np.log(10), rel=1e-3)
+    assert slow == pytest.approx(2 * fast, rel=1e-3)
+
+
+def test_sliding_window_is_stamped_at_its_end():
+    # a tone switched on at 100 ns reaches both peaks by 103.75 ns, so the
+    # first full window ends then; a window stamped at its start reads 10 ns early
+    t = np.linspace(0.0, 300e-9, 30001)
+    v = np.where(t >= 100e-9, 0.3 * np.sin(2 * np.pi * 200e6 * (t - 100e-9)), 0.0)
+    ends, swing = measure.sliding_peak_to_peak(t, v, 10e-9)
+    full = ends[np.flatnonzero(swing > 0.59)[0]]
+    assert 103.7e-9 <= full <= 105e-9
+
+
+def test_settle_time_rejects_a_reversed_or_garbled_record():
+    t = np.linspace(0.0, 1e-6, 1001)
+    y = 2.2 + 0.1 * np.exp(-t / 40e-9)
+    with pytest.raises(ValueError):
+        measure.settle_time(t[::-1], y[::-1], 2.2, 5e-3, 0.0)
+    with pytest.raises(ValueError):
+        measure.settle_time(t, np.where(t > 5e-7, np.nan, y), 2.2, 5e-3, 0.0)
+    with pytest.raises(ValueError):
+        measure.settle_time(t, y[:-1], 2.2, 5e-3, 0.0)
+    with pytest.raises(ValueError):
+        measure.settle_time(t, y, 2.2, 5e-3, 2e-6)
+
+
 def test_sliding_windows_reject_a_short_or_garbled_record():
     t = np.linspace(0.0, 5e-9, 11)
     with pytest.raises(ValueError):
         measure.sliding_peak_to_peak(t, np.zeros(11), 10e-9)
     with pytest.raises(ValueError):
         measure.sliding_mean(t, np.zeros(10), 1e-9)
+
+
+# =============================================================================
+# Held state and loop gain
+# =============================================================================
+
+@pytest.mark.parametrize("shift_db", [0.5, -0.5])
+def test_held_response_shift_is_caught_at_either_tone(shift_db):
+    transient = {40e6: -0.12, 180e6: -2.70}
+    for freq in transient:
+        held = dict(transient)
+        held[freq] += shift_db
+        assert measure.held_response_errors(transient, held, 0.3) == \
+            [(freq, transient[freq], held[freq])]
+    assert measure.held_response_errors(transient, dict(transient), 0.3) == []
+    near = {freq: gain + 0.29 * np.sign(shift_db) for freq, gain in transient.items()}
+    assert measure.held_response_errors(transient, near, 0.3) == []
+
+
+def test_held_response_rejects_missing_or_garbled_gains():
+    with pytest.raises(ValueError):
+        measure.held_response_errors({40e6: 0.0, 180e6: -2.7}, {40e6: 0.0}, 0.3)
+    with pytest.raises(ValueError):
+        measure.held_response_errors({40e6: 0.0}, {40e6: float("nan")}, 0.3)
+    with pytest.raises(ValueError):
+        measure.held_response_errors({}, {}, 0.3)
+
+
+def loaded_loop(f, gain=1000.0, pole=1e4, r_out=50.0, r_load=2e3, c_load=1e-12):
+    """Injection records of an amplifier -A behind r_out, loaded at the break.
+
+    Returns (v_input, v_output, i_source, true loop gain)."""
+    s = 2j * np.pi * np.asarray(f)
+    amplifier = gain / (1 + s / (2 * np.pi * pole))
+    z_load = 1 / (1 / r_load + s * c_load)
+    v_output = (-amplifier - r_out / z_load) / (1 + amplifier + r_out / z_load)
+    v_shared = 1 / (1 / z_load + (1 + amplifier) / r_out)
+    return v_output + 1, v_output, -v_shared / z_load, amplifier * z_load / (z_load + r_out)
+
+
+def test_two_injection_recovers_a_loaded_loop():
+    f = np.logspace(3, 10, 200)
+    v_input, v_output, i_source, truth = loaded_loop(f)
+    loop = measure.two_injection_loop_gain(v_input, v_output, i_source)
+    assert np.allclose(loop, truth, rtol=1e-9)
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    # T = 1000 / ((1 + jf/10 kHz)(1 + jf/10 MHz)) crosses at 7.86 MHz with 51.9 deg
+    f = np.logspace(3, 10, 701)
+    s = 2j * np.pi * f
+    loop = 1000 / (1 + s / (2 * np.pi * 1e4)) / (1 + s / (2 * np.pi * 1e7))
+    margin, crossover = measure.phase_margin(f, loop)
+    assert margin == pytest.approx(51.9, abs=0.3)
+    assert crossover == pytest.approx(7.86e6, rel=0.01)
+    assert measure.phase_margin(f, loop * 1e-1)[0] > margin + 20
+
+
+def test_phase_margin_of_a_swapped_sign_reads_unstable():
+    f = np.logspace(3, 10, 701)
+    v_input, v_output, i_source, _ = loaded_loop(f)
+    good, _ = measure.phase_margin(f, measure.two_injection_loop_gain(v_input, v_output, i_source))
+    swapped, _ = measure.phase_margin(f, measure.two_injection_loop_gain(-v_input, v_output, i_source))
+    assert good > 45
+    assert swapped < 0
+
+
+def test_phase_margin_fails_without_a_crossover_or_on_garbled_input():
+    f = np.logspace(3, 10, 71)
+    with pytest.raises(ValueError):
+        measure.phase_margin(f, np.full(f.size, 10.0 + 0j))
+    with pytest.raises(ValueError):
+        measure.phase_margin(f, np.full(f.size, 0.5 + 0j))
+    with pytest.raises(ValueError):
+        measure.phase_margin(f[::-1], np.full(f.size, 10.0 + 0j))
+    loop = 1000 / (1 + 2j * np.pi * f / (2 * np.pi * 1e4))
+    loop[10] = np.nan
+    with pytest.raises(ValueError):
+        measure.phase_margin(f, loop)
+    with pytest.raises(ValueError):
+        measure.two_injection_loop_gain(np.zeros(5), np.ones(5), np.ones(5))
