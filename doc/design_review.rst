@@ -180,3 +180,204 @@ and the changed plan alone. The table lists its findings.
      - Add these loads to qbuf_loop and fbuf_loop.
      - qbuf_phase_margin, fbuf_phase_margin
      - open
+
+4. Review of the first circuit
+==============================
+
+The first whole circuit was read as a design review: its netlists, benches,
+measurement code and pending list, with the sign-off run on a clean clone.
+The table lists the findings and the repair of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Passes
+   * - R1
+     - The held deck forces VQM with a bench source and then compared VQM
+       with that same value, so the 1 mV check could not fail.
+     - serious
+     - The VQM comparison is gone. calibrate compares the held .ac gain with
+       the transient gain at 40 MHz and at a 20 mVpp guard tone at 180 MHz,
+       within 0.3 dB, and exits non-zero on a miss.
+     - calibrate at every corner, test_held_response_shift_is_caught_at_either_tone
+     - PASSES_R1
+   * - R2
+     - A calibration that ends with error set passed every row, because no
+       row read the flag and the bench exited 0.
+     - serious
+     - calibrate prints its figures, then exits non-zero when error is set,
+       so every row it feeds fails.
+     - calibrate at every corner and sample
+     - PASSES_R2
+   * - R3
+     - settle_time returned 0 when nothing lay outside its band, so a VCO
+       that never started passed vco_start_time and q_supply_settles.
+     - serious
+     - settle_time fails when the record never leaves the band after the
+       start or ends outside it, and checks its record like the other
+       measures. vco_start fails when the amplitude never reaches its window.
+     - test_settle_time_fails_for_a_dead_vco and three more tests, vco_start
+     - PASSES_R3
+   * - R4
+     - fbuf_loop drove a copy of the VF load without the VQM capacitor, its
+       damping resistor, the current generator and the kick switch, and
+       qbuf_loop carried an old Inv3 width.
+     - serious
+     - frost_top has the sense pins fsense, qsense and rsense, tied in every
+       bench by benches/hookup.sp. One command bench (benches/loop.py) breaks
+       each loop at its pin of the real frost_top.
+     - fbuf_loop, qbuf_loop, igen_loop at every corner
+     - PASSES_R4
+   * - R5
+     - calibrate ran at reltol 1e-3 on the evidence of a 4 mV difference over
+       300 ns, three times the harmonic budget at -38 dBc.
+     - serious
+     - Every calibrate figure is recorded at the chosen settings and at
+       reltol 1e-4 (design notes, section 2).
+     - calibrate at tt, both settings
+     - PASSES_R5
+   * - R6
+     - One of four fixed-seed draws ended at 250 MHz with error clear, its
+       master reading slow at every trial.
+     - fatal
+     - The offset budget of finding C1, a mismatch sweep of the master over
+       20 seeds, and a railed search that sets error (finding C3).
+     - cutoff_mismatch, vco_starts_mismatch, make mismatch-sweep
+     - PASSES_R6
+   * - R7
+     - The two-injection combination and the crossover search sat in
+       .control scripts with no known-answer, swapped-sign or failed-measure
+       test.
+     - minor
+     - The arithmetic is in model/measure.py, with a loaded loop of known
+       gain, a two-pole loop of known margin, a swapped sign that reads
+       unstable and garbled input that fails.
+     - tests/test_measure.py
+     - yes
+
+5. Review of the changed plan
+=============================
+
+One reviewer, given only the specification and the changed plan (range
+bit, new sequence, Q loop as built, budget, held-state guard), worked cases
+through it by hand. The table lists the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Passes
+   * - C1
+     - The balance is A^2 = 2 Vd^2 - 4 Vov delta, so the master stops at
+       delta = Vd^2 / (2 Vov), 3.4 mV at code 63 with Vd = 65 mV, and a
+       mirror 1% low alone leaves 85 mVpp.
+     - fatal
+     - PASSES_C1_FIX
+     - vco_start with the offset forced both ways, vco_starts_mismatch, make mismatch-sweep
+     - PASSES_C1
+   * - C2
+     - At the DC operating point the master does not oscillate, the mirror's
+       surplus drives VQM to about 3.4 V and rails the regulator, so the loop
+       benches linearised a state that never occurs.
+     - serious
+     - Each loop bench runs a kicked transient first, holds VQM's DC at its
+       average through a 1 MH bench inductor, fails unless VQM and VQ lie in
+       1.8 to 2.7 V, and only then breaks the loop.
+     - fbuf_loop, qbuf_loop, igen_loop
+     - PASSES_C2
+   * - C3
+     - A master at 202 MHz at code 111111 keeps the segment in on the coarse
+       trial, reads slow at 63 on the later trial after a kick, and sets a
+       rail error 1.2% from the target.
+     - serious
+     - The segment stays in only with the coarse count at the threshold plus
+       3, and a top rail is flagged only with the segment out.
+     - logic_bench, barely-reaching case
+     - PASSES_C3
+   * - C4
+     - Both edges counted behind one gate give even counts only (1.56%), the
+       amplitude term at 800 mVpp is 1.07% and the largest DAC step 1.3%, so
+       the budget reached about 6%.
+     - serious
+     - One gate per edge, a DAC string graded to at most 1.6% a step, the
+       mean amplitude shift taken out of the target. Budget 4.4%.
+     - cutoff, cutoff_mismatch, logic_bench
+     - PASSES_C4
+   * - C5
+     - VQ follows the forced VQM and the 40 MHz gain moves only 0.13 dB per 1%
+       of integrator loss, while the 200 mVpp tone's compression can trip
+       the guard falsely.
+     - minor
+     - A 20 mVpp tone at 180 MHz is compared as well (finding R1).
+     - calibrate
+     - PASSES_R1
+   * - C6
+     - The lossless point sits 36 to 57 mV below VF, so VQ reaches 1.743 V at
+       code 0.
+     - minor
+     - The DAC starts at 1.86 V.
+     - fbuf_loop and qbuf_loop range check at code 0, vco_start
+     - PASSES_C6
+   * - C7
+     - An asynchronous enable adds a cycle, so 95 cycles reach 3.80 us.
+     - minor
+     - A 4-cycle coarse window, 91 cycles and 3.64 us at worst.
+     - logic_bench asynchronous enable case, calibration_time
+     - PASSES_C7
+
+6. Cases from a second reading of the plan
+==========================================
+
+Three more cases were raised by reading the plan and the specification,
+with nothing simulated. Each was given the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Passes
+   * - S1
+     - A slow part needs code 44. Trial 48 steps VF from 2.26 to 2.49 V while
+       VQM still suits 2.26 V, the oscillation decays, and a VQM charged only
+       by the Vd surplus takes about 50 ns to follow. A window that loses
+       edges reads too slow and the cutoff ends about 6% high.
+     - serious
+     - Every trial opens with two cycles of kick, which returns VQM to VF
+       while VF settles. vco_step shows VQM and the frequency settled before
+       the window.
+     - vco_step at tt, slow and fast
+     - PASSES_S1
+   * - S2
+     - At typical the Q inverters' mean current rises only 6% at 600 mVpp, so
+       the amplitude rests on an offset of about 13 mV, near 2 sigma of the
+       replica's mismatch. Four fixed samples will probably pass.
+     - serious
+     - The offset budget of finding C1, a forced offset both ways, and a 20
+       seed sweep of the master.
+     - vco_start forced-offset runs, make mismatch-sweep
+     - PASSES_S2
+   * - S3
+     - At power-up VQM and VQ are 0 V and the replica carries no current, a
+       state the benches never saw because they started from an operating
+       point where VQM sat near VDDA.
+     - serious
+     - vco_start and calibrate ramp VDDA from 0 V before the kick, and the
+       kick must bring VQM from 0 V to about VF at every corner.
+     - vco_start and calibrate at every corner
+     - PASSES_S3
