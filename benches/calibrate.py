@@ -217,6 +217,11 @@ def main():
     vdd_logic = float(env["SIGNOFF_VDD_LOGIC"])
     if not COSIM_LIB.exists():
         fail(f"{COSIM_LIB} is missing: run make first")
+    # d_cosim maps the library's outputs onto the deck's pins without
+    # checking their number, so a library older than the logic must not run.
+    stale = [path.name for path in (ROOT / "rtl").glob("*.sv") if path.stat().st_mtime > COSIM_LIB.stat().st_mtime]
+    if stale:
+        fail(f"{COSIM_LIB} is older than {', '.join(stale)}: run make first")
 
     # transient with the logic acting
     run(folder, "transient", transient_deck(env))
