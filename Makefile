@@ -5,7 +5,7 @@ CONFIG  := signoff/frost.toml
 COSIM   := build/rtl/frost_search_cosim.so
 SOURCES := rtl/frost_search.sv rtl/frost_search_cosim.sv
 
-.PHONY: all cosim test calibrate vco-start loops signoff clean
+.PHONY: all cosim test calibrate vco-start vco-step mismatch-sweep loops signoff clean
 
 all: cosim
 
@@ -25,6 +25,16 @@ calibrate: $(COSIM)
 
 vco-start:
 	signoff sim $(CONFIG) vco_start --corner tt --samples 0
+
+vco-step:
+	signoff sim $(CONFIG) vco_step --corner tt,slow,fast -j 3 --samples 0
+
+# master start-up over 20 fixed-seed draws, every figure kept in the log
+mismatch-sweep:
+	mkdir -p build
+	signoff sim $(CONFIG) vco_start --corner tt --samples 20 -j 3 \
+		--out build/mismatch_sweep > build/mismatch_sweep.log 2>&1; \
+	status=$$?; cat build/mismatch_sweep.log; exit $$status
 
 loops:
 	signoff sim $(CONFIG) fbuf_loop --corner tt

@@ -3,8 +3,9 @@ vco_start: master VCO start-up at both ends of the code range
 * vco_start.sp : master VCO start-up at both ends of the code range
 * ----------------------------------------------------------------------------
 * The code is held at the DAC inputs through the top-level kit buffers and the
-* bench gives one kick, as the search does after enable. There is no .ic, so
-* the run starts from a plain operating point.
+* bench gives one kick, as the search does after enable. VDDA ramps up from
+* 0 V first, so vqm and vq start where power-up leaves them (near 0 V, with
+* the replica and the mirror off) and only the trickle and the kick lift them.
 
 .include $ROOT/circuits/frost_ladder.spice
 .include $ROOT/circuits/frost_top.spice
@@ -15,7 +16,7 @@ vco_start: master VCO start-up at both ends of the code range
 .include $ROOT/benches/hookup.sp
 
 * supplies and reference
-VDDA vdda 0 {vdd}
+VDDA vdda 0 pwl(0 0 20n {vdd})
 VDDL vddl 0 {vdd_logic}
 VB   vbsrc 0 1.2
 RB   vbsrc vb 1k
@@ -35,7 +36,7 @@ VRS rst_n  0 0
 VEN enable 0 0
 
 * kick for two clocks, 100 ohm and 0.5 ns edges
-VKS kicksrc 0 pulse(0 {vdd_logic} 50n 0.5n 0.5n 80n 1)
+VKS kicksrc 0 pulse(0 {vdd_logic} 100n 0.5n 0.5n 80n 1)
 RKS kicksrc lkick 100
 
 * input at rest on the common-mode reference, ADC load
@@ -47,14 +48,14 @@ XADN outn 0 cap_cmim w=12.9u l=12.9u
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xtop.xcore.xvco.xp) v(xtop.xcore.xvco.xn) v(xtop.vqm) v(lvco_clk)
+save v(xtop.xcore.xvco.xp) v(xtop.xcore.xvco.xn) v(xtop.vqm) v(vq) v(vf) v(outp) v(outn)
 alterparam high = 0
 reset
-tran 50p 650n 0 25p
-wrdata vco_start_low.dat v(xtop.xcore.xvco.xp) v(xtop.xcore.xvco.xn) v(xtop.vqm)
+tran 50p 700n 0 25p
+wrdata vco_start_low.dat v(xtop.xcore.xvco.xp) v(xtop.xcore.xvco.xn) v(xtop.vqm) v(vq) v(vf) v(outp) v(outn)
 alterparam high = 1
 reset
-tran 50p 650n 0 25p
-wrdata vco_start_high.dat v(xtop.xcore.xvco.xp) v(xtop.xcore.xvco.xn) v(xtop.vqm)
+tran 50p 700n 0 25p
+wrdata vco_start_high.dat v(xtop.xcore.xvco.xp) v(xtop.xcore.xvco.xn) v(xtop.vqm) v(vq) v(vf) v(outp) v(outn)
 .endc
 .end

@@ -7,6 +7,6 @@
 
 .subckt frost_core vf vqm vq kick vco_clk rsup rsense sinp sinn soutp soutn seg vb vdda vddl vss
 XVCO vf vqm kick vco_clk seg vddl vss frost_vco
-XGEN vqm vq vf kick rsup rsense vdda vss frost_igen
+XGEN vqm vq vf kick rsup rsense vb vdda vss frost_igen
 XGM  sinp sinn soutp soutn vf vq vss frost_gm
 .ends frost_core

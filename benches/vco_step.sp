@@ -1,0 +1,65 @@
+vco_step: master VCO and Q supply through code steps of a search
+* ----------------------------------------------------------------------------
+* vco_step.sp : master VCO and Q supply through code steps of a search
+* ----------------------------------------------------------------------------
+* The code moves 47, 63, 47, 55, 47 every 480 ns, the largest steps of VF of
+* sizes 16 and 8. Each trial starts with a two-cycle kick and its counting
+* window opens 120 ns after the step, as in the search.
+
+.include $ROOT/circuits/frost_ladder.spice
+.include $ROOT/circuits/frost_top.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.include $ROOT/benches/hookup.sp
+
+* supplies and reference
+VDDA vdda 0 {vdd}
+VDDL vddl 0 {vdd_logic}
+VB   vbsrc 0 1.2
+RB   vbsrc vb 1k
+
+* code from the logic, 100 ohm and 0.5 ns edges; bits 3 and 4 move
+VC0 src0 0 {vdd_logic}
+VC1 src1 0 {vdd_logic}
+VC2 src2 0 {vdd_logic}
+VC3 src3 0 pwl(0 {vdd_logic} 1460n {vdd_logic} 1460.5n 0 1940n 0 1940.5n {vdd_logic})
+VC4 src4 0 pwl(0 0 500n 0 500.5n {vdd_logic} 980n {vdd_logic} 980.5n 0
++                1460n 0 1460.5n {vdd_logic} 1940n {vdd_logic} 1940.5n 0)
+VC5 src5 0 {vdd_logic}
+RC0 src0 lcode0 100
+RC1 src1 lcode1 100
+RC2 src2 lcode2 100
+RC3 src3 lcode3 100
+RC4 src4 lcode4 100
+RC5 src5 lcode5 100
+
+* kick for two clocks at the start of each trial
+VKS kicksrc 0 pwl(0 0 10n 0 10.5n {vdd_logic} 90n {vdd_logic} 90.5n 0
++  500n 0 500.5n {vdd_logic} 580n {vdd_logic} 580.5n 0
++  980n 0 980.5n {vdd_logic} 1060n {vdd_logic} 1060.5n 0
++  1460n 0 1460.5n {vdd_logic} 1540n {vdd_logic} 1540.5n 0
++  1940n 0 1940.5n {vdd_logic} 2020n {vdd_logic} 2020.5n 0)
+RKS kicksrc lkick 100
+
+* other logic outputs at rest
+VCO lcoarse 0 0
+VDN ldone  0 0
+VER lerror 0 0
+VCK clk    0 0
+VRS rst_n  0 0
+VEN enable 0 0
+
+* input at rest on the common-mode reference, ADC load
+RINP inp vcm 50
+RINN inn vcm 50
+XADP outp 0 cap_cmim w=12.9u l=12.9u
+XADN outn 0 cap_cmim w=12.9u l=12.9u
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xtop.xcore.xvco.xp) v(xtop.xcore.xvco.xn) v(xtop.vqm) v(vf)
+tran 50p 2420n 0 25p
+wrdata vco_step.dat v(xtop.xcore.xvco.xp) v(xtop.xcore.xvco.xn) v(xtop.vqm) v(vf)
+.endc
+.end

@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# vco_step_post.py : Q supply and VCO frequency settling after code steps
+# ----------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import measure  # noqa: E402
+
+STEPS       = (500e-9, 980e-9, 1460e-9, 1940e-9)
+TRIAL       = 480e-9
+WINDOW_OPEN = 120e-9
+FINAL_FROM  = 200e-9    # final values from here to the end of the trial
+MEAN_WINDOW = 10e-9
+VQM_BAND    = 5e-3
+FREQ_BAND   = 5e-3
+
+
+def fail(message):
+    print(f"vco_step_post: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def crossings(time, wave):
+    """Rising zero crossings of wave, linearly interpolated."""
+    index = np.flatnonzero((wave[:-1] < 0) & (wave[1:] >= 0))
+    fraction = -wave[index] / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+time, waves = measure.read_wrdata(folder / "vco_step.dat")
+if time[-1] < STEPS[-1] + TRIAL - 1e-9:
+    fail(f"record ends at {time[-1] * 1e9:.0f} ns")
+differential = waves["v(xtop.xcore.xvco.xp)"] - waves["v(xtop.xcore.xvco.xn)"]
+edges = crossings(time, differential)
+ends_q, vqm = measure.sliding_mean(time, waves["v(xtop.vqm)"], MEAN_WINDOW)
+
+failed = []
+for number, step in enumerate(STEPS, start=1):
+    stop = step + TRIAL
+
+    # Q supply
+    inside = (ends_q >= step) & (ends_q <= stop)
+    final_q = float(np.mean(vqm[inside & (ends_q >= step + FINAL_FROM)]))
+    try:
+        q_settle = measure.settle_time(ends_q[inside], vqm[inside], final_q, VQM_BAND, step)
+    except ValueError as error:
+        failed.append(f"step {number}: Q supply {error}")
+        q_settle = None
+
+    # frequency, one value a period, dated at the period's end
+    mine = edges[(edges >= step) & (edges <= stop)]
+    if mine.size < 20:
+        failed.append(f"step {number}: {mine.size} VCO periods in the trial")
+        continue
+    frequency = 1.0 / np.diff(mine)
+    dated = mine[1:]
+    final_f = float(np.mean(frequency[dated >= step + FINAL_FROM]))
+    gaps = np.diff(np.concatenate(([step], mine)))
+    if gaps.max() > 3.0 / final_f:
+        # a pause in the oscillation counts as unsettled until it ends
+        dated = np.concatenate(([mine[np.argmax(gaps)] - 1e-12], dated))
+        frequency = np.concatenate(([0.0], frequency))
+    try:
+        f_settle = measure.settle_time(dated, frequency, final_f, FREQ_BAND * final_f, step)
+    except ValueError as error:
+        failed.append(f"step {number}: frequency {error}")
+        f_settle = None
+
+    print(f"step{number}_vf_v = {np.interp(stop, time, waves['v(vf)']):.4f}")
+    print(f"step{number}_freq_mhz = {final_f * 1e-6:.2f}")
+    print(f"step{number}_amplitude_mvpp = "
+          f"{np.ptp(differential[(time >= stop - 100e-9) & (time <= stop)]) * 1e3:.0f}")
+    # a figure of 0 would mean the kick never moved the node
+    if q_settle == 0 or f_settle == 0:
+        failed.append(f"step {number}: Q supply or frequency never left its band")
+        continue
+    if q_settle is not None:
+        print(f"vqm_settle_ns = {q_settle * 1e9:.1f}")
+    if f_settle is not None:
+        print(f"freq_settle_ns = {f_settle * 1e9:.1f}")
+
+if failed:
+    fail("; ".join(failed))
