@@ -146,6 +146,65 @@ a VCO amplitude that is still ringing at the end of the vco_start record. The
 cause is taken to be the regulator and mirror offsets against the amplitude
 term (review finding 11), which is not yet mended.
 
+1.15 Kick short of VF after power-up
+------------------------------------
+
+In the first vco_start runs from 0 V (tt, slow and fast, schematic) VQM
+ended the kick 143 to 152 mV above VF at slow code 0 and 161 to 165 mV
+below it at slow code 63. During the kick the regulator is still slewing
+from power-up, so the mirror and the Q inverters' draw differ by some
+hundred microamps, more than the 10 um switch carries. A 40 um switch
+(standalone runs of frost_core with frost_qbuf) held VQM within 25 mV of VF,
+but the VCO then left every kick at its rail amplitude (section 4.3), so it
+was not kept.
+
+1.16 Start time and Q settling over the rows
+--------------------------------------------
+
+The rebuilt current generator misses vco_start_time and q_supply_settles.
+The three records, all vco_start from 0 V at tt, slow and fast (schematic):
+
+1. Vd of 96 mV, first run: start 243 to 582 ns, Q settling 209 to 499 ns,
+   amplitude 509 to 719 mVpp. Every case converged.
+2. Vd cut to 77 mV to centre code 63 in the window: at tt and slow code 0
+   and at fast code 63 the VCO died after its first overshoot and restarted
+   200 to 300 ns later, so no start time could be taken.
+3. Vd of 96 mV with the longer Vd mirrors and the trickle returned (the
+   circuit as committed): start 355 ns at tt code 63 and 592 ns at fast
+   code 0. At tt code 0 and at slow the VCO died once after the kick and
+   was still ringing at the end of the record, and at fast code 63 it was
+   still at 931 mVpp.
+
+Standalone runs varied the damping resistor (3.6 to 30 kohm), the VQM
+capacitor (0.6 to 2.4 pF), the regulator's tail (7 to 84 uA), its
+compensation capacitor (0.23 to 3.8 pF) and the kick switch (10 or 40 um).
+The damping resistor and the capacitor changed nothing visible. A faster
+regulator made the VCO die after the overshoot, and at 84 uA the VCO locked
+at 3.15 Vpp behind a 17 mV regulator offset. A slower one damped the decay
+but started later. Section 4.3 gives the cause. It is not mended.
+
+1.17 VQM below the Q buffer's range at code 0
+---------------------------------------------
+
+VF is 1.80 V at code 0 and the lossless point lies 35 to 40 mV below it, so
+VQM and VQ settle at 1.75 to 1.78 V in every vco_start run, under the Q
+buffer's 1.8 V floor. The row slave_q_supply_low is a stretch row until VF's
+bottom or the lossless point moves. The Q buffer still follows there.
+
+1.18 Mismatch sample 2 railing at code 63
+-----------------------------------------
+
+The calibrate run of that sample was not repeated. The mechanism seen in
+the standalone runs and in record 3 of note 1.16 fits its symptom: each
+kick holds VQM at VF, 34 to 76 mV above the lossless point, for 80 ns, so
+the VCO leaves the kick near its rail. The regulator then cuts the supply
+below the lossless point, the VCO can stop, and VQM climbs back at about
+1 mV/ns, which takes longer than the window. A draw whose delta is
+positive has less amplitude to lose and stops after every kick, so every
+window reads slow and the search rails. The larger replica, regulator
+pair and Vd shrink delta (section 4.2), but the mechanism stays until the
+loop of section 4.3 is mended.
+
 2. Calibrate run time
 =====================
 
@@ -185,10 +244,20 @@ comes from sharing the machine.
 3. Departures from the plan
 ===========================
 
-The replica offset Vd is taken from a string on VF, centred on the replica's
-common-mode node, and not from vb. The string keeps the two halves
-symmetric about a node that moves with VF, which a fraction of vb can't do
-without an amplifier. The amplitude then grows with VF.
+The replica is two copies of Inv3 and the mirror is 1:2 instead of 1:4, to
+halve the replica's share of the offset (section 4).
+
+The replica's common-mode reference is its own set of six diode-connected
+inverters, not the master's nodes sensed through resistors. An rppd of
+0.5 um width carries about 0.09 fF/um against 520 ohm/um, so at 200 MHz any
+sense resistor longer than about 130 um looks like a distributed line whose
+input admittance is about 11 uS in parallel with 9 fF. Two of them on each
+master node would cost about 2% of gm and shift the master against the
+slave by about 2%, whatever their total resistance, against 0.1% allowed.
+
+The trickle into VQM is matched by half its current into the replica
+supply, so that the mirror gives it back and the Q supply carries none of
+it in operation.
 
 The search takes 97 clock cycles, not 85. Each trial needs one cycle after
 its window closes to read the count before the next code is set, and each
@@ -203,3 +272,220 @@ supply is a copy of the master's, so the slave follows it.
 
 The slicer has three inverters ahead of its output buffer instead of two
 (design note 1.10).
+
+4. Q loop
+=========
+
+4.1 Replica, Vd and mirror
+--------------------------
+
+The current generator (frost_igen) holds two copies of Inv3, each split
+into halves whose inputs sit Vd above and below cmr, a copy of a VCO node at
+rest (two main inverters and one Q inverter, twice over). A regulator
+(NMOS pair of 32 um by 4 um) holds the replica's supply rsup at VQM through
+two pass devices, and four equal devices feed VQM, so the Q supply carries
+twice the replica current. With A the peak amplitude per side, Vov the Q
+inverters' PMOS overdrive at rest and delta the sum of offsets referred to
+the replica input, the amplitude settles where A^2 = 2 Vd^2 - 4 Vov delta.
+
+Vd is the drop of one current on one rppd unit (1 um by 40 um) on each side
+of cmr. The current is vb / Rref, where Rref is twelve such units in series
+whose top a five-transistor amplifier and an NMOS follower hold at vb. Vd =
+vb Rd / Rref is therefore a resistor ratio and does not move with VF. A
+difference between the current into the upper half and the current out of
+the lower half flows into cmr, which is a few hundred ohms.
+
+The table below gives Vd, the regulator's systematic offset and the error
+of the 1:2 mirror from DC runs of frost_igen alone (standalone, schematic,
+tt, 27 C, VF = VQ = VQM forced, the circuit as committed). The mirror error
+compares the current into VQM, less the trickle, with twice the pass
+current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDDA (V)
+     - VQM (V)
+     - Vd (mV)
+     - rsup - VQM (mV)
+     - Mirror error
+   * - 3.0
+     - 1.8
+     - 96.2
+     - +0.36
+     - +0.01%
+   * - 3.0
+     - 2.7
+     - 96.1
+     - -1.78
+     - -0.17%
+   * - 3.3
+     - 2.25
+     - 96.3
+     - 0.00
+     - 0.00%
+   * - 3.6
+     - 1.8
+     - 96.4
+     - +0.41
+     - +0.01%
+   * - 3.6
+     - 2.7
+     - 96.4
+     - -0.44
+     - 0.00%
+
+At VDDA = 3.0 V and VQM = 2.7 V the pass devices near the edge of
+saturation and the regulator's offset rises to 1.8 mV, which is the worst
+mirror error (0.17%).
+
+4.2 Offset budget
+-----------------
+
+The terms of delta below are estimated from the kit's mismatch parameters
+(threshold 7 mV um for hv NMOS and 4.5 mV um for hv PMOS, per device) and
+the sizes as built. A pair counts both devices. The regulator's load enters
+through the ratio of its gm to the pair's (about 0.45), and a mirror error
+of 1% counts as 2 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Devices
+     - Sigma (mV)
+   * - Regulator pair
+     - XMA1, XMA2, 32 um by 4 um
+     - 0.87
+   * - Regulator load
+     - XMA3, XMA4, 16 um by 4 um
+     - 0.36
+   * - Replica PMOS
+     - four halves of 6.72 um by 0.45 um, mean
+     - 1.29
+   * - Common-mode reference
+     - six diode-connected inverters
+     - 1.14
+   * - VCO node common mode
+     - four nodes of three inverters
+     - 0.80
+   * - Q inverters' PMOS
+     - four of 13.44 um by 0.45 um, mean
+     - 0.91
+   * - Mirror
+     - 80 um by 1 um, two against four
+     - 0.38
+   * - Vd halves
+     - current copies and the two Rd
+     - 0.29
+   * - Total, root sum of squares
+     -
+     - 2.36
+
+Three sigma is 7.1 mV, inside +/-7.5 mV but with almost no room for the
+systematic spread. The runs of note 1.16 show that spread. The amplitude
+grows from code 0 to code 63 (509 to 572 mVpp at code 0 and 655 to 719 mVpp
+at code 63 in record 1), which reads as a systematic delta of about -3 to
+-5 mV at code 63. Against the upper end of the window this
+leaves about 3 mV, 1.3 sigma, at fast code 63. Cutting Vd to centre code 63
+weakened the loop (record 2 of note 1.16), so Vd stays at 96 mV. The common
+mode reference and the replica could each be doubled again (about 1.6 mA
+more from VF and VQ) to bring three sigma to 6.0 mV.
+
+4.3 Amplitude loop
+------------------
+
+VQM is not an integrating node. The Q inverters' supply conductance is
+about 5 mS, so VQM settles within a nanosecond to wherever the mirror's
+current meets their draw, and the VQM capacitor and its damping resistor
+act only above the loop's frequencies. The loop's integrator is the
+regulator's output, which moves with rsup - VQM. With matched replica
+conductances that difference is proportional to A^2 - A0^2 alone. The
+only damping is the instant fall of VQM with A^2 through the 5 mS, which is
+set by the VCO, so the envelope decays as exp(-alpha t / 2) for any
+regulator speed up to critical damping. The first run (record 1, tt,
+code 0) gives alpha of about 1.3e7 1/s, a settling time of about 450 ns from
+the rail.
+
+The kick holds VQM at VF for 80 ns, 34 to 76 mV above the lossless point,
+so the VCO leaves the kick near its rail at most corners. The regulator then
+cuts the supply until the amplitude falls, VQM ends up to 100 mV below the
+lossless point and the VCO may stop. With the VCO stopped, rsup - VQM is
+only the replica's curvature term, and VQM climbs back at about 1 mV/ns.
+
+The table below gives the envelope after the kick in the committed circuit
+(vco_start, tt, schematic): differential amplitude over a 10 ns window and
+the mean of VQM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - After kick (ns)
+     - Code 63 (mVpp)
+     - VQM (V)
+     - Code 0 (mVpp)
+     - VQM (V)
+   * - 40
+     - 0
+     - 2.476
+     - 39
+     - 1.896
+   * - 80
+     - 0
+     - 2.675
+     - 1587
+     - 1.770
+   * - 120
+     - 87
+     - 2.675
+     - 92
+     - 1.669
+   * - 160
+     - 458
+     - 2.661
+     - 1
+     - 1.689
+   * - 200
+     - 960
+     - 2.645
+     - 0
+     - 1.744
+   * - 280
+     - 625
+     - 2.625
+     - 3
+     - 1.844
+   * - 360
+     - 557
+     - 2.631
+     - 733
+     - 1.741
+   * - 440
+     - 636
+     - 2.631
+     - 414
+     - 1.788
+   * - 520
+     - 618
+     - 2.630
+     - 441
+     - 1.757
+   * - 600
+     - 608
+     - 2.630
+     - 608
+     - 1.763
+
+Meeting 300 ns needs a kick that leaves VQM near the lossless point rather
+than at VF, or a regulator that cuts the supply slowly and restores it
+quickly. Neither is built.
+
+4.4 Start-up from 0 V
+---------------------
+
+vco_start ramps VDDA from 0 V in 20 ns and kicks at 100 ns. Before the kick
+the trickle and the regulator lift VQM to 1.5 to 1.9 V at code 0 and 1.9 to
+2.25 V at code 63. At the end of the kick VQM is within 80 mV of VF at tt
+and fast and within 165 mV at slow (note 1.15). VQ then stays between 1.67
+and 2.72 V, and the slave's output stays below 0.1 mVpp, so the slave does
+not oscillate.
