@@ -205,6 +205,18 @@ window reads slow and the search rails. The larger replica, regulator
 pair and Vd shrink delta (section 4.2), but the mechanism stays until the
 loop of section 4.3 is mended.
 
+1.19 Q supply and frequency still moving when the window opens
+--------------------------------------------------------------
+
+The first vco_step run (tt, slow and fast, schematic, the circuit as
+committed) took VQM 119 to 346 ns and the frequency 114 to 158 ns to settle
+after steps of 16 and 8 codes, against 120 ns for both. Every kick left the
+VCO at 1.1 to 1.9 Vpp, and the amplitude loop then rang for the rest of the
+trial (at slow, code 47 to 63, the amplitude swung from 1409 to 429 mVpp
+and back to 667 mVpp, and VQM by 16 mV). The counts in the window are
+therefore taken while VQM still moves by up to 10 mV. The cause is that
+of note 1.16. It is not mended.
+
 2. Calibrate run time
 =====================
 
@@ -489,3 +501,33 @@ the trickle and the regulator lift VQM to 1.5 to 1.9 V at code 0 and 1.9 to
 and fast and within 165 mV at slow (note 1.15). VQ then stays between 1.67
 and 2.72 V, and the slave's output stays below 0.1 mVpp, so the slave does
 not oscillate.
+
+4.5 Code steps
+--------------
+
+vco_step moves the code 47, 63, 47, 55, 47 every 480 ns with a two-cycle
+kick at each step, as the search does, and reads VQM and the VCO's period
+by period frequency. Its first run (schematic, the circuit as committed)
+gave the settling times below, measured from the step. The window opens at
+120 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VQM within 5 mV (ns)
+     - Frequency within 0.5% (ns)
+     - Frequency at codes 47, 55, 63 (MHz)
+   * - tt
+     - 182 to 212
+     - 117 to 150
+     - 241.8, 258.0, 273.1
+   * - slow
+     - 290 to 346
+     - 116 to 158
+     - 204.8, 220.2, 234.3
+   * - fast
+     - 119 to 197
+     - 114 to 157
+     - 253.8, 269.1, 283.6
+
