@@ -6,14 +6,17 @@
 
 module logic_bench_tb;
 
-    localparam real CLK_PERIOD   = 40.0;
-    localparam real WINDOW       = 400.0;   // ns
-    localparam real TARGET_MHZ   = 200.0;
-    localparam real THRESHOLD    = 162.0;   // TARGET_COUNT + ROUND_OFFSET
-    localparam int  DONE_CYCLE   = 97;
-    localparam int  KICK_CYCLE   = 3;
-    localparam int  KICK_LENGTH  = 2 + 5 * 2;   // start kick, then two cycles opening each later trial
-    localparam int  TIMEOUT      = 200;
+    localparam real CLK_PERIOD    = 40.0;
+    localparam real WINDOW        = 320.0;   // ns
+    localparam real COARSE_WINDOW = 160.0;   // ns
+    localparam real TARGET_MHZ    = 200.0;
+    localparam real THRESHOLD     = 129.0;   // TARGET_COUNT + ROUND_OFFSET
+    localparam real COARSE_KEEP   = 68.0;    // THRESHOLD / 2 + 3, rounded up
+    localparam int  DONE_CYCLE    = 90;
+    localparam real DONE_LIMIT    = 3640.0;  // ns from enable
+    localparam int  KICK_CYCLE    = 3;
+    localparam int  KICK_LENGTH   = 2 + 6 * 2;   // start kick, then two cycles opening each bit trial
+    localparam int  TIMEOUT       = 200;
 
     // ------------------------------------------------------------------------
     // DUT and clock
@@ -24,7 +27,7 @@ module logic_bench_tb;
     logic       enable;
     logic       vco_clk;
     logic [5:0] code;
-    logic       done, error, kick;
+    logic       coarse, done, error, kick;
 
     frost_search dut (
         .clk     (clk),
@@ -32,6 +35,7 @@ module logic_bench_tb;
         .enable  (enable),
         .vco_clk (vco_clk),
         .code    (code),
+        .coarse  (coarse),
         .done    (done),
         .error   (error),
         .kick    (kick)
@@ -54,14 +58,17 @@ module logic_bench_tb;
     real       vco_centre = 0.0;     // code at vco_base for LINEAR
     real       vco_start  = 0.0;     // ns
     real       vco_stop   = 1.0e12;  // ns
+    real       vco_gain   = 1.18;    // frequency ratio with the segments out
 
-    function automatic real vco_mhz(input int value);
+    function automatic real vco_mhz(input int value, input bit segments_out);
+        real frequency;
         case (vco_kind)
-            EXPONENTIAL: return vco_base * (vco_slope ** (real'(value) / 63.0));
-            LINEAR:      return vco_base * (1.0 + vco_slope * (real'(value) - vco_centre));
-            FIXED:       return vco_base;
-            default:     return 0.0;
+            EXPONENTIAL: frequency = vco_base * (vco_slope ** (real'(value) / 63.0));
+            LINEAR:      frequency = vco_base * (1.0 + vco_slope * (real'(value) - vco_centre));
+            FIXED:       frequency = vco_base;
+            default:     frequency = 0.0;
         endcase
+        return segments_out ? frequency * vco_gain : frequency;
     endfunction
 
     // The odd start keeps VCO edges off the clock grid.
@@ -70,7 +77,7 @@ module logic_bench_tb;
         #0.037;
         forever begin
             if (vco_kind != DEAD && $realtime >= vco_start && $realtime < vco_stop)
-                #(500.0 / vco_mhz(int'(code))) vco_clk = ~vco_clk;
+                #(500.0 / vco_mhz(int'(code), coarse)) vco_clk = ~vco_clk;
             else
                 #0.1;
         end
@@ -80,34 +87,46 @@ module logic_bench_tb;
     // expected results
     // ------------------------------------------------------------------------
 
-    function automatic real true_count(input int value);
-        return 2.0 * vco_mhz(value) * WINDOW * 1.0e-3;
+    function automatic real true_count(input int value, input bit segments_out);
+        return 2.0 * vco_mhz(value, segments_out) * WINDOW * 1.0e-3;
+    endfunction
+
+    function automatic real coarse_count();
+        return 2.0 * vco_mhz(63, 1'b0) * COARSE_WINDOW * 1.0e-3;
     endfunction
 
     // A count reads as the floor or the ceiling of its true value, so codes
     // within one edge of the threshold may go either way.
-    function automatic int lowest_result();
+    function automatic int lowest_result(input bit segments_out);
         int result = 0;
         for (int value = 0; value < 64; value++)
-            if (true_count(value) < THRESHOLD - 1.0) result = value;
+            if (true_count(value, segments_out) < THRESHOLD - 1.0) result = value;
         return result;
     endfunction
 
-    function automatic int highest_result();
+    function automatic int highest_result(input bit segments_out);
         int result = 0;
         for (int value = 0; value < 64; value++)
-            if (true_count(value) <= THRESHOLD) result = value;
+            if (true_count(value, segments_out) <= THRESHOLD) result = value;
         return result;
+    endfunction
+
+    // coarse results allowed: bit 0 segments in, bit 1 segments out
+    function automatic logic [1:0] coarse_allowed();
+        if (coarse_count() >= COARSE_KEEP)       return 2'b01;
+        if (coarse_count() < COARSE_KEEP - 1.0)  return 2'b10;
+        return 2'b11;
     endfunction
 
     function automatic real magnitude(input real value);
         return value < 0.0 ? -value : value;
     endfunction
 
-    function automatic int nearest_code();
+    function automatic int nearest_code(input bit segments_out);
         int result = 0;
         for (int value = 1; value < 64; value++)
-            if (magnitude(vco_mhz(value) - TARGET_MHZ) < magnitude(vco_mhz(result) - TARGET_MHZ))
+            if (magnitude(vco_mhz(value, segments_out) - TARGET_MHZ)
+                    < magnitude(vco_mhz(result, segments_out) - TARGET_MHZ))
                 result = value;
         return result;
     endfunction
@@ -131,8 +150,10 @@ module logic_bench_tb;
     // one calibration
     // ------------------------------------------------------------------------
 
-    real enable_time;
+    real enable_time, done_time;
     int  done_cycle, kick_first, kick_cycles;
+
+    initial forever @(posedge done) done_time = $realtime;
 
     // Reset, then a rising enable phase ns after a clock edge. A VCO delay
     // below zero runs the VCO from the start.
@@ -148,6 +169,7 @@ module logic_bench_tb;
         #(phase);
 
         enable_time = $realtime;
+        done_time   = 0.0;
         vco_start   = vco_delay < 0.0 ? 0.0 : enable_time + vco_delay;
         enable      = 1'b1;
 
@@ -169,22 +191,33 @@ module logic_bench_tb;
     task automatic check_sequence(input string name);
         check(done_cycle == DONE_CYCLE,
               $sformatf("%s: done at cycle %0d, expected %0d", name, done_cycle, DONE_CYCLE));
+        check(done_time > enable_time && done_time - enable_time <= DONE_LIMIT,
+              $sformatf("%s: done %0.1f ns after enable", name, done_time - enable_time));
         check(kick_first == KICK_CYCLE && kick_cycles == KICK_LENGTH,
               $sformatf("%s: kick from cycle %0d for %0d cycles", name, kick_first, kick_cycles));
     endtask
 
+    // The error flag must be set exactly when the search rails at the top with
+    // the segments out or at the bottom with them in.
     task automatic search_case(input string name, input real phase);
-        int low, high;
+        int         low, high;
+        logic [1:0] allowed;
+        bit         railed;
 
-        low  = lowest_result();
-        high = highest_result();
+        allowed = coarse_allowed();
         calibrate(phase, -1.0);
+        low    = lowest_result(coarse);
+        high   = highest_result(coarse);
+        railed = coarse ? code == 6'd63 : code == 6'd0;
         check_sequence(name);
-        check(error == 1'b0, $sformatf("%s: error set", name));
+        check(allowed[coarse] == 1'b1,
+              $sformatf("%s: coarse %0d at a coarse count of %0.2f", name, coarse, coarse_count()));
+        check(error == railed, $sformatf("%s: error %0d with code %0d coarse %0d", name, error, code, coarse));
         check(int'(code) >= low && int'(code) <= high,
               $sformatf("%s: code %0d, expected %0d to %0d", name, code, low, high));
-        $display("  %-28s code %2d  expected %2d..%2d  %7.2f MHz  error %0d  done %0d",
-                 name, code, low, high, vco_mhz(int'(code)), error, done_cycle);
+        $display("  %-28s coarse %0d  code %2d  expected %2d..%2d  %7.2f MHz  error %0d  done %0d  %6.1f ns",
+                 name, coarse, code, low, high, vco_mhz(int'(code), coarse), error, done_cycle,
+                 done_time - enable_time);
     endtask
 
     // ------------------------------------------------------------------------
@@ -196,14 +229,18 @@ module logic_bench_tb;
     real        count_read;
     real        frequencies [5] = '{90.0, 150.0, 200.0, 333.3, 450.0};
     real        late_bases [2]  = '{120.0, 150.0};
+    real        edge_tops [8]   = '{205.0, 209.0, 210.5, 211.5, 212.0, 213.0, 215.0, 220.0};
+    real        phases [6]      = '{0.002, 0.5, 13.0, 20.0, 39.5, 39.998};
     logic [5:0] held_code;
-    logic [8:0] held_rise, held_fall;
+    logic       held_coarse;
+    logic [7:0] held_rise, held_fall;
 
+    // count of the first bit window, after the coarse trial
     task automatic read_first_count();
         fork
             calibrate(9.0, -1.0);
             begin
-                @(negedge dut.gate);
+                repeat (2) @(negedge dut.gate);
                 #(CLK_PERIOD - 1.0);
                 count_read = real'(dut.count);
             end
@@ -219,21 +256,54 @@ module logic_bench_tb;
         vco_base  = 120.0;
         vco_slope = 2.25;
         search_case("nominal", 7.3);
-        check(int'(code) == nearest_code(),
-              $sformatf("nominal: code %0d is not the nearest %0d", code, nearest_code()));
+        // The count resolves one edge (1.56 MHz at the target), so the code
+        // next to the nearest one is taken when it lies within that of it.
+        check(magnitude(vco_mhz(int'(code), coarse) - TARGET_MHZ)
+                  <= magnitude(vco_mhz(nearest_code(coarse), coarse) - TARGET_MHZ) + TARGET_MHZ / 128.0,
+              $sformatf("nominal: code %0d is more than one edge worse than the nearest %0d",
+                        code, nearest_code(coarse)));
+        check(coarse == 1'b0, "nominal: segments taken out");
         $display("done_cycles = %0d", done_cycle);
+        $display("done_ns = %0.1f", done_time - enable_time);
 
         for (int i = 0; i < 8; i++)
             search_case($sformatf("nominal phase %0d", i), 1.0 + 4.9 * i);
 
-        // rails
+        // rails, both flagged
         vco_base = 60.0;
         search_case("slow, rails high", 11.0);
-        check(code == 6'd63, "slow: code is not 63");
+        check(code == 6'd63 && coarse && error, "slow: not railed at 63 with the segments out and error set");
 
         vco_base = 250.0;
         search_case("fast, rails low", 13.0);
-        check(code == 6'd0, "fast: code is not 0");
+        check(code == 6'd0 && !coarse && error, "fast: not railed at 0 with the segments in and error set");
+
+        // segments kept, and taken out for a slow master
+        vco_base = 100.0;
+        search_case("segments kept", 6.1);
+        check(!coarse && !error, "segments kept: coarse or error set");
+
+        vco_base = 85.0;
+        search_case("segments out", 8.2);
+        check(coarse && !error, "segments out: coarse clear or error set");
+
+        // a master that barely reaches the target at 111111 with the segments in
+        vco_base = 202.0 / 2.25;
+        search_case("barely reaching, 202 MHz", 10.4);
+        check(coarse && !error, "barely reaching: segments kept or error set");
+
+        // coarse decision either side of threshold plus 3
+        foreach (edge_tops[i]) begin
+            vco_base = edge_tops[i] / 2.25;
+            search_case($sformatf("coarse edge, top %5.1f MHz", edge_tops[i]), 2.3 + 4.7 * i);
+        end
+
+        // a flat master above the target: bottom rail with the segments out is no error
+        vco_kind = FIXED;
+        vco_base = 205.0;
+        search_case("flat 205 MHz", 12.5);
+        check(coarse && code == 6'd0 && !error, "flat 205 MHz: expected coarse 1, code 0, no error");
+        vco_kind = EXPONENTIAL;
 
         // across the range, 1.3 % steps
         for (int i = 0; i < 24; i++) begin
@@ -241,34 +311,47 @@ module logic_bench_tb;
             search_case($sformatf("range %6.2f MHz", vco_base), 3.0 + 1.3 * i);
         end
 
-        // 2.6 % steps, where rounding and truncating differ
+        // 1.6 % steps, the largest of the graded string
         vco_kind  = LINEAR;
-        vco_slope = 0.026;
+        vco_slope = 0.016;
         for (int i = 0; i < 10; i++) begin
             vco_base   = 200.0;
             vco_centre = 30.0 + 0.1 * i;
-            search_case($sformatf("coarse steps, centre %4.1f", vco_centre), 5.0 + 3.1 * i);
+            search_case($sformatf("large steps, centre %4.1f", vco_centre), 5.0 + 3.1 * i);
         end
-        vco_centre = 30.0 - 0.4 / 4.16;
-        search_case("coarse steps, rounding", 17.0);
-        check(code == 6'd30, "rounding: the code 0.4 edges above target is not taken");
 
-        // count of both edges
+        // A truncating search would take code 29, 2.4 edges below the target,
+        // whenever code 30 reads one edge high.
+        vco_centre = 30.0 + 0.4 / 2.048;
+        search_case("large steps, rounding", 17.0);
+        check(code == 6'd30, "rounding: the code 0.4 edges below target is not taken");
+
+        // asynchronous enable, on both sides of a clock edge
+        vco_kind  = EXPONENTIAL;
+        vco_base  = 120.0;
+        vco_slope = 2.25;
+        foreach (phases[i])
+            search_case($sformatf("enable %6.3f ns after clk", phases[i]), phases[i]);
+
+        // count of both edges, segments not acting
         vco_kind = FIXED;
+        vco_gain = 1.0;
         foreach (frequencies[i]) begin
             vco_base = frequencies[i];
             read_first_count();
-            check(magnitude(count_read - true_count(0)) <= 1.0,
-                  $sformatf("count at %0.1f MHz: %0.0f, expected %0.1f", vco_base, count_read, true_count(0)));
-            $display("  count at %6.1f MHz        %4.0f  expected %6.1f", vco_base, count_read, true_count(0));
+            check(magnitude(count_read - true_count(0, 1'b0)) < 1.0,
+                  $sformatf("count at %0.1f MHz: %0.0f, expected %0.1f", vco_base, count_read, true_count(0, 1'b0)));
+            $display("  count at %6.1f MHz        %4.0f  expected %6.1f", vco_base, count_read, true_count(0, 1'b0));
         end
 
-        // over range, saturates
+        // over range, saturates, and rails low with the segments in
         vco_base = 1400.0;
         read_first_count();
-        check(count_read == 1022.0, $sformatf("1.4 GHz: count %0.0f, expected 1022", count_read));
-        check(code == 6'd0 && error == 1'b0, $sformatf("1.4 GHz: code %0d error %0d", code, error));
+        check(count_read == 510.0, $sformatf("1.4 GHz: count %0.0f, expected 510", count_read));
+        check(code == 6'd0 && !coarse && error == 1'b1,
+              $sformatf("1.4 GHz: code %0d coarse %0d error %0d", code, coarse, error));
         $display("  count at 1400.0 MHz        %4.0f  saturated", count_read);
+        vco_gain = 1.18;
 
         // dead VCO
         vco_kind = DEAD;
@@ -276,7 +359,7 @@ module logic_bench_tb;
         check_sequence("dead");
         check(error == 1'b1, "dead: error not set");
         check(done == 1'b1, "dead: done not set");
-        check(code == 6'd63, $sformatf("dead: code %0d, expected 63", code));
+        check(code == 6'd63 && coarse, $sformatf("dead: code %0d coarse %0d, expected 63 and 1", code, coarse));
         $display("  %-28s code %2d  error %0d  done %0d", "dead", code, error, done_cycle);
 
         // VCO lost between the window of bit 3 and the clear of bit 2, so a
@@ -287,7 +370,7 @@ module logic_bench_tb;
         fork
             calibrate(7.0, -1.0);
             begin
-                repeat (3) @(negedge dut.gate);
+                repeat (4) @(negedge dut.gate);
                 #(30.0);
                 vco_stop = $realtime;
             end
@@ -296,25 +379,25 @@ module logic_bench_tb;
         check(done == 1'b1 && error == 1'b1, $sformatf("stopped VCO: done %0d error %0d", done, error));
         $display("  %-28s code %2d  error %0d  done %0d", "VCO stopped before bit 2", code, error, done_cycle);
 
-        // late VCO, from the end of the start wait to the last window, with
+        // late VCO, from the coarse trial's settle to the last window, with
         // the code above and below the first trial
         vco_kind  = EXPONENTIAL;
         vco_slope = 2.25;
         foreach (late_bases[j]) begin
             vco_base     = late_bases[j];
-            late_low     = lowest_result();
-            late_high    = highest_result();
+            late_low     = lowest_result(1'b0);
+            late_high    = highest_result(1'b0);
             late_runs    = 0;
             late_flagged = 0;
-            for (int i = 0; 11.0 * CLK_PERIOD + 23.7 * i < 92.0 * CLK_PERIOD; i++) begin
-                late_delay = 11.0 * CLK_PERIOD + 23.7 * i;
+            for (int i = 0; 9.0 * CLK_PERIOD + 23.7 * i < 90.0 * CLK_PERIOD; i++) begin
+                late_delay = 9.0 * CLK_PERIOD + 23.7 * i;
                 calibrate(15.0, late_delay);
                 late_runs++;
                 late_flagged += int'(error);
                 check(done == 1'b1, $sformatf("late %0.1f ns: done not set", late_delay));
-                check(error == 1'b1 || (int'(code) >= late_low && int'(code) <= late_high),
-                      $sformatf("late %0.1f ns: code %0d without error, expected %0d to %0d",
-                                late_delay, code, late_low, late_high));
+                check(error == 1'b1 || (!coarse && int'(code) >= late_low && int'(code) <= late_high),
+                      $sformatf("late %0.1f ns: code %0d coarse %0d without error, expected %0d to %0d",
+                                late_delay, code, coarse, late_low, late_high));
             end
             $display("  late VCO, %5.1f MHz base     %0d runs, %0d flagged, the rest code %0d..%0d",
                      vco_base, late_runs, late_flagged, late_low, late_high);
@@ -323,15 +406,16 @@ module logic_bench_tb;
         // held after done
         vco_base = 120.0;
         calibrate(3.0, -1.0);
-        held_code = code;
-        held_rise = dut.rise_count;
-        held_fall = dut.fall_count;
-        vco_base  = 300.0;
+        held_code   = code;
+        held_coarse = coarse;
+        held_rise   = dut.rise_count;
+        held_fall   = dut.fall_count;
+        vco_base    = 300.0;
         repeat (3) begin
             #(500.0) enable = 1'b0;
             #(500.0) enable = 1'b1;
         end
-        check(done && !error && code == held_code, "after done: code or flags moved");
+        check(done && !error && code == held_code && coarse == held_coarse, "after done: code or flags moved");
         check(dut.rise_count == held_rise && dut.fall_count == held_fall,
               "after done: counters moved");
 
@@ -341,7 +425,7 @@ module logic_bench_tb;
         enable = 1'b0;
         #(100.0) rst_n = 1'b1;
         #(4000.0);
-        check(!done && !kick && !error && code == 6'b100000, "idle: outputs moved without enable");
+        check(!done && !kick && !error && !coarse && code == 6'b100000, "idle: outputs moved without enable");
 
         // reset in the middle of a search
         fork
@@ -350,9 +434,9 @@ module logic_bench_tb;
                 #(2000.0);
                 rst_n = 1'b0;
                 #(1.0);
-                check(!done && !kick && !error && code == 6'b100000,
-                      $sformatf("reset mid-search: code %0d done %0d error %0d kick %0d",
-                                code, done, error, kick));
+                check(!done && !kick && !error && !coarse && code == 6'b100000,
+                      $sformatf("reset mid-search: code %0d coarse %0d done %0d error %0d kick %0d",
+                                code, coarse, done, error, kick));
                 #(50.0);
             end
         join_any

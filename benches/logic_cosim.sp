@@ -49,13 +49,14 @@ xload_error error_l error vddl vss sg13g2_buf_1
 xload_kick  kick_l  kick  vddl vss sg13g2_buf_1
 
 .tran 50p 4.2u
-.save v(done) v(error) v(kick) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+.save v(done) v(error) v(kick) v(coarse) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
 * figures
 .meas tran tdone       when v(done)={vdd_logic/2} rise=1
 .meas tran tkick       when v(kick)={vdd_logic/2} rise=1
 .meas tran done_level  find v(done)  at=4.2u
 .meas tran error_level find v(error) at=4.2u
+.meas tran coarse_level find v(coarse) at=4.2u
 .meas tran bit0 find v(code0) at=4.2u
 .meas tran bit1 find v(code1) at=4.2u
 .meas tran bit2 find v(code2) at=4.2u

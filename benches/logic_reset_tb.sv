@@ -11,7 +11,7 @@ module logic_reset_tb;
     logic       enable;
     logic       vco_clk;
     logic [5:0] code;
-    logic       done, error, kick;
+    logic       coarse, done, error, kick;
 
     frost_search dut (
         .clk     (clk),
@@ -19,6 +19,7 @@ module logic_reset_tb;
         .enable  (enable),
         .vco_clk (vco_clk),
         .code    (code),
+        .coarse  (coarse),
         .done    (done),
         .error   (error),
         .kick    (kick)
@@ -38,10 +39,10 @@ module logic_reset_tb;
 
     // unknown output bits
     function automatic int unknown_bits();
-        logic [8:0] outputs;
+        logic [9:0] outputs;
         int         total = 0;
-        outputs = {error, kick, done, code};
-        for (int i = 0; i < 9; i++)
+        outputs = {error, kick, done, coarse, code};
+        for (int i = 0; i < 10; i++)
             if (outputs[i] === 1'bx || outputs[i] === 1'bz) total++;
         return total;
     endfunction
@@ -49,7 +50,7 @@ module logic_reset_tb;
     int unknown_outputs = 0;
 
     task automatic sample(input string when);
-        $display("  %-36s error %b kick %b done %b code %b", when, error, kick, done, code);
+        $display("  %-36s error %b kick %b done %b coarse %b code %b", when, error, kick, done, coarse, code);
         unknown_outputs += unknown_bits();
     endtask
 
@@ -58,7 +59,7 @@ module logic_reset_tb;
         rst_n  = 1'b1;
         enable = 1'b0;
         #110.0;
-        $display("  %-36s error %b kick %b done %b code %b", "before reset", error, kick, done, code);
+        $display("  %-36s error %b kick %b done %b coarse %b code %b", "before reset", error, kick, done, coarse, code);
         $display("unknown_before_reset = %0d", unknown_bits());
 
         rst_n = 1'b0;

@@ -3,16 +3,23 @@
 // ----------------------------------------------------------------------------
 
 module frost_search #(
-    parameter int KICK_CYCLES   = 2,
-    parameter int WAIT_CYCLES   = 8,
-    parameter int SETTLE_CYCLES = 3,
-    parameter int TRIAL_KICKS   = 2,   // kick cycles opening each later trial
-    parameter int COUNT_CYCLES  = 10,
-    parameter int TARGET_COUNT  = 160,   // 200 MHz, both edges, 400 ns
-    // Half of the largest DAC step (2.6 %, 4.2 counts) is added to the target, so
+    parameter int KICK_CYCLES      = 2,
+    parameter int WAIT_CYCLES      = 5,
+    parameter int SETTLE_CYCLES    = 3,
+    parameter int TRIAL_KICKS      = 2,     // kick cycles opening each bit trial
+    parameter int COARSE_CYCLES    = 4,
+    parameter int COUNT_CYCLES     = 8,
+    parameter int TARGET_COUNT     = 128,   // 200 MHz, both edges, 320 ns
+    // Half of the largest DAC step (1.6 %, 2.0 counts) is added to the target, so
     // the search keeps the code nearest 200 MHz instead of the last one below it.
-    parameter int ROUND_OFFSET  = 2,
-    parameter int DEAD_COUNT    = 32
+    parameter int ROUND_OFFSET     = 1,
+    // mean frequency shift of the master at its nominal amplitude, in counts
+    parameter int AMPLITUDE_OFFSET = 0,
+    // The segments stay in only with the coarse count this many edges above
+    // the scaled threshold, so a master that barely reaches the target at the
+    // top code still leaves the bit trials room above it.
+    parameter int COARSE_MARGIN    = 3,
+    parameter int DEAD_COUNT       = TARGET_COUNT / 4
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -25,10 +32,10 @@ module frost_search #(
     output logic       kick
 );
 
-    localparam int THRESHOLD = TARGET_COUNT + ROUND_OFFSET;
-
-    // segments stay in until the coarse trial is built
-    assign coarse = 1'b0;
+    localparam int THRESHOLD   = TARGET_COUNT + ROUND_OFFSET + AMPLITUDE_OFFSET;
+    localparam int COARSE_KEEP = (THRESHOLD * COARSE_CYCLES + COARSE_MARGIN * COUNT_CYCLES
+                                  + COUNT_CYCLES - 1) / COUNT_CYCLES;
+    localparam int COARSE_DEAD = DEAD_COUNT * COARSE_CYCLES / COUNT_CYCLES;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -40,10 +47,10 @@ module frost_search #(
         FINISHED
     } state_t;
 
-    function automatic logic [8:0] gray_to_binary(input logic [8:0] gray);
-        logic [8:0] binary;
-        binary[8] = gray[8];
-        for (int i = 7; i >= 0; i--)
+    function automatic logic [7:0] gray_to_binary(input logic [7:0] gray);
+        logic [7:0] binary;
+        binary[7] = gray[7];
+        for (int i = 6; i >= 0; i--)
             binary[i] = binary[i + 1] ^ gray[i];
         return binary;
     endfunction
@@ -74,15 +81,31 @@ module frost_search #(
     assign start = enable_sync[1] & ~enable_sync[2];
 
     // window result
-    logic [8:0] rise_gray, fall_gray;
+    logic [7:0] rise_gray, fall_gray;
     logic       running_before;
-    logic [9:0] count;
+    logic [8:0] count;
+    logic       coarse_trial;
     logic       window_failed;
     logic       too_slow;
+    logic [5:0] final_code;
+    logic       rail;
 
-    assign count         = {1'b0, gray_to_binary(rise_gray)} + {1'b0, gray_to_binary(fall_gray)};
-    assign window_failed = !running_before || count < 10'(DEAD_COUNT);
-    assign too_slow      = window_failed || count < 10'(THRESHOLD);
+    assign count = {1'b0, gray_to_binary(rise_gray)} + {1'b0, gray_to_binary(fall_gray)};
+
+    always_comb begin
+        if (coarse_trial) begin
+            window_failed = !running_before || count < 9'(COARSE_DEAD);
+            too_slow      = window_failed || count < 9'(COARSE_KEEP);
+        end else begin
+            window_failed = !running_before || count < 9'(DEAD_COUNT);
+            too_slow      = window_failed || count < 9'(THRESHOLD);
+        end
+    end
+
+    // A search railed at the top with the segments out, or at the bottom with
+    // them in, ends outside what the range can reach.
+    assign final_code = {code[5:1], too_slow};
+    assign rail       = coarse ? (final_code == 6'b111111) : (final_code == 6'b000000);
 
     // sequencer
     state_t     state;
@@ -93,24 +116,29 @@ module frost_search #(
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            state     <= IDLE;
-            timer     <= '0;
-            bit_index <= 3'd5;
-            code      <= 6'b100000;
-            done      <= 1'b0;
-            error     <= 1'b0;
-            kick      <= 1'b0;
-            gate      <= 1'b0;
-            clear     <= 1'b0;
+            state        <= IDLE;
+            timer        <= '0;
+            bit_index    <= 3'd5;
+            code         <= 6'b100000;
+            coarse       <= 1'b0;
+            coarse_trial <= 1'b0;
+            done         <= 1'b0;
+            error        <= 1'b0;
+            kick         <= 1'b0;
+            gate         <= 1'b0;
+            clear        <= 1'b0;
         end else begin
             clear <= 1'b0;
 
             case (state)
                 IDLE:
                     if (start) begin
-                        state <= KICKING;
-                        kick  <= 1'b1;
-                        timer <= 4'(KICK_CYCLES - 1);
+                        state        <= KICKING;
+                        code         <= 6'b111111;
+                        coarse       <= 1'b0;
+                        coarse_trial <= 1'b1;
+                        kick         <= 1'b1;
+                        timer        <= 4'(KICK_CYCLES - 1);
                     end
 
                 KICKING:
@@ -122,13 +150,13 @@ module frost_search #(
                         timer <= timer - 4'd1;
                     end
 
+                // The coarse trial's settle needs no kick, since the start
+                // kick already left the master running at this code.
                 WAITING:
                     if (timer == 0) begin
-                        state     <= SETTLING;
-                        code      <= 6'b100000;
-                        bit_index <= 3'd5;
-                        clear     <= 1'b1;
-                        timer     <= 4'(SETTLE_CYCLES - 1);
+                        state <= SETTLING;
+                        clear <= 1'b1;
+                        timer <= 4'(SETTLE_CYCLES - 1);
                     end else begin
                         timer <= timer - 4'd1;
                     end
@@ -138,7 +166,7 @@ module frost_search #(
                         state <= COUNTING;
                         kick  <= 1'b0;
                         gate  <= 1'b1;
-                        timer <= 4'(COUNT_CYCLES - 1);
+                        timer <= coarse_trial ? 4'(COARSE_CYCLES - 1) : 4'(COUNT_CYCLES - 1);
                     end else begin
                         if (timer == 4'(SETTLE_CYCLES - TRIAL_KICKS))
                             kick <= 1'b0;
@@ -159,24 +187,36 @@ module frost_search #(
                 // slower VCO can miss its last edges. That only lowers a count far
                 // below the target, and the Gray copies keep it within one edge.
                 READING: begin
-                    code[bit_index] <= too_slow;
                     if (window_failed)
                         error <= 1'b1;
 
-                    if (bit_index == 3'd0) begin
+                    if (coarse_trial) begin
+                        coarse       <= too_slow;
+                        coarse_trial <= 1'b0;
+                        code         <= 6'b100000;
+                        bit_index    <= 3'd5;
+                    end else begin
+                        code[bit_index] <= too_slow;
+                        if (bit_index != 3'd0) begin
+                            code[bit_index - 1] <= 1'b1;
+                            bit_index           <= bit_index - 3'd1;
+                        end
+                    end
+
+                    if (!coarse_trial && bit_index == 3'd0) begin
                         state <= FINISHED;
                         done  <= 1'b1;
+                        if (rail)
+                            error <= 1'b1;
                     end else begin
-                        // Each later trial opens with a kick, which holds the
+                        // Each bit trial opens with a kick, which holds the
                         // master Q supply at vf while vf settles. A step of vf
                         // up by 16 LSB otherwise leaves the VCO damped and
                         // dead for the whole window.
-                        state               <= SETTLING;
-                        kick                <= 1'b1;
-                        code[bit_index - 1] <= 1'b1;
-                        bit_index           <= bit_index - 3'd1;
-                        clear               <= 1'b1;
-                        timer               <= 4'(SETTLE_CYCLES - 1);
+                        state <= SETTLING;
+                        kick  <= 1'b1;
+                        clear <= 1'b1;
+                        timer <= 4'(SETTLE_CYCLES - 1);
                     end
                 end
 
@@ -226,7 +266,7 @@ module frost_search #(
     assign fall_gate = fall_sync[1];
 
     // edge counters, saturating, each with a Gray copy for the clk domain
-    logic [8:0] rise_count, fall_count;
+    logic [7:0] rise_count, fall_count;
 
     always_ff @(posedge vco_clk or negedge rise_reset_n)
         if (!rise_reset_n) begin
@@ -234,7 +274,7 @@ module frost_search #(
             rise_gray  <= '0;
         end else begin
             if (rise_gate && !(&rise_count))
-                rise_count <= rise_count + 9'd1;
+                rise_count <= rise_count + 8'd1;
             rise_gray <= rise_count ^ (rise_count >> 1);
         end
 
@@ -244,7 +284,7 @@ module frost_search #(
             fall_gray  <= '0;
         end else begin
             if (fall_gate && !(&fall_count))
-                fall_count <= fall_count + 9'd1;
+                fall_count <= fall_count + 8'd1;
             fall_gray <= fall_count ^ (fall_count >> 1);
         end
 
