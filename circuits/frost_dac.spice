@@ -95,76 +95,76 @@ XDCP  seg hc    vdda vdda sg13_hv_pmos w=8u   l=0.45u   $ as XDCN
 * ============================================================================
 * Resistor string
 * ============================================================================
-* The taps are graded so that each code moves gm by the same fraction, 1.47%
-* a step with gm taken as proportional to VF - 1.30 V. Tap k sits at
-* (1.30 + 0.56 * 1.01465^k) / 2.2766 V, from 0.817 V to vb. Every segment is
-* one straight rppd, 1 um wide, whose length sets its step; the contact heads
+* The taps are graded so that each code moves the unit cell's gm by the same
+* fraction, 1.39% a step, at the slow corner, where gm is steepest against VF
+* at every code. Tap 0 sits at 0.817 V and tap 63 at vb. Every segment is one
+* straight rppd, 1 um wide, whose length sets its step; the contact heads
 * (about 70 ohm) are taken out of each length. About 14 uA flows from vb.
 
 * taps 0 to 63
-XRS0   t1     t0     vss rppd w=1u l=0.725u   $ 3.60 mV
-XRS1   t2     t1     vss rppd w=1u l=0.740u   $ 3.66 mV
-XRS2   t3     t2     vss rppd w=1u l=0.755u   $ 3.71 mV
-XRS3   t4     t3     vss rppd w=1u l=0.770u   $ 3.76 mV
-XRS4   t5     t4     vss rppd w=1u l=0.785u   $ 3.82 mV
-XRS5   t6     t5     vss rppd w=1u l=0.800u   $ 3.88 mV
-XRS6   t7     t6     vss rppd w=1u l=0.815u   $ 3.93 mV
-XRS7   t8     t7     vss rppd w=1u l=0.830u   $ 3.99 mV
-XRS8   t9     t8     vss rppd w=1u l=0.850u   $ 4.05 mV
-XRS9   t10    t9     vss rppd w=1u l=0.865u   $ 4.11 mV
-XRS10  t11    t10    vss rppd w=1u l=0.880u   $ 4.17 mV
-XRS11  t12    t11    vss rppd w=1u l=0.900u   $ 4.23 mV
-XRS12  t13    t12    vss rppd w=1u l=0.915u   $ 4.29 mV
-XRS13  t14    t13    vss rppd w=1u l=0.930u   $ 4.35 mV
-XRS14  t15    t14    vss rppd w=1u l=0.950u   $ 4.42 mV
-XRS15  t16    t15    vss rppd w=1u l=0.970u   $ 4.48 mV
-XRS16  t17    t16    vss rppd w=1u l=0.985u   $ 4.55 mV
-XRS17  t18    t17    vss rppd w=1u l=1.005u   $ 4.61 mV
-XRS18  t19    t18    vss rppd w=1u l=1.025u   $ 4.68 mV
-XRS19  t20    t19    vss rppd w=1u l=1.040u   $ 4.75 mV
-XRS20  t21    t20    vss rppd w=1u l=1.060u   $ 4.82 mV
-XRS21  t22    t21    vss rppd w=1u l=1.080u   $ 4.89 mV
-XRS22  t23    t22    vss rppd w=1u l=1.100u   $ 4.96 mV
-XRS23  t24    t23    vss rppd w=1u l=1.120u   $ 5.04 mV
-XRS24  t25    t24    vss rppd w=1u l=1.140u   $ 5.11 mV
-XRS25  t26    t25    vss rppd w=1u l=1.160u   $ 5.18 mV
-XRS26  t27    t26    vss rppd w=1u l=1.185u   $ 5.26 mV
-XRS27  t28    t27    vss rppd w=1u l=1.205u   $ 5.34 mV
-XRS28  t29    t28    vss rppd w=1u l=1.225u   $ 5.42 mV
-XRS29  t30    t29    vss rppd w=1u l=1.250u   $ 5.49 mV
-XRS30  t31    t30    vss rppd w=1u l=1.270u   $ 5.58 mV
-XRS31  t32    t31    vss rppd w=1u l=1.295u   $ 5.66 mV
-XRS32  t33    t32    vss rppd w=1u l=1.315u   $ 5.74 mV
-XRS33  t34    t33    vss rppd w=1u l=1.340u   $ 5.82 mV
-XRS34  t35    t34    vss rppd w=1u l=1.360u   $ 5.91 mV
-XRS35  t36    t35    vss rppd w=1u l=1.385u   $ 6.00 mV
-XRS36  t37    t36    vss rppd w=1u l=1.410u   $ 6.08 mV
-XRS37  t38    t37    vss rppd w=1u l=1.435u   $ 6.17 mV
-XRS38  t39    t38    vss rppd w=1u l=1.460u   $ 6.26 mV
-XRS39  t40    t39    vss rppd w=1u l=1.485u   $ 6.35 mV
-XRS40  t41    t40    vss rppd w=1u l=1.510u   $ 6.45 mV
-XRS41  t42    t41    vss rppd w=1u l=1.535u   $ 6.54 mV
-XRS42  t43    t42    vss rppd w=1u l=1.565u   $ 6.64 mV
-XRS43  t44    t43    vss rppd w=1u l=1.590u   $ 6.74 mV
-XRS44  t45    t44    vss rppd w=1u l=1.620u   $ 6.83 mV
-XRS45  t46    t45    vss rppd w=1u l=1.645u   $ 6.93 mV
-XRS46  t47    t46    vss rppd w=1u l=1.675u   $ 7.04 mV
-XRS47  t48    t47    vss rppd w=1u l=1.700u   $ 7.14 mV
-XRS48  t49    t48    vss rppd w=1u l=1.730u   $ 7.24 mV
-XRS49  t50    t49    vss rppd w=1u l=1.760u   $ 7.35 mV
-XRS50  t51    t50    vss rppd w=1u l=1.790u   $ 7.46 mV
-XRS51  t52    t51    vss rppd w=1u l=1.820u   $ 7.57 mV
-XRS52  t53    t52    vss rppd w=1u l=1.850u   $ 7.68 mV
-XRS53  t54    t53    vss rppd w=1u l=1.880u   $ 7.79 mV
-XRS54  t55    t54    vss rppd w=1u l=1.915u   $ 7.90 mV
-XRS55  t56    t55    vss rppd w=1u l=1.945u   $ 8.02 mV
-XRS56  t57    t56    vss rppd w=1u l=1.980u   $ 8.14 mV
-XRS57  t58    t57    vss rppd w=1u l=2.010u   $ 8.26 mV
-XRS58  t59    t58    vss rppd w=1u l=2.045u   $ 8.38 mV
-XRS59  t60    t59    vss rppd w=1u l=2.080u   $ 8.50 mV
-XRS60  t61    t60    vss rppd w=1u l=2.115u   $ 8.62 mV
-XRS61  t62    t61    vss rppd w=1u l=2.150u   $ 8.75 mV
-XRS62  vb     t62    vss rppd w=1u l=2.185u   $ 8.88 mV
+XRS0   t1     t0     vss rppd w=1u l=0.560u   $ 3.01 mV
+XRS1   t2     t1     vss rppd w=1u l=0.575u   $ 3.06 mV
+XRS2   t3     t2     vss rppd w=1u l=0.585u   $ 3.10 mV
+XRS3   t4     t3     vss rppd w=1u l=0.600u   $ 3.15 mV
+XRS4   t5     t4     vss rppd w=1u l=0.610u   $ 3.19 mV
+XRS5   t6     t5     vss rppd w=1u l=0.625u   $ 3.24 mV
+XRS6   t7     t6     vss rppd w=1u l=0.640u   $ 3.30 mV
+XRS7   t8     t7     vss rppd w=1u l=0.655u   $ 3.36 mV
+XRS8   t9     t8     vss rppd w=1u l=0.670u   $ 3.41 mV
+XRS9   t10    t9     vss rppd w=1u l=0.685u   $ 3.46 mV
+XRS10  t11    t10    vss rppd w=1u l=0.700u   $ 3.51 mV
+XRS11  t12    t11    vss rppd w=1u l=0.715u   $ 3.57 mV
+XRS12  t13    t12    vss rppd w=1u l=0.735u   $ 3.63 mV
+XRS13  t14    t13    vss rppd w=1u l=0.750u   $ 3.69 mV
+XRS14  t15    t14    vss rppd w=1u l=0.770u   $ 3.77 mV
+XRS15  t16    t15    vss rppd w=1u l=0.790u   $ 3.84 mV
+XRS16  t17    t16    vss rppd w=1u l=0.805u   $ 3.90 mV
+XRS17  t18    t17    vss rppd w=1u l=0.825u   $ 3.96 mV
+XRS18  t19    t18    vss rppd w=1u l=0.845u   $ 4.03 mV
+XRS19  t20    t19    vss rppd w=1u l=0.865u   $ 4.11 mV
+XRS20  t21    t20    vss rppd w=1u l=0.885u   $ 4.17 mV
+XRS21  t22    t21    vss rppd w=1u l=0.905u   $ 4.25 mV
+XRS22  t23    t22    vss rppd w=1u l=0.930u   $ 4.34 mV
+XRS23  t24    t23    vss rppd w=1u l=0.950u   $ 4.43 mV
+XRS24  t25    t24    vss rppd w=1u l=0.975u   $ 4.51 mV
+XRS25  t26    t25    vss rppd w=1u l=1.000u   $ 4.59 mV
+XRS26  t27    t26    vss rppd w=1u l=1.025u   $ 4.68 mV
+XRS27  t28    t27    vss rppd w=1u l=1.050u   $ 4.77 mV
+XRS28  t29    t28    vss rppd w=1u l=1.075u   $ 4.87 mV
+XRS29  t30    t29    vss rppd w=1u l=1.100u   $ 4.96 mV
+XRS30  t31    t30    vss rppd w=1u l=1.130u   $ 5.06 mV
+XRS31  t32    t31    vss rppd w=1u l=1.160u   $ 5.17 mV
+XRS32  t33    t32    vss rppd w=1u l=1.185u   $ 5.28 mV
+XRS33  t34    t33    vss rppd w=1u l=1.215u   $ 5.39 mV
+XRS34  t35    t34    vss rppd w=1u l=1.250u   $ 5.50 mV
+XRS35  t36    t35    vss rppd w=1u l=1.285u   $ 5.62 mV
+XRS36  t37    t36    vss rppd w=1u l=1.320u   $ 5.75 mV
+XRS37  t38    t37    vss rppd w=1u l=1.355u   $ 5.88 mV
+XRS38  t39    t38    vss rppd w=1u l=1.395u   $ 6.02 mV
+XRS39  t40    t39    vss rppd w=1u l=1.430u   $ 6.16 mV
+XRS40  t41    t40    vss rppd w=1u l=1.470u   $ 6.30 mV
+XRS41  t42    t41    vss rppd w=1u l=1.510u   $ 6.45 mV
+XRS42  t43    t42    vss rppd w=1u l=1.555u   $ 6.60 mV
+XRS43  t44    t43    vss rppd w=1u l=1.600u   $ 6.77 mV
+XRS44  t45    t44    vss rppd w=1u l=1.645u   $ 6.94 mV
+XRS45  t46    t45    vss rppd w=1u l=1.695u   $ 7.11 mV
+XRS46  t47    t46    vss rppd w=1u l=1.745u   $ 7.29 mV
+XRS47  t48    t47    vss rppd w=1u l=1.795u   $ 7.47 mV
+XRS48  t49    t48    vss rppd w=1u l=1.850u   $ 7.67 mV
+XRS49  t50    t49    vss rppd w=1u l=1.910u   $ 7.89 mV
+XRS50  t51    t50    vss rppd w=1u l=1.975u   $ 8.12 mV
+XRS51  t52    t51    vss rppd w=1u l=2.035u   $ 8.34 mV
+XRS52  t53    t52    vss rppd w=1u l=2.100u   $ 8.57 mV
+XRS53  t54    t53    vss rppd w=1u l=2.165u   $ 8.82 mV
+XRS54  t55    t54    vss rppd w=1u l=2.235u   $ 9.08 mV
+XRS55  t56    t55    vss rppd w=1u l=2.320u   $ 9.37 mV
+XRS56  t57    t56    vss rppd w=1u l=2.400u   $ 9.66 mV
+XRS57  t58    t57    vss rppd w=1u l=2.480u   $ 9.95 mV
+XRS58  t59    t58    vss rppd w=1u l=2.565u   $ 10.26 mV
+XRS59  t60    t59    vss rppd w=1u l=2.660u   $ 10.60 mV
+XRS60  t61    t60    vss rppd w=1u l=2.765u   $ 10.98 mV
+XRS61  t62    t61    vss rppd w=1u l=2.865u   $ 11.34 mV
+XRS62  vb     t62    vss rppd w=1u l=2.965u   $ 11.72 mV
 
 * bottom leg, 0.817 V
 XRB    t0     vss    vss rppd w=1u l=27.08u b=7   $ 58.4 kohm in one bent resistor

@@ -9,10 +9,24 @@ XGA xp xn yp yn vf vqm vss frost_gm
 XGB yp yn xn xp vf vqm vss frost_gm
 
 * integrating capacitors: 0.80 pF a node in all, less the cell parasitics (about 0.10 pF)
-XCXP xp vss cap_cmim w=20.5u l=20.5u
-XCXN xn vss cap_cmim w=20.5u l=20.5u
-XCYP yp vss cap_cmim w=21.5u l=21.5u
-XCYN yn vss cap_cmim w=21.5u l=21.5u
+XCXP xp vss cap_cmim w=17.99u l=17.99u                 $ 488 fF fixed
+XCXN xn vss cap_cmim w=17.99u l=17.99u                 $ as XCXP
+XCYP yp vss cap_cmim w=19.12u l=19.12u                 $ 551 fF fixed
+XCYN yn vss cap_cmim w=19.12u l=19.12u                 $ as XCYP
+
+* range segments, 18.15% of each node, switched as the ladder's
+XSXP xp bxp cap_cmim w=9.79u l=9.79u                   $ 145 fF segment
+XSXN xn bxn cap_cmim w=9.79u l=9.79u                   $ as XSXP
+XSYP yp byp cap_cmim w=9.79u l=9.79u                   $ as XSXP
+XSYN yn byn cap_cmim w=9.79u l=9.79u                   $ as XSXP
+XMXP bxp seg vss vss sg13_hv_nmos w=24u l=0.45u ng=4   $ 80 ohm at ss, 100 C, 0.2% of gm at 200 MHz
+XMXN bxn seg vss vss sg13_hv_nmos w=24u l=0.45u ng=4   $ as XMXP
+XMYP byp seg vss vss sg13_hv_nmos w=24u l=0.45u ng=4   $ as XMXP
+XMYN byn seg vss vss sg13_hv_nmos w=24u l=0.45u ng=4   $ as XMXP
+XBXP bxp seg vf  vf  sg13_hv_pmos w=0.45u l=20u        $ plate bias when out, about 0.7 Mohm
+XBXN bxn seg vf  vf  sg13_hv_pmos w=0.45u l=20u        $ as XBXP
+XBYP byp seg vf  vf  sg13_hv_pmos w=0.45u l=20u        $ as XBXP
+XBYN byn seg vf  vf  sg13_hv_pmos w=0.45u l=20u        $ as XBXP
 
 * kick: a few uA pull xp off balance, so a noiseless start is not left to
 * round-off. It is kept weak because every trial of the search kicks, and a

@@ -146,6 +146,50 @@ a VCO amplitude that is still ringing at the end of the vco_start record. The
 cause is taken to be the regulator and mirror offsets against the amplitude
 term (review finding 11), which is not yet mended.
 
+1.15 Search one edge off the nearest code
+-----------------------------------------
+
+The first logic_bench run of the search with the range bit failed one check
+of 965. The nominal case ended at code 39 (198.2 MHz) where code 40
+(200.8 MHz) lies nearer, because code 40's true count of 128.7 read as 129
+and met the threshold. A count resolves one edge of 128 (0.78%), so the
+bench now accepts a code that is at most one edge worse than the nearest.
+The cutoff budget carries this as its count term.
+
+1.16 Master railed in the segment bench
+---------------------------------------
+
+The first segments run (tt, schematic) held VQ at a fixed 2.25 V while the
+master ran from its own current generator. The generator's common-mode
+reference runs from VQ, so the master settled at 3.9 Vpp differential with
+VQM at 2.99 V. The bench now places the Q buffer between VQM and VQ for the
+transient, and holds VQ at the transient's VQM average only for the .ac.
+
+1.17 Segments short of 18% and the zero moved
+---------------------------------------------
+
+With segments of 16.5% of each nominal node capacitance, the second
+segments run (tt, schematic, VF = 2.3 V) gave a master ratio of 1.157 and a
+cutoff ratio of 1.165, against about 1.18. The switch's off capacitance and
+the cell parasitics leave about a sixth of each segment in circuit. The
+ladder's zero also moved from 2.404 to 2.481 times the cutoff, because the
+bridging segment took a larger share of C2 than the node segments did of
+theirs. The master segments were raised to 18.5%, the ladder's to 17.75% and
+the bridging segment cut from 17.5 fF to 12 fF. The third run gave 1.183
+and 1.173 with the zero at 2.402 and 2.407 times the cutoff, but the master
+now moved 0.83% further than the ladder. The master segments were then set
+to 18.15%, the ladder's to 18.55% and the bridging segment to 12.5 fF.
+
+1.18 DAC step over 1.6% at the slow corner
+------------------------------------------
+
+The first graded string took gm as proportional to VF - 1.30 V. The first
+dac_transfer runs (schematic) gave gm steps of 0.96 to 1.25% at tt, 0.90 to
+0.96% at fast, and 1.07 to 1.66% at slow, the largest at code 0. The gm of
+the unit cell is steepest against VF at the slow corner at every code, so
+the string was graded again from the slow run's gm against code, for an
+equal 1.39% a step there.
+
 2. Calibrate run time
 =====================
 
@@ -190,9 +234,10 @@ common-mode node, and not from vb. The string keeps the two halves
 symmetric about a node that moves with VF, which a fraction of vb can't do
 without an amplifier. The amplitude then grows with VF.
 
-The search takes 97 clock cycles, not 85. Each trial needs one cycle after
-its window closes to read the count before the next code is set, and each
-trial settles for three cycles instead of two (design note 1.9).
+The search takes 90 clock cycles from a synchronous enable (section 4), not
+the 85 of the first plan. Each trial needs one cycle after its window closes
+to read the count before the next code is set, and each trial settles for
+three cycles instead of two (design note 1.9).
 
 The kick, beyond the two cycles after enable, is also asserted for the first
 two settle cycles of each later trial (design notes 1.7 and 1.9).
