@@ -248,3 +248,213 @@ supply is a copy of the master's, so the slave follows it.
 
 The slicer has three inverters ahead of its output buffer instead of two
 (design note 1.10).
+
+Segments take 18.15% of each master node and 18.55% of each ladder node
+capacitance, not the plan's 15%. The switch's off capacitance and the cell
+parasitics keep part of each segment in circuit, and these shares give the
+18% speed-up with master and ladder moving together (design note 1.17). The
+bridging segment is 12.5 fF, 11.8% of C2, which keeps the zero at the same
+multiple of the cutoff in both states.
+
+The off plate of each segment is lifted to VF by a long PMOS whose gate is
+seg, so the switch junction is reverse-biased by about VF while the
+segments are out.
+
+The string carries 14 uA instead of 19 uA, so that its shortest segment
+stays above 0.5 um, and the F buffer's trim resistor is 420 ohm to match the
+smaller drop across the 1 kohm source of vb.
+
+4. Search with the range bit
+============================
+
+4.1 Sequence
+------------
+
+The search runs from the clock edge that first samples a rising enable. The
+table gives the phases in 25 MHz clock cycles. The clear of the coarse
+trial's count falls on the last three cycles of the start phase, which carry
+no kick, so the start phase still takes 10 cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Cycles
+     - Code, coarse
+   * - enable synchroniser
+     - 2 (3 when enable meets a clock edge)
+     - 100000, 0
+   * - start: kick 2, wait 5, settle 3
+     - 10
+     - 111111, 0
+   * - coarse trial: window 4, read 1
+     - 5
+     - 111111, 0
+   * - six bits: kick 2, settle 1, window 8, read 1
+     - 6 x 12
+     - trial code, coarse held
+   * - load final code, assert done
+     - 1
+     - final
+   * - total from enable
+     - 90 (91), 3.60 us (3.64 us)
+     -
+
+The coarse bit is set at the read of the coarse trial and the first bit
+trial starts in the same cycle, so the kick of that trial also covers the
+change of the segments. After done the code and coarse are held, the gate
+stays closed and the counters stop.
+
+4.2 Counts and thresholds
+-------------------------
+
+The counts are the sum of the rising and falling edge counters, each with its
+own gate synchroniser. The parameters of frost_search and the thresholds
+that follow from them are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Meaning
+   * - TARGET_COUNT
+     - 128
+     - 200 MHz, both edges, 8 cycles (320 ns)
+   * - ROUND_OFFSET
+     - 1
+     - half of a 1.6% step (2.05 counts)
+   * - AMPLITUDE_OFFSET
+     - 0
+     - master's mean shift at its nominal amplitude, not yet measured
+   * - bit threshold
+     - 129
+     - a bit is kept (too slow) below it
+   * - COARSE_MARGIN
+     - 3
+     - edges above the scaled threshold
+   * - coarse threshold
+     - 68
+     - 129 x 4 / 8 + 3, rounded up; segments stay in at or above it
+   * - DEAD_COUNT
+     - 32 (16 in the coarse window)
+     - below it the window sets error and reads as too slow
+   * - counters
+     - 8 bits each, saturating at 255
+     - sum reads 510 at the top; 450 MHz reads 288
+
+error is set by a dead or late window (no edges between the clear and the
+gate), by a final code of 111111 with the segments out, and by a final code
+of 000000 with the segments in.
+
+4.3 Range segments
+------------------
+
+Each segment is a MIM capacitor whose bottom plate an hv NMOS (gate at seg)
+ties to ground, in series with the switch for the bridging capacitor. The
+fixed capacitors are the earlier ones less their segments, so the nodes are
+unchanged with the segments in. The sizes are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Fixed
+     - Segment
+     - Switch
+   * - master x, y
+     - 488 fF, 551 fF
+     - 145 fF
+     - 24 um, about 80 ohm at ss and 100 C
+   * - ladder V1, V3
+     - 566 fF, 453 fF
+     - 214 fF
+     - 36 um
+   * - ladder V2
+     - 626 fF
+     - 195 fF
+     - 32 um
+   * - bridging
+     - 92 fF
+     - 12.5 fF
+     - 3 um, in series
+
+The segments bench holds VF at 2.3 V, runs the master from its current
+generator and the Q buffer, and takes the ladder's .ac with the core's load
+cell and the ADC load, VQ held at the master's VQM average in each state.
+The figures below are from schematic runs at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - master, segments in / out (MHz)
+     - 215.5 / 253.9
+     - 178.6 / 211.8
+     - 230.2 / 269.3
+   * - master ratio
+     - 1.1785
+     - 1.1860
+     - 1.1700
+   * - cutoff, segments in / out (MHz)
+     - 213.8 / 252.9
+     - 178.2 / 212.2
+     - 228.1 / 267.7
+   * - cutoff ratio
+     - 1.1828
+     - 1.1907
+     - 1.1736
+   * - tracking change (%)
+     - +0.36
+     - +0.40
+     - +0.31
+   * - zero over cutoff, in / out
+     - 2.403 / 2.387
+     - 2.399 / 2.367
+     - 2.470 / 2.417
+   * - passband change, 0.25 to 0.9 fc (dB)
+     - 0.003
+     - 0.011
+     - 0.005
+   * - off plate (V)
+     - 2.298
+     - 2.298
+     - 2.296
+
+4.4 String DAC
+--------------
+
+The dac_transfer bench drives the code through kit buffers and loads VF with
+ten unit cells, one of which has its outputs held at vcm so that its gm can
+be read at each code. The figures below are from schematic runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - VF at code 0 (V)
+     - 1.858
+     - 1.866
+     - 1.851
+   * - VF at code 63 (V)
+     - 2.699
+     - 2.701
+     - 2.692
+   * - smallest VF step (mV)
+     - 6.85
+     - 6.74
+     - 6.87
+   * - gm step, code 0 to code 63 (%)
+     - 1.04 to 1.28
+     - 1.38 to 1.39
+     - 0.76 to 1.20
+   * - gm, code 63 over code 0
+     - 2.05
+     - 2.38
+     - 1.80
