@@ -391,37 +391,46 @@ The figures below are from schematic runs at each corner.
      - tt
      - slow
      - fast
+     - slow, 100 C
    * - master, segments in / out (MHz)
      - 215.5 / 253.9
      - 178.6 / 211.8
      - 230.2 / 269.3
+     - 145.2 / 172.2
    * - master ratio
      - 1.1785
      - 1.1860
      - 1.1700
+     - 1.1858
    * - cutoff, segments in / out (MHz)
      - 213.8 / 252.9
      - 178.2 / 212.2
      - 228.1 / 267.7
+     - 145.4 / 173.2
    * - cutoff ratio
      - 1.1828
      - 1.1907
      - 1.1736
+     - 1.1912
    * - tracking change (%)
      - +0.36
      - +0.40
      - +0.31
+     - +0.45
    * - zero over cutoff, in / out
      - 2.403 / 2.387
      - 2.399 / 2.367
      - 2.470 / 2.417
+     - 2.389 / 2.357
    * - passband change, 0.25 to 0.9 fc (dB)
      - 0.003
      - 0.011
      - 0.005
+     - 0.007
    * - off plate (V)
      - 2.298
      - 2.298
+     - 2.296
      - 2.296
 
 4.4 String DAC
@@ -438,23 +447,40 @@ be read at each code. The figures below are from schematic runs.
      - tt
      - slow
      - fast
+     - slow, 100 C
    * - VF at code 0 (V)
      - 1.858
      - 1.866
      - 1.851
+     - 1.876
    * - VF at code 63 (V)
      - 2.699
      - 2.701
      - 2.692
+     - 2.701
    * - smallest VF step (mV)
      - 6.85
      - 6.74
      - 6.87
+     - 6.54
    * - gm step, code 0 to code 63 (%)
      - 1.04 to 1.28
      - 1.38 to 1.39
      - 0.76 to 1.20
+     - 1.00 to 1.39
    * - gm, code 63 over code 0
      - 2.05
      - 2.38
      - 1.80
+     - 2.09
+
+4.5 Whole circuit at ss and 100 C
+---------------------------------
+
+The calibrate bench at the slow corner and 100 C (schematic, logic acting)
+took the segments out at the coarse trial and ended at code 55 with error
+clear, done 3.63 us after enable. The held cutoff was 201.5 MHz against the
+row's 190 to 210 MHz, where the first circuit had railed at code 63 and
+189.3 MHz. Rejection was 44.2 dB, passband error 0.057 dB, THD -57.3 dBc,
+noise 284 uVrms and power 35.9 mW. The transient took 1675 s of CPU time
+on the shared machine.
