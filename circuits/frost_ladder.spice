@@ -57,7 +57,9 @@ XB3P  b3p seg vf  vf  sg13_hv_pmos w=0.45u l=20u          $ plate bias when out
 XB3N  b3n seg vf  vf  sg13_hv_pmos w=0.45u l=20u          $ as XB3P
 
 * bridging capacitor across L2, sets the zero at 2.40 fc. Its segment is in
-* series with the switch, whose source sits at the output common mode.
+* series with the switch, whose source sits at the output common mode. The
+* segment is only 11.8% of C2, which keeps the zero at the same multiple of
+* the cutoff in both states.
 XCBP  v1p outp cap_cmim w=7.78u l=7.78u                   $ 92 fF fixed
 XCBN  v1n outn cap_cmim w=7.78u l=7.78u                   $ as XCBP
 XSBP  v1p bbp  cap_cmim w=2.83u l=2.83u                   $ 12.5 fF segment
