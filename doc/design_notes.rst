@@ -204,18 +204,49 @@ positive has less amplitude to lose and stops after every kick, so every
 window reads slow and the search rails. The larger replica, regulator
 pair and Vd shrink delta (section 4.2), but the mechanism stays until the
 loop of section 4.3 is mended.
+1.15 Search one edge off the nearest code
+-----------------------------------------
 
-1.19 Q supply and frequency still moving when the window opens
---------------------------------------------------------------
+The first logic_bench run of the search with the range bit failed one check
+of 965. The nominal case ended at code 39 (198.2 MHz) where code 40
+(200.8 MHz) lies nearer, because code 40's true count of 128.7 read as 129
+and met the threshold. A count resolves one edge of 128 (0.78%), so the
+bench now accepts a code that is at most one edge worse than the nearest.
+The cutoff budget carries this as its count term.
 
-The first vco_step run (tt, slow and fast, schematic, the circuit as
-committed) took VQM 119 to 346 ns and the frequency 114 to 158 ns to settle
-after steps of 16 and 8 codes, against 120 ns for both. Every kick left the
-VCO at 1.1 to 1.9 Vpp, and the amplitude loop then rang for the rest of the
-trial (at slow, code 47 to 63, the amplitude swung from 1409 to 429 mVpp
-and back to 667 mVpp, and VQM by 16 mV). The counts in the window are
-therefore taken while VQM still moves by up to 10 mV. The cause is that
-of note 1.16. It is not mended.
+1.16 Master railed in the segment bench
+---------------------------------------
+
+The first segments run (tt, schematic) held VQ at a fixed 2.25 V while the
+master ran from its own current generator. The generator's common-mode
+reference runs from VQ, so the master settled at 3.9 Vpp differential with
+VQM at 2.99 V. The bench now places the Q buffer between VQM and VQ for the
+transient, and holds VQ at the transient's VQM average only for the .ac.
+
+1.17 Segments short of 18% and the zero moved
+---------------------------------------------
+
+With segments of 16.5% of each nominal node capacitance, the second
+segments run (tt, schematic, VF = 2.3 V) gave a master ratio of 1.157 and a
+cutoff ratio of 1.165, against about 1.18. The switch's off capacitance and
+the cell parasitics leave about a sixth of each segment in circuit. The
+ladder's zero also moved from 2.404 to 2.481 times the cutoff, because the
+bridging segment took a larger share of C2 than the node segments did of
+theirs. The master segments were raised to 18.5%, the ladder's to 17.75% and
+the bridging segment cut from 17.5 fF to 12 fF. The third run gave 1.183
+and 1.173 with the zero at 2.402 and 2.407 times the cutoff, but the master
+now moved 0.83% further than the ladder. The master segments were then set
+to 18.15%, the ladder's to 18.55% and the bridging segment to 12.5 fF.
+
+1.18 DAC step over 1.6% at the slow corner
+------------------------------------------
+
+The first graded string took gm as proportional to VF - 1.30 V. The first
+dac_transfer runs (schematic) gave gm steps of 0.96 to 1.25% at tt, 0.90 to
+0.96% at fast, and 1.07 to 1.66% at slow, the largest at code 0. The gm of
+the unit cell is steepest against VF at the slow corner at every code, so
+the string was graded again from the slow run's gm against code, for an
+equal 1.39% a step there.
 
 2. Calibrate run time
 =====================
@@ -271,9 +302,10 @@ The trickle into VQM is matched by half its current into the replica
 supply, so that the mirror gives it back and the Q supply carries none of
 it in operation.
 
-The search takes 97 clock cycles, not 85. Each trial needs one cycle after
-its window closes to read the count before the next code is set, and each
-trial settles for three cycles instead of two (design note 1.9).
+The search takes 90 clock cycles from a synchronous enable (section 4), not
+the 85 of the first plan. Each trial needs one cycle after its window closes
+to read the count before the next code is set, and each trial settles for
+three cycles instead of two (design note 1.9).
 
 The kick, beyond the two cycles after enable, is also asserted for the first
 two settle cycles of each later trial (design notes 1.7 and 1.9).
@@ -286,7 +318,6 @@ The slicer has three inverters ahead of its output buffer instead of two
 (design note 1.10).
 
 4. Q loop
-=========
 
 4.1 Replica, Vd and mirror
 --------------------------
@@ -312,6 +343,32 @@ of the 1:2 mirror from DC runs of frost_igen alone (standalone, schematic,
 tt, 27 C, VF = VQ = VQM forced, the circuit as committed). The mirror error
 compares the current into VQM, less the trickle, with twice the pass
 current.
+=======
+Segments take 18.15% of each master node and 18.55% of each ladder node
+capacitance, not the plan's 15%. The switch's off capacitance and the cell
+parasitics keep part of each segment in circuit, and these shares give the
+18% speed-up with master and ladder moving together (design note 1.17). The
+bridging segment is 12.5 fF, 11.8% of C2, which keeps the zero at the same
+multiple of the cutoff in both states.
+
+The off plate of each segment is lifted to VF by a long PMOS whose gate is
+seg, so the switch junction is reverse-biased by about VF while the
+segments are out.
+
+The string carries 14 uA instead of 19 uA, so that its shortest segment
+stays above 0.5 um, and the F buffer's trim resistor is 420 ohm to match the
+smaller drop across the 1 kohm source of vb.
+
+4. Search with the range bit
+============================
+
+4.1 Sequence
+------------
+
+The search runs from the clock edge that first samples a rising enable. The
+table gives the phases in 25 MHz clock cycles. The clear of the coarse
+trial's count falls on the last three cycles of the start phase, which carry
+no kick, so the start phase still takes 10 cycles.
 
 .. list-table::
    :header-rows: 1
@@ -428,6 +485,82 @@ only the replica's curvature term, and VQM climbs back at about 1 mV/ns.
 The table below gives the envelope after the kick in the committed circuit
 (vco_start, tt, schematic): differential amplitude over a 10 ns window and
 the mean of VQM.
+   * - Phase
+     - Cycles
+     - Code, coarse
+   * - enable synchroniser
+     - 2 (3 when enable meets a clock edge)
+     - 100000, 0
+   * - start: kick 2, wait 5, settle 3
+     - 10
+     - 111111, 0
+   * - coarse trial: window 4, read 1
+     - 5
+     - 111111, 0
+   * - six bits: kick 2, settle 1, window 8, read 1
+     - 6 x 12
+     - trial code, coarse held
+   * - load final code, assert done
+     - 1
+     - final
+   * - total from enable
+     - 90 (91), 3.60 us (3.64 us)
+     -
+
+The coarse bit is set at the read of the coarse trial and the first bit
+trial starts in the same cycle, so the kick of that trial also covers the
+change of the segments. After done the code and coarse are held, the gate
+stays closed and the counters stop.
+
+4.2 Counts and thresholds
+-------------------------
+
+The counts are the sum of the rising and falling edge counters, each with its
+own gate synchroniser. The parameters of frost_search and the thresholds
+that follow from them are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Meaning
+   * - TARGET_COUNT
+     - 128
+     - 200 MHz, both edges, 8 cycles (320 ns)
+   * - ROUND_OFFSET
+     - 1
+     - half of a 1.6% step (2.05 counts)
+   * - AMPLITUDE_OFFSET
+     - 0
+     - master's mean shift at its nominal amplitude, not yet measured
+   * - bit threshold
+     - 129
+     - a bit is kept (too slow) below it
+   * - COARSE_MARGIN
+     - 3
+     - edges above the scaled threshold
+   * - coarse threshold
+     - 68
+     - 129 x 4 / 8 + 3, rounded up; segments stay in at or above it
+   * - DEAD_COUNT
+     - 32 (16 in the coarse window)
+     - below it the window sets error and reads as too slow
+   * - counters
+     - 8 bits each, saturating at 255
+     - sum reads 510 at the top; 450 MHz reads 288
+
+error is set by a dead or late window (no edges between the clear and the
+gate), by a final code of 111111 with the segments out, and by a final code
+of 000000 with the segments in.
+
+4.3 Range segments
+------------------
+
+Each segment is a MIM capacitor whose bottom plate an hv NMOS (gate at seg)
+ties to ground, in series with the switch for the bridging capacitor. The
+fixed capacitors are the earlier ones less their segments, so the nodes are
+unchanged with the segments in. The sizes are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -501,33 +634,103 @@ the trickle and the regulator lift VQM to 1.5 to 1.9 V at code 0 and 1.9 to
 and fast and within 165 mV at slow (note 1.15). VQ then stays between 1.67
 and 2.72 V, and the slave's output stays below 0.1 mVpp, so the slave does
 not oscillate.
+   * - Node
+     - Fixed
+     - Segment
+     - Switch
+   * - master x, y
+     - 488 fF, 551 fF
+     - 145 fF
+     - 24 um, about 80 ohm at ss and 100 C
+   * - ladder V1, V3
+     - 566 fF, 453 fF
+     - 214 fF
+     - 36 um
+   * - ladder V2
+     - 626 fF
+     - 195 fF
+     - 32 um
+   * - bridging
+     - 92 fF
+     - 12.5 fF
+     - 3 um, in series
 
-4.5 Code steps
---------------
-
-vco_step moves the code 47, 63, 47, 55, 47 every 480 ns with a two-cycle
-kick at each step, as the search does, and reads VQM and the VCO's period
-by period frequency. Its first run (schematic, the circuit as committed)
-gave the settling times below, measured from the step. The window opens at
-120 ns.
+The segments bench holds VF at 2.3 V, runs the master from its current
+generator and the Q buffer, and takes the ladder's .ac with the core's load
+cell and the ADC load, VQ held at the master's VQM average in each state.
+The figures below are from schematic runs at each corner.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - VQM within 5 mV (ns)
-     - Frequency within 0.5% (ns)
-     - Frequency at codes 47, 55, 63 (MHz)
-   * - tt
-     - 182 to 212
-     - 117 to 150
-     - 241.8, 258.0, 273.1
-   * - slow
-     - 290 to 346
-     - 116 to 158
-     - 204.8, 220.2, 234.3
-   * - fast
-     - 119 to 197
-     - 114 to 157
-     - 253.8, 269.1, 283.6
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - master, segments in / out (MHz)
+     - 215.5 / 253.9
+     - 178.6 / 211.8
+     - 230.2 / 269.3
+   * - master ratio
+     - 1.1785
+     - 1.1860
+     - 1.1700
+   * - cutoff, segments in / out (MHz)
+     - 213.8 / 252.9
+     - 178.2 / 212.2
+     - 228.1 / 267.7
+   * - cutoff ratio
+     - 1.1828
+     - 1.1907
+     - 1.1736
+   * - tracking change (%)
+     - +0.36
+     - +0.40
+     - +0.31
+   * - zero over cutoff, in / out
+     - 2.403 / 2.387
+     - 2.399 / 2.367
+     - 2.470 / 2.417
+   * - passband change, 0.25 to 0.9 fc (dB)
+     - 0.003
+     - 0.011
+     - 0.005
+   * - off plate (V)
+     - 2.298
+     - 2.298
+     - 2.296
 
+4.4 String DAC
+--------------
+
+The dac_transfer bench drives the code through kit buffers and loads VF with
+ten unit cells, one of which has its outputs held at vcm so that its gm can
+be read at each code. The figures below are from schematic runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - VF at code 0 (V)
+     - 1.858
+     - 1.866
+     - 1.851
+   * - VF at code 63 (V)
+     - 2.699
+     - 2.701
+     - 2.692
+   * - smallest VF step (mV)
+     - 6.85
+     - 6.74
+     - 6.87
+   * - gm step, code 0 to code 63 (%)
+     - 1.04 to 1.28
+     - 1.38 to 1.39
+     - 0.76 to 1.20
+   * - gm, code 63 over code 0
+     - 2.05
+     - 2.38
+     - 1.80
