@@ -5,15 +5,21 @@ CONFIG  := signoff/frost.toml
 COSIM   := build/rtl/frost_search_cosim.so
 SOURCES := rtl/frost_search.sv rtl/frost_search_cosim.sv
 
-.PHONY: all cosim test calibrate vco-start loops signoff clean
+.PHONY: all cosim layout test calibrate vco-start loops signoff clean
 
-all: cosim
+all: cosim layout
 
 # ---------------------------------------------------------------- logic
 cosim: $(COSIM)
 
 $(COSIM): $(SOURCES) rtl/build_cosim.sh
 	bash rtl/build_cosim.sh
+
+# ---------------------------------------------------------------- layout
+layout: build/gds/frost_core.gds
+
+build/gds/frost_core.gds: layout/frost_core.py
+	$${PYTHON_EXE:-python3} layout/frost_core.py
 
 # ---------------------------------------------------------------- tests
 test: $(COSIM)

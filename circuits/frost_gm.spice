@@ -24,8 +24,4 @@ XMN3 outn outp vss vss sg13_hv_nmos w=4.48u l=0.45u ng=2
 XMP3 outn outp vq  vq  sg13_hv_pmos w=13.44u l=0.45u ng=4
 XMN6 outp outn vss vss sg13_hv_nmos w=4.48u l=0.45u ng=2
 XMP6 outp outn vq  vq  sg13_hv_pmos w=13.44u l=0.45u ng=4
-
-* local wiring
-XCWP outp vss cparasitic c=8f
-XCWN outn vss cparasitic c=8f
 .ends frost_gm

@@ -1,0 +1,510 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# frost_core.py : layout of the FROST core
+# ----------------------------------------------------------------------------
+# Run with the kit's klayout Python ($PYTHON_EXE). Writes build/gds/frost_core.gds.
+
+import os
+import sys
+from pathlib import Path
+
+KLAYOUT_PYTHON = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [str(KLAYOUT_PYTHON), str(KLAYOUT_PYTHON / "pycell4klayout-api/source/python")]
+
+import klayout.db as db    # noqa: E402
+import sg13g2_pycell_lib   # noqa: E402,F401
+
+ROOT = Path(__file__).resolve().parent.parent
+OUTPUT = ROOT / "build/gds/frost_core.gds"
+
+# ============================================================================
+# Devices
+# ============================================================================
+# MOS: name, type, w, l, ng, drain, gate, source, bulk (um)
+# types: nh, ph thick oxide; nl, pl thin oxide
+
+# unit transconductor, nets named as in frost_gm
+GM = [
+    ("MN1", "nh", 4.0,   0.45, 2, "outn", "inp",  "vss", "vss"),
+    ("MN2", "nh", 4.0,   0.45, 2, "outp", "inn",  "vss", "vss"),
+    ("MN4", "nh", 4.0,   0.45, 2, "outp", "outp", "vss", "vss"),
+    ("MN5", "nh", 4.0,   0.45, 2, "outn", "outn", "vss", "vss"),
+    ("MN3", "nh", 4.48,  0.45, 2, "outn", "outp", "vss", "vss"),
+    ("MN6", "nh", 4.48,  0.45, 2, "outp", "outn", "vss", "vss"),
+    ("MP1", "ph", 12.0,  0.45, 4, "outn", "inp",  "vf",  "vf"),
+    ("MP2", "ph", 12.0,  0.45, 4, "outp", "inn",  "vf",  "vf"),
+    ("MP4", "ph", 12.0,  0.45, 4, "outp", "outp", "vf",  "vf"),
+    ("MP5", "ph", 12.0,  0.45, 4, "outn", "outn", "vf",  "vf"),
+    ("MP3", "ph", 13.44, 0.45, 4, "outn", "outp", "vq",  "vq"),
+    ("MP6", "ph", 13.44, 0.45, 4, "outp", "outn", "vq",  "vq"),
+]
+
+# the three unit cells: prefix, inp, inn, outp, outn, vq
+GM_CELLS = [
+    ("A", "xp",   "xn",   "yp",    "yn",    "vqm"),
+    ("S", "sinp", "sinn", "soutp", "soutn", "vq"),
+    ("B", "yp",   "yn",   "xn",    "xp",    "vqm"),
+]
+
+# VCO kick and slicer
+VCO_MOS = [
+    ("XMK",   "nh", 0.5, 2.0,  1, "xp",      "kick",  "vss",  "vss"),
+    ("XMS1N", "nl", 1.0, 0.13, 1, "smid",    "sin",   "vss",  "vss"),
+    ("XMS1P", "pl", 2.0, 0.13, 1, "smid",    "sin",   "vddl", "vddl"),
+    ("XMS2N", "nl", 1.0, 0.13, 1, "sgain",   "smid",  "vss",  "vss"),
+    ("XMS2P", "pl", 2.0, 0.13, 1, "sgain",   "smid",  "vddl", "vddl"),
+    ("XMS3N", "nl", 2.0, 0.13, 1, "sout",    "sgain", "vss",  "vss"),
+    ("XMS3P", "pl", 0.5, 0.13, 1, "sout",    "sgain", "vddl", "vddl"),
+    ("XMS4N", "nl", 1.0, 0.13, 1, "vco_clk", "sout",  "vss",  "vss"),
+    ("XMS4P", "pl", 2.0, 0.13, 1, "vco_clk", "sout",  "vddl", "vddl"),
+    ("XMD1N", "nl", 1.0, 0.13, 1, "dmid",    "dn",    "vss",  "vss"),
+    ("XMD1P", "pl", 2.0, 0.13, 1, "dmid",    "dn",    "vddl", "vddl"),
+]
+
+# current generator
+GEN_MOS = [
+    ("XMCN1", "nh", 4.0,   0.45, 2, "cmr",    "cmr",    "vss",  "vss"),
+    ("XMCP1", "ph", 12.0,  0.45, 4, "cmr",    "cmr",    "vf",   "vf"),
+    ("XMCN2", "nh", 4.0,   0.45, 2, "cmr",    "cmr",    "vss",  "vss"),
+    ("XMCP2", "ph", 12.0,  0.45, 4, "cmr",    "cmr",    "vf",   "vf"),
+    ("XMCN3", "nh", 4.48,  0.45, 2, "cmr",    "cmr",    "vss",  "vss"),
+    ("XMCP3", "ph", 13.44, 0.45, 4, "cmr",    "cmr",    "vq",   "vq"),
+    ("XMRNH", "nh", 2.24,  0.45, 1, "rout",   "rhi",    "vss",  "vss"),
+    ("XMRPH", "ph", 6.72,  0.45, 2, "rout",   "rhi",    "rsup", "rsup"),
+    ("XMRNL", "nh", 2.24,  0.45, 1, "rout",   "rlo",    "vss",  "vss"),
+    ("XMRPL", "ph", 6.72,  0.45, 2, "rout",   "rlo",    "rsup", "rsup"),
+    ("XMHN1", "nh", 4.0,   0.45, 2, "rout",   "rout",   "vss",  "vss"),
+    ("XMHP1", "ph", 12.0,  0.45, 4, "rout",   "rout",   "vf",   "vf"),
+    ("XMHN2", "nh", 4.0,   0.45, 2, "rout",   "rout",   "vss",  "vss"),
+    ("XMHP2", "ph", 12.0,  0.45, 4, "rout",   "rout",   "vf",   "vf"),
+    ("XMHN3", "nh", 4.48,  0.45, 2, "rout",   "rout",   "vss",  "vss"),
+    ("XMHP3", "ph", 13.44, 0.45, 4, "rout",   "rout",   "vq",   "vq"),
+    ("XMP0",  "ph", 80.0,  1.0,  8, "rsup",   "gate",   "vdda", "vdda"),
+    ("XMP1",  "ph", 80.0,  1.0,  8, "vqm",    "gate",   "vdda", "vdda"),
+    ("XMP2",  "ph", 80.0,  1.0,  8, "vqm",    "gate",   "vdda", "vdda"),
+    ("XMP3",  "ph", 80.0,  1.0,  8, "vqm",    "gate",   "vdda", "vdda"),
+    ("XMP4",  "ph", 80.0,  1.0,  8, "vqm",    "gate",   "vdda", "vdda"),
+    ("XMA1",  "nh", 8.0,   2.0,  2, "da",     "rsense", "tail", "vss"),
+    ("XMA2",  "nh", 8.0,   2.0,  2, "gate",   "vqm",    "tail", "vss"),
+    ("XMA3",  "ph", 4.0,   2.0,  2, "da",     "da",     "vdda", "vdda"),
+    ("XMA4",  "ph", 4.0,   2.0,  2, "gate",   "da",     "vdda", "vdda"),
+    ("XMAT",  "nh", 4.0,   2.0,  2, "tail",   "bias",   "vss",  "vss"),
+    ("XMB",   "nh", 2.0,   2.0,  1, "bias",   "bias",   "vss",  "vss"),
+    ("XMKN",  "nh", 1.0,   0.45, 1, "kickhv", "kick",   "vss",  "vss"),
+    ("XMKS",  "ph", 10.0,  0.45, 2, "vqm",    "kickhv", "vf",   "vdda"),
+]
+
+# row-end dummies, every terminal on the well or substrate net
+DUMMIES = [
+    ("DN1", "nh", 4.0,  0.45, 2, "vss", "vss", "vss", "vss"),
+    ("DN2", "nh", 4.0,  0.45, 2, "vss", "vss", "vss", "vss"),
+    ("DP1", "ph", 12.0, 0.45, 4, "vf",  "vf",  "vf",  "vf"),
+    ("DP2", "ph", 12.0, 0.45, 4, "vf",  "vf",  "vf",  "vf"),
+]
+
+# rppd: name, w, l, bends, plus, minus
+RESISTORS = [
+    ("XRQ",  1.0, 14.0, 0,  "qdamp", "vf"),
+    ("XRS",  0.5, 97.0, 15, "sin",   "smid"),
+    ("XRD",  0.5, 97.0, 15, "dn",    "dmid"),
+    ("XRDA", 0.5, 50.0, 3,  "vf",    "rhi"),
+    ("XRDH", 0.5, 12.0, 0,  "rhi",   "cmr"),
+    ("XRDL", 0.5, 12.0, 0,  "cmr",   "rlo"),
+    ("XRDB", 0.5, 30.0, 5,  "rlo",   "vss"),
+    ("XRB",  0.5, 60.0, 10, "vdda",  "bias"),
+    ("XRKU", 0.5, 60.0, 10, "vdda",  "kickhv"),
+    ("XRSU", 0.5, 97.0, 15, "vdda",  "vqm"),
+]
+
+# cmim: name, side, top plate, bottom plate
+CAPACITORS = [
+    ("XCXP", 20.5, "xp",   "vss"),
+    ("XCYP", 21.5, "yp",   "vss"),
+    ("XCYN", 21.5, "yn",   "vss"),
+    ("XCXN", 20.5, "xn",   "vss"),
+    ("XCQ",  40.0, "vqm",  "qdamp"),
+    ("XCR",  25.0, "rsup", "vss"),
+    ("XCS",  6.0,  "xp",   "sin"),
+    ("XCD",  6.0,  "xn",   "dn"),
+]
+
+# ============================================================================
+# Floorplan
+# ============================================================================
+# Rows from the bottom. An n row has its sources down, a p row is mirrored so
+# that its sources face up. The three unit cells share one row pair, the
+# slave between the masters, with the replica beside master B's Q inverters.
+GM_N = ["MN3", "MN6", "MN1", "MN2", "MN4", "MN5"]
+GM_P = ["MP3", "MP6", "MP1", "MP2", "MP4", "MP5"]
+ROWS = [
+    ("n", ["DN1"] + ["A" + d for d in GM_N] + ["S" + d for d in reversed(GM_N)]
+          + ["B" + d for d in reversed(GM_N)] + ["XMRNH", "XMRNL", "DN2"]),
+    ("p", ["DP1"] + ["A" + d for d in GM_P] + ["S" + d for d in reversed(GM_P)]
+          + ["B" + d for d in reversed(GM_P)] + ["XMRPH", "XMRPL", "DP2"]),
+    ("n", ["XMCN1", "XMCN2", "XMCN3", "XMHN1", "XMHN2", "XMHN3", "XMA1", "XMA2",
+           "XMAT", "XMB", "XMKN", "XMK"]),
+    ("p", ["XMCP1", "XMCP2", "XMHP1", "XMHP2", "XMCP3", "XMHP3", "XMKS", "XMA3", "XMA4",
+           "XMP1", "XMP2", "XMP0", "XMP3", "XMP4"]),
+    ("n", ["XMS1N", "XMS2N", "XMS3N", "XMS4N", "XMD1N"]),
+    ("p", ["XMS1P", "XMS2P", "XMS3P", "XMS4P", "XMD1P"]),
+    ("r", [r[0] for r in RESISTORS]),
+    ("c", [c[0] for c in CAPACITORS]),
+]
+
+PORTS = ["vf", "vqm", "vq", "kick", "vco_clk", "rsup", "rsense", "sinp", "sinn",
+         "soutp", "soutn", "seg", "vb", "vdda", "vddl", "vss"]
+
+# ============================================================================
+# Rules
+# ============================================================================
+DEVICE_GAP = 0.8      # between devices in a row
+WELL_GAP   = 2.5      # between wells of different nets
+TAP_PITCH  = 18.0     # latch-up: every active within 20 um of a tie
+ROW_MARGIN = 0.6
+TRACK      = 0.8      # channel track pitch
+WIRE       = 0.3
+PAD        = 0.4
+VIA        = 0.19
+SPINE      = 0.8
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "ThickGateOx": (44, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
+    "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Metal3.pin": (30, 2), "Metal3.label": (30, 25),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS   = ["Via1", "Via2", "Via3", "Via4"]
+
+layout = db.Layout()
+layout.dbu = 0.001
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def box(cell, name, x0, y0, x1, y1):
+    cell.shapes(layer[name]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def square(cell, name, x, y, size):
+    box(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def stack(cell, x, y, bottom, top):
+    """Vias and pads from one metal to another at one point."""
+    low, high = sorted((METALS.index(bottom), METALS.index(top)))
+    for level in range(low, high + 1):
+        square(cell, METALS[level], x, y, PAD)
+    for level in range(low, high):
+        square(cell, VIAS[level], x, y, VIA)
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+# ============================================================================
+# Device cells
+# ============================================================================
+# Each device cell holds the kit's PCell and its straps, and lists its pins as
+# (x, y, metal, net, side): side "source" faces the row's source channel.
+
+def shapes_of(cell, name):
+    boxes = {(s.dbox.left, s.dbox.bottom, s.dbox.right, s.dbox.top) for s in cell.each_shape(layer[name])}
+    return [db.DBox(*b) for b in sorted(boxes)]
+
+
+def mos_cell(name, kind, w, l, ng, drain, gate, source, bulk):
+    pcell = {"nh": "nmosHV", "ph": "pmosHV", "nl": "nmos", "pl": "pmos"}[kind]
+    device = layout.create_cell(pcell, "SG13_dev", {"w": um(w), "l": um(l), "ng": str(ng)})
+    cell = layout.create_cell(name)
+    cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+    stripes = [b for b in shapes_of(device, "Metal1")]
+    height = max(b.top for b in stripes)
+    gates = shapes_of(device, "GatPoly")
+
+    # source bar below, drain bar above
+    pins = []
+    for parity, net, y0, y1, side in ((0, source, -0.7, -0.3, "source"),
+                                      (1, drain, height + 0.3, height + 0.7, "drain")):
+        group = stripes[parity::2]
+        for stripe in group:
+            box(cell, "Metal1", stripe.left, min(y0, stripe.bottom), stripe.right, max(y1, stripe.top))
+        left, right = group[0].left, group[-1].right
+        centre = (left + right) / 2
+        left, right = min(left, centre - PAD / 2), max(right, centre + PAD / 2)
+        box(cell, "Metal1", left, y0, right, y1)
+        pins.append((centre, (y0 + y1) / 2, "Metal1", net, side))
+
+    # gate strap above the active, contacted beyond the first source stripe
+    box(cell, "GatPoly", -0.65, height + 0.1, gates[-1].right, height + 0.5)
+    for finger in gates:
+        box(cell, "GatPoly", finger.left, finger.top - 0.05, finger.right, height + 0.5)
+    box(cell, "Cont", -0.50, height + 0.22, -0.34, height + 0.38)
+    box(cell, "Metal1", -0.62, height + 0.1, -0.22, height + 0.5)
+    pins.append((-0.42, height + 0.3, "Metal1", gate, "drain"))
+    return cell, pins, bulk
+
+
+def tap_cell(name, kind, net):
+    pcell = "ntap1" if kind == "n" else "ptap1"
+    params = {"w": "1u", "l": "1u"} if kind == "n" else {}
+    device = layout.create_cell(pcell, "SG13_dev", params)
+    cell = layout.create_cell(name)
+    cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+    metal = device.dbbox_per_layer(layer["Metal1"])
+    x, y = metal.center().x, metal.center().y
+    square(cell, "Metal1", x, y, PAD)
+    return cell, [(x, y, "Metal1", net, "source")]
+
+
+def resistor_cell(name, w, l, bends, plus, minus):
+    device = layout.create_cell("rppd", "SG13_dev", {"w": um(w), "l": um(l), "b": str(bends)})
+    cell = layout.create_cell(name)
+    cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+    ends = shapes_of(device, "Metal1")
+    middle = device.dbbox().center().y
+    pins = []
+    for end, net in zip(ends, (plus, minus)):
+        x, y = end.center().x, end.center().y
+        square(cell, "Metal1", x, y, PAD)
+        pins.append((x, y, "Metal1", net, "source" if y < middle else "drain"))
+    return cell, pins
+
+
+def capacitor_cell(name, side, top, bottom):
+    device = layout.create_cell("cmim", "SG13_dev", {"w": um(side), "l": um(side)})
+    cell = layout.create_cell(name)
+    cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+    centre = side / 2
+
+    # bottom plate tab down to Metal4
+    box(cell, "Metal5", centre - 0.5, -2.0, centre + 0.5, 0.0)
+    stack(cell, centre, -1.6, "Metal5", "Metal4")
+
+    # top plate strap up through TopVia1 to a Metal5 island
+    box(cell, "TopMetal1", centre - 0.82, side - 1.64, centre + 0.82, side + 3.6)
+    box(cell, "Metal5", centre - 0.5, side + 1.8, centre + 0.5, side + 3.4)
+    square(cell, "TopVia1", centre, side + 2.4, 0.42)
+    square(cell, "Via4", centre, side + 3.05, VIA)
+    square(cell, "Metal4", centre, side + 3.05, PAD)
+    return cell, [(centre, -1.6, "Metal4", bottom, "source"),
+                  (centre, side + 3.05, "Metal4", top, "drain")]
+
+
+# ============================================================================
+# Placement
+# ============================================================================
+mos_table = {d[0]: d for d in VCO_MOS + GEN_MOS + DUMMIES}
+for prefix, inp, inn, outp, outn, vq in GM_CELLS:
+    nets = {"inp": inp, "inn": inn, "outp": outp, "outn": outn, "vq": vq, "vf": "vf", "vss": "vss"}
+    for name, kind, w, l, ng, drain, gate, source, bulk in GM:
+        mos_table[prefix + name] = (prefix + name, kind, w, l, ng, nets[drain], nets[gate],
+                                    nets[source], nets[bulk])
+resistor_table = {r[0]: r for r in RESISTORS}
+capacitor_table = {c[0]: c for c in CAPACITORS}
+
+top = layout.create_cell("frost_core")
+
+
+row_cells = {}
+
+
+def build_row(kind, names):
+    """Device cells of one row in order."""
+    key = tuple(names)
+    if key in row_cells:
+        return row_cells[key]
+    entries = []
+    if kind in "np":
+        for name in names:
+            cell, pins, bulk = mos_cell(*mos_table[name])
+            entries.append((cell, pins, bulk))
+    elif kind == "r":
+        entries = [resistor_cell(*resistor_table[n]) + (None,) for n in names]
+    else:
+        entries = [capacitor_cell(*capacitor_table[n]) + (None,) for n in names]
+    row_cells[key] = entries
+    return entries
+
+
+ties = {}
+
+
+def tie(kind, net):
+    if (kind, net) not in ties:
+        ties[(kind, net)] = tap_cell(f"TIE_{kind}_{net}", kind, net)
+    return ties[(kind, net)]
+
+
+def place_row(kind, names, y_base):
+    """Places one row with its bottom at y_base. Returns pins in the top cell."""
+    entries = build_row(kind, names)
+    flip = kind == "p"
+    trans_of = (lambda x, y: db.DTrans(db.DTrans.M0, db.DVector(x, y))) if flip else \
+               (lambda x, y: db.DTrans(db.DVector(x, y)))
+    x = 0.0
+    placed = []
+    previous_bulk = None
+    since_tap = TAP_PITCH
+    tie_kind = {"n": "p", "p": "n"}.get(kind)
+    for cell, pins, bulk in entries:
+        width = cell.dbbox().width()
+        if tie_kind and (bulk != previous_bulk or since_tap + width > TAP_PITCH):
+            if previous_bulk is not None and bulk != previous_bulk:
+                x += WELL_GAP
+            tap, tap_pins = tie(tie_kind, bulk)
+            placed.append((tap, tap_pins, bulk, x))
+            x += tap.dbbox().width() + DEVICE_GAP
+            since_tap = 0.0
+        placed.append((cell, pins, bulk, x))
+        x += width + DEVICE_GAP
+        since_tap += width + DEVICE_GAP
+        previous_bulk = bulk
+
+    height = max(c.dbbox().height() for c, _, _, _ in placed)
+    row_pins = []
+    extents = []
+    for cell, pins, bulk, left in placed:
+        bbox = cell.dbbox()
+        if flip:
+            trans = trans_of(left - bbox.left, y_base + ROW_MARGIN + bbox.top)
+        else:
+            trans = trans_of(left - bbox.left, y_base + ROW_MARGIN - bbox.bottom)
+        top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        extents.append((trans * bbox, bulk))
+        for px, py, metal, net, side in pins:
+            point = trans * db.DPoint(px, py)
+            down = (side == "source") != flip
+            row_pins.append((point.x, point.y, metal, net, "down" if down else "up"))
+
+    # wells and thick oxide over whole groups, so gaps inside a group merge
+    if kind == "p":
+        order = []
+        for extent, bulk in extents:
+            if order and order[-1][0] == bulk:
+                order[-1][1] += extent
+            else:
+                order.append([bulk, extent.dup()])
+        for bulk, extent in order:
+            box(top, "NWell", extent.left - 0.4, extent.bottom - 0.4, extent.right + 0.4, extent.top + 0.4)
+    hv = kind in "np" and all(mos_table[n][1][1] == "h" for n in names)
+    if hv:
+        span = db.DBox()
+        for extent, _ in extents:
+            span += extent
+        box(top, "ThickGateOx", span.left - 0.5, span.bottom - 0.5, span.right + 0.5, span.top + 0.5)
+    return row_pins, height + 2 * ROW_MARGIN, x
+
+
+# ============================================================================
+# Channels
+# ============================================================================
+def channel_nets(pins_below, pins_above):
+    nets = []
+    for _, _, _, net, direction in pins_below:
+        if direction == "up" and net not in nets:
+            nets.append(net)
+    for _, _, _, net, direction in pins_above:
+        if direction == "down" and net not in nets:
+            nets.append(net)
+    return nets
+
+
+def main():
+    rows = []          # (pins, y_base, height)
+    channel_tracks = []
+
+    # rows are placed first with provisional channel heights, then channels
+    # are sized to their nets and the whole is placed again
+    heights = [0.0] * (len(ROWS) + 1)
+    for attempt in range(2):
+        for index in list(top.each_inst()):
+            index.delete()
+        for layer_index in layer.values():
+            top.shapes(layer_index).clear()
+        rows.clear()
+        y = 0.0
+        right = 0.0
+        for index, (kind, names) in enumerate(ROWS):
+            y += heights[index]
+            pins, height, width = place_row(kind, names, y)
+            rows.append((pins, y, height))
+            y += height
+            right = max(right, width)
+        all_pins = [[]] + [r[0] for r in rows] + [[]]
+        needed = []
+        for index in range(len(ROWS) + 1):
+            below = rows[index - 1][0] if index > 0 else []
+            above = rows[index][0] if index < len(ROWS) else []
+            needed.append(channel_nets(below, above))
+        heights = [len(n) * TRACK + 1.6 for n in needed]
+    y_top = y + heights[-1]
+
+    # track heights
+    track_y = {}
+    for index, nets in enumerate(needed):
+        base = rows[index][1] - heights[index] if index < len(ROWS) else rows[-1][1] + rows[-1][2]
+        for position, net in enumerate(nets):
+            track_y[(index, net)] = base + 0.8 + position * TRACK + PAD / 2
+
+    # risers: up on Metal2 into the channel above, down on Metal4 into the one below
+    spans = {}
+    for index, (pins, y_base, height) in enumerate(rows):
+        for x, y, metal, net, direction in pins:
+            channel = index + 1 if direction == "up" else index
+            ty = track_y[(channel, net)]
+            riser = "Metal2" if direction == "up" else "Metal4"
+            stack(top, x, y, metal, riser)
+            box(top, riser, x - WIRE / 2, y, x + WIRE / 2, ty)
+            stack(top, x, ty, riser, "Metal3")
+            low, high = spans.get((channel, net), (x, x))
+            spans[(channel, net)] = (min(low, x), max(high, x))
+
+    # spines join a net's tracks in different channels, on Metal4 right of the rows
+    channels_of = {}
+    for (channel, net) in spans:
+        channels_of.setdefault(net, []).append(channel)
+    spine_x = {}
+    x = right + 2.0
+    for net in sorted(channels_of):
+        if len(channels_of[net]) > 1 or net in PORTS:
+            spine_x[net] = x
+            x += SPINE
+    for (channel, net), (low, high) in spans.items():
+        ty = track_y[(channel, net)]
+        end = spine_x.get(net, high)
+        box(top, "Metal3", low - PAD / 2, ty - PAD / 2, max(high, end) + PAD / 2, ty + PAD / 2)
+        if net in spine_x:
+            stack(top, end, ty, "Metal3", "Metal4")
+    for net, sx in spine_x.items():
+        ys = [track_y[(c, net)] for c in channels_of[net]]
+        if len(ys) > 1:
+            box(top, "Metal4", sx - WIRE / 2, min(ys), sx + WIRE / 2, max(ys))
+
+    # ports: a labelled Metal3 pin at the spine end of the net's lowest track,
+    # and a short labelled stub above the top channel for ports with no devices yet
+    stub_x = 0.0
+    for net in PORTS:
+        if net in spine_x:
+            ty = min(track_y[(c, net)] for c in channels_of[net])
+            px = spine_x[net]
+        else:
+            ty = y_top + 1.0
+            px = stub_x
+            box(top, "Metal3", px - 1.0, ty - WIRE / 2, px + 1.0, ty + WIRE / 2)
+            stub_x += 4.0
+        box(top, "Metal3.pin", px - WIRE / 2, ty - WIRE / 2, px + WIRE / 2, ty + WIRE / 2)
+        top.shapes(layer["Metal3.label"]).insert(db.DText(net, db.DTrans(db.DVector(px, ty))))
+
+    # keep only the top cell and what it uses
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    for cell in list(layout.each_cell()):
+        if cell.is_top() and cell.cell_index() != top.cell_index():
+            layout.delete_cell_rec(cell.cell_index())
+    layout.write(str(OUTPUT))
+    bbox = top.dbbox()
+    print(f"frost_core: {bbox.width():.1f} x {bbox.height():.1f} um -> {OUTPUT}")
+
+
+main()
