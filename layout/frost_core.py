@@ -131,24 +131,26 @@ CAPACITORS = [
 # ============================================================================
 # Floorplan
 # ============================================================================
-# Rows from the bottom. An n row has its sources down, a p row is mirrored so
-# that its sources face up. The three unit cells share one row pair, the
+# Rows from the bottom, each (mirrored, devices). A row's sources face down,
+# or up when it is mirrored. The three unit cells share one row pair, the
 # slave between the masters, with the replica beside master B's Q inverters.
+# The integrating capacitors sit right above, mirrored so that their top
+# plates join the cells' outputs in the channel between.
 GM_N = ["MN3", "MN6", "MN1", "MN2", "MN4", "MN5"]
 GM_P = ["MP3", "MP6", "MP1", "MP2", "MP4", "MP5"]
 ROWS = [
-    ("n", ["DN1"] + ["A" + d for d in GM_N] + ["S" + d for d in reversed(GM_N)]
-          + ["B" + d for d in reversed(GM_N)] + ["XMRNH", "XMRNL", "DN2"]),
-    ("p", ["DP1"] + ["A" + d for d in GM_P] + ["S" + d for d in reversed(GM_P)]
-          + ["B" + d for d in reversed(GM_P)] + ["XMRPH", "XMRPL", "DP2"]),
-    ("n", ["XMCN1", "XMCN2", "XMCN3", "XMHN1", "XMHN2", "XMHN3", "XMA1", "XMA2",
-           "XMAT", "XMB", "XMKN", "XMK"]),
-    ("p", ["XMCP1", "XMCP2", "XMHP1", "XMHP2", "XMCP3", "XMHP3", "XMKS", "XMA3", "XMA4",
-           "XMP1", "XMP2", "XMP0", "XMP3", "XMP4"]),
-    ("n", ["XMS1N", "XMS2N", "XMS3N", "XMS4N", "XMD1N"]),
-    ("p", ["XMS1P", "XMS2P", "XMS3P", "XMS4P", "XMD1P"]),
-    ("r", [r[0] for r in RESISTORS]),
-    ("c", [c[0] for c in CAPACITORS]),
+    (False, ["XMK", "DN1"] + ["A" + d for d in GM_N] + ["S" + d for d in reversed(GM_N)]
+            + ["B" + d for d in reversed(GM_N)] + ["XMRNH", "XMRNL", "DN2"]),
+    (True,  ["DP1"] + ["A" + d for d in GM_P] + ["S" + d for d in reversed(GM_P)]
+            + ["B" + d for d in reversed(GM_P)] + ["XMRPH", "XMRPL", "DP2"]),
+    (True,  ["XCS", "XCXP", "XCYP", "XCYN", "XCXN", "XCD"]),
+    (False, ["XMCN1", "XMCN2", "XMCN3", "XMHN1", "XMHN2", "XMHN3", "XMA1", "XMA2",
+             "XMAT", "XMB", "XMKN"]),
+    (True,  ["XMCP1", "XMCP2", "XMHP1", "XMHP2", "XMCP3", "XMHP3", "XMKS", "XMA3", "XMA4",
+             "XMP1", "XMP2", "XMP0", "XMP3", "XMP4"]),
+    (False, ["XMS1N", "XMS2N", "XMS3N", "XMS4N", "XMD1N"]),
+    (True,  ["XMS1P", "XMS2P", "XMS3P", "XMS4P", "XMD1P"]),
+    (False, [r[0] for r in RESISTORS] + ["XCQ", "XCR"]),
 ]
 
 PORTS = ["vf", "vqm", "vq", "kick", "vco_clk", "rsup", "rsense", "sinp", "sinn",
@@ -157,11 +159,11 @@ PORTS = ["vf", "vqm", "vq", "kick", "vco_clk", "rsup", "rsense", "sinp", "sinn",
 # ============================================================================
 # Rules
 # ============================================================================
-DEVICE_GAP = 0.8      # between devices in a row
+DEVICE_GAP = 1.0      # between devices in a row
 WELL_GAP   = 2.5      # between wells of different nets
 TAP_PITCH  = 18.0     # latch-up: every active within 20 um of a tie
 ROW_MARGIN = 0.6
-TRACK      = 0.8      # channel track pitch
+TRACK      = 1.0      # channel track pitch
 WIRE       = 0.3
 PAD        = 0.4
 VIA        = 0.19
@@ -307,25 +309,23 @@ capacitor_table = {c[0]: c for c in CAPACITORS}
 top = layout.create_cell("frost_core")
 
 
-row_cells = {}
+def device_cell(name):
+    """Device cell, pins and well net of one named device."""
+    if name in mos_table:
+        return mos_cell(*mos_table[name])
+    if name in resistor_table:
+        return resistor_cell(*resistor_table[name]) + (None,)
+    return capacitor_cell(*capacitor_table[name]) + (None,)
 
 
-def build_row(kind, names):
-    """Device cells of one row in order."""
-    key = tuple(names)
-    if key in row_cells:
-        return row_cells[key]
-    entries = []
-    if kind in "np":
-        for name in names:
-            cell, pins, bulk = mos_cell(*mos_table[name])
-            entries.append((cell, pins, bulk))
-    elif kind == "r":
-        entries = [resistor_cell(*resistor_table[n]) + (None,) for n in names]
-    else:
-        entries = [capacitor_cell(*capacitor_table[n]) + (None,) for n in names]
-    row_cells[key] = entries
-    return entries
+cells = {}
+
+
+def build_row(names):
+    for name in names:
+        if name not in cells:
+            cells[name] = device_cell(name)
+    return [cells[name] for name in names]
 
 
 ties = {}
@@ -337,17 +337,19 @@ def tie(kind, net):
     return ties[(kind, net)]
 
 
-def place_row(kind, names, y_base):
-    """Places one row with its bottom at y_base. Returns pins in the top cell."""
-    entries = build_row(kind, names)
-    flip = kind == "p"
-    trans_of = (lambda x, y: db.DTrans(db.DTrans.M0, db.DVector(x, y))) if flip else \
-               (lambda x, y: db.DTrans(db.DVector(x, y)))
+def place_row(flip, names, y_base):
+    """Places one row with its bottom at y_base.
+
+    Returns its pins in the top cell, its height, its width and the free
+    spaces between its devices."""
+    entries = build_row(names)
+    types = {mos_table[n][1] if n in mos_table else "" for n in names}
+    well = {t[:1] for t in types} if "" not in types else set()
+    tie_kind = {"n": "p", "p": "n"}.get(well.pop()) if len(well) == 1 else None
     x = 0.0
     placed = []
     previous_bulk = None
     since_tap = TAP_PITCH
-    tie_kind = {"n": "p", "p": "n"}.get(kind)
     for cell, pins, bulk in entries:
         width = cell.dbbox().width()
         if tie_kind and (bulk != previous_bulk or since_tap + width > TAP_PITCH):
@@ -368,9 +370,9 @@ def place_row(kind, names, y_base):
     for cell, pins, bulk, left in placed:
         bbox = cell.dbbox()
         if flip:
-            trans = trans_of(left - bbox.left, y_base + ROW_MARGIN + bbox.top)
+            trans = db.DTrans(db.DTrans.M0, db.DVector(left - bbox.left, y_base + ROW_MARGIN + bbox.top))
         else:
-            trans = trans_of(left - bbox.left, y_base + ROW_MARGIN - bbox.bottom)
+            trans = db.DTrans(db.DVector(left - bbox.left, y_base + ROW_MARGIN - bbox.bottom))
         top.insert(db.DCellInstArray(cell.cell_index(), trans))
         extents.append((trans * bbox, bulk))
         for px, py, metal, net, side in pins:
@@ -378,23 +380,24 @@ def place_row(kind, names, y_base):
             down = (side == "source") != flip
             row_pins.append((point.x, point.y, metal, net, "down" if down else "up"))
 
-    # wells and thick oxide over whole groups, so gaps inside a group merge
-    if kind == "p":
-        order = []
+    # wells over whole groups of one net, thick oxide over the whole row
+    if tie_kind == "n":
+        groups = []
         for extent, bulk in extents:
-            if order and order[-1][0] == bulk:
-                order[-1][1] += extent
+            if groups and groups[-1][0] == bulk:
+                groups[-1][1] += extent
             else:
-                order.append([bulk, extent.dup()])
-        for bulk, extent in order:
+                groups.append([bulk, extent.dup()])
+        for bulk, extent in groups:
             box(top, "NWell", extent.left - 0.4, extent.bottom - 0.4, extent.right + 0.4, extent.top + 0.4)
-    hv = kind in "np" and all(mos_table[n][1][1] == "h" for n in names)
-    if hv:
+    if types and all(t.endswith("h") for t in types):
         span = db.DBox()
         for extent, _ in extents:
             span += extent
         box(top, "ThickGateOx", span.left - 0.5, span.bottom - 0.5, span.right + 0.5, span.top + 0.5)
-    return row_pins, height + 2 * ROW_MARGIN, x
+
+    gaps = [(a.right, b.left) for (a, _), (b, _) in zip(extents, extents[1:])]
+    return row_pins, height + 2 * ROW_MARGIN, x, gaps
 
 
 # ============================================================================
@@ -412,27 +415,23 @@ def channel_nets(pins_below, pins_above):
 
 
 def main():
-    rows = []          # (pins, y_base, height)
-    channel_tracks = []
-
-    # rows are placed first with provisional channel heights, then channels
-    # are sized to their nets and the whole is placed again
+    # rows are placed once with empty channels to find each channel's nets,
+    # then again with the channels sized
     heights = [0.0] * (len(ROWS) + 1)
     for attempt in range(2):
-        for index in list(top.each_inst()):
-            index.delete()
+        for instance in list(top.each_inst()):
+            instance.delete()
         for layer_index in layer.values():
             top.shapes(layer_index).clear()
-        rows.clear()
+        rows = []
         y = 0.0
         right = 0.0
-        for index, (kind, names) in enumerate(ROWS):
+        for index, (flip, names) in enumerate(ROWS):
             y += heights[index]
-            pins, height, width = place_row(kind, names, y)
-            rows.append((pins, y, height))
+            pins, height, width, gaps = place_row(flip, names, y)
+            rows.append((pins, y, height, gaps))
             y += height
             right = max(right, width)
-        all_pins = [[]] + [r[0] for r in rows] + [[]]
         needed = []
         for index in range(len(ROWS) + 1):
             below = rows[index - 1][0] if index > 0 else []
@@ -444,13 +443,14 @@ def main():
     # track heights
     track_y = {}
     for index, nets in enumerate(needed):
-        base = rows[index][1] - heights[index] if index < len(ROWS) else rows[-1][1] + rows[-1][2]
+        base = rows[index][1] - heights[index] if index < len(ROWS) else y_top - heights[-1]
         for position, net in enumerate(nets):
             track_y[(index, net)] = base + 0.8 + position * TRACK + PAD / 2
 
     # risers: up on Metal2 into the channel above, down on Metal4 into the one below
     spans = {}
-    for index, (pins, y_base, height) in enumerate(rows):
+    metal4 = {}        # channel: x of the Metal4 risers in it
+    for index, (pins, y_base, height, gaps) in enumerate(rows):
         for x, y, metal, net, direction in pins:
             channel = index + 1 if direction == "up" else index
             ty = track_y[(channel, net)]
@@ -460,15 +460,47 @@ def main():
             stack(top, x, ty, riser, "Metal3")
             low, high = spans.get((channel, net), (x, x))
             spans[(channel, net)] = (min(low, x), max(high, x))
-
-    # spines join a net's tracks in different channels, on Metal4 right of the rows
+            if riser == "Metal4":
+                metal4.setdefault(channel, []).append(x)
     channels_of = {}
-    for (channel, net) in spans:
+    for (channel, net) in sorted(spans):
         channels_of.setdefault(net, []).append(channel)
+
+    # a net in two neighbouring channels crosses the row between them on
+    # Metal4, in the free space nearest its pins
+    bridges = {}
+    for net, channels in channels_of.items():
+        if len(channels) != 2 or channels[1] != channels[0] + 1:
+            continue
+        lower, upper = channels
+        pins_x = spans[(lower, net)] + spans[(upper, net)]
+        centre = (min(pins_x) + max(pins_x)) / 2
+        taken = metal4.get(lower, []) + metal4.get(upper, [])
+        best = None
+        for left, right_edge in rows[lower][3]:
+            x = left + 0.5
+            while x <= right_edge - 0.5:
+                if all(abs(x - other) >= 0.7 for other in taken):
+                    if best is None or abs(x - centre) < abs(best - centre):
+                        best = x
+                x += 0.1
+        if best is None:
+            continue
+        bridges[net] = best
+        metal4.setdefault(lower, []).append(best)
+        metal4.setdefault(upper, []).append(best)
+        low_y, high_y = track_y[(lower, net)], track_y[(upper, net)]
+        box(top, "Metal4", best - WIRE / 2, low_y, best + WIRE / 2, high_y)
+        for channel in channels:
+            stack(top, best, track_y[(channel, net)], "Metal3", "Metal4")
+            low, high = spans[(channel, net)]
+            spans[(channel, net)] = (min(low, best), max(high, best))
+
+    # spines join the other nets in several channels, on Metal4 right of the rows
     spine_x = {}
     x = right + 2.0
     for net in sorted(channels_of):
-        if len(channels_of[net]) > 1 or net in PORTS:
+        if len(channels_of[net]) > 1 and net not in bridges:
             spine_x[net] = x
             x += SPINE
     for (channel, net), (low, high) in spans.items():
@@ -479,20 +511,20 @@ def main():
             stack(top, end, ty, "Metal3", "Metal4")
     for net, sx in spine_x.items():
         ys = [track_y[(c, net)] for c in channels_of[net]]
-        if len(ys) > 1:
-            box(top, "Metal4", sx - WIRE / 2, min(ys), sx + WIRE / 2, max(ys))
+        box(top, "Metal4", sx - WIRE / 2, min(ys), sx + WIRE / 2, max(ys))
 
-    # ports: a labelled Metal3 pin at the spine end of the net's lowest track,
+    # ports: a labelled Metal3 pin at the right end of the net's lowest track,
     # and a short labelled stub above the top channel for ports with no devices yet
     stub_x = 0.0
     for net in PORTS:
-        if net in spine_x:
-            ty = min(track_y[(c, net)] for c in channels_of[net])
-            px = spine_x[net]
+        if net in channels_of:
+            channel = channels_of[net][0]
+            ty = track_y[(channel, net)]
+            px = spine_x.get(net, spans[(channel, net)][1])
         else:
             ty = y_top + 1.0
             px = stub_x
-            box(top, "Metal3", px - 1.0, ty - WIRE / 2, px + 1.0, ty + WIRE / 2)
+            box(top, "Metal3", px - 1.0, ty - PAD / 2, px + 1.0, ty + PAD / 2)
             stub_x += 4.0
         box(top, "Metal3.pin", px - WIRE / 2, ty - WIRE / 2, px + WIRE / 2, ty + WIRE / 2)
         top.shapes(layer["Metal3.label"]).insert(db.DText(net, db.DTrans(db.DVector(px, ty))))
