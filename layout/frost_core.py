@@ -15,7 +15,7 @@ import klayout.db as db    # noqa: E402
 import sg13g2_pycell_lib   # noqa: E402,F401
 
 ROOT = Path(__file__).resolve().parent.parent
-OUTPUT = ROOT / "build/gds/frost_core.gds"
+OUTPUT = ROOT / "build/gds"
 
 # ============================================================================
 # Devices
@@ -153,6 +153,10 @@ ROWS = [
     (False, [r[0] for r in RESISTORS] + ["XCQ", "XCR"]),
 ]
 
+# the unit cell alone, for the ladder
+GM_ROWS = [(False, GM_N), (True, GM_P)]
+GM_PORTS = ["inp", "inn", "outp", "outn", "vf", "vq", "vss"]
+
 PORTS = ["vf", "vqm", "vq", "kick", "vco_clk", "rsup", "rsense", "sinp", "sinn",
          "soutp", "soutn", "seg", "vb", "vdda", "vddl", "vss"]
 
@@ -221,7 +225,7 @@ def mos_cell(name, kind, w, l, ng, drain, gate, source, bulk):
     device = layout.create_cell(pcell, "SG13_dev", {"w": um(w), "l": um(l), "ng": str(ng)})
     cell = layout.create_cell(name)
     cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
-    stripes = [b for b in shapes_of(device, "Metal1")]
+    stripes = shapes_of(device, "Metal1")
     height = max(b.top for b in stripes)
     gates = shapes_of(device, "GatPoly")
 
@@ -240,8 +244,6 @@ def mos_cell(name, kind, w, l, ng, drain, gate, source, bulk):
 
     # gate strap above the active, contacted beyond the first source stripe
     box(cell, "GatPoly", -0.65, height + 0.1, gates[-1].right, height + 0.5)
-    for finger in gates:
-        box(cell, "GatPoly", finger.left, finger.top - 0.05, finger.right, height + 0.5)
     box(cell, "Cont", -0.50, height + 0.22, -0.34, height + 0.38)
     box(cell, "Metal1", -0.62, height + 0.1, -0.22, height + 0.5)
     pins.append((-0.42, height + 0.3, "Metal1", gate, "drain"))
@@ -306,7 +308,9 @@ for prefix, inp, inn, outp, outn, vq in GM_CELLS:
 resistor_table = {r[0]: r for r in RESISTORS}
 capacitor_table = {c[0]: c for c in CAPACITORS}
 
-top = layout.create_cell("frost_core")
+for name, kind, w, l, ng, drain, gate, source, bulk in GM:
+    mos_table[name] = (name, kind, w, l, ng, drain, gate, source, bulk)
+top = None
 
 
 def device_cell(name):
@@ -414,7 +418,11 @@ def channel_nets(pins_below, pins_above):
     return nets
 
 
-def main():
+def draw(name, ROWS, PORTS):
+    """Draws one top cell from its rows and writes it to build/gds/NAME.gds."""
+    global top
+    top = layout.create_cell(name)
+
     # rows are placed once with empty channels to find each channel's nets,
     # then again with the channels sized
     heights = [0.0] * (len(ROWS) + 1)
@@ -529,14 +537,14 @@ def main():
         box(top, "Metal3.pin", px - WIRE / 2, ty - WIRE / 2, px + WIRE / 2, ty + WIRE / 2)
         top.shapes(layer["Metal3.label"]).insert(db.DText(net, db.DTrans(db.DVector(px, ty))))
 
-    # keep only the top cell and what it uses
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    for cell in list(layout.each_cell()):
-        if cell.is_top() and cell.cell_index() != top.cell_index():
-            layout.delete_cell_rec(cell.cell_index())
-    layout.write(str(OUTPUT))
+    OUTPUT.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.select_cell(top.cell_index())
+    path = OUTPUT / f"{name}.gds"
+    layout.write(str(path), options)
     bbox = top.dbbox()
-    print(f"frost_core: {bbox.width():.1f} x {bbox.height():.1f} um -> {OUTPUT}")
+    print(f"{name}: {bbox.width():.1f} x {bbox.height():.1f} um -> {path}")
 
 
-main()
+draw("frost_core", ROWS, PORTS)
+draw("frost_gm", GM_ROWS, GM_PORTS)

@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# core_start_post.py : master amplitude of the drawn core
+# ----------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import measure  # noqa: E402
+
+T_KICK   = 130e-9     # kick released
+WINDOW   = 10e-9      # two VCO periods at the slow end
+T_FINAL  = 100e-9     # final values from the last 100 ns
+AMP_BAND = 0.10
+
+folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def node(waves, name):
+    """A VCO node by its schematic name or by its name in the flat extracted core."""
+    found = [waves[v] for v in (f"v(xcore.xvco.{name})", f"v(xcore.xvco_{name})") if v in waves]
+    if len(found) != 1:
+        raise KeyError(f"VCO node {name} not found once in the record")
+    return found[0]
+
+
+for case in ("low", "high"):
+    time, waves = measure.read_wrdata(folder / f"core_start_{case}.dat")
+    differential = node(waves, "xp") - node(waves, "xn")
+    ends, swing = measure.sliding_peak_to_peak(time, differential, WINDOW)
+    final = float(np.mean(swing[ends >= ends[-1] - T_FINAL]))
+    start = measure.settle_time(ends, swing, final, AMP_BAND * final, T_KICK)
+
+    ends_q, vqm = measure.sliding_mean(time, waves["v(vqm)"], WINDOW)
+    final_q = float(np.mean(vqm[ends_q >= ends_q[-1] - T_FINAL]))
+
+    print(f"vf_{case}_vqm_v = {final_q:.4f}")
+    print(f"amplitude_mvpp = {final * 1e3:.1f}")
+    print(f"settle_ns = {start * 1e9:.1f}")
