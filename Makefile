@@ -5,7 +5,7 @@ CONFIG  := signoff/frost.toml
 COSIM   := build/rtl/frost_search_cosim.so
 SOURCES := rtl/frost_search.sv rtl/frost_search_cosim.sv
 
-.PHONY: all cosim layout test calibrate vco-start loops signoff clean
+.PHONY: all cosim layout layout-png test calibrate vco-start loops signoff clean
 
 all: cosim layout
 
@@ -18,8 +18,12 @@ $(COSIM): $(SOURCES) rtl/build_cosim.sh
 # ---------------------------------------------------------------- layout
 layout: build/gds/frost_core.gds
 
+# also writes build/gds/frost_gm.gds
 build/gds/frost_core.gds: layout/frost_core.py
 	$${PYTHON_EXE:-python3} layout/frost_core.py
+
+layout-png: layout
+	klayout -zz -r layout/plot_layout.py
 
 # ---------------------------------------------------------------- tests
 test: $(COSIM)

@@ -45,7 +45,9 @@ XGD  outp outn v2p v2n vf vq 0 frost_gm
 XC2P v2p 0 cap_cmim w=23.34u l=23.34u
 XC2N v2n 0 cap_cmim w=23.34u l=23.34u
 
-.ic v(vqm)=0 v(vq)=0
+* VQM starts at 0 V and VQ where the buffer then holds it. Forcing VQ too
+* fights the buffer, and the operating point then fails at slow.
+.ic v(vqm)=0
 
 .control
 set wr_singlescale

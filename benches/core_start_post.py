@@ -15,6 +15,7 @@ T_KICK   = 130e-9     # kick released
 WINDOW   = 10e-9      # two VCO periods at the slow end
 T_FINAL  = 100e-9     # final values from the last 100 ns
 AMP_BAND = 0.10
+V_START  = 0.05       # vqm at t = 0
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
@@ -29,6 +30,11 @@ def node(waves, name):
 
 for case in ("low", "high"):
     time, waves = measure.read_wrdata(folder / f"core_start_{case}.dat")
+
+    # a failed operating point falls back to one that ignores the .ic
+    if abs(waves["v(vqm)"][0]) > V_START:
+        sys.exit(f"core_start: vqm starts at {waves['v(vqm)'][0]:.3f} V, not at 0 V ({case} VF)")
+
     differential = node(waves, "xp") - node(waves, "xn")
     ends, swing = measure.sliding_peak_to_peak(time, differential, WINDOW)
     final = float(np.mean(swing[ends >= ends[-1] - T_FINAL]))

@@ -146,6 +146,28 @@ a VCO amplitude that is still ringing at the end of the vco_start record. The
 cause is taken to be the regulator and mirror offsets against the amplitude
 term (review finding 11), which is not yet mended.
 
+1.15 VCO node wiring in the first core floorplan
+------------------------------------------------
+
+The first floorplan of the drawn core put the capacitor row at the top and
+joined every net in several channels by a spine at the right edge. Its
+extraction (signoff extract, frost_core) gave 140 to 179 fF of wiring on
+each VCO node, about a fifth of the node's capacitance. The integrating
+capacitors now sit directly above the unit cells and drop into the channel
+of the cells' outputs, a net in two neighbouring channels crosses the row
+between them in a gap, and the tracks are 1.0 um apart instead of 0.8 um.
+The VCO nodes now carry 47 to 54 fF (section 4.3).
+
+1.16 Operating point lost when VQ is forced to 0 V
+--------------------------------------------------
+
+The first core_start runs forced both vqm and vq to 0 V with .ic. At slow
+with VF = 2.70 V (extracted core) the operating point failed, ngspice fell
+back to a transient operating point that ignored the .ic, and the run
+started with vqm at 2.745 V. Forcing vq fights the Q buffer's output stage.
+Only vqm is forced now, vq starts where the buffer holds it (0.60 V at that
+corner), and the post script fails any run whose vqm does not start at 0 V.
+
 2. Calibrate run time
 =====================
 
@@ -203,3 +225,144 @@ supply is a copy of the master's, so the slave follows it.
 
 The slicer has three inverters ahead of its output buffer instead of two
 (design note 1.10).
+
+4. Core layout
+==============
+
+frost_core is drawn by layout/frost_core.py, a klayout.db script that places
+the PDK's PCells (nmosHV, pmosHV, nmos, pmos, rppd, cmim, ntap1, ptap1) and
+draws every strap and wire itself. Device sizes, nets and the row order are
+held in tables at the top of the script, so new sizes for the current
+generator or new capacitor segments in the VCO are entered there. The script
+writes build/gds/frost_core.gds and, from the same tables, the unit cell
+alone as build/gds/frost_gm.gds (``make layout``). The GDS files are built,
+not committed. doc/frost_core_layout.png is drawn from the GDS by
+layout/plot_layout.py (``make layout-png``).
+
+.. image:: frost_core_layout.png
+   :width: 60%
+
+4.1 Floorplan
+-------------
+
+Every gate runs vertically. A row whose sources face up is mirrored about
+the horizontal axis, which keeps the gate direction and the current
+direction of every device. The rows are listed below from the bottom.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Contents
+   * - 1
+     - NMOS of master cell A, the slave cell and master cell B, in that order,
+       then the replica NMOS; a dummy at each end of the unit cells; kick
+       device XMK beyond the left dummy
+   * - 2
+     - PMOS of the same cells, the replica PMOS beside master B's Q
+       inverters, a dummy at each end
+   * - 3
+     - master integrating capacitors XCXP, XCYP, XCYN, XCXN in one array,
+       slicer coupling capacitors XCS and XCD at its ends
+   * - 4
+     - current generator NMOS: common-mode reference, replica load,
+       regulator pair and tail, bias, kick level shifter
+   * - 5
+     - current generator PMOS, with the 1:4 mirror ordered XMP1 XMP2 XMP0
+       XMP3 XMP4
+   * - 6, 7
+     - slicer NMOS and PMOS (thin oxide)
+   * - 8
+     - rppd resistors, Q decoupling capacitor XCQ and compensation XCR
+
+Each group of PMOS devices on one well net shares one NWell with its own
+tie, and every device lies within 18 um of a tie. A thick-oxide row is
+covered by one ThickGateOx shape.
+
+Every pin is strapped on Metal1. A pin on the drain side of its row rises on
+Metal2 into the channel above and one on the source side drops on Metal4
+into the channel below, where each net has one horizontal Metal3 track. A
+net that uses two neighbouring channels crosses the row between them on
+Metal4 in the nearest gap between devices. Other nets in several channels
+are joined by Metal4 spines to the right of the rows. Each port is labelled
+on its Metal3 track. vb and seg drive no device in the core yet, so each has
+a labelled Metal3 stub only.
+
+4.2 Matching
+------------
+
+The slave cell sits between the two master cells, so a linear gradient along
+the row moves the masters' mean and the slave alike. The mirror's output
+devices lie symmetrically about its reference device XMP0, with a common
+centroid along the row. The integrators' capacitors are mirrored so that
+their top plates drop straight into the channel that carries the cells'
+outputs, and no VCO node needs a spine. The slave's unit capacitors belong
+to frost_ladder, which stays schematic, so the array holds the master's
+capacitors only. The master's range-bit segments go into row 3 when frost_vco
+has them.
+
+The drawn cells carry no estimated wire loads. frost_gm lost XCWP and XCWN
+(8 fF a side), which the ladder has to carry for its own seven cells.
+
+4.3 Extraction
+--------------
+
+Magic's extraction (``signoff extract signoff/frost_core.toml frost_core``,
+capacitance only) gives 1470 fF of wiring capacitance over the whole core.
+The table gives what it adds to each VCO node, summed over every capacitor
+that touches the node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Total
+     - To vss
+     - To the other VCO nodes
+     - Other nets
+   * - xp
+     - 53.5 fF
+     - 22.2 fF
+     - 9.0 fF
+     - 22.3 fF (kick 9.9 fF, vf 5.4 fF)
+   * - xn
+     - 47.0 fF
+     - 17.0 fF
+     - 14.9 fF
+     - 15.1 fF (vf 5.3 fF, soutn 4.5 fF)
+   * - yp
+     - 50.2 fF
+     - 15.1 fF
+     - 25.2 fF
+     - 9.9 fF
+   * - yn
+     - 48.0 fF
+     - 20.0 fF
+     - 16.9 fF
+     - 11.1 fF
+
+The integrating capacitors in frost_vco were sized for 0.80 pF a node with
+about 0.10 pF of cell parasitics, and the schematic carried no wiring on
+these nodes. The extracted master is therefore about 3% slower than its
+schematic, while the slave's nodes carry only the ladder's estimates. Note
+that yp and yn couple by 12.0 fF along their parallel tracks, which counts
+twice for the differential mode.
+
+4.4 Checks
+----------
+
+The table gives the results of ``signoff run signoff/frost_core.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, KLayout deck of the PDK
+     - no violation in frost_core or frost_gm
+   * - LVS
+     - frost_core: 94 devices and 16 ports match; frost_gm: 12 devices and
+       7 ports match
+   * - planted fault layout_mirror_drain
+     - caught by LVS
+
