@@ -342,11 +342,14 @@ that touches the node.
      - 11.1 fF
 
 The integrating capacitors in frost_vco were sized for 0.80 pF a node with
-about 0.10 pF of cell parasitics, and the schematic carried no wiring on
-these nodes. The extracted master is therefore about 3% slower than its
-schematic, while the slave's nodes carry only the ladder's estimates. Note
-that yp and yn couple by 12.0 fF along their parallel tracks, which counts
-twice for the differential mode.
+about 0.10 pF of cell parasitics and no wiring. In core_start at tt the
+extracted master ran at 129.6 MHz (VF = 1.86 V) and 262.9 MHz (VF = 2.70 V),
+against 134.6 MHz and 272.4 MHz for the schematic core in the same deck, so
+it is 3.5 to 3.7% slower. The slave's nodes carry only the ladder's
+estimates, so this difference enters master-slave tracking unless the
+integrating capacitors shrink by about the wiring they gained. Note that yp
+and yn couple by 12.0 fF along their parallel tracks, which counts twice
+for the differential mode.
 
 4.4 Checks
 ----------

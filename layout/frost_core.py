@@ -2,7 +2,8 @@
 # ----------------------------------------------------------------------------
 # frost_core.py : layout of the FROST core
 # ----------------------------------------------------------------------------
-# Run with the kit's klayout Python ($PYTHON_EXE). Writes build/gds/frost_core.gds.
+# Run with the kit's klayout Python ($PYTHON_EXE). Writes build/gds/frost_core.gds
+# and the unit cell alone, build/gds/frost_gm.gds.
 
 import os
 import sys
@@ -418,14 +419,14 @@ def channel_nets(pins_below, pins_above):
     return nets
 
 
-def draw(name, ROWS, PORTS):
+def draw(name, plan, ports):
     """Draws one top cell from its rows and writes it to build/gds/NAME.gds."""
     global top
     top = layout.create_cell(name)
 
     # rows are placed once with empty channels to find each channel's nets,
     # then again with the channels sized
-    heights = [0.0] * (len(ROWS) + 1)
+    heights = [0.0] * (len(plan) + 1)
     for attempt in range(2):
         for instance in list(top.each_inst()):
             instance.delete()
@@ -434,16 +435,16 @@ def draw(name, ROWS, PORTS):
         rows = []
         y = 0.0
         right = 0.0
-        for index, (flip, names) in enumerate(ROWS):
+        for index, (flip, names) in enumerate(plan):
             y += heights[index]
             pins, height, width, gaps = place_row(flip, names, y)
             rows.append((pins, y, height, gaps))
             y += height
             right = max(right, width)
         needed = []
-        for index in range(len(ROWS) + 1):
+        for index in range(len(plan) + 1):
             below = rows[index - 1][0] if index > 0 else []
-            above = rows[index][0] if index < len(ROWS) else []
+            above = rows[index][0] if index < len(plan) else []
             needed.append(channel_nets(below, above))
         heights = [len(n) * TRACK + 1.6 for n in needed]
     y_top = y + heights[-1]
@@ -451,7 +452,7 @@ def draw(name, ROWS, PORTS):
     # track heights
     track_y = {}
     for index, nets in enumerate(needed):
-        base = rows[index][1] - heights[index] if index < len(ROWS) else y_top - heights[-1]
+        base = rows[index][1] - heights[index] if index < len(plan) else y_top - heights[-1]
         for position, net in enumerate(nets):
             track_y[(index, net)] = base + 0.8 + position * TRACK + PAD / 2
 
@@ -524,7 +525,7 @@ def draw(name, ROWS, PORTS):
     # ports: a labelled Metal3 pin at the right end of the net's lowest track,
     # and a short labelled stub above the top channel for ports with no devices yet
     stub_x = 0.0
-    for net in PORTS:
+    for net in ports:
         if net in channels_of:
             channel = channels_of[net][0]
             ty = track_y[(channel, net)]
