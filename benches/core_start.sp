@@ -3,9 +3,10 @@ core_start: drawn core alone, master start from a dead Q supply
 * core_start.sp : drawn core alone, master start from a dead Q supply
 * ----------------------------------------------------------------------------
 * The core sits between its real neighbours: the Q buffer on vqm, a kit
-* buffer on vco_clk, and a ladder node on the slave cell's outputs. VQM and
-* VQ start at 0 V and one kick of two 40 ns clock cycles follows, as after
-* enable. The run is made at both ends of the VF range.
+* buffer on vco_clk, and a ladder node on the slave cell's outputs. The
+* supplies rise from 0 V in 20 ns with VQM held at 0 V at the start, and one
+* kick of two 40 ns clock cycles follows, as after enable. The run is made at
+* both ends of the VF range.
 
 .include $ROOT/circuits/frost_qbuf.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -13,11 +14,11 @@ core_start: drawn core alone, master start from a dead Q supply
 .param vfset=1.86
 
 * supplies, VF as the F buffer gives it, reference
-VDDA vdda 0 {vdd}
-VDDL vddl 0 {vdd_logic}
-VF   vfsrc 0 {vfset}
+VDDA vdda 0 pwl(0 0 20n {vdd})
+VDDL vddl 0 pwl(0 0 20n {vdd_logic})
+VF   vfsrc 0 pwl(0 0 20n {vfset})
 RF   vfsrc vf 5
-VB   vbsrc 0 1.2
+VB   vbsrc 0 pwl(0 0 20n 1.2)
 RB   vbsrc vb 1k
 RSEG seg 0 1k
 
@@ -28,7 +29,7 @@ XCORE vf vqm vq kick vco_clk rsup rsup outn outp outp outn seg vb vdda vddl 0 fr
 XQB vqm vq vq vdda 0 frost_qbuf
 
 * kick from the logic through a kit buffer, 100 ohm and 0.5 ns edges
-VKS kicksrc 0 pulse(0 {vdd_logic} 50n 0.5n 0.5n 80n 1)
+VKS kicksrc 0 pulse(0 {vdd_logic} 100n 0.5n 0.5n 80n 1)
 RKS kicksrc lkick 100
 XBK kick lkick vddl 0 sg13g2_buf_1
 
@@ -45,8 +46,8 @@ XGD  outp outn v2p v2n vf vq 0 frost_gm
 XC2P v2p 0 cap_cmim w=23.34u l=23.34u
 XC2N v2n 0 cap_cmim w=23.34u l=23.34u
 
-* VQM starts at 0 V and VQ where the buffer then holds it. Forcing VQ too
-* fights the buffer, and the operating point then fails at slow.
+* The start is solved with every supply at 0 V, which always converges. A
+* start with the supplies up and VQM forced lost its operating point at slow.
 .ic v(vqm)=0
 
 .control

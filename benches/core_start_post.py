@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import measure  # noqa: E402
 
-T_KICK   = 130e-9     # kick released
+T_KICK   = 180e-9     # kick released
 WINDOW   = 10e-9      # two VCO periods at the slow end
 T_FINAL  = 100e-9     # final values from the last 100 ns
 AMP_BAND = 0.10

@@ -158,15 +158,33 @@ of the cells' outputs, a net in two neighbouring channels crosses the row
 between them in a gap, and the tracks are 1.0 um apart instead of 0.8 um.
 The VCO nodes now carry 47 to 54 fF (section 4.3).
 
-1.16 Operating point lost when VQ is forced to 0 V
---------------------------------------------------
+1.16 Operating point lost at the start of core_start
+----------------------------------------------------
 
-The first core_start runs forced both vqm and vq to 0 V with .ic. At slow
-with VF = 2.70 V (extracted core) the operating point failed, ngspice fell
-back to a transient operating point that ignored the .ic, and the run
-started with vqm at 2.745 V. Forcing vq fights the Q buffer's output stage.
-Only vqm is forced now, vq starts where the buffer holds it (0.60 V at that
-corner), and the post script fails any run whose vqm does not start at 0 V.
+The first core_start runs started with the supplies up and forced vqm and vq
+to 0 V with .ic. At slow with VF = 2.70 V (extracted core) the operating
+point failed, ngspice fell back to a transient operating point that ignored
+the .ic, and the run started with vqm at 2.745 V. With only vqm forced the
+same happened at slow with VF = 1.86 V (vqm at 2.713 V). The supplies and VF
+now rise from 0 V in 20 ns, so the start is solved with nothing powered,
+where it converges, and vqm starts at 0 V. The post script fails any run
+whose vqm does not start at 0 V. Note that the mirror then lifts vqm to
+about 1.6 V during the supply ramp (slow, VF = 1.86 V, standalone run of
+the same deck), so this bench does not reach the state with no current in
+the replica and the mirror.
+
+1.17 Late first start at the top of the VF range
+------------------------------------------------
+
+With the supplies up and vqm and vq forced to 0 V (the deck of note 1.16
+before its fix, extracted core, VF = 2.70 V), vqm rose only to 2.49 V by the
+end of the kick at tt, because the kick switch XMKS carries the resting draw
+of the master's four Q inverters. After the kick vqm sat below the lossless
+point, and the master started about 320 ns after the kick at tt and about
+520 ns after it at slow. At slow that is later than the start of the
+search's first window, 400 ns after the kick. At VF = 1.86 V the master
+started within 100 ns of the kick. This is not yet mended. A wider kick
+switch or a kick that holds until vqm reaches VF would mend it.
 
 2. Calibrate run time
 =====================
@@ -354,7 +372,8 @@ for the differential mode.
 4.4 Checks
 ----------
 
-The table gives the results of ``signoff run signoff/frost_core.toml``.
+The table gives the results of ``signoff run signoff/frost_core.toml``,
+which ended in a pass. Mismatch was not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -368,4 +387,35 @@ The table gives the results of ``signoff run signoff/frost_core.toml``.
        7 ports match
    * - planted fault layout_mirror_drain
      - caught by LVS
+   * - pex
+     - 1470 fF of wiring in frost_core, 38.3 fF in frost_gm
+
+The core_start bench holds the extracted core with the Q buffer on vqm, a
+kit buffer on vco_clk and a ladder output node on the slave cell, raises
+the supplies from 0 V and kicks once for two 40 ns clock cycles. The table
+gives the settled differential amplitude of the master in that run
+(extracted core), against
+150 to 800 mVpp (row core_vco_starts). The settling time is counted from the
+end of the kick to the point where the amplitude stays within 10% of its
+final value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VF = 1.86 V
+     - VF = 2.70 V
+   * - tt
+     - 393.0 mVpp, settled in 321 ns
+     - 533.7 mVpp, settled in 241 ns
+   * - slow
+     - 359.9 mVpp, settled in 379 ns
+     - 470.2 mVpp, settled in 395 ns
+   * - fast
+     - 503.6 mVpp, settled in 186 ns
+     - 794.7 mVpp, settled in 202 ns
+
+At the fast corner with VF = 2.70 V the amplitude lies within 1% of the
+800 mVpp limit, which is the code-63 margin of note 1.13 seen on the
+extracted core.
 
