@@ -5,15 +5,25 @@ CONFIG  := signoff/frost.toml
 COSIM   := build/rtl/frost_search_cosim.so
 SOURCES := rtl/frost_search.sv rtl/frost_search_cosim.sv
 
-.PHONY: all cosim test calibrate vco-start vco-step mismatch-sweep loops signoff clean
+.PHONY: all cosim layout layout-png test calibrate vco-start vco-step mismatch-sweep loops signoff clean
 
-all: cosim
+all: cosim layout
 
 # ---------------------------------------------------------------- logic
 cosim: $(COSIM)
 
 $(COSIM): $(SOURCES) rtl/build_cosim.sh
 	bash rtl/build_cosim.sh
+
+# ---------------------------------------------------------------- layout
+layout: build/gds/frost_core.gds
+
+# also writes build/gds/frost_gm.gds
+build/gds/frost_core.gds: layout/frost_core.py
+	$${PYTHON_EXE:-python3} layout/frost_core.py
+
+layout-png: layout
+	klayout -zz -r layout/plot_layout.py
 
 # ---------------------------------------------------------------- tests
 test: $(COSIM)

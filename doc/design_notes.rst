@@ -247,6 +247,45 @@ dac_transfer runs (schematic) gave gm steps of 0.96 to 1.25% at tt, 0.90 to
 the unit cell is steepest against VF at the slow corner at every code, so
 the string was graded again from the slow run's gm against code, for an
 equal 1.39% a step there.
+1.15 VCO node wiring in the first core floorplan
+------------------------------------------------
+
+The first floorplan of the drawn core put the capacitor row at the top and
+joined every net in several channels by a spine at the right edge. Its
+extraction (signoff extract, frost_core) gave 140 to 179 fF of wiring on
+each VCO node, about a fifth of the node's capacitance. The integrating
+capacitors now sit directly above the unit cells and drop into the channel
+of the cells' outputs, a net in two neighbouring channels crosses the row
+between them in a gap, and the tracks are 1.0 um apart instead of 0.8 um.
+The VCO nodes now carry 47 to 54 fF (section 4.3).
+
+1.16 Operating point lost at the start of core_start
+----------------------------------------------------
+
+The first core_start runs started with the supplies up and forced vqm and vq
+to 0 V with .ic. At slow with VF = 2.70 V (extracted core) the operating
+point failed, ngspice fell back to a transient operating point that ignored
+the .ic, and the run started with vqm at 2.745 V. With only vqm forced the
+same happened at slow with VF = 1.86 V (vqm at 2.713 V). The supplies and VF
+now rise from 0 V in 20 ns, so the start is solved with nothing powered,
+where it converges, and vqm starts at 0 V. The post script fails any run
+whose vqm does not start at 0 V. Note that the mirror then lifts vqm to
+about 1.6 V during the supply ramp (slow, VF = 1.86 V, standalone run of
+the same deck), so this bench does not reach the state with no current in
+the replica and the mirror.
+
+1.17 Late first start at the top of the VF range
+------------------------------------------------
+
+With the supplies up and vqm and vq forced to 0 V (the deck of note 1.16
+before its fix, extracted core, VF = 2.70 V), vqm rose only to 2.49 V by the
+end of the kick at tt, because the kick switch XMKS carries the resting draw
+of the master's four Q inverters. After the kick vqm sat below the lossless
+point, and the master started about 320 ns after the kick at tt and about
+520 ns after it at slow. At slow that is later than the start of the
+search's first window, 400 ns after the kick. At VF = 1.86 V the master
+started within 100 ns of the kick. This is not yet mended. A wider kick
+switch or a kick that holds until vqm reaches VF would mend it.
 
 2. Calibrate run time
 =====================
@@ -343,7 +382,6 @@ of the 1:2 mirror from DC runs of frost_igen alone (standalone, schematic,
 tt, 27 C, VF = VQ = VQM forced, the circuit as committed). The mirror error
 compares the current into VQM, less the trickle, with twice the pass
 current.
-=======
 Segments take 18.15% of each master node and 18.55% of each ladder node
 capacitance, not the plan's 15%. The switch's off capacitance and the cell
 parasitics keep part of each segment in circuit, and these shares give the
@@ -706,6 +744,92 @@ The figures below are from schematic runs at each corner.
 The dac_transfer bench drives the code through kit buffers and loads VF with
 ten unit cells, one of which has its outputs held at vcm so that its gm can
 be read at each code. The figures below are from schematic runs.
+=======
+4. Core layout
+==============
+
+frost_core is drawn by layout/frost_core.py, a klayout.db script that places
+the PDK's PCells (nmosHV, pmosHV, nmos, pmos, rppd, cmim, ntap1, ptap1) and
+draws every strap and wire itself. Device sizes, nets and the row order are
+held in tables at the top of the script, so new sizes for the current
+generator or new capacitor segments in the VCO are entered there. The script
+writes build/gds/frost_core.gds and, from the same tables, the unit cell
+alone as build/gds/frost_gm.gds (``make layout``). The GDS files are built,
+not committed. doc/frost_core_layout.png is drawn from the GDS by
+layout/plot_layout.py (``make layout-png``).
+
+.. image:: frost_core_layout.png
+   :width: 60%
+
+4.1 Floorplan
+-------------
+
+Every gate runs vertically. A row whose sources face up is mirrored about
+the horizontal axis, which keeps the gate direction and the current
+direction of every device. The rows are listed below from the bottom.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Contents
+   * - 1
+     - NMOS of master cell A, the slave cell and master cell B, in that order,
+       then the replica NMOS; a dummy at each end of the unit cells; kick
+       device XMK beyond the left dummy
+   * - 2
+     - PMOS of the same cells, the replica PMOS beside master B's Q
+       inverters, a dummy at each end
+   * - 3
+     - master integrating capacitors XCXP, XCYP, XCYN, XCXN in one array,
+       slicer coupling capacitors XCS and XCD at its ends
+   * - 4
+     - current generator NMOS: common-mode reference, replica load,
+       regulator pair and tail, bias, kick level shifter
+   * - 5
+     - current generator PMOS, with the 1:4 mirror ordered XMP1 XMP2 XMP0
+       XMP3 XMP4
+   * - 6, 7
+     - slicer NMOS and PMOS (thin oxide)
+   * - 8
+     - rppd resistors, Q decoupling capacitor XCQ and compensation XCR
+
+Each group of PMOS devices on one well net shares one NWell with its own
+tie, and every device lies within 18 um of a tie. A thick-oxide row is
+covered by one ThickGateOx shape.
+
+Every pin is strapped on Metal1. A pin on the drain side of its row rises on
+Metal2 into the channel above and one on the source side drops on Metal4
+into the channel below, where each net has one horizontal Metal3 track. A
+net that uses two neighbouring channels crosses the row between them on
+Metal4 in the nearest gap between devices. Other nets in several channels
+are joined by Metal4 spines to the right of the rows. Each port is labelled
+on its Metal3 track. vb and seg drive no device in the core yet, so each has
+a labelled Metal3 stub only.
+
+4.2 Matching
+------------
+
+The slave cell sits between the two master cells, so a linear gradient along
+the row moves the masters' mean and the slave alike. The mirror's output
+devices lie symmetrically about its reference device XMP0, with a common
+centroid along the row. The integrators' capacitors are mirrored so that
+their top plates drop straight into the channel that carries the cells'
+outputs, and no VCO node needs a spine. The slave's unit capacitors belong
+to frost_ladder, which stays schematic, so the array holds the master's
+capacitors only. The master's range-bit segments go into row 3 when frost_vco
+has them.
+
+The drawn cells carry no estimated wire loads. frost_gm lost XCWP and XCWN
+(8 fF a side), which the ladder has to carry for its own seven cells.
+
+4.3 Extraction
+--------------
+
+Magic's extraction (``signoff extract signoff/frost_core.toml frost_core``,
+capacitance only) gives 1470 fF of wiring capacitance over the whole core.
+The table gives what it adds to each VCO node, summed over every capacitor
+that touches the node.
 
 .. list-table::
    :header-rows: 1
@@ -734,3 +858,89 @@ be read at each code. The figures below are from schematic runs.
      - 2.05
      - 2.38
      - 1.80
+   * - Node
+     - Total
+     - To vss
+     - To the other VCO nodes
+     - Other nets
+   * - xp
+     - 53.5 fF
+     - 22.2 fF
+     - 9.0 fF
+     - 22.3 fF (kick 9.9 fF, vf 5.4 fF)
+   * - xn
+     - 47.0 fF
+     - 17.0 fF
+     - 14.9 fF
+     - 15.1 fF (vf 5.3 fF, soutn 4.5 fF)
+   * - yp
+     - 50.2 fF
+     - 15.1 fF
+     - 25.2 fF
+     - 9.9 fF
+   * - yn
+     - 48.0 fF
+     - 20.0 fF
+     - 16.9 fF
+     - 11.1 fF
+
+The integrating capacitors in frost_vco were sized for 0.80 pF a node with
+about 0.10 pF of cell parasitics and no wiring. In core_start at tt the
+extracted master ran at 129.6 MHz (VF = 1.86 V) and 262.9 MHz (VF = 2.70 V),
+against 134.6 MHz and 272.4 MHz for the schematic core in the same deck, so
+it is 3.5 to 3.7% slower. The slave's nodes carry only the ladder's
+estimates, so this difference enters master-slave tracking unless the
+integrating capacitors shrink by about the wiring they gained. Note that yp
+and yn couple by 12.0 fF along their parallel tracks, which counts twice
+for the differential mode.
+
+4.4 Checks
+----------
+
+The table gives the results of ``signoff run signoff/frost_core.toml``,
+which ended in a pass. Mismatch was not simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, KLayout deck of the PDK
+     - no violation in frost_core or frost_gm
+   * - LVS
+     - frost_core: 94 devices and 16 ports match; frost_gm: 12 devices and
+       7 ports match
+   * - planted fault layout_mirror_drain
+     - caught by LVS
+   * - pex
+     - 1470 fF of wiring in frost_core, 38.3 fF in frost_gm
+
+The core_start bench holds the extracted core with the Q buffer on vqm, a
+kit buffer on vco_clk and a ladder output node on the slave cell, raises
+the supplies from 0 V and kicks once for two 40 ns clock cycles. The table
+gives the settled differential amplitude of the master in that run
+(extracted core), against
+150 to 800 mVpp (row core_vco_starts). The settling time is counted from the
+end of the kick to the point where the amplitude stays within 10% of its
+final value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VF = 1.86 V
+     - VF = 2.70 V
+   * - tt
+     - 393.0 mVpp, settled in 321 ns
+     - 533.7 mVpp, settled in 241 ns
+   * - slow
+     - 359.9 mVpp, settled in 379 ns
+     - 470.2 mVpp, settled in 395 ns
+   * - fast
+     - 503.6 mVpp, settled in 186 ns
+     - 794.7 mVpp, settled in 202 ns
+
+At the fast corner with VF = 2.70 V the amplitude lies within 1% of the
+800 mVpp limit, which is the code-63 margin of note 1.13 seen on the
+extracted core.
+
