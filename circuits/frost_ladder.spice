@@ -69,13 +69,14 @@ XMBN  bbn seg outn vss sg13_hv_nmos w=3u l=0.45u ng=1     $ as XMBP
 XBBP  bbp seg vf  vf  sg13_hv_pmos w=0.45u l=20u          $ plate bias when out
 XBBN  bbn seg vf  vf  sg13_hv_pmos w=0.45u l=20u          $ as XBBP
 
-* node wiring
-XW1P v1p  vss cparasitic c=10f
-XW1N v1n  vss cparasitic c=10f
-XW2P v2p  vss cparasitic c=10f
-XW2N v2n  vss cparasitic c=10f
-XW3P outp vss cparasitic c=10f
-XW3N outn vss cparasitic c=10f
+* node wiring, 10 fF a node and 8 fF for each cell output on it, since the
+* drawn unit cell carries no wire load of its own
+XW1P v1p  vss cparasitic c=42f   $ four outputs
+XW1N v1n  vss cparasitic c=42f
+XW2P v2p  vss cparasitic c=26f   $ two outputs
+XW2N v2n  vss cparasitic c=26f
+XW3P outp vss cparasitic c=18f   $ XGD; the core's cell brings its own
+XW3N outn vss cparasitic c=18f
 
 * supply distribution
 XWF vf vss cparasitic c=200f
