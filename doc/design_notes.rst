@@ -744,7 +744,41 @@ The figures below are from schematic runs at each corner.
 The dac_transfer bench drives the code through kit buffers and loads VF with
 ten unit cells, one of which has its outputs held at vcm so that its gm can
 be read at each code. The figures below are from schematic runs.
-=======
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - slow, 100 C
+   * - VF at code 0 (V)
+     - 1.858
+     - 1.866
+     - 1.851
+     - 1.876
+   * - VF at code 63 (V)
+     - 2.699
+     - 2.701
+     - 2.692
+     - 2.701
+   * - smallest VF step (mV)
+     - 6.85
+     - 6.74
+     - 6.87
+     - 6.54
+   * - gm step, code 0 to code 63 (%)
+     - 1.04 to 1.28
+     - 1.38 to 1.39
+     - 0.76 to 1.20
+     - 1.00 to 1.39
+   * - gm, code 63 over code 0
+     - 2.05
+     - 2.38
+     - 1.80
+     - 2.09
+
 4. Core layout
 ==============
 
@@ -834,30 +868,6 @@ that touches the node.
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - VF at code 0 (V)
-     - 1.858
-     - 1.866
-     - 1.851
-   * - VF at code 63 (V)
-     - 2.699
-     - 2.701
-     - 2.692
-   * - smallest VF step (mV)
-     - 6.85
-     - 6.74
-     - 6.87
-   * - gm step, code 0 to code 63 (%)
-     - 1.04 to 1.28
-     - 1.38 to 1.39
-     - 0.76 to 1.20
-   * - gm, code 63 over code 0
-     - 2.05
-     - 2.38
-     - 1.80
    * - Node
      - Total
      - To vss
