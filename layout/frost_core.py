@@ -155,10 +155,10 @@ RESISTORS = [
 
 # cmim: name, side, top plate, bottom plate
 CAPACITORS = [
-    ("XCXP", 17.99, "xp",   "vss"),
-    ("XCXN", 17.99, "xn",   "vss"),
-    ("XCYP", 19.12, "yp",   "vss"),
-    ("XCYN", 19.12, "yn",   "vss"),
+    ("XCXP", 17.55,  "xp",   "vss"),
+    ("XCXN", 17.62,  "xn",   "vss"),
+    ("XCYP", 18.62,  "yp",   "vss"),
+    ("XCYN", 18.65,  "yn",   "vss"),
     ("XSXP", 9.79,  "xp",   "bxp"),
     ("XSXN", 9.79,  "xn",   "bxn"),
     ("XSYP", 9.79,  "yp",   "byp"),
@@ -189,11 +189,12 @@ ROWS = [
             + ["B" + d for d in reversed(GM_N)] + REPLICA_N + ["DN2"]),
     (True,  ["DP1"] + ["A" + d for d in GM_P] + ["S" + d for d in reversed(GM_P)]
             + ["B" + d for d in reversed(GM_P)] + REPLICA_P + ["DP2"]),
-    (True,  ["XCS", "XSXP", "XCXP", "XCYP", "XSYP", "XSYN", "XCYN", "XCXN", "XSXN", "XCD"]),
-    (False, ["XMXP", "XMYP", "XMYN", "XMXN", "XMCN1", "XMCN2", "XMCN3", "XMCN4", "XMCN5",
-             "XMCN6", "XMHN1", "XMHN2", "XMHN3", "XMHN4", "XMHN5", "XMHN6", "XMA1", "XMA2",
-             "XMAT", "XMB", "XMVT", "XMV1", "XMV2", "XMVF", "XMND", "XMIL", "XMKN"]),
-    (True,  ["XBXP", "XBYP", "XBYN", "XBXN", "XMCP1", "XMCP2", "XMCP4", "XMCP5", "XMHP1",
+    (True,  ["XCS", "XSXP", "XCXP", "XSYP", "XCYP", "XSYN", "XCYN", "XSXN", "XCXN", "XCD"]),
+    (False, ["XMXP", "XMCN1", "XMCN2", "XMCN3", "XMCN4", "XMCN5", "XMCN6",
+             "XMYP", "XMHN1", "XMHN2", "XMHN3", "XMHN4", "XMHN5", "XMHN6",
+             "XMYN", "XMB", "XMVT", "XMV1", "XMV2", "XMVF", "XMAT",
+             "XMXN", "XMA1", "XMA2", "XMND", "XMIL", "XMKN"]),
+    (True,  ["XBXP", "XMCP1", "XBYP", "XMCP2", "XBYN", "XMCP4", "XBXN", "XMCP5", "XMHP1",
              "XMHP2", "XMHP4", "XMHP5", "XMCP3", "XMCP6", "XMHP3", "XMHP6"]),
     (False, ["XMKS", "XMA3", "XMA4", "XMV3", "XMV4", "XMIR", "XMIH", "XMIS",
              "XMP1", "XMP0A", "XMP2", "XMP3", "XMP0B", "XMP4"]),
