@@ -53,14 +53,14 @@ XC2N v2n 0 cap_cmim w=23.34u l=23.34u
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xcore.xvco.xp) v(xcore.xvco.xn) v(vqm) v(vq)
+save v(xcore.xvco.xp) v(xcore.xvco.xn) v(vqm)
 alterparam vfset = 1.86
 reset
-tran 50p 1500n 0 25p
-wrdata core_start_low.dat v(xcore.xvco.xp) v(xcore.xvco.xn) v(vqm) v(vq)
+tran 50p 1500n 0 50p
+wrdata core_start_low.dat v(xcore.xvco.xp) v(xcore.xvco.xn) v(vqm)
 alterparam vfset = 2.70
 reset
-tran 50p 1500n 0 25p
-wrdata core_start_high.dat v(xcore.xvco.xp) v(xcore.xvco.xn) v(vqm) v(vq)
+tran 50p 1500n 0 50p
+wrdata core_start_high.dat v(xcore.xvco.xp) v(xcore.xvco.xn) v(vqm)
 .endc
 .end

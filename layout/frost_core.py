@@ -554,17 +554,24 @@ def draw(name, plan, ports):
             low, high = spans[(channel, net)]
             spans[(channel, net)] = (min(low, best), max(high, best))
 
-    # spines join the other nets in several channels, on Metal4 right of the rows
+    # spines join the other nets in several channels, on Metal4 beside the
+    # rows, left of them for a net whose pins lie mostly in the left third
     spine_x = {}
-    x = right + 2.0
+    x_right = right + 2.0
+    x_left = -2.0
     for net in sorted(channels_of):
         if len(channels_of[net]) > 1 and net not in bridges:
-            spine_x[net] = x
-            x += SPINE
+            ends = [x for c in channels_of[net] for x in spans[(c, net)]]
+            if sum(ends) / len(ends) < right / 3:
+                spine_x[net] = x_left
+                x_left -= SPINE
+            else:
+                spine_x[net] = x_right
+                x_right += SPINE
     for (channel, net), (low, high) in spans.items():
         ty = track_y[(channel, net)]
         end = spine_x.get(net, high)
-        box(top, "Metal3", low - PAD / 2, ty - PAD / 2, max(high, end) + PAD / 2, ty + PAD / 2)
+        box(top, "Metal3", min(low, end) - PAD / 2, ty - PAD / 2, max(high, end) + PAD / 2, ty + PAD / 2)
         if net in spine_x:
             stack(top, end, ty, "Metal3", "Metal4")
     for net, sx in spine_x.items():
