@@ -56,11 +56,11 @@ set wr_vecnames
 save v(xcore.xvco.xp) v(xcore.xvco.xn) v(vqm)
 alterparam vfset = 1.86
 reset
-tran 50p 1500n 0 50p
+tran 50p 1200n 0 50p
 wrdata core_start_low.dat v(xcore.xvco.xp) v(xcore.xvco.xn) v(vqm)
 alterparam vfset = 2.70
 reset
-tran 50p 1500n 0 50p
+tran 50p 1200n 0 50p
 wrdata core_start_high.dat v(xcore.xvco.xp) v(xcore.xvco.xn) v(vqm)
 .endc
 .end
