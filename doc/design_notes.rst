@@ -247,7 +247,8 @@ dac_transfer runs (schematic) gave gm steps of 0.96 to 1.25% at tt, 0.90 to
 the unit cell is steepest against VF at the slow corner at every code, so
 the string was graded again from the slow run's gm against code, for an
 equal 1.39% a step there.
-1.15 VCO node wiring in the first core floorplan
+
+1.23 VCO node wiring in the first core floorplan
 ------------------------------------------------
 
 The first floorplan of the drawn core put the capacitor row at the top and
@@ -257,9 +258,9 @@ each VCO node, about a fifth of the node's capacitance. The integrating
 capacitors now sit directly above the unit cells and drop into the channel
 of the cells' outputs, a net in two neighbouring channels crosses the row
 between them in a gap, and the tracks are 1.0 um apart instead of 0.8 um.
-The VCO nodes now carry 47 to 54 fF (section 4.3).
+The VCO nodes then carried 47 to 54 fF.
 
-1.16 Operating point lost at the start of core_start
+1.24 Operating point lost at the start of core_start
 ----------------------------------------------------
 
 The first core_start runs started with the supplies up and forced vqm and vq
@@ -274,10 +275,10 @@ about 1.6 V during the supply ramp (slow, VF = 1.86 V, standalone run of
 the same deck), so this bench does not reach the state with no current in
 the replica and the mirror.
 
-1.17 Late first start at the top of the VF range
+1.25 Late first start at the top of the VF range
 ------------------------------------------------
 
-With the supplies up and vqm and vq forced to 0 V (the deck of note 1.16
+With the supplies up and vqm and vq forced to 0 V (the deck of note 1.24
 before its fix, extracted core, VF = 2.70 V), vqm rose only to 2.49 V by the
 end of the kick at tt, because the kick switch XMKS carries the resting draw
 of the master's four Q inverters. After the kick vqm sat below the lossless
@@ -286,6 +287,50 @@ point, and the master started about 320 ns after the kick at tt and about
 search's first window, 400 ns after the kick. At VF = 1.86 V the master
 started within 100 ns of the kick. This is not yet mended. A wider kick
 switch or a kick that holds until vqm reaches VF would mend it.
+
+1.26 Segment plates loaded by the first placement of the range switches
+-----------------------------------------------------------------------
+
+The first placement of the range segments put the four switches together at
+the left of row 4 and the four plate biases (each 22 um long) together at the
+left of row 5. Its extraction gave 13 to 28 fF of wiring on the segments'
+bottom plates, with 24 fF on bxn from a 78 um track to its plate bias. The
+extracted master (tt, VF = 2.30 V, before the trim, a 900 ns record that
+was still settling) was then about 5% slow with the segments out and 3% slow
+with them in, so the segment range shrank.
+Each segment now sits beside its node's fixed capacitor, with its switch
+under it and its plate bias above, and the plates carry 13 to 16 fF. The
+remaining plate parasitics still leave the extracted master 0.85% slow with
+the segments out once the segments-in state is trimmed (section 6.3). They
+belong to every segment and its switch, so the ladder's segments would need
+an estimate of their own for the two to track in both states.
+
+1.27 Slicer input loaded by a spine
+-----------------------------------
+
+The slicer's input sin joins XCS in the capacitor row, XRS in the resistor
+row and the first slicer inverter, so it had a Metal4 spine at the right
+edge of the core. Extraction gave 74 fF on sin against the 54 fF of XCS,
+which would cut the slicer's input to about 40% of the swing on xp (the
+schematic gives about 90%). Spines of nets whose pins lie in the left third
+of the core now run at the left edge, and sin carries 26 fF. The slicer was
+not simulated on the extracted core, because core_start does not check
+vco_clk.
+
+1.28 Master stops after the kick
+--------------------------------
+
+In every core_start run (extracted core, tt, slow and fast, VF = 1.86 and
+2.70 V) the master oscillates during the kick at 1 to 2 Vpp, so the
+amplitude loop cuts the Q supply. After the kick vqm falls 80 to 190 mV
+below its end-of-kick value (to 2.51 V at slow with VF = 2.70 V), the master
+stops within 110 ns and starts again 270 to 530 ns after the kick, latest at
+slow with VF = 2.70 V, which is later than the start of the search's first
+window. The schematic core does the same (tt, VF = 2.30 V). At the end of
+the kick vqm is now 1.77 to 1.79 V at VF = 1.86 V and 2.60 to 2.70 V at
+VF = 2.70 V, so the short kick of note 1.25 is not seen in this bench. This
+is not mended in the layout. A kick that leaves vqm near the lossless point,
+as proposed for the Q loop, would mend it.
 
 2. Calibrate run time
 =====================
@@ -779,23 +824,23 @@ be read at each code. The figures below are from schematic runs.
      - 1.80
      - 2.09
 
-4. Core layout
+6. Core layout
 ==============
 
 frost_core is drawn by layout/frost_core.py, a klayout.db script that places
 the PDK's PCells (nmosHV, pmosHV, nmos, pmos, rppd, cmim, ntap1, ptap1) and
 draws every strap and wire itself. Device sizes, nets and the row order are
-held in tables at the top of the script, so new sizes for the current
-generator or new capacitor segments in the VCO are entered there. The script
-writes build/gds/frost_core.gds and, from the same tables, the unit cell
-alone as build/gds/frost_gm.gds (``make layout``). The GDS files are built,
-not committed. doc/frost_core_layout.png is drawn from the GDS by
-layout/plot_layout.py (``make layout-png``).
+held in tables at the top of the script, and they must follow frost_vco and
+frost_igen device for device. The script writes build/gds/frost_core.gds
+and, from the same tables, the unit cell alone as build/gds/frost_gm.gds
+(``make layout``). The GDS files are built, not committed.
+doc/frost_core_layout.png is drawn from the GDS by layout/plot_layout.py
+(``make layout-png``).
 
 .. image:: frost_core_layout.png
    :width: 60%
 
-4.1 Floorplan
+6.1 Floorplan
 -------------
 
 Every gate runs vertically. A row whose sources face up is mirrored about
@@ -809,24 +854,32 @@ direction of every device. The rows are listed below from the bottom.
      - Contents
    * - 1
      - NMOS of master cell A, the slave cell and master cell B, in that order,
-       then the replica NMOS; a dummy at each end of the unit cells; kick
-       device XMK beyond the left dummy
+       then the two replica copies; a dummy at each end; kick device XMK
+       beyond the left dummy
    * - 2
      - PMOS of the same cells, the replica PMOS beside master B's Q
        inverters, a dummy at each end
    * - 3
-     - master integrating capacitors XCXP, XCYP, XCYN, XCXN in one array,
-       slicer coupling capacitors XCS and XCD at its ends
+     - master integrating capacitors and their range segments in one array,
+       each segment beside its node's fixed capacitor (XSXP XCXP XSYP XCYP
+       XSYN XCYN XSXN XCXN), slicer coupling capacitors XCS and XCD at the
+       ends
    * - 4
-     - current generator NMOS: common-mode reference, replica load,
-       regulator pair and tail, bias, kick level shifter
+     - segment switches XMXP to XMXN, each under its segment, with the
+       common-mode reference, replica holders, Vd amplifier and bias between
+       them; then the regulator pair and tail, the Vd mirror NMOS and the
+       kick level shifter
    * - 5
-     - current generator PMOS, with the 1:4 mirror ordered XMP1 XMP2 XMP0
-       XMP3 XMP4
-   * - 6, 7
+     - segment plate biases XBXP to XBXN, each above its switch, with
+       common-mode reference and holder PMOS between them (wells on vf and vq)
+   * - 6
+     - PMOS on vdda: kick switch, regulator load, Vd amplifier load, Vd
+       mirror, then the pass devices and the mirror
+   * - 7, 8
      - slicer NMOS and PMOS (thin oxide)
-   * - 8
-     - rppd resistors, Q decoupling capacitor XCQ and compensation XCR
+   * - 9
+     - rppd resistors, Q decoupling capacitor XCQ, compensation XCR and Vd
+       filter XCV
 
 Each group of PMOS devices on one well net shares one NWell with its own
 tie, and every device lies within 18 um of a tie. A thick-oxide row is
@@ -837,33 +890,33 @@ Metal2 into the channel above and one on the source side drops on Metal4
 into the channel below, where each net has one horizontal Metal3 track. A
 net that uses two neighbouring channels crosses the row between them on
 Metal4 in the nearest gap between devices. Other nets in several channels
-are joined by Metal4 spines to the right of the rows. Each port is labelled
-on its Metal3 track. vb and seg drive no device in the core yet, so each has
-a labelled Metal3 stub only.
+are joined by Metal4 spines beside the rows, on the left for a net whose
+pins lie mostly in the left third and on the right otherwise. Each port is
+labelled on its Metal3 track.
 
-4.2 Matching
+6.2 Matching
 ------------
 
 The slave cell sits between the two master cells, so a linear gradient along
-the row moves the masters' mean and the slave alike. The mirror's output
-devices lie symmetrically about its reference device XMP0, with a common
+the row moves the masters' mean and the slave alike. The two pass devices
+XMP0A and XMP0B and the four mirror devices are placed in the order XMP1
+XMP0A XMP2 XMP3 XMP0B XMP4, so the pass pair and the mirror share one
 centroid along the row. The integrators' capacitors are mirrored so that
 their top plates drop straight into the channel that carries the cells'
 outputs, and no VCO node needs a spine. The slave's unit capacitors belong
 to frost_ladder, which stays schematic, so the array holds the master's
-capacitors only. The master's range-bit segments go into row 3 when frost_vco
-has them.
+capacitors only.
 
 The drawn cells carry no estimated wire loads. frost_gm lost XCWP and XCWN
-(8 fF a side), which the ladder has to carry for its own seven cells.
+(8 fF a side), which the ladder carries for its own cells.
 
-4.3 Extraction
---------------
+6.3 Extraction and trim
+-----------------------
 
 Magic's extraction (``signoff extract signoff/frost_core.toml frost_core``,
-capacitance only) gives 1470 fF of wiring capacitance over the whole core.
-The table gives what it adds to each VCO node, summed over every capacitor
-that touches the node.
+capacitance only) gives 2119 fF of wiring capacitance over the whole core,
+of which vqm carries 195 fF and vf 149 fF. The table gives what the wiring
+adds to each VCO node, summed over every capacitor that touches the node.
 
 .. list-table::
    :header-rows: 1
@@ -874,41 +927,89 @@ that touches the node.
      - To the other VCO nodes
      - Other nets
    * - xp
-     - 53.5 fF
-     - 22.2 fF
-     - 9.0 fF
-     - 22.3 fF (kick 9.9 fF, vf 5.4 fF)
+     - 55.1 fF
+     - 23.2 fF
+     - 8.5 fF
+     - 23.4 fF (kick 9.9 fF, vf 5.4 fF)
    * - xn
-     - 47.0 fF
-     - 17.0 fF
-     - 14.9 fF
-     - 15.1 fF (vf 5.3 fF, soutn 4.5 fF)
-   * - yp
-     - 50.2 fF
+     - 51.4 fF
+     - 19.7 fF
      - 15.1 fF
-     - 25.2 fF
-     - 9.9 fF
+     - 16.6 fF (vf 5.3 fF, soutn 4.5 fF)
+   * - yp
+     - 51.0 fF
+     - 15.6 fF
+     - 23.9 fF
+     - 11.5 fF
    * - yn
-     - 48.0 fF
-     - 20.0 fF
-     - 16.9 fF
-     - 11.1 fF
+     - 48.9 fF
+     - 20.8 fF
+     - 16.5 fF
+     - 11.6 fF
 
-The integrating capacitors in frost_vco were sized for 0.80 pF a node with
-about 0.10 pF of cell parasitics and no wiring. In core_start at tt the
-extracted master ran at 129.6 MHz (VF = 1.86 V) and 262.9 MHz (VF = 2.70 V),
-against 134.6 MHz and 272.4 MHz for the schematic core in the same deck, so
-it is 3.5 to 3.7% slower. The slave's nodes carry only the ladder's
-estimates, so this difference enters master-slave tracking unless the
-integrating capacitors shrink by about the wiring they gained. Note that yp
-and yn couple by 12.0 fF along their parallel tracks, which counts twice
-for the differential mode.
+Each segment's bottom plate (bxp to byn) carries 13 to 16 fF, 8 to 9 fF of
+it to vss.
 
-4.4 Checks
+The ladder's unit cells carry 8 fF of estimated wiring a node, so the
+extracted master must have the schematic master's node capacitance plus
+8 fF. The fixed integrating capacitors XCXP to XCYN were trimmed for this.
+The trim is smaller than the wiring in the table, because the schematic's
+devices (pre_layout=1) carry their own fringe and overlap estimates, which
+the extracted devices (pre_layout=0) drop. A first trim by the whole wiring
+beyond 8 fF (46 to 55 fF a node) left the extracted master 3.2 to 3.7%
+fast. The trim was then set from the frequency, and spread over the four
+nodes as the wiring is.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor
+     - Before
+     - Trimmed
+   * - XCXP
+     - 17.99 um, 488 fF
+     - 17.55 um, 465 fF
+   * - XCXN
+     - 17.99 um, 488 fF
+     - 17.62 um, 469 fF
+   * - XCYP
+     - 19.12 um, 551 fF
+     - 18.62 um, 523 fF
+   * - XCYN
+     - 19.12 um, 551 fF
+     - 18.65 um, 525 fF
+
+The comparison run holds VF at 2.30 V at tt, with the core's neighbours of
+core_start, and reads the master's frequency over the last 300 ns of a
+1200 ns record. The reference is the schematic core with the capacitors
+before the trim and 8 fF (cparasitic) added on each VCO node in the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segments
+     - Reference
+     - Extracted, trimmed
+     - Difference
+   * - in (seg high)
+     - 211.60 MHz
+     - 211.90 MHz
+     - +0.14%
+   * - out (seg low)
+     - 249.29 MHz
+     - 247.16 MHz
+     - -0.85%
+
+With the segments in, the master agrees with the reference within 0.3%.
+With them out, the bottom-plate parasitics stay in series with each segment,
+which the schematic does not model, so the master's range ratio is 1.166
+against 1.178 (note 1.26).
+
+6.4 Checks
 ----------
 
-The table gives the results of ``signoff run signoff/frost_core.toml``,
-which ended in a pass. Mismatch was not simulated.
+The table gives the results of ``signoff run signoff/frost_core.toml``.
+Mismatch was not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -918,21 +1019,20 @@ which ended in a pass. Mismatch was not simulated.
    * - DRC, KLayout deck of the PDK
      - no violation in frost_core or frost_gm
    * - LVS
-     - frost_core: 94 devices and 16 ports match; frost_gm: 12 devices and
+     - frost_core: 135 devices and 16 ports match; frost_gm: 12 devices and
        7 ports match
    * - planted fault layout_mirror_drain
      - caught by LVS
    * - pex
-     - 1470 fF of wiring in frost_core, 38.3 fF in frost_gm
+     - 2119 fF of wiring in frost_core, 38.3 fF in frost_gm
 
 The core_start bench holds the extracted core with the Q buffer on vqm, a
 kit buffer on vco_clk and a ladder output node on the slave cell, raises
 the supplies from 0 V and kicks once for two 40 ns clock cycles. The table
 gives the settled differential amplitude of the master in that run
-(extracted core), against
-150 to 800 mVpp (row core_vco_starts). The settling time is counted from the
-end of the kick to the point where the amplitude stays within 10% of its
-final value.
+(extracted core), against 150 to 800 mVpp (row core_vco_starts). The
+settling time is counted from the end of the kick to the point where the
+amplitude stays within 10% of its final value.
 
 .. list-table::
    :header-rows: 1
@@ -941,16 +1041,19 @@ final value.
      - VF = 1.86 V
      - VF = 2.70 V
    * - tt
-     - 393.0 mVpp, settled in 321 ns
-     - 533.7 mVpp, settled in 241 ns
+     - 542.0 mVpp, settled in 571 ns
+     - 619.4 mVpp, settled in 577 ns
    * - slow
-     - 359.9 mVpp, settled in 379 ns
-     - 470.2 mVpp, settled in 395 ns
+     - 522.2 mVpp, settled in 711 ns
+     - 596.5 mVpp, settled in 831 ns
    * - fast
-     - 503.6 mVpp, settled in 186 ns
-     - 794.7 mVpp, settled in 202 ns
+     - 564.1 mVpp, settled in 475 ns
+     - 653.7 mVpp, settled in 597 ns
 
-At the fast corner with VF = 2.70 V the amplitude lies within 1% of the
-800 mVpp limit, which is the code-63 margin of note 1.13 seen on the
-extracted core.
-
+In every run the master starts during the kick, stops within 110 ns of its
+end and starts again later (note 1.28), which sets the settling times. The
+record ends at 1.2 us with a 50 ps maximum step and saves the two VCO nodes
+and vqm. At slow the amplitude still rings by about 10% at the end, and a
+1.5 us record moved the settled figures by less than 0.6%. The bench took
+about 1450 CPU seconds for the three corners (whole sign-off run 1500 CPU
+seconds), against about 2000 with a 1.5 us record at a 25 ps step.
