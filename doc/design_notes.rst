@@ -321,16 +321,16 @@ vco_clk.
 --------------------------------
 
 In every core_start run (extracted core, tt, slow and fast, VF = 1.86 and
-2.70 V) the master oscillates during the kick at 1 to 2 Vpp, so the
-amplitude loop cuts the Q supply. After the kick vqm falls 80 to 190 mV
-below its end-of-kick value (to 2.51 V at slow with VF = 2.70 V), the master
-stops within 110 ns and starts again 270 to 530 ns after the kick, latest at
-slow with VF = 2.70 V, which is later than the start of the search's first
-window. The schematic core does the same (tt, VF = 2.30 V). At the end of
-the kick vqm is now 1.77 to 1.79 V at VF = 1.86 V and 2.60 to 2.70 V at
-VF = 2.70 V, so the short kick of note 1.25 is not seen in this bench. This
-is not mended in the layout. A kick that leaves vqm near the lossless point,
-as proposed for the Q loop, would mend it.
+2.70 V) the master starts during the kick, at 1 to 2 Vpp with VF = 1.86 V,
+and the amplitude loop cuts the Q supply. After the kick vqm falls 30 to 190
+mV below its end-of-kick value (to 2.51 V at slow with VF = 2.70 V), the
+master stops within 110 ns and starts again 270 to 530 ns after the kick,
+latest at slow with VF = 2.70 V, which is later than the start of the
+search's first window. The schematic core does the same (tt, VF = 2.30 V).
+At the end of the kick vqm is now 1.77 to 1.79 V at VF = 1.86 V and 2.60 to
+2.70 V at VF = 2.70 V, so the short kick of note 1.25 is not seen in this
+bench. This is not mended in the layout. A kick that leaves vqm near the
+lossless point, as proposed for the Q loop, would mend it.
 
 2. Calibrate run time
 =====================
