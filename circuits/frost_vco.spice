@@ -9,10 +9,10 @@ XGA xp xn yp yn vf vqm vss frost_gm
 XGB yp yn xn xp vf vqm vss frost_gm
 
 * integrating capacitors: 0.80 pF a node in all, less the cell parasitics (about 0.10 pF)
-XCXP xp vss cap_cmim w=17.55u l=17.55u                 $ 465 fF fixed, 24 fF off for drawn wiring beyond 8 fF
-XCXN xn vss cap_cmim w=17.62u l=17.62u                 $ 469 fF fixed, 20 fF off; the kick wire loads xp only
-XCYP yp vss cap_cmim w=18.62u l=18.62u                 $ 523 fF fixed, 28 fF off
-XCYN yn vss cap_cmim w=18.65u l=18.65u                 $ 525 fF fixed, 27 fF off
+XCXP xp vss cap_cmim w=17.57u l=17.57u                 $ 466 fF fixed, 22 fF off for drawn wiring beyond 8 fF
+XCXN xn vss cap_cmim w=17.64u l=17.64u                 $ 470 fF fixed, 19 fF off; the kick wire loads xp only
+XCYP yp vss cap_cmim w=18.64u l=18.64u                 $ 524 fF fixed, 27 fF off
+XCYN yn vss cap_cmim w=18.67u l=18.67u                 $ 526 fF fixed, 26 fF off
 
 * range segments, 18.15% of each node, switched as the ladder's
 XSXP xp bxp cap_cmim w=9.79u l=9.79u                   $ 145 fF segment
