@@ -31,7 +31,7 @@ T_RESET     = 20e-9
 T_ENABLE    = 60e-9
 T_SETTLE    = 100e-9       # after done, before the measurement window
 T_WINDOW    = 100e-9       # integer periods of 40 MHz and 500 MHz
-T_STOP      = 4.2e-6       # done by 3.95 us leaves the settling time and the window
+T_STOP      = 3.95e-6      # done by 3.75 us leaves the settling time and the window
 MAX_STEP    = "50p"
 # The transient runs at reltol 1e-3 with KLU, which .noise can't use, so the
 # held deck keeps the configuration's options. FROST_TRANSIENT_OPTIONS gives
