@@ -34,7 +34,6 @@ T_STOP       = 250e-9
 T_AVERAGE    = 50e-9       # VQM averaged over the last ten VCO periods
 SUPPLY_RANGE = (1.8, 2.7)
 L_HOLD       = "1e6"       # open above 1 kHz against the 2.4 pF VQM capacitor
-OPTIONS      = "method=gear reltol=1e-3"
 
 LEVELS_ABOVE = ["circuits/frost_ladder.spice", "circuits/frost_top.spice"]
 STDCELLS     = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -80,7 +79,6 @@ def circuit(env, code, hold):
         # the node free at the loop's frequencies, mirror path included.
         held = f"LHOLD xtop.vqm vqmhold {L_HOLD}\nVHOLD vqmhold 0 {hold:.6f}"
     return "\n".join(includes) + f"""
-.options {OPTIONS}
 
 * supplies and reference
 VDDA vdda 0 {{vdd}}
