@@ -402,7 +402,10 @@ at code 63 in record 1), which reads as a systematic delta of about -3 to
 leaves about 3 mV, 1.3 sigma, at fast code 63. Cutting Vd to centre code 63
 weakened the loop (record 2 of note 1.16), so Vd stays at 96 mV. The common
 mode reference and the replica could each be doubled again (about 1.6 mA
-more from VF and VQ) to bring three sigma to 6.0 mV.
+more from VF and VQ) to bring three sigma to 6.0 mV. The runs of section
+4.6 show, however, that the amplitude is about twice as sensitive to delta
+as the square law gives, so the window at code 63 spans only about
++/-3.7 mV of delta and this budget does not fit it.
 
 4.3 Amplitude loop
 ------------------
@@ -530,4 +533,56 @@ gave the settling times below, measured from the step. The window opens at
      - 119 to 197
      - 114 to 157
      - 253.8, 269.1, 283.6
+
+4.6 Forced offset and mismatch samples
+--------------------------------------
+
+The offset was forced by setting delvto of the four replica PMOS devices
+from the control block of a copy of the vco_start deck (tt, code 63,
+schematic, product netlist unchanged). At +7.5 mV the VCO stopped after the
+kick and VQM drifted down through 2.55 V. At -7.5 mV it settled at
+999 mVpp with VQM at 2.645 V, against 612 mVpp unforced. A^2 therefore moves
+by about 5.2 V times delta, twice the 4 Vov of the square law.
+
+The table below gives the four fixed-seed samples of vco_start at tt
+(schematic, the circuit as committed). The draws differ from those of the
+earlier sign-off runs because the netlist changed. A start time is missing
+where the record ended unsettled or the amplitude was outside the window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Code 0 (mVpp)
+     - Start, Q settling (ns)
+     - Code 63 (mVpp)
+     - Start, Q settling (ns)
+   * - nominal
+     - 499
+     - unsettled
+     - 612
+     - 355, 221
+   * - sample 1
+     - 545
+     - unsettled
+     - 478
+     - 493, 396
+   * - sample 2
+     - 559
+     - 578, 596
+     - 770
+     - 246, 209
+   * - sample 3
+     - 615
+     - 481, 501
+     - 892
+     - none
+   * - sample 4
+     - 621
+     - 472, 489
+     - 995
+     - none
+
+Two of the four samples exceed 800 mVpp at code 63. The long sweep
+(make mismatch-sweep, vco_start at tt over 20 fixed seeds) was not run.
 
