@@ -217,6 +217,18 @@ and back to 667 mVpp, and VQM by 16 mV). The counts in the window are
 therefore taken while VQM still moves by up to 10 mV. The cause is that
 of note 1.16. It is not mended.
 
+1.20 Code-63 amplitude over the row in two mismatch samples
+-----------------------------------------------------------
+
+vco_start with four fixed-seed samples at tt (schematic, the circuit as
+committed) gave 478 to 995 mVpp at code 63, and samples 3 and 4 exceed
+800 mVpp. Forcing the offset on the replica (section 4.6) showed that the
+amplitude is about twice as sensitive to delta as the square law of the
+plan gives, so the offset budget of section 4.2, which fits +/-7.5 mV, fits
+only half of the real window. It is not mended. A larger common-mode
+reference and replica (section 4.2) would halve neither term, and the loop's
+damping forbids a smaller Vd (note 1.16).
+
 2. Calibrate run time
 =====================
 
