@@ -1,9 +1,6 @@
 * ----------------------------------------------------------------------------
 * frost_igen.spice : replica current generator, 1:2 into the VCO Q supply
 * ----------------------------------------------------------------------------
-* The replica is two copies of Inv3, so the mirror is 1:2. Its halves sit Vd
-* above and below a copy of the VCO's resting common mode, and Vd is a fixed
-* fraction of vb (Rd against Rref), not of vf.
 
 .subckt frost_igen vqm vq vf kick rsup rsense vb vdda vss
 
@@ -32,21 +29,21 @@ XRB   vdda bias vss rppd w=0.5u l=60u b=10
 XMB   bias bias vss vss sg13_hv_nmos w=2u l=2u ng=1
 
 * vr is held at vb, so Rref carries vb / Rref, about 10 uA
-XMVT  vtail bias vss  vss  sg13_hv_nmos w=1u l=2u ng=1
+XMVT  vtail bias vss  vss  sg13_hv_nmos w=1u l=2u ng=1   $ about 2 uA
 XMV1  vdio  vb   vtail vss sg13_hv_nmos w=4u l=2u ng=1
 XMV2  vg    vr   vtail vss sg13_hv_nmos w=4u l=2u ng=1
 XMV3  vdio  vdio vdda vdda sg13_hv_pmos w=2u l=2u ng=1
 XMV4  vg    vdio vdda vdda sg13_hv_pmos w=2u l=2u ng=1
-XMVF  pd    vg   vr   vss  sg13_hv_nmos w=4u l=1u ng=1
-XRREF vr    vss  vss  rppd w=1u l=40u b=11
-XCV   vg    vss  cap_cmim w=10u l=10u
+XMVF  pd    vg   vr   vss  sg13_hv_nmos w=4u l=1u ng=1   $ follower keeps the loop one-pole
+XRREF vr    vss  vss  rppd w=1u l=40u b=11        $ twelve units of Rd, Vd = 96 mV
+XCV   vg    vss  cap_cmim w=10u l=10u           $ dominant pole
 
-* the same current around cmr; the two halves of the string are units of Rref,
-* and any difference of the two copies flows into cmr, which is a few 100 ohm
-XMIR  pd  pd  vdda vdda sg13_hv_pmos w=8u l=8u ng=2
+* the same current around cmr. Each half of the string is one unit of Rref,
+* and a difference of the two copies flows into cmr, a few hundred ohms.
+XMIR  pd  pd  vdda vdda sg13_hv_pmos w=8u l=8u ng=2    $ long, 0.8 V overdrive, for matching
 XMIH  rhi pd  vdda vdda sg13_hv_pmos w=8u l=8u ng=2
 XMIS  nd  pd  vdda vdda sg13_hv_pmos w=8u l=8u ng=2
-XMND  nd  nd  vss  vss  sg13_hv_nmos w=4u l=16u ng=1
+XMND  nd  nd  vss  vss  sg13_hv_nmos w=4u l=16u ng=1   $ long, 0.6 V overdrive, for matching
 XMIL  rlo nd  vss  vss  sg13_hv_nmos w=4u l=16u ng=1
 XRDH  rhi cmr vss rppd w=1u l=40u b=0
 XRDL  cmr rlo vss rppd w=1u l=40u b=0

@@ -171,9 +171,10 @@ The three records, all vco_start from 0 V at tt, slow and fast (schematic):
    200 to 300 ns later, so no start time could be taken.
 3. Vd of 96 mV with the longer Vd mirrors and the trickle returned (the
    circuit as committed): start 355 ns at tt code 63 and 592 ns at fast
-   code 0. At tt code 0 and at slow the VCO died once after the kick and
-   was still ringing at the end of the record, and at fast code 63 it was
-   still at 931 mVpp.
+   code 0. At tt, slow and fast code 0 the VCO nearly stopped after the
+   first overshoot (below 10 mVpp for 40 to 200 ns). At tt code 0 and at
+   slow the record ended still ringing, and at fast code 63 the VCO started
+   only about 480 ns after the kick and was still at 931 mVpp at the end.
 
 Standalone runs varied the damping resistor (3.6 to 30 kohm), the VQM
 capacitor (0.6 to 2.4 pF), the regulator's tail (7 to 84 uA), its
@@ -225,9 +226,9 @@ committed) gave 478 to 995 mVpp at code 63, and samples 3 and 4 exceed
 800 mVpp. Forcing the offset on the replica (section 4.6) showed that the
 amplitude is about twice as sensitive to delta as the square law of the
 plan gives, so the offset budget of section 4.2, which fits +/-7.5 mV, fits
-only half of the real window. It is not mended. A larger common-mode
-reference and replica (section 4.2) would halve neither term, and the loop's
-damping forbids a smaller Vd (note 1.16).
+only half of the real window. It is not mended. Doubling the common-mode
+reference and the replica again would take three sigma to 6.0 mV, still
+wider than that window.
 
 2. Calibrate run time
 =====================
@@ -272,8 +273,9 @@ The replica is two copies of Inv3 and the mirror is 1:2 instead of 1:4, to
 halve the replica's share of the offset (section 4).
 
 The replica's common-mode reference is its own set of six diode-connected
-inverters, not the master's nodes sensed through resistors. An rppd of
-0.5 um width carries about 0.09 fF/um against 520 ohm/um, so at 200 MHz any
+inverters, not the master's nodes sensed through resistors. From the kit's
+area and fringe capacitance, an rppd of 0.5 um width carries about
+0.09 fF/um against 520 ohm/um, so at 200 MHz any
 sense resistor longer than about 130 um looks like a distributed line whose
 input admittance is about 11 uS in parallel with 9 fF. Two of them on each
 master node would cost about 2% of gm and shift the master against the
