@@ -365,6 +365,11 @@ At VDDA = 3.0 V and VQM = 2.7 V the pass devices near the edge of
 saturation and the regulator's offset rises to 1.8 mV, which is the worst
 mirror error (0.17%).
 
+The igen_loop bench does not yet connect the core's seg and vb ports and
+stops at its netlist. A copy with those ports added (standalone, tt, slow
+and fast) gave a regulator phase margin of 59 to 63 degrees, against at
+least 50.
+
 4.2 Offset budget
 -----------------
 
