@@ -171,9 +171,10 @@ The three records, all vco_start from 0 V at tt, slow and fast (schematic):
    200 to 300 ns later, so no start time could be taken.
 3. Vd of 96 mV with the longer Vd mirrors and the trickle returned (the
    circuit as committed): start 355 ns at tt code 63 and 592 ns at fast
-   code 0. At tt code 0 and at slow the VCO died once after the kick and
-   was still ringing at the end of the record, and at fast code 63 it was
-   still at 931 mVpp.
+   code 0. At tt, slow and fast code 0 the VCO nearly stopped after the
+   first overshoot (below 10 mVpp for 40 to 200 ns). At tt code 0 and at
+   slow the record ended still ringing, and at fast code 63 the VCO started
+   only about 480 ns after the kick and was still at 931 mVpp at the end.
 
 Standalone runs varied the damping resistor (3.6 to 30 kohm), the VQM
 capacitor (0.6 to 2.4 pF), the regulator's tail (7 to 84 uA), its
@@ -287,6 +288,18 @@ search's first window, 400 ns after the kick. At VF = 1.86 V the master
 started within 100 ns of the kick. This is not yet mended. A wider kick
 switch or a kick that holds until vqm reaches VF would mend it.
 
+1.20 Code-63 amplitude over the row in two mismatch samples
+-----------------------------------------------------------
+
+vco_start with four fixed-seed samples at tt (schematic, the circuit as
+committed) gave 478 to 995 mVpp at code 63, and samples 3 and 4 exceed
+800 mVpp. Forcing the offset on the replica (section 4.6) showed that the
+amplitude is about twice as sensitive to delta as the square law of the
+plan gives, so the offset budget of section 4.2, which fits +/-7.5 mV, fits
+only half of the real window. It is not mended. Doubling the common-mode
+reference and the replica again would take three sigma to 6.0 mV, still
+wider than that window.
+
 2. Calibrate run time
 =====================
 
@@ -330,8 +343,9 @@ The replica is two copies of Inv3 and the mirror is 1:2 instead of 1:4, to
 halve the replica's share of the offset (section 4).
 
 The replica's common-mode reference is its own set of six diode-connected
-inverters, not the master's nodes sensed through resistors. An rppd of
-0.5 um width carries about 0.09 fF/um against 520 ohm/um, so at 200 MHz any
+inverters, not the master's nodes sensed through resistors. From the kit's
+area and fringe capacitance, an rppd of 0.5 um width carries about
+0.09 fF/um against 520 ohm/um, so at 200 MHz any
 sense resistor longer than about 130 um looks like a distributed line whose
 input admittance is about 11 uS in parallel with 9 fF. Two of them on each
 master node would cost about 2% of gm and shift the master against the
@@ -446,6 +460,11 @@ At VDDA = 3.0 V and VQM = 2.7 V the pass devices near the edge of
 saturation and the regulator's offset rises to 1.8 mV, which is the worst
 mirror error (0.17%).
 
+The igen_loop bench does not yet connect the core's seg and vb ports and
+stops at its netlist. A copy with those ports added (standalone, tt, slow
+and fast) gave a regulator phase margin of 59 to 63 degrees, against at
+least 50.
+
 4.2 Offset budget
 -----------------
 
@@ -497,7 +516,10 @@ at code 63 in record 1), which reads as a systematic delta of about -3 to
 leaves about 3 mV, 1.3 sigma, at fast code 63. Cutting Vd to centre code 63
 weakened the loop (record 2 of note 1.16), so Vd stays at 96 mV. The common
 mode reference and the replica could each be doubled again (about 1.6 mA
-more from VF and VQ) to bring three sigma to 6.0 mV.
+more from VF and VQ) to bring three sigma to 6.0 mV. The runs of section
+4.6 show, however, that the amplitude is about twice as sensitive to delta
+as the square law gives, so the window at code 63 spans only about
++/-3.7 mV of delta and this budget does not fit it.
 
 4.3 Amplitude loop
 ------------------
@@ -943,4 +965,56 @@ final value.
 At the fast corner with VF = 2.70 V the amplitude lies within 1% of the
 800 mVpp limit, which is the code-63 margin of note 1.13 seen on the
 extracted core.
+
+4.6 Forced offset and mismatch samples
+--------------------------------------
+
+The offset was forced by setting delvto of the four replica PMOS devices
+from the control block of a copy of the vco_start deck (tt, code 63,
+schematic, product netlist unchanged). At +7.5 mV the VCO stopped after the
+kick and VQM drifted down through 2.55 V. At -7.5 mV it settled at
+999 mVpp with VQM at 2.645 V, against 612 mVpp unforced. A^2 therefore moves
+by about 5.2 V times delta, twice the 4 Vov of the square law.
+
+The table below gives the four fixed-seed samples of vco_start at tt
+(schematic, the circuit as committed). The draws differ from those of the
+earlier sign-off runs because the netlist changed. A start time is missing
+where the record ended unsettled or the amplitude was outside the window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Code 0 (mVpp)
+     - Start, Q settling (ns)
+     - Code 63 (mVpp)
+     - Start, Q settling (ns)
+   * - nominal
+     - 499
+     - unsettled
+     - 612
+     - 355, 221
+   * - sample 1
+     - 545
+     - unsettled
+     - 478
+     - 493, 396
+   * - sample 2
+     - 559
+     - 578, 596
+     - 770
+     - 246, 209
+   * - sample 3
+     - 615
+     - 481, 501
+     - 892
+     - none
+   * - sample 4
+     - 621
+     - 472, 489
+     - 995
+     - none
+
+Two of the four samples exceed 800 mVpp at code 63. The long sweep
+(make mismatch-sweep, vco_start at tt over 20 fixed seeds) was not run.
 
