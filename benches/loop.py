@@ -33,7 +33,12 @@ T_KICK       = 5e-9
 T_STOP       = 250e-9
 T_AVERAGE    = 50e-9       # VQM averaged over the last ten VCO periods
 SUPPLY_RANGE = (1.8, 2.7)
-L_HOLD       = "1e6"       # open above 1 kHz against the 2.4 pF VQM capacitor
+# A running master pins VQM through its amplitude loop: a rise of VQM grows
+# the amplitude, whose supply current then rises as the integral of the
+# rise, so the loop looks like an inductor from VQM to ground. 1 mH against
+# the 2.4 pF VQM capacitor rings near 3 MHz, as the amplitude loop does, and
+# leaves VQM free at the supply loops' crossovers of 10 MHz and more.
+L_HOLD       = "1m"
 
 LEVELS_ABOVE = ["circuits/frost_ladder.spice", "circuits/frost_top.spice"]
 STDCELLS     = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -75,8 +80,9 @@ def circuit(env, code, hold):
         held = ""
     else:
         kick = "VKS kicksrc 0 0"
-        # VQM's DC is held at its oscillating average; the inductor leaves
-        # the node free at the loop's frequencies, mirror path included.
+        # VQM's DC is held at its oscillating average through the
+        # amplitude loop's stand-in, which keeps the mirror's path through
+        # VQM open at the supply loops' crossovers.
         held = f"LHOLD xtop.vqm vqmhold {L_HOLD}\nVHOLD vqmhold 0 {hold:.6f}"
     return "\n".join(includes) + f"""
 
