@@ -51,11 +51,11 @@ set wr_vecnames
 save v(xtop.xcore.xvco.xp) v(xtop.xcore.xvco.xn) v(xtop.vqm) v(vq) v(vf) v(outp) v(outn)
 alterparam high = 0
 reset
-tran 50p 700n 0 25p
+tran 50p 700n 0 50p
 wrdata vco_start_low.dat v(xtop.xcore.xvco.xp) v(xtop.xcore.xvco.xn) v(xtop.vqm) v(vq) v(vf) v(outp) v(outn)
 alterparam high = 1
 reset
-tran 50p 700n 0 25p
+tran 50p 700n 0 50p
 wrdata vco_start_high.dat v(xtop.xcore.xvco.xp) v(xtop.xcore.xvco.xn) v(xtop.vqm) v(vq) v(vf) v(outp) v(outn)
 .endc
 .end

@@ -59,7 +59,7 @@ XADN outn 0 cap_cmim w=12.9u l=12.9u
 set wr_singlescale
 set wr_vecnames
 save v(xtop.xcore.xvco.xp) v(xtop.xcore.xvco.xn) v(xtop.vqm) v(vf)
-tran 50p 2420n 0 25p
+tran 50p 2420n 0 50p
 wrdata vco_step.dat v(xtop.xcore.xvco.xp) v(xtop.xcore.xvco.xn) v(xtop.vqm) v(vf)
 .endc
 .end
