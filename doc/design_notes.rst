@@ -300,41 +300,74 @@ only half of the real window. It is not mended. Doubling the common-mode
 reference and the replica again would take three sigma to 6.0 mV, still
 wider than that window.
 
-2. Calibrate run time
-=====================
+2. Calibrate run time and solver settings
+=========================================
 
-The calibrate transient runs to 4.2 us with ngspice options method=gear
-reltol=1e-3 and a maximum step of 25 ps, and saves 20 nodes. Against
-reltol=1e-4 it runs in half the time, and over a 300 ns comparison the output
-moved by 4 mV of a 200 mVpp tone. In the first whole sign-off run, with
-eight calibrate runs sharing eight cores, the transient took the CPU times
-below. Each held-state deck took 5 to 8 s more.
+The calibrate transient starts with VDDA ramping from 0 V, runs to 3.95 us
+with ngspice options method=gear reltol=1e-3 and KLU, a maximum step of
+50 ps, and saves 24 nodes. The held-state deck keeps the configuration's
+reltol=1e-4 and the default solver, because KLU breaks .noise.
+
+The settings were chosen from 400 ns pieces of the first circuit's deck at
+tt (schematic), run side by side on a loaded machine. A 25 ps maximum step
+took 143 s, KLU with 25 ps 135 s, and a 50 ps step 103 s. The search now
+ends 3.63 us after enable instead of 3.91 us, and the bench stops 200 ns
+after the latest done.
+
+The table compares every figure of one calibrate run at tt at the chosen
+settings with a reference run at reltol=1e-4 (schematic, same circuit, both
+with KLU and a 50 ps step, run side by side on the shared machine). The
+largest move is 0.19 dB of THD, against a margin of 14.9 dB, so no figure
+moves by more than a tenth of its margin.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Transient CPU time
-   * - tt
-     - 1258 s
-   * - slow
-     - 1359 s
-   * - fast
-     - 1334 s
-   * - slow at 100 C
-     - 1152 s
-   * - tt, mismatch samples 1 to 3
-     - 1230 to 1243 s
-   * - tt, later round with eight runs sharing the machine
-     - 1627 s
-   * - slow, later round
-     - 1853 s
-   * - fast, later round
-     - 1679 s
+   * - Figure
+     - reltol=1e-3
+     - reltol=1e-4
+   * - calibration time (us)
+     - 3.6304
+     - 3.6304
+   * - code, coarse, error
+     - 36, 0, 0
+     - 36, 0, 0
+   * - cutoff (MHz)
+     - 195.76
+     - 195.76
+   * - passband error (dB)
+     - 0.2596
+     - 0.2600
+   * - THD at 40 MHz (dBc)
+     - -52.90
+     - -53.09
+   * - rejection, 40 against 500 MHz (dB)
+     - 45.18
+     - 45.15
+   * - noise, 1 to 200 MHz (uVrms)
+     - 235.7
+     - 235.7
+   * - power (mW)
+     - 35.985
+     - 35.985
+   * - VQM average (V)
+     - 2.1352
+     - 2.1352
+   * - largest VQ after enable (V)
+     - 2.7133
+     - 2.7134
+   * - transient gain at 40 MHz (dB)
+     - -0.3521
+     - -0.3519
+   * - transient gain at 180 MHz (dB)
+     - -1.8038
+     - -1.8017
+   * - transient CPU time (s)
+     - 1107
+     - 1783
 
-This is over the 20 minutes aimed at. A 300 ns piece of the same deck took
-73 s alone, which puts a lone run near 17 minutes, so most of the excess
-comes from sharing the machine.
+The first circuit's transient, at a 25 ps step and 4.2 us, took 1152 to
+1853 CPU seconds a run with eight runs sharing eight cores.
 
 3. Departures from the plan
 ===========================
