@@ -474,8 +474,8 @@ be read at each code. The figures below are from schematic runs.
      - 1.80
      - 2.09
 
-4.5 Whole circuit at ss and 100 C
----------------------------------
+4.5 Whole circuit
+-----------------
 
 The calibrate bench at the slow corner and 100 C (schematic, logic acting)
 took the segments out at the coarse trial and ended at code 55 with error
@@ -484,3 +484,9 @@ row's 190 to 210 MHz, where the first circuit had railed at code 63 and
 189.3 MHz. Rejection was 44.2 dB, passband error 0.057 dB, THD -57.3 dBc,
 noise 284 uVrms and power 35.9 mW. The transient took 1675 s of CPU time
 on the shared machine.
+
+At tt the same bench kept the segments in and ended at code 37 with a held
+cutoff of 198.5 MHz, done 3.63 us after enable (rejection 47.6 dB, passband
+error 0.098 dB, THD -54.1 dBc, noise 237 uVrms, power 33.7 mW). At tt and
+100 C it kept them in as well and ended at code 51 and 199.1 MHz. These
+transients took 2062 s and 1872 s of CPU time.
