@@ -490,3 +490,8 @@ cutoff of 198.5 MHz, done 3.63 us after enable (rejection 47.6 dB, passband
 error 0.098 dB, THD -54.1 dBc, noise 237 uVrms, power 33.7 mW). At tt and
 100 C it kept them in as well and ended at code 51 and 199.1 MHz. These
 transients took 2062 s and 1872 s of CPU time.
+
+At fast (ff, 100 C) the segments stayed in and the search ended at code 29
+with a held cutoff of 198.3 MHz, done 3.63 us after enable (rejection
+49.3 dB, passband error 0.197 dB, THD -54.0 dBc, noise 280 uVrms). The
+transient took 2155 s of CPU time.
