@@ -191,6 +191,8 @@ VF is 1.80 V at code 0 and the lossless point lies 35 to 40 mV below it, so
 VQM and VQ settle at 1.75 to 1.78 V in every vco_start run, under the Q
 buffer's 1.8 V floor. The row slave_q_supply_low is a stretch row until VF's
 bottom or the lossless point moves. The Q buffer still follows there.
+The graded string now starts at 1.86 V (section 5.4), which lifts VQM and VQ
+at code 0 to 1.816 V (fbuf_loop at tt, schematic).
 
 1.18 Mismatch sample 2 railing at code 63
 -----------------------------------------
@@ -205,7 +207,32 @@ positive has less amplitude to lose and stops after every kick, so every
 window reads slow and the search rails. The larger replica, regulator
 pair and Vd shrink delta (section 4.2), but the mechanism stays until the
 loop of section 4.3 is mended.
-1.15 Search one edge off the nearest code
+
+1.19 Q supply and frequency still moving when the window opens
+--------------------------------------------------------------
+
+The first vco_step run (tt, slow and fast, schematic, the circuit as
+committed) took VQM 119 to 346 ns and the frequency 114 to 158 ns to settle
+after steps of 16 and 8 codes, against 120 ns for both. Every kick left the
+VCO at 1.1 to 1.9 Vpp, and the amplitude loop then rang for the rest of the
+trial (at slow, code 47 to 63, the amplitude swung from 1409 to 429 mVpp
+and back to 667 mVpp, and VQM by 16 mV). The counts in the window are
+therefore taken while VQM still moves by up to 10 mV. The cause is that
+of note 1.16. It is not mended.
+
+1.20 Code-63 amplitude over the row in two mismatch samples
+-----------------------------------------------------------
+
+vco_start with four fixed-seed samples at tt (schematic, the circuit as
+committed) gave 478 to 995 mVpp at code 63, and samples 3 and 4 exceed
+800 mVpp. Forcing the offset on the replica (section 4.6) showed that the
+amplitude is about twice as sensitive to delta as the square law of the
+plan gives, so the offset budget of section 4.2, which fits +/-7.5 mV, fits
+only half of the real window. It is not mended. Doubling the common-mode
+reference and the replica again would take three sigma to 6.0 mV, still
+wider than that window.
+
+1.21 Search one edge off the nearest code
 -----------------------------------------
 
 The first logic_bench run of the search with the range bit failed one check
@@ -215,7 +242,7 @@ and met the threshold. A count resolves one edge of 128 (0.78%), so the
 bench now accepts a code that is at most one edge worse than the nearest.
 The cutoff budget carries this as its count term.
 
-1.16 Master railed in the segment bench
+1.22 Master railed in the segment bench
 ---------------------------------------
 
 The first segments run (tt, schematic) held VQ at a fixed 2.25 V while the
@@ -224,7 +251,7 @@ reference runs from VQ, so the master settled at 3.9 Vpp differential with
 VQM at 2.99 V. The bench now places the Q buffer between VQM and VQ for the
 transient, and holds VQ at the transient's VQM average only for the .ac.
 
-1.17 Segments short of 18% and the zero moved
+1.23 Segments short of 18% and the zero moved
 ---------------------------------------------
 
 With segments of 16.5% of each nominal node capacitance, the second
@@ -239,7 +266,7 @@ and 1.173 with the zero at 2.402 and 2.407 times the cutoff, but the master
 now moved 0.83% further than the ladder. The master segments were then set
 to 18.15%, the ladder's to 18.55% and the bridging segment to 12.5 fF.
 
-1.18 DAC step over 1.6% at the slow corner
+1.24 DAC step over 1.6% at the slow corner
 ------------------------------------------
 
 The first graded string took gm as proportional to VF - 1.30 V. The first
@@ -248,7 +275,8 @@ dac_transfer runs (schematic) gave gm steps of 0.96 to 1.25% at tt, 0.90 to
 the unit cell is steepest against VF at the slow corner at every code, so
 the string was graded again from the slow run's gm against code, for an
 equal 1.39% a step there.
-1.15 VCO node wiring in the first core floorplan
+
+1.25 VCO node wiring in the first core floorplan
 ------------------------------------------------
 
 The first floorplan of the drawn core put the capacitor row at the top and
@@ -258,9 +286,9 @@ each VCO node, about a fifth of the node's capacitance. The integrating
 capacitors now sit directly above the unit cells and drop into the channel
 of the cells' outputs, a net in two neighbouring channels crosses the row
 between them in a gap, and the tracks are 1.0 um apart instead of 0.8 um.
-The VCO nodes now carry 47 to 54 fF (section 4.3).
+The VCO nodes now carry 47 to 54 fF (section 6.3).
 
-1.16 Operating point lost at the start of core_start
+1.26 Operating point lost at the start of core_start
 ----------------------------------------------------
 
 The first core_start runs started with the supplies up and forced vqm and vq
@@ -275,10 +303,10 @@ about 1.6 V during the supply ramp (slow, VF = 1.86 V, standalone run of
 the same deck), so this bench does not reach the state with no current in
 the replica and the mirror.
 
-1.17 Late first start at the top of the VF range
+1.27 Late first start at the top of the VF range
 ------------------------------------------------
 
-With the supplies up and vqm and vq forced to 0 V (the deck of note 1.16
+With the supplies up and vqm and vq forced to 0 V (the deck of note 1.26
 before its fix, extracted core, VF = 2.70 V), vqm rose only to 2.49 V by the
 end of the kick at tt, because the kick switch XMKS carries the resting draw
 of the master's four Q inverters. After the kick vqm sat below the lossless
@@ -287,18 +315,6 @@ point, and the master started about 320 ns after the kick at tt and about
 search's first window, 400 ns after the kick. At VF = 1.86 V the master
 started within 100 ns of the kick. This is not yet mended. A wider kick
 switch or a kick that holds until vqm reaches VF would mend it.
-
-1.20 Code-63 amplitude over the row in two mismatch samples
------------------------------------------------------------
-
-vco_start with four fixed-seed samples at tt (schematic, the circuit as
-committed) gave 478 to 995 mVpp at code 63, and samples 3 and 4 exceed
-800 mVpp. Forcing the offset on the replica (section 4.6) showed that the
-amplitude is about twice as sensitive to delta as the square law of the
-plan gives, so the offset budget of section 4.2, which fits +/-7.5 mV, fits
-only half of the real window. It is not mended. Doubling the common-mode
-reference and the replica again would take three sigma to 6.0 mV, still
-wider than that window.
 
 2. Calibrate run time and solver settings
 =========================================
@@ -372,8 +388,9 @@ The first circuit's transient, at a 25 ps step and 4.2 us, took 1152 to
 3. Departures from the plan
 ===========================
 
-The replica is two copies of Inv3 and the mirror is 1:2 instead of 1:4, to
-halve the replica's share of the offset (section 4).
+The replica is two copies of Inv3 and the mirror is 1:2, so VQM receives
+four times the current of an Inv3-sized replica as a 1:4 mirror would give,
+with half the replica's share of the offset (section 4).
 
 The replica's common-mode reference is its own set of six diode-connected
 inverters, not the master's nodes sensed through resistors. From the kit's
@@ -388,7 +405,7 @@ The trickle into VQM is matched by half its current into the replica
 supply, so that the mirror gives it back and the Q supply carries none of
 it in operation.
 
-The search takes 90 clock cycles from a synchronous enable (section 4), not
+The search takes 90 clock cycles from a synchronous enable (section 5), not
 the 85 of the first plan. Each trial needs one cycle after its window closes
 to read the count before the next code is set, and each trial settles for
 three cycles instead of two (design note 1.9).
@@ -403,7 +420,37 @@ supply is a copy of the master's, so the slave follows it.
 The slicer has three inverters ahead of its output buffer instead of two
 (design note 1.10).
 
+Segments take 18.15% of each master node and 18.55% of each ladder node
+capacitance, not the plan's 15%. The switch's off capacitance and the cell
+parasitics keep part of each segment in circuit, and these shares give the
+18% speed-up with master and ladder moving together (design note 1.23). The
+bridging segment is 12.5 fF, 11.8% of C2, which keeps the zero at the same
+multiple of the cutoff in both states.
+
+The off plate of each segment is lifted to VF by a long PMOS whose gate is
+seg, so the switch junction is reverse-biased by about VF while the
+segments are out.
+
+The string carries 14 uA instead of 19 uA, so that its shortest segment
+stays above 0.5 um, and the F buffer's trim resistor is 420 ohm to match the
+smaller drop across the 1 kohm source of vb.
+
+The loop benches hold VQM's DC through 1 mH, not through a very large
+inductor. A running master pins VQM through its amplitude loop, whose
+supply current follows the integral of a rise of VQM, so the loop looks
+like an inductor from VQM to ground. With 1 mH against the 2.4 pF VQM
+capacitor the stand-in rings near 3 MHz, as the amplitude loop did in the
+first circuit. A 1 MH inductor left VQM with no DC path at the frequencies
+below the supply loops' crossovers, where the mirror's path through VQM
+then cancelled the loop gain (qbuf_loop read a loop gain of -1 and
+igen_loop one below 1 at 1 kHz, tt, schematic).
+
+The logic's bridges drive and read the kit buffers of frost_top directly.
+The co-simulation wrapper carried a second layer of thirteen kit buffers,
+which only added devices to the whole-circuit transient.
+
 4. Q loop
+=========
 
 4.1 Replica, Vd and mirror
 --------------------------
@@ -429,31 +476,6 @@ of the 1:2 mirror from DC runs of frost_igen alone (standalone, schematic,
 tt, 27 C, VF = VQ = VQM forced, the circuit as committed). The mirror error
 compares the current into VQM, less the trickle, with twice the pass
 current.
-Segments take 18.15% of each master node and 18.55% of each ladder node
-capacitance, not the plan's 15%. The switch's off capacitance and the cell
-parasitics keep part of each segment in circuit, and these shares give the
-18% speed-up with master and ladder moving together (design note 1.17). The
-bridging segment is 12.5 fF, 11.8% of C2, which keeps the zero at the same
-multiple of the cutoff in both states.
-
-The off plate of each segment is lifted to VF by a long PMOS whose gate is
-seg, so the switch junction is reverse-biased by about VF while the
-segments are out.
-
-The string carries 14 uA instead of 19 uA, so that its shortest segment
-stays above 0.5 um, and the F buffer's trim resistor is 420 ohm to match the
-smaller drop across the 1 kohm source of vb.
-
-4. Search with the range bit
-============================
-
-4.1 Sequence
-------------
-
-The search runs from the clock edge that first samples a rising enable. The
-table gives the phases in 25 MHz clock cycles. The clear of the coarse
-trial's count falls on the last three cycles of the start phase, which carry
-no kick, so the start phase still takes 10 cycles.
 
 .. list-table::
    :header-rows: 1
@@ -578,82 +600,6 @@ only the replica's curvature term, and VQM climbs back at about 1 mV/ns.
 The table below gives the envelope after the kick in the committed circuit
 (vco_start, tt, schematic): differential amplitude over a 10 ns window and
 the mean of VQM.
-   * - Phase
-     - Cycles
-     - Code, coarse
-   * - enable synchroniser
-     - 2 (3 when enable meets a clock edge)
-     - 100000, 0
-   * - start: kick 2, wait 5, settle 3
-     - 10
-     - 111111, 0
-   * - coarse trial: window 4, read 1
-     - 5
-     - 111111, 0
-   * - six bits: kick 2, settle 1, window 8, read 1
-     - 6 x 12
-     - trial code, coarse held
-   * - load final code, assert done
-     - 1
-     - final
-   * - total from enable
-     - 90 (91), 3.60 us (3.64 us)
-     -
-
-The coarse bit is set at the read of the coarse trial and the first bit
-trial starts in the same cycle, so the kick of that trial also covers the
-change of the segments. After done the code and coarse are held, the gate
-stays closed and the counters stop.
-
-4.2 Counts and thresholds
--------------------------
-
-The counts are the sum of the rising and falling edge counters, each with its
-own gate synchroniser. The parameters of frost_search and the thresholds
-that follow from them are listed below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Quantity
-     - Value
-     - Meaning
-   * - TARGET_COUNT
-     - 128
-     - 200 MHz, both edges, 8 cycles (320 ns)
-   * - ROUND_OFFSET
-     - 1
-     - half of a 1.6% step (2.05 counts)
-   * - AMPLITUDE_OFFSET
-     - 0
-     - master's mean shift at its nominal amplitude, not yet measured
-   * - bit threshold
-     - 129
-     - a bit is kept (too slow) below it
-   * - COARSE_MARGIN
-     - 3
-     - edges above the scaled threshold
-   * - coarse threshold
-     - 68
-     - 129 x 4 / 8 + 3, rounded up; segments stay in at or above it
-   * - DEAD_COUNT
-     - 32 (16 in the coarse window)
-     - below it the window sets error and reads as too slow
-   * - counters
-     - 8 bits each, saturating at 255
-     - sum reads 510 at the top; 450 MHz reads 288
-
-error is set by a dead or late window (no edges between the clear and the
-gate), by a final code of 111111 with the segments out, and by a final code
-of 000000 with the segments in.
-
-4.3 Range segments
-------------------
-
-Each segment is a MIM capacitor whose bottom plate an hv NMOS (gate at seg)
-ties to ground, in series with the switch for the bridging capacitor. The
-fixed capacitors are the earlier ones less their segments, so the nodes are
-unchanged with the segments in. The sizes are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -727,277 +673,35 @@ the trickle and the regulator lift VQM to 1.5 to 1.9 V at code 0 and 1.9 to
 and fast and within 165 mV at slow (note 1.15). VQ then stays between 1.67
 and 2.72 V, and the slave's output stays below 0.1 mVpp, so the slave does
 not oscillate.
-   * - Node
-     - Fixed
-     - Segment
-     - Switch
-   * - master x, y
-     - 488 fF, 551 fF
-     - 145 fF
-     - 24 um, about 80 ohm at ss and 100 C
-   * - ladder V1, V3
-     - 566 fF, 453 fF
-     - 214 fF
-     - 36 um
-   * - ladder V2
-     - 626 fF
-     - 195 fF
-     - 32 um
-   * - bridging
-     - 92 fF
-     - 12.5 fF
-     - 3 um, in series
 
-The segments bench holds VF at 2.3 V, runs the master from its current
-generator and the Q buffer, and takes the ladder's .ac with the core's load
-cell and the ADC load, VQ held at the master's VQM average in each state.
-The figures below are from schematic runs at each corner.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - master, segments in / out (MHz)
-     - 215.5 / 253.9
-     - 178.6 / 211.8
-     - 230.2 / 269.3
-   * - master ratio
-     - 1.1785
-     - 1.1860
-     - 1.1700
-   * - cutoff, segments in / out (MHz)
-     - 213.8 / 252.9
-     - 178.2 / 212.2
-     - 228.1 / 267.7
-   * - cutoff ratio
-     - 1.1828
-     - 1.1907
-     - 1.1736
-   * - tracking change (%)
-     - +0.36
-     - +0.40
-     - +0.31
-   * - zero over cutoff, in / out
-     - 2.403 / 2.387
-     - 2.399 / 2.367
-     - 2.470 / 2.417
-   * - passband change, 0.25 to 0.9 fc (dB)
-     - 0.003
-     - 0.011
-     - 0.005
-   * - off plate (V)
-     - 2.298
-     - 2.298
-     - 2.296
-
-4.4 String DAC
+4.5 Code steps
 --------------
 
-The dac_transfer bench drives the code through kit buffers and loads VF with
-ten unit cells, one of which has its outputs held at vcm so that its gm can
-be read at each code. The figures below are from schematic runs.
-=======
-4. Core layout
-==============
-
-frost_core is drawn by layout/frost_core.py, a klayout.db script that places
-the PDK's PCells (nmosHV, pmosHV, nmos, pmos, rppd, cmim, ntap1, ptap1) and
-draws every strap and wire itself. Device sizes, nets and the row order are
-held in tables at the top of the script, so new sizes for the current
-generator or new capacitor segments in the VCO are entered there. The script
-writes build/gds/frost_core.gds and, from the same tables, the unit cell
-alone as build/gds/frost_gm.gds (``make layout``). The GDS files are built,
-not committed. doc/frost_core_layout.png is drawn from the GDS by
-layout/plot_layout.py (``make layout-png``).
-
-.. image:: frost_core_layout.png
-   :width: 60%
-
-4.1 Floorplan
--------------
-
-Every gate runs vertically. A row whose sources face up is mirrored about
-the horizontal axis, which keeps the gate direction and the current
-direction of every device. The rows are listed below from the bottom.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Contents
-   * - 1
-     - NMOS of master cell A, the slave cell and master cell B, in that order,
-       then the replica NMOS; a dummy at each end of the unit cells; kick
-       device XMK beyond the left dummy
-   * - 2
-     - PMOS of the same cells, the replica PMOS beside master B's Q
-       inverters, a dummy at each end
-   * - 3
-     - master integrating capacitors XCXP, XCYP, XCYN, XCXN in one array,
-       slicer coupling capacitors XCS and XCD at its ends
-   * - 4
-     - current generator NMOS: common-mode reference, replica load,
-       regulator pair and tail, bias, kick level shifter
-   * - 5
-     - current generator PMOS, with the 1:4 mirror ordered XMP1 XMP2 XMP0
-       XMP3 XMP4
-   * - 6, 7
-     - slicer NMOS and PMOS (thin oxide)
-   * - 8
-     - rppd resistors, Q decoupling capacitor XCQ and compensation XCR
-
-Each group of PMOS devices on one well net shares one NWell with its own
-tie, and every device lies within 18 um of a tie. A thick-oxide row is
-covered by one ThickGateOx shape.
-
-Every pin is strapped on Metal1. A pin on the drain side of its row rises on
-Metal2 into the channel above and one on the source side drops on Metal4
-into the channel below, where each net has one horizontal Metal3 track. A
-net that uses two neighbouring channels crosses the row between them on
-Metal4 in the nearest gap between devices. Other nets in several channels
-are joined by Metal4 spines to the right of the rows. Each port is labelled
-on its Metal3 track. vb and seg drive no device in the core yet, so each has
-a labelled Metal3 stub only.
-
-4.2 Matching
-------------
-
-The slave cell sits between the two master cells, so a linear gradient along
-the row moves the masters' mean and the slave alike. The mirror's output
-devices lie symmetrically about its reference device XMP0, with a common
-centroid along the row. The integrators' capacitors are mirrored so that
-their top plates drop straight into the channel that carries the cells'
-outputs, and no VCO node needs a spine. The slave's unit capacitors belong
-to frost_ladder, which stays schematic, so the array holds the master's
-capacitors only. The master's range-bit segments go into row 3 when frost_vco
-has them.
-
-The drawn cells carry no estimated wire loads. frost_gm lost XCWP and XCWN
-(8 fF a side), which the ladder has to carry for its own seven cells.
-
-4.3 Extraction
---------------
-
-Magic's extraction (``signoff extract signoff/frost_core.toml frost_core``,
-capacitance only) gives 1470 fF of wiring capacitance over the whole core.
-The table gives what it adds to each VCO node, summed over every capacitor
-that touches the node.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - VF at code 0 (V)
-     - 1.858
-     - 1.866
-     - 1.851
-   * - VF at code 63 (V)
-     - 2.699
-     - 2.701
-     - 2.692
-   * - smallest VF step (mV)
-     - 6.85
-     - 6.74
-     - 6.87
-   * - gm step, code 0 to code 63 (%)
-     - 1.04 to 1.28
-     - 1.38 to 1.39
-     - 0.76 to 1.20
-   * - gm, code 63 over code 0
-     - 2.05
-     - 2.38
-     - 1.80
-   * - Node
-     - Total
-     - To vss
-     - To the other VCO nodes
-     - Other nets
-   * - xp
-     - 53.5 fF
-     - 22.2 fF
-     - 9.0 fF
-     - 22.3 fF (kick 9.9 fF, vf 5.4 fF)
-   * - xn
-     - 47.0 fF
-     - 17.0 fF
-     - 14.9 fF
-     - 15.1 fF (vf 5.3 fF, soutn 4.5 fF)
-   * - yp
-     - 50.2 fF
-     - 15.1 fF
-     - 25.2 fF
-     - 9.9 fF
-   * - yn
-     - 48.0 fF
-     - 20.0 fF
-     - 16.9 fF
-     - 11.1 fF
-
-The integrating capacitors in frost_vco were sized for 0.80 pF a node with
-about 0.10 pF of cell parasitics and no wiring. In core_start at tt the
-extracted master ran at 129.6 MHz (VF = 1.86 V) and 262.9 MHz (VF = 2.70 V),
-against 134.6 MHz and 272.4 MHz for the schematic core in the same deck, so
-it is 3.5 to 3.7% slower. The slave's nodes carry only the ladder's
-estimates, so this difference enters master-slave tracking unless the
-integrating capacitors shrink by about the wiring they gained. Note that yp
-and yn couple by 12.0 fF along their parallel tracks, which counts twice
-for the differential mode.
-
-4.4 Checks
-----------
-
-The table gives the results of ``signoff run signoff/frost_core.toml``,
-which ended in a pass. Mismatch was not simulated.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Check
-     - Result
-   * - DRC, KLayout deck of the PDK
-     - no violation in frost_core or frost_gm
-   * - LVS
-     - frost_core: 94 devices and 16 ports match; frost_gm: 12 devices and
-       7 ports match
-   * - planted fault layout_mirror_drain
-     - caught by LVS
-   * - pex
-     - 1470 fF of wiring in frost_core, 38.3 fF in frost_gm
-
-The core_start bench holds the extracted core with the Q buffer on vqm, a
-kit buffer on vco_clk and a ladder output node on the slave cell, raises
-the supplies from 0 V and kicks once for two 40 ns clock cycles. The table
-gives the settled differential amplitude of the master in that run
-(extracted core), against
-150 to 800 mVpp (row core_vco_starts). The settling time is counted from the
-end of the kick to the point where the amplitude stays within 10% of its
-final value.
+vco_step moves the code 47, 63, 47, 55, 47 every 480 ns with a two-cycle
+kick at each step, as the search does, and reads VQM and the VCO's period
+by period frequency. Its first run (schematic, the circuit as committed)
+gave the settling times below, measured from the step. The window opens at
+120 ns.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - VF = 1.86 V
-     - VF = 2.70 V
+     - VQM within 5 mV (ns)
+     - Frequency within 0.5% (ns)
+     - Frequency at codes 47, 55, 63 (MHz)
    * - tt
-     - 393.0 mVpp, settled in 321 ns
-     - 533.7 mVpp, settled in 241 ns
+     - 182 to 212
+     - 117 to 150
+     - 241.8, 258.0, 273.1
    * - slow
-     - 359.9 mVpp, settled in 379 ns
-     - 470.2 mVpp, settled in 395 ns
+     - 290 to 346
+     - 116 to 158
+     - 204.8, 220.2, 234.3
    * - fast
-     - 503.6 mVpp, settled in 186 ns
-     - 794.7 mVpp, settled in 202 ns
-
-At the fast corner with VF = 2.70 V the amplitude lies within 1% of the
-800 mVpp limit, which is the code-63 margin of note 1.13 seen on the
-extracted core.
+     - 119 to 197
+     - 114 to 157
+     - 253.8, 269.1, 283.6
 
 4.6 Forced offset and mismatch samples
 --------------------------------------
@@ -1051,7 +755,217 @@ where the record ended unsettled or the amplitude was outside the window.
 Two of the four samples exceed 800 mVpp at code 63. The long sweep
 (make mismatch-sweep, vco_start at tt over 20 fixed seeds) was not run.
 
-4.5 Whole circuit
+5. Search with the range bit
+============================
+
+5.1 Sequence
+------------
+
+The search runs from the clock edge that first samples a rising enable. The
+table gives the phases in 25 MHz clock cycles. The clear of the coarse
+trial's count falls on the last three cycles of the start phase, which carry
+no kick, so the start phase still takes 10 cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Cycles
+     - Code, coarse
+   * - enable synchroniser
+     - 2 (3 when enable meets a clock edge)
+     - 100000, 0
+   * - start: kick 2, wait 5, settle 3
+     - 10
+     - 111111, 0
+   * - coarse trial: window 4, read 1
+     - 5
+     - 111111, 0
+   * - six bits: kick 2, settle 1, window 8, read 1
+     - 6 x 12
+     - trial code, coarse held
+   * - load final code, assert done
+     - 1
+     - final
+   * - total from enable
+     - 90 (91), 3.60 us (3.64 us)
+     -
+
+The coarse bit is set at the read of the coarse trial and the first bit
+trial starts in the same cycle, so the kick of that trial also covers the
+change of the segments. After done the code and coarse are held, the gate
+stays closed and the counters stop.
+
+5.2 Counts and thresholds
+-------------------------
+
+The counts are the sum of the rising and falling edge counters, each with its
+own gate synchroniser. The parameters of frost_search and the thresholds
+that follow from them are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Meaning
+   * - TARGET_COUNT
+     - 128
+     - 200 MHz, both edges, 8 cycles (320 ns)
+   * - ROUND_OFFSET
+     - 1
+     - half of a 1.6% step (2.05 counts)
+   * - AMPLITUDE_OFFSET
+     - 0
+     - master's mean shift at its nominal amplitude, not yet measured
+   * - bit threshold
+     - 129
+     - a bit is kept (too slow) below it
+   * - COARSE_MARGIN
+     - 3
+     - edges above the scaled threshold
+   * - coarse threshold
+     - 68
+     - 129 x 4 / 8 + 3, rounded up; segments stay in at or above it
+   * - DEAD_COUNT
+     - 32 (16 in the coarse window)
+     - below it the window sets error and reads as too slow
+   * - counters
+     - 8 bits each, saturating at 255
+     - sum reads 510 at the top; 450 MHz reads 288
+
+error is set by a dead or late window (no edges between the clear and the
+gate), by a final code of 111111 with the segments out, and by a final code
+of 000000 with the segments in.
+
+5.3 Range segments
+------------------
+
+Each segment is a MIM capacitor whose bottom plate an hv NMOS (gate at seg)
+ties to ground, in series with the switch for the bridging capacitor. The
+fixed capacitors are the earlier ones less their segments, so the nodes are
+unchanged with the segments in. The sizes are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Fixed
+     - Segment
+     - Switch
+   * - master x, y
+     - 488 fF, 551 fF
+     - 145 fF
+     - 24 um, about 80 ohm at ss and 100 C
+   * - ladder V1, V3
+     - 566 fF, 453 fF
+     - 214 fF
+     - 36 um
+   * - ladder V2
+     - 626 fF
+     - 195 fF
+     - 32 um
+   * - bridging
+     - 92 fF
+     - 12.5 fF
+     - 3 um, in series
+
+The segments bench holds VF at 2.3 V, runs the master from its current
+generator and the Q buffer, and takes the ladder's .ac with the core's load
+cell and the ADC load, VQ held at the master's VQM average in each state.
+The figures below are from schematic runs at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - slow, 100 C
+   * - master, segments in / out (MHz)
+     - 215.5 / 253.9
+     - 178.6 / 211.8
+     - 230.2 / 269.3
+     - 145.2 / 172.2
+   * - master ratio
+     - 1.1785
+     - 1.1860
+     - 1.1700
+     - 1.1858
+   * - cutoff, segments in / out (MHz)
+     - 213.8 / 252.9
+     - 178.2 / 212.2
+     - 228.1 / 267.7
+     - 145.4 / 173.2
+   * - cutoff ratio
+     - 1.1828
+     - 1.1907
+     - 1.1736
+     - 1.1912
+   * - tracking change (%)
+     - +0.36
+     - +0.40
+     - +0.31
+     - +0.45
+   * - zero over cutoff, in / out
+     - 2.403 / 2.387
+     - 2.399 / 2.367
+     - 2.470 / 2.417
+     - 2.389 / 2.357
+   * - passband change, 0.25 to 0.9 fc (dB)
+     - 0.003
+     - 0.011
+     - 0.005
+     - 0.007
+   * - off plate (V)
+     - 2.298
+     - 2.298
+     - 2.296
+     - 2.296
+
+5.4 String DAC
+--------------
+
+The dac_transfer bench drives the code through kit buffers and loads VF with
+ten unit cells, one of which has its outputs held at vcm so that its gm can
+be read at each code. The figures below are from schematic runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - slow, 100 C
+   * - VF at code 0 (V)
+     - 1.858
+     - 1.866
+     - 1.851
+     - 1.876
+   * - VF at code 63 (V)
+     - 2.699
+     - 2.701
+     - 2.692
+     - 2.701
+   * - smallest VF step (mV)
+     - 6.85
+     - 6.74
+     - 6.87
+     - 6.54
+   * - gm step, code 0 to code 63 (%)
+     - 1.04 to 1.28
+     - 1.38 to 1.39
+     - 0.76 to 1.20
+     - 1.00 to 1.39
+   * - gm, code 63 over code 0
+     - 2.05
+     - 2.38
+     - 1.80
+     - 2.09
+
+5.5 Whole circuit
 -----------------
 
 The calibrate bench at the slow corner and 100 C (schematic, logic acting)
@@ -1072,3 +986,178 @@ At fast (ff, 100 C) the segments stayed in and the search ended at code 29
 with a held cutoff of 198.3 MHz, done 3.63 us after enable (rejection
 49.3 dB, passband error 0.197 dB, THD -54.0 dBc, noise 280 uVrms). The
 transient took 2155 s of CPU time.
+
+6. Core layout
+==============
+
+frost_core is drawn by layout/frost_core.py, a klayout.db script that places
+the PDK's PCells (nmosHV, pmosHV, nmos, pmos, rppd, cmim, ntap1, ptap1) and
+draws every strap and wire itself. Device sizes, nets and the row order are
+held in tables at the top of the script, so new sizes for the current
+generator or new capacitor segments in the VCO are entered there. The script
+writes build/gds/frost_core.gds and, from the same tables, the unit cell
+alone as build/gds/frost_gm.gds (``make layout``). The GDS files are built,
+not committed. doc/frost_core_layout.png is drawn from the GDS by
+layout/plot_layout.py (``make layout-png``).
+
+.. image:: frost_core_layout.png
+   :width: 60%
+
+6.1 Floorplan
+-------------
+
+Every gate runs vertically. A row whose sources face up is mirrored about
+the horizontal axis, which keeps the gate direction and the current
+direction of every device. The rows are listed below from the bottom.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Contents
+   * - 1
+     - NMOS of master cell A, the slave cell and master cell B, in that order,
+       then the replica NMOS; a dummy at each end of the unit cells; kick
+       device XMK beyond the left dummy
+   * - 2
+     - PMOS of the same cells, the replica PMOS beside master B's Q
+       inverters, a dummy at each end
+   * - 3
+     - master integrating capacitors XCXP, XCYP, XCYN, XCXN in one array,
+       slicer coupling capacitors XCS and XCD at its ends
+   * - 4
+     - current generator NMOS: common-mode reference, replica load,
+       regulator pair and tail, bias, kick level shifter
+   * - 5
+     - current generator PMOS, with the 1:4 mirror ordered XMP1 XMP2 XMP0
+       XMP3 XMP4
+   * - 6, 7
+     - slicer NMOS and PMOS (thin oxide)
+   * - 8
+     - rppd resistors, Q decoupling capacitor XCQ and compensation XCR
+
+Each group of PMOS devices on one well net shares one NWell with its own
+tie, and every device lies within 18 um of a tie. A thick-oxide row is
+covered by one ThickGateOx shape.
+
+Every pin is strapped on Metal1. A pin on the drain side of its row rises on
+Metal2 into the channel above and one on the source side drops on Metal4
+into the channel below, where each net has one horizontal Metal3 track. A
+net that uses two neighbouring channels crosses the row between them on
+Metal4 in the nearest gap between devices. Other nets in several channels
+are joined by Metal4 spines to the right of the rows. Each port is labelled
+on its Metal3 track. vb and seg drive no device in the core yet, so each has
+a labelled Metal3 stub only.
+
+6.2 Matching
+------------
+
+The slave cell sits between the two master cells, so a linear gradient along
+the row moves the masters' mean and the slave alike. The mirror's output
+devices lie symmetrically about its reference device XMP0, with a common
+centroid along the row. The integrators' capacitors are mirrored so that
+their top plates drop straight into the channel that carries the cells'
+outputs, and no VCO node needs a spine. The slave's unit capacitors belong
+to frost_ladder, which stays schematic, so the array holds the master's
+capacitors only. The master's range-bit segments go into row 3 when frost_vco
+has them.
+
+The drawn cells carry no estimated wire loads. frost_gm lost XCWP and XCWN
+(8 fF a side), which the ladder has to carry for its own seven cells.
+
+6.3 Extraction
+--------------
+
+Magic's extraction (``signoff extract signoff/frost_core.toml frost_core``,
+capacitance only) gives 1470 fF of wiring capacitance over the whole core.
+The table gives what it adds to each VCO node, summed over every capacitor
+that touches the node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Total
+     - To vss
+     - To the other VCO nodes
+     - Other nets
+   * - xp
+     - 53.5 fF
+     - 22.2 fF
+     - 9.0 fF
+     - 22.3 fF (kick 9.9 fF, vf 5.4 fF)
+   * - xn
+     - 47.0 fF
+     - 17.0 fF
+     - 14.9 fF
+     - 15.1 fF (vf 5.3 fF, soutn 4.5 fF)
+   * - yp
+     - 50.2 fF
+     - 15.1 fF
+     - 25.2 fF
+     - 9.9 fF
+   * - yn
+     - 48.0 fF
+     - 20.0 fF
+     - 16.9 fF
+     - 11.1 fF
+
+The integrating capacitors in frost_vco were sized for 0.80 pF a node with
+about 0.10 pF of cell parasitics and no wiring. In core_start at tt the
+extracted master ran at 129.6 MHz (VF = 1.86 V) and 262.9 MHz (VF = 2.70 V),
+against 134.6 MHz and 272.4 MHz for the schematic core in the same deck, so
+it is 3.5 to 3.7% slower. The slave's nodes carry only the ladder's
+estimates, so this difference enters master-slave tracking unless the
+integrating capacitors shrink by about the wiring they gained. Note that yp
+and yn couple by 12.0 fF along their parallel tracks, which counts twice
+for the differential mode.
+
+6.4 Checks
+----------
+
+The table gives the results of ``signoff run signoff/frost_core.toml``,
+which ended in a pass. Mismatch was not simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, KLayout deck of the PDK
+     - no violation in frost_core or frost_gm
+   * - LVS
+     - frost_core: 94 devices and 16 ports match; frost_gm: 12 devices and
+       7 ports match
+   * - planted fault layout_mirror_drain
+     - caught by LVS
+   * - pex
+     - 1470 fF of wiring in frost_core, 38.3 fF in frost_gm
+
+The core_start bench holds the extracted core with the Q buffer on vqm, a
+kit buffer on vco_clk and a ladder output node on the slave cell, raises
+the supplies from 0 V and kicks once for two 40 ns clock cycles. The table
+gives the settled differential amplitude of the master in that run
+(extracted core), against
+150 to 800 mVpp (row core_vco_starts). The settling time is counted from the
+end of the kick to the point where the amplitude stays within 10% of its
+final value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VF = 1.86 V
+     - VF = 2.70 V
+   * - tt
+     - 393.0 mVpp, settled in 321 ns
+     - 533.7 mVpp, settled in 241 ns
+   * - slow
+     - 359.9 mVpp, settled in 379 ns
+     - 470.2 mVpp, settled in 395 ns
+   * - fast
+     - 503.6 mVpp, settled in 186 ns
+     - 794.7 mVpp, settled in 202 ns
+
+At the fast corner with VF = 2.70 V the amplitude lies within 1% of the
+800 mVpp limit, which is the code-63 margin of note 1.13 seen on the
+extracted core.
