@@ -76,7 +76,7 @@ set noaskquit
 foreach state 1 0
   alterparam segon = $state
   reset
-  tran 25p 1.1u 0 25p
+  tran 50p 1.1u 0 50p
   let vxd = v(xcore.xvco.xp) - v(xcore.xvco.xn)
   let tstart = -1
   let tend = -1
