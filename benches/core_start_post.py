@@ -17,7 +17,9 @@ T_FINAL  = 100e-9     # final values from the last 100 ns
 AMP_BAND = 0.10
 V_START  = 0.05       # vqm at t = 0
 
-folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+if not os.environ.get("SIGNOFF_DIR"):
+    sys.exit(f"{Path(__file__).name}: SIGNOFF_DIR is unset, so there is no run folder to read")
+folder = Path(os.environ["SIGNOFF_DIR"])
 
 
 def node(waves, name):

@@ -25,7 +25,7 @@ def main():
         if shutil.which(tool) is None:
             fail(f"{tool} not found")
 
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench") / "obj_dir"
+    folder = Path(os.environ["SIGNOFF_DIR"]) / "obj_dir"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
 

@@ -24,7 +24,7 @@ def main():
         if shutil.which(tool) is None:
             fail(f"{tool} not found")
 
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_reset")
+    folder = Path(os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "logic_reset.vvp"
     image.unlink(missing_ok=True)

@@ -26,7 +26,9 @@ def fail(message):
     sys.exit(1)
 
 
-folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+if not os.environ.get("SIGNOFF_DIR"):
+    sys.exit(f"{Path(__file__).name}: SIGNOFF_DIR is unset, so there is no run folder to read")
+folder = Path(os.environ["SIGNOFF_DIR"])
 failed = []
 for case in ("low", "high"):
     time, waves = measure.read_wrdata(folder / f"vco_start_{case}.dat")

@@ -32,7 +32,9 @@ def crossings(time, wave):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+if not os.environ.get("SIGNOFF_DIR"):
+    sys.exit(f"{Path(__file__).name}: SIGNOFF_DIR is unset, so there is no run folder to read")
+folder = Path(os.environ["SIGNOFF_DIR"])
 time, waves = measure.read_wrdata(folder / "vco_step.dat")
 if time[-1] < STEPS[-1] + TRIAL - 1e-9:
     fail(f"record ends at {time[-1] * 1e9:.0f} ns")

@@ -66,7 +66,7 @@ def main():
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         fail("FLOW_HOME does not hold the OpenROAD flow")
 
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("logs", "objects", "reports", "results"):
         shutil.rmtree(folder / stale, ignore_errors=True)
