@@ -66,10 +66,13 @@ records.
 ## 3. Getting started
 
 FROST needs the IHP SG13G2 PDK in `$PDK_ROOT`, ngspice 45, Verilator,
-Icarus Verilog and the sign-off command `signoff`, which judges every figure
-against the limits in signoff/frost.limits.toml. Only a run whose last line
-reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures
-that are all listed in signoff/pending.
+Icarus Verilog, KLayout's Python module in `$PYTHON_EXE`, OpenROAD-flow-scripts
+in `$FLOW_HOME` and the sign-off command `signoff`. The sign-off command is
+the project's sign-off. It judges every figure against the limits in
+signoff/frost.limits.toml (the whole circuit, kind models) and
+signoff/frost_core.limits.toml (the drawn core, kind analog), and only a run
+whose last line reads SIGNOFF PASS is signed off. A run that ends in
+SIGNOFF OPEN has failures that are all listed in signoff/pending.
 
 On a fresh machine, the main job (the calibrate bench at the typical corner)
 is run by
@@ -84,8 +87,12 @@ and the tests by
 make test
 ```
 
-`bash .ci/run` installs what it uses, builds everything, runs the tests and
-then `signoff run signoff/frost.toml`, and prints signoff/pending.
+`bash .ci/run` installs what it uses, builds the co-simulation library and
+the core's layout, runs the tests, then `signoff run` on
+signoff/frost.toml and signoff/frost_core.toml, prints signoff/pending and
+the CPU time of the whole run. Longer records are make targets outside CI:
+`make vco-step`, `make mismatch-sweep` (20 fixed-seed draws of the master)
+and `make layout-png`.
 
 ## 4. Contents
 
@@ -95,8 +102,10 @@ The repository is laid out as follows.
 |---|---|
 | circuits/ | one SPICE subcircuit per block |
 | rtl/ | search logic, its d_cosim wrapper and build script |
-| benches/ | ngspice decks and command benches |
+| benches/ | ngspice decks, command benches and their scripts |
 | model/ | measurement code in Python |
-| signoff/ | sign-off configuration, locked limits, pending list |
-| tests/ | pytest tests, with tests/cases/ and tests/fixtures/ |
-| doc/ | design review and design notes |
+| layout/ | the core's klayout.db script and its picture script |
+| flow/ | the OpenROAD flow script of the search logic |
+| signoff/ | sign-off configurations, locked limits, pending list |
+| tests/ | pytest tests, with tests/cases/, tests/fixtures/ and tests/faults/ |
+| doc/ | design review, design notes and the layout picture |
