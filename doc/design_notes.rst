@@ -171,9 +171,10 @@ The three records, all vco_start from 0 V at tt, slow and fast (schematic):
    200 to 300 ns later, so no start time could be taken.
 3. Vd of 96 mV with the longer Vd mirrors and the trickle returned (the
    circuit as committed): start 355 ns at tt code 63 and 592 ns at fast
-   code 0. At tt code 0 and at slow the VCO died once after the kick and
-   was still ringing at the end of the record, and at fast code 63 it was
-   still at 931 mVpp.
+   code 0. At tt, slow and fast code 0 the VCO nearly stopped after the
+   first overshoot (below 10 mVpp for 40 to 200 ns). At tt code 0 and at
+   slow the record ended still ringing, and at fast code 63 the VCO started
+   only about 480 ns after the kick and was still at 931 mVpp at the end.
 
 Standalone runs varied the damping resistor (3.6 to 30 kohm), the VQM
 capacitor (0.6 to 2.4 pF), the regulator's tail (7 to 84 uA), its
@@ -190,6 +191,8 @@ VF is 1.80 V at code 0 and the lossless point lies 35 to 40 mV below it, so
 VQM and VQ settle at 1.75 to 1.78 V in every vco_start run, under the Q
 buffer's 1.8 V floor. The row slave_q_supply_low is a stretch row until VF's
 bottom or the lossless point moves. The Q buffer still follows there.
+The graded string now starts at 1.86 V (section 5.4), which lifts VQM and VQ
+at code 0 to 1.816 V (fbuf_loop at tt, schematic).
 
 1.18 Mismatch sample 2 railing at code 63
 -----------------------------------------
@@ -204,7 +207,32 @@ positive has less amplitude to lose and stops after every kick, so every
 window reads slow and the search rails. The larger replica, regulator
 pair and Vd shrink delta (section 4.2), but the mechanism stays until the
 loop of section 4.3 is mended.
-1.15 Search one edge off the nearest code
+
+1.19 Q supply and frequency still moving when the window opens
+--------------------------------------------------------------
+
+The first vco_step run (tt, slow and fast, schematic, the circuit as
+committed) took VQM 119 to 346 ns and the frequency 114 to 158 ns to settle
+after steps of 16 and 8 codes, against 120 ns for both. Every kick left the
+VCO at 1.1 to 1.9 Vpp, and the amplitude loop then rang for the rest of the
+trial (at slow, code 47 to 63, the amplitude swung from 1409 to 429 mVpp
+and back to 667 mVpp, and VQM by 16 mV). The counts in the window are
+therefore taken while VQM still moves by up to 10 mV. The cause is that
+of note 1.16. It is not mended.
+
+1.20 Code-63 amplitude over the row in two mismatch samples
+-----------------------------------------------------------
+
+vco_start with four fixed-seed samples at tt (schematic, the circuit as
+committed) gave 478 to 995 mVpp at code 63, and samples 3 and 4 exceed
+800 mVpp. Forcing the offset on the replica (section 4.6) showed that the
+amplitude is about twice as sensitive to delta as the square law of the
+plan gives, so the offset budget of section 4.2, which fits +/-7.5 mV, fits
+only half of the real window. It is not mended. Doubling the common-mode
+reference and the replica again would take three sigma to 6.0 mV, still
+wider than that window.
+
+1.21 Search one edge off the nearest code
 -----------------------------------------
 
 The first logic_bench run of the search with the range bit failed one check
@@ -214,7 +242,7 @@ and met the threshold. A count resolves one edge of 128 (0.78%), so the
 bench now accepts a code that is at most one edge worse than the nearest.
 The cutoff budget carries this as its count term.
 
-1.16 Master railed in the segment bench
+1.22 Master railed in the segment bench
 ---------------------------------------
 
 The first segments run (tt, schematic) held VQ at a fixed 2.25 V while the
@@ -223,7 +251,7 @@ reference runs from VQ, so the master settled at 3.9 Vpp differential with
 VQM at 2.99 V. The bench now places the Q buffer between VQM and VQ for the
 transient, and holds VQ at the transient's VQM average only for the .ac.
 
-1.17 Segments short of 18% and the zero moved
+1.23 Segments short of 18% and the zero moved
 ---------------------------------------------
 
 With segments of 16.5% of each nominal node capacitance, the second
@@ -238,7 +266,7 @@ and 1.173 with the zero at 2.402 and 2.407 times the cutoff, but the master
 now moved 0.83% further than the ladder. The master segments were then set
 to 18.15%, the ladder's to 18.55% and the bridging segment to 12.5 fF.
 
-1.18 DAC step over 1.6% at the slow corner
+1.24 DAC step over 1.6% at the slow corner
 ------------------------------------------
 
 The first graded string took gm as proportional to VF - 1.30 V. The first
@@ -248,7 +276,7 @@ the unit cell is steepest against VF at the slow corner at every code, so
 the string was graded again from the slow run's gm against code, for an
 equal 1.39% a step there.
 
-1.23 VCO node wiring in the first core floorplan
+1.25 VCO node wiring in the first core floorplan
 ------------------------------------------------
 
 The first floorplan of the drawn core put the capacitor row at the top and
@@ -260,7 +288,7 @@ of the cells' outputs, a net in two neighbouring channels crosses the row
 between them in a gap, and the tracks are 1.0 um apart instead of 0.8 um.
 The VCO nodes then carried 47 to 54 fF.
 
-1.24 Operating point lost at the start of core_start
+1.26 Operating point lost at the start of core_start
 ----------------------------------------------------
 
 The first core_start runs started with the supplies up and forced vqm and vq
@@ -275,10 +303,10 @@ about 1.6 V during the supply ramp (slow, VF = 1.86 V, standalone run of
 the same deck), so this bench does not reach the state with no current in
 the replica and the mirror.
 
-1.25 Late first start at the top of the VF range
+1.27 Late first start at the top of the VF range
 ------------------------------------------------
 
-With the supplies up and vqm and vq forced to 0 V (the deck of note 1.24
+With the supplies up and vqm and vq forced to 0 V (the deck of note 1.26
 before its fix, extracted core, VF = 2.70 V), vqm rose only to 2.49 V by the
 end of the kick at tt, because the kick switch XMKS carries the resting draw
 of the master's four Q inverters. After the kick vqm sat below the lossless
@@ -288,7 +316,7 @@ search's first window, 400 ns after the kick. At VF = 1.86 V the master
 started within 100 ns of the kick. This is not yet mended. A wider kick
 switch or a kick that holds until vqm reaches VF would mend it.
 
-1.26 Segment plates loaded by the first placement of the range switches
+1.28 Segment plates loaded by the first placement of the range switches
 -----------------------------------------------------------------------
 
 The first placement of the range segments put the four switches together at
@@ -305,7 +333,7 @@ the segments out once the segments-in state is trimmed (section 6.3). They
 belong to every segment and its switch, so the ladder's segments would need
 an estimate of their own for the two to track in both states.
 
-1.27 Slicer input loaded by a spine
+1.29 Slicer input loaded by a spine
 -----------------------------------
 
 The slicer's input sin joins XCS in the capacitor row, XRS in the resistor
@@ -317,7 +345,7 @@ of the core now run at the left edge, and sin carries 26 fF. The slicer was
 not simulated on the extracted core, because core_start does not check
 vco_clk.
 
-1.28 Master stops after the kick
+1.30 Master stops after the kick
 --------------------------------
 
 In every core_start run (extracted core, tt, slow and fast, VF = 1.86 and
@@ -328,55 +356,90 @@ master stops within 110 ns and starts again 270 to 530 ns after the kick,
 latest at slow with VF = 2.70 V, which is later than the start of the
 search's first window. The schematic core does the same (tt, VF = 2.30 V).
 At the end of the kick vqm is now 1.77 to 1.79 V at VF = 1.86 V and 2.60 to
-2.70 V at VF = 2.70 V, so the short kick of note 1.25 is not seen in this
+2.70 V at VF = 2.70 V, so the short kick of note 1.27 is not seen in this
 bench. This is not mended in the layout. A kick that leaves vqm near the
 lossless point, as proposed for the Q loop, would mend it.
 
-2. Calibrate run time
-=====================
+2. Calibrate run time and solver settings
+=========================================
 
-The calibrate transient runs to 4.2 us with ngspice options method=gear
-reltol=1e-3 and a maximum step of 25 ps, and saves 20 nodes. Against
-reltol=1e-4 it runs in half the time, and over a 300 ns comparison the output
-moved by 4 mV of a 200 mVpp tone. In the first whole sign-off run, with
-eight calibrate runs sharing eight cores, the transient took the CPU times
-below. Each held-state deck took 5 to 8 s more.
+The calibrate transient starts with VDDA ramping from 0 V, runs to 3.95 us
+with ngspice options method=gear reltol=1e-3 and KLU, a maximum step of
+50 ps, and saves 24 nodes. The held-state deck keeps the configuration's
+reltol=1e-4 and the default solver, because KLU breaks .noise.
+
+The settings were chosen from 400 ns pieces of the first circuit's deck at
+tt (schematic), run side by side on a loaded machine. A 25 ps maximum step
+took 143 s, KLU with 25 ps 135 s, and a 50 ps step 103 s. The search now
+ends 3.63 us after enable instead of 3.91 us, and the bench stops 200 ns
+after the latest done.
+
+The table compares every figure of one calibrate run at tt at the chosen
+settings with a reference run at reltol=1e-4 (schematic, same circuit, both
+with KLU and a 50 ps step, run side by side on the shared machine). The
+largest move is 0.19 dB of THD, against a margin of 14.9 dB, so no figure
+moves by more than a tenth of its margin.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Transient CPU time
-   * - tt
-     - 1258 s
-   * - slow
-     - 1359 s
-   * - fast
-     - 1334 s
-   * - slow at 100 C
-     - 1152 s
-   * - tt, mismatch samples 1 to 3
-     - 1230 to 1243 s
-   * - tt, later round with eight runs sharing the machine
-     - 1627 s
-   * - slow, later round
-     - 1853 s
-   * - fast, later round
-     - 1679 s
+   * - Figure
+     - reltol=1e-3
+     - reltol=1e-4
+   * - calibration time (us)
+     - 3.6304
+     - 3.6304
+   * - code, coarse, error
+     - 36, 0, 0
+     - 36, 0, 0
+   * - cutoff (MHz)
+     - 195.76
+     - 195.76
+   * - passband error (dB)
+     - 0.2596
+     - 0.2600
+   * - THD at 40 MHz (dBc)
+     - -52.90
+     - -53.09
+   * - rejection, 40 against 500 MHz (dB)
+     - 45.18
+     - 45.15
+   * - noise, 1 to 200 MHz (uVrms)
+     - 235.7
+     - 235.7
+   * - power (mW)
+     - 35.985
+     - 35.985
+   * - VQM average (V)
+     - 2.1352
+     - 2.1352
+   * - largest VQ after enable (V)
+     - 2.7133
+     - 2.7134
+   * - transient gain at 40 MHz (dB)
+     - -0.3521
+     - -0.3519
+   * - transient gain at 180 MHz (dB)
+     - -1.8038
+     - -1.8017
+   * - transient CPU time (s)
+     - 1107
+     - 1783
 
-This is over the 20 minutes aimed at. A 300 ns piece of the same deck took
-73 s alone, which puts a lone run near 17 minutes, so most of the excess
-comes from sharing the machine.
+The first circuit's transient, at a 25 ps step and 4.2 us, took 1152 to
+1853 CPU seconds a run with eight runs sharing eight cores.
 
 3. Departures from the plan
 ===========================
 
-The replica is two copies of Inv3 and the mirror is 1:2 instead of 1:4, to
-halve the replica's share of the offset (section 4).
+The replica is two copies of Inv3 and the mirror is 1:2, so VQM receives
+four times the current of an Inv3-sized replica as a 1:4 mirror would give,
+with half the replica's share of the offset (section 4).
 
 The replica's common-mode reference is its own set of six diode-connected
-inverters, not the master's nodes sensed through resistors. An rppd of
-0.5 um width carries about 0.09 fF/um against 520 ohm/um, so at 200 MHz any
+inverters, not the master's nodes sensed through resistors. From the kit's
+area and fringe capacitance, an rppd of 0.5 um width carries about
+0.09 fF/um against 520 ohm/um, so at 200 MHz any
 sense resistor longer than about 130 um looks like a distributed line whose
 input admittance is about 11 uS in parallel with 9 fF. Two of them on each
 master node would cost about 2% of gm and shift the master against the
@@ -386,7 +449,7 @@ The trickle into VQM is matched by half its current into the replica
 supply, so that the mirror gives it back and the Q supply carries none of
 it in operation.
 
-The search takes 90 clock cycles from a synchronous enable (section 4), not
+The search takes 90 clock cycles from a synchronous enable (section 5), not
 the 85 of the first plan. Each trial needs one cycle after its window closes
 to read the count before the next code is set, and each trial settles for
 three cycles instead of two (design note 1.9).
@@ -401,7 +464,37 @@ supply is a copy of the master's, so the slave follows it.
 The slicer has three inverters ahead of its output buffer instead of two
 (design note 1.10).
 
+Segments take 18.15% of each master node and 18.55% of each ladder node
+capacitance, not the plan's 15%. The switch's off capacitance and the cell
+parasitics keep part of each segment in circuit, and these shares give the
+18% speed-up with master and ladder moving together (design note 1.23). The
+bridging segment is 12.5 fF, 11.8% of C2, which keeps the zero at the same
+multiple of the cutoff in both states.
+
+The off plate of each segment is lifted to VF by a long PMOS whose gate is
+seg, so the switch junction is reverse-biased by about VF while the
+segments are out.
+
+The string carries 14 uA instead of 19 uA, so that its shortest segment
+stays above 0.5 um, and the F buffer's trim resistor is 420 ohm to match the
+smaller drop across the 1 kohm source of vb.
+
+The loop benches hold VQM's DC through 1 mH, not through a very large
+inductor. A running master pins VQM through its amplitude loop, whose
+supply current follows the integral of a rise of VQM, so the loop looks
+like an inductor from VQM to ground. With 1 mH against the 2.4 pF VQM
+capacitor the stand-in rings near 3 MHz, as the amplitude loop did in the
+first circuit. A 1 MH inductor left VQM with no DC path at the frequencies
+below the supply loops' crossovers, where the mirror's path through VQM
+then cancelled the loop gain (qbuf_loop read a loop gain of -1 and
+igen_loop one below 1 at 1 kHz, tt, schematic).
+
+The logic's bridges drive and read the kit buffers of frost_top directly.
+The co-simulation wrapper carried a second layer of thirteen kit buffers,
+which only added devices to the whole-circuit transient.
+
 4. Q loop
+=========
 
 4.1 Replica, Vd and mirror
 --------------------------
@@ -427,31 +520,6 @@ of the 1:2 mirror from DC runs of frost_igen alone (standalone, schematic,
 tt, 27 C, VF = VQ = VQM forced, the circuit as committed). The mirror error
 compares the current into VQM, less the trickle, with twice the pass
 current.
-Segments take 18.15% of each master node and 18.55% of each ladder node
-capacitance, not the plan's 15%. The switch's off capacitance and the cell
-parasitics keep part of each segment in circuit, and these shares give the
-18% speed-up with master and ladder moving together (design note 1.17). The
-bridging segment is 12.5 fF, 11.8% of C2, which keeps the zero at the same
-multiple of the cutoff in both states.
-
-The off plate of each segment is lifted to VF by a long PMOS whose gate is
-seg, so the switch junction is reverse-biased by about VF while the
-segments are out.
-
-The string carries 14 uA instead of 19 uA, so that its shortest segment
-stays above 0.5 um, and the F buffer's trim resistor is 420 ohm to match the
-smaller drop across the 1 kohm source of vb.
-
-4. Search with the range bit
-============================
-
-4.1 Sequence
-------------
-
-The search runs from the clock edge that first samples a rising enable. The
-table gives the phases in 25 MHz clock cycles. The clear of the coarse
-trial's count falls on the last three cycles of the start phase, which carry
-no kick, so the start phase still takes 10 cycles.
 
 .. list-table::
    :header-rows: 1
@@ -490,6 +558,11 @@ no kick, so the start phase still takes 10 cycles.
 At VDDA = 3.0 V and VQM = 2.7 V the pass devices near the edge of
 saturation and the regulator's offset rises to 1.8 mV, which is the worst
 mirror error (0.17%).
+
+The igen_loop bench does not yet connect the core's seg and vb ports and
+stops at its netlist. A copy with those ports added (standalone, tt, slow
+and fast) gave a regulator phase margin of 59 to 63 degrees, against at
+least 50.
 
 4.2 Offset budget
 -----------------
@@ -542,7 +615,10 @@ at code 63 in record 1), which reads as a systematic delta of about -3 to
 leaves about 3 mV, 1.3 sigma, at fast code 63. Cutting Vd to centre code 63
 weakened the loop (record 2 of note 1.16), so Vd stays at 96 mV. The common
 mode reference and the replica could each be doubled again (about 1.6 mA
-more from VF and VQ) to bring three sigma to 6.0 mV.
+more from VF and VQ) to bring three sigma to 6.0 mV. The runs of section
+4.6 show, however, that the amplitude is about twice as sensitive to delta
+as the square law gives, so the window at code 63 spans only about
++/-3.7 mV of delta and this budget does not fit it.
 
 4.3 Amplitude loop
 ------------------
@@ -568,82 +644,6 @@ only the replica's curvature term, and VQM climbs back at about 1 mV/ns.
 The table below gives the envelope after the kick in the committed circuit
 (vco_start, tt, schematic): differential amplitude over a 10 ns window and
 the mean of VQM.
-   * - Phase
-     - Cycles
-     - Code, coarse
-   * - enable synchroniser
-     - 2 (3 when enable meets a clock edge)
-     - 100000, 0
-   * - start: kick 2, wait 5, settle 3
-     - 10
-     - 111111, 0
-   * - coarse trial: window 4, read 1
-     - 5
-     - 111111, 0
-   * - six bits: kick 2, settle 1, window 8, read 1
-     - 6 x 12
-     - trial code, coarse held
-   * - load final code, assert done
-     - 1
-     - final
-   * - total from enable
-     - 90 (91), 3.60 us (3.64 us)
-     -
-
-The coarse bit is set at the read of the coarse trial and the first bit
-trial starts in the same cycle, so the kick of that trial also covers the
-change of the segments. After done the code and coarse are held, the gate
-stays closed and the counters stop.
-
-4.2 Counts and thresholds
--------------------------
-
-The counts are the sum of the rising and falling edge counters, each with its
-own gate synchroniser. The parameters of frost_search and the thresholds
-that follow from them are listed below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Quantity
-     - Value
-     - Meaning
-   * - TARGET_COUNT
-     - 128
-     - 200 MHz, both edges, 8 cycles (320 ns)
-   * - ROUND_OFFSET
-     - 1
-     - half of a 1.6% step (2.05 counts)
-   * - AMPLITUDE_OFFSET
-     - 0
-     - master's mean shift at its nominal amplitude, not yet measured
-   * - bit threshold
-     - 129
-     - a bit is kept (too slow) below it
-   * - COARSE_MARGIN
-     - 3
-     - edges above the scaled threshold
-   * - coarse threshold
-     - 68
-     - 129 x 4 / 8 + 3, rounded up; segments stay in at or above it
-   * - DEAD_COUNT
-     - 32 (16 in the coarse window)
-     - below it the window sets error and reads as too slow
-   * - counters
-     - 8 bits each, saturating at 255
-     - sum reads 510 at the top; 450 MHz reads 288
-
-error is set by a dead or late window (no edges between the clear and the
-gate), by a final code of 111111 with the segments out, and by a final code
-of 000000 with the segments in.
-
-4.3 Range segments
-------------------
-
-Each segment is a MIM capacitor whose bottom plate an hv NMOS (gate at seg)
-ties to ground, in series with the switch for the bridging capacitor. The
-fixed capacitors are the earlier ones less their segments, so the nodes are
-unchanged with the segments in. The sizes are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -717,6 +717,182 @@ the trickle and the regulator lift VQM to 1.5 to 1.9 V at code 0 and 1.9 to
 and fast and within 165 mV at slow (note 1.15). VQ then stays between 1.67
 and 2.72 V, and the slave's output stays below 0.1 mVpp, so the slave does
 not oscillate.
+
+4.5 Code steps
+--------------
+
+vco_step moves the code 47, 63, 47, 55, 47 every 480 ns with a two-cycle
+kick at each step, as the search does, and reads VQM and the VCO's period
+by period frequency. Its first run (schematic, the circuit as committed)
+gave the settling times below, measured from the step. The window opens at
+120 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VQM within 5 mV (ns)
+     - Frequency within 0.5% (ns)
+     - Frequency at codes 47, 55, 63 (MHz)
+   * - tt
+     - 182 to 212
+     - 117 to 150
+     - 241.8, 258.0, 273.1
+   * - slow
+     - 290 to 346
+     - 116 to 158
+     - 204.8, 220.2, 234.3
+   * - fast
+     - 119 to 197
+     - 114 to 157
+     - 253.8, 269.1, 283.6
+
+4.6 Forced offset and mismatch samples
+--------------------------------------
+
+The offset was forced by setting delvto of the four replica PMOS devices
+from the control block of a copy of the vco_start deck (tt, code 63,
+schematic, product netlist unchanged). At +7.5 mV the VCO stopped after the
+kick and VQM drifted down through 2.55 V. At -7.5 mV it settled at
+999 mVpp with VQM at 2.645 V, against 612 mVpp unforced. A^2 therefore moves
+by about 5.2 V times delta, twice the 4 Vov of the square law.
+
+The table below gives the four fixed-seed samples of vco_start at tt
+(schematic, the circuit as committed). The draws differ from those of the
+earlier sign-off runs because the netlist changed. A start time is missing
+where the record ended unsettled or the amplitude was outside the window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Code 0 (mVpp)
+     - Start, Q settling (ns)
+     - Code 63 (mVpp)
+     - Start, Q settling (ns)
+   * - nominal
+     - 499
+     - unsettled
+     - 612
+     - 355, 221
+   * - sample 1
+     - 545
+     - unsettled
+     - 478
+     - 493, 396
+   * - sample 2
+     - 559
+     - 578, 596
+     - 770
+     - 246, 209
+   * - sample 3
+     - 615
+     - 481, 501
+     - 892
+     - none
+   * - sample 4
+     - 621
+     - 472, 489
+     - 995
+     - none
+
+Two of the four samples exceed 800 mVpp at code 63. The long sweep
+(make mismatch-sweep, vco_start at tt over 20 fixed seeds) was not run.
+
+5. Search with the range bit
+============================
+
+5.1 Sequence
+------------
+
+The search runs from the clock edge that first samples a rising enable. The
+table gives the phases in 25 MHz clock cycles. The clear of the coarse
+trial's count falls on the last three cycles of the start phase, which carry
+no kick, so the start phase still takes 10 cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Cycles
+     - Code, coarse
+   * - enable synchroniser
+     - 2 (3 when enable meets a clock edge)
+     - 100000, 0
+   * - start: kick 2, wait 5, settle 3
+     - 10
+     - 111111, 0
+   * - coarse trial: window 4, read 1
+     - 5
+     - 111111, 0
+   * - six bits: kick 2, settle 1, window 8, read 1
+     - 6 x 12
+     - trial code, coarse held
+   * - load final code, assert done
+     - 1
+     - final
+   * - total from enable
+     - 90 (91), 3.60 us (3.64 us)
+     -
+
+The coarse bit is set at the read of the coarse trial and the first bit
+trial starts in the same cycle, so the kick of that trial also covers the
+change of the segments. After done the code and coarse are held, the gate
+stays closed and the counters stop.
+
+5.2 Counts and thresholds
+-------------------------
+
+The counts are the sum of the rising and falling edge counters, each with its
+own gate synchroniser. The parameters of frost_search and the thresholds
+that follow from them are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Meaning
+   * - TARGET_COUNT
+     - 128
+     - 200 MHz, both edges, 8 cycles (320 ns)
+   * - ROUND_OFFSET
+     - 1
+     - half of a 1.6% step (2.05 counts)
+   * - AMPLITUDE_OFFSET
+     - 0
+     - master's mean shift at its nominal amplitude, not yet measured
+   * - bit threshold
+     - 129
+     - a bit is kept (too slow) below it
+   * - COARSE_MARGIN
+     - 3
+     - edges above the scaled threshold
+   * - coarse threshold
+     - 68
+     - 129 x 4 / 8 + 3, rounded up; segments stay in at or above it
+   * - DEAD_COUNT
+     - 32 (16 in the coarse window)
+     - below it the window sets error and reads as too slow
+   * - counters
+     - 8 bits each, saturating at 255
+     - sum reads 510 at the top; 450 MHz reads 288
+
+error is set by a dead or late window (no edges between the clear and the
+gate), by a final code of 111111 with the segments out, and by a final code
+of 000000 with the segments in.
+
+5.3 Range segments
+------------------
+
+Each segment is a MIM capacitor whose bottom plate an hv NMOS (gate at seg)
+ties to ground, in series with the switch for the bridging capacitor. The
+fixed capacitors are the earlier ones less their segments, so the nodes are
+unchanged with the segments in. The sizes are listed below.
+
+.. list-table::
+   :header-rows: 1
+
    * - Node
      - Fixed
      - Segment
@@ -750,40 +926,49 @@ The figures below are from schematic runs at each corner.
      - tt
      - slow
      - fast
+     - slow, 100 C
    * - master, segments in / out (MHz)
      - 215.5 / 253.9
      - 178.6 / 211.8
      - 230.2 / 269.3
+     - 145.2 / 172.2
    * - master ratio
      - 1.1785
      - 1.1860
      - 1.1700
+     - 1.1858
    * - cutoff, segments in / out (MHz)
      - 213.8 / 252.9
      - 178.2 / 212.2
      - 228.1 / 267.7
+     - 145.4 / 173.2
    * - cutoff ratio
      - 1.1828
      - 1.1907
      - 1.1736
+     - 1.1912
    * - tracking change (%)
      - +0.36
      - +0.40
      - +0.31
+     - +0.45
    * - zero over cutoff, in / out
      - 2.403 / 2.387
      - 2.399 / 2.367
      - 2.470 / 2.417
+     - 2.389 / 2.357
    * - passband change, 0.25 to 0.9 fc (dB)
      - 0.003
      - 0.011
      - 0.005
+     - 0.007
    * - off plate (V)
      - 2.298
      - 2.298
      - 2.296
+     - 2.296
 
-4.4 String DAC
+5.4 String DAC
 --------------
 
 The dac_transfer bench drives the code through kit buffers and loads VF with
@@ -823,6 +1008,28 @@ be read at each code. The figures below are from schematic runs.
      - 2.38
      - 1.80
      - 2.09
+
+5.5 Whole circuit
+-----------------
+
+The calibrate bench at the slow corner and 100 C (schematic, logic acting)
+took the segments out at the coarse trial and ended at code 55 with error
+clear, done 3.63 us after enable. The held cutoff was 201.5 MHz against the
+row's 190 to 210 MHz, where the first circuit had railed at code 63 and
+189.3 MHz. Rejection was 44.2 dB, passband error 0.057 dB, THD -57.3 dBc,
+noise 284 uVrms and power 35.9 mW. The transient took 1675 s of CPU time
+on the shared machine.
+
+At tt the same bench kept the segments in and ended at code 37 with a held
+cutoff of 198.5 MHz, done 3.63 us after enable (rejection 47.6 dB, passband
+error 0.098 dB, THD -54.1 dBc, noise 237 uVrms, power 33.7 mW). At tt and
+100 C it kept them in as well and ended at code 51 and 199.1 MHz. These
+transients took 2062 s and 1872 s of CPU time.
+
+At fast (ff, 100 C) the segments stayed in and the search ended at code 29
+with a held cutoff of 198.3 MHz, done 3.63 us after enable (rejection
+49.3 dB, passband error 0.197 dB, THD -54.0 dBc, noise 280 uVrms). The
+transient took 2155 s of CPU time.
 
 6. Core layout
 ==============
@@ -1003,7 +1210,7 @@ before the trim and 8 fF (cparasitic) added on each VCO node in the bench.
 With the segments in, the master agrees with the reference within 0.3%.
 With them out, the bottom-plate parasitics stay in series with each segment,
 which the schematic does not model, so the master's range ratio is 1.166
-against 1.178 (note 1.26).
+against 1.178 (note 1.28).
 
 6.4 Checks
 ----------
@@ -1051,7 +1258,7 @@ amplitude stays within 10% of its final value.
      - 653.7 mVpp, settled in 597 ns
 
 In every run the master starts during the kick, stops within 110 ns of its
-end and starts again later (note 1.28), which sets the settling times. The
+end and starts again later (note 1.30), which sets the settling times. The
 record ends at 1.2 us with a 50 ps maximum step and saves the two VCO nodes
 and vqm. At slow the amplitude still rings by about 10% at the end, and a
 1.5 us record moved the settled figures by less than 0.6%. The bench took
