@@ -328,7 +328,7 @@ was still settling) was then about 5% slow with the segments out and 3% slow
 with them in, so the segment range shrank.
 Each segment now sits beside its node's fixed capacitor, with its switch
 under it and its plate bias above, and the plates carry 13 to 16 fF. The
-remaining plate parasitics still leave the extracted master 0.85% slow with
+remaining plate parasitics still leave the extracted master 0.83% slow with
 the segments out once the segments-in state is trimmed (section 6.3). They
 belong to every segment and its switch, so the ladder's segments would need
 an estimate of their own for the two to track in both states.
@@ -1175,21 +1175,22 @@ nodes as the wiring is.
      - Trimmed
    * - XCXP
      - 17.99 um, 488 fF
-     - 17.55 um, 465 fF
+     - 17.57 um, 466 fF
    * - XCXN
      - 17.99 um, 488 fF
-     - 17.62 um, 469 fF
+     - 17.64 um, 470 fF
    * - XCYP
      - 19.12 um, 551 fF
-     - 18.62 um, 523 fF
+     - 18.64 um, 524 fF
    * - XCYN
      - 19.12 um, 551 fF
-     - 18.65 um, 525 fF
+     - 18.67 um, 526 fF
 
 The comparison run holds VF at 2.30 V at tt, with the core's neighbours of
 core_start, and reads the master's frequency over the last 300 ns of a
 1200 ns record. The reference is the schematic core with the capacitors
 before the trim and 8 fF (cparasitic) added on each VCO node in the bench.
+The comparison deck was run by hand and is not kept as a bench.
 
 .. list-table::
    :header-rows: 1
@@ -1200,12 +1201,12 @@ before the trim and 8 fF (cparasitic) added on each VCO node in the bench.
      - Difference
    * - in (seg high)
      - 211.60 MHz
-     - 211.90 MHz
-     - +0.14%
+     - 211.95 MHz
+     - +0.17%
    * - out (seg low)
      - 249.29 MHz
-     - 247.16 MHz
-     - -0.85%
+     - 247.21 MHz
+     - -0.83%
 
 With the segments in, the master agrees with the reference within 0.3%.
 With them out, the bottom-plate parasitics stay in series with each segment,
