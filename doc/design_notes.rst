@@ -1249,19 +1249,19 @@ amplitude stays within 10% of its final value.
      - VF = 1.86 V
      - VF = 2.70 V
    * - tt
-     - 542.0 mVpp, settled in 571 ns
-     - 619.4 mVpp, settled in 577 ns
+     - 542.0 mVpp, settled in 572 ns
+     - 619.4 mVpp, settled in 576 ns
    * - slow
-     - 522.2 mVpp, settled in 711 ns
-     - 596.5 mVpp, settled in 831 ns
+     - 522.3 mVpp, settled in 712 ns
+     - 598.2 mVpp, settled in 827 ns
    * - fast
-     - 564.1 mVpp, settled in 475 ns
-     - 653.7 mVpp, settled in 597 ns
+     - 564.3 mVpp, settled in 476 ns
+     - 653.6 mVpp, settled in 598 ns
 
 In every run the master starts during the kick, stops within 110 ns of its
 end and starts again later (note 1.30), which sets the settling times. The
 record ends at 1.2 us with a 50 ps maximum step and saves the two VCO nodes
 and vqm. At slow the amplitude still rings by about 10% at the end, and a
-1.5 us record moved the settled figures by less than 0.6%. The bench took
-about 1450 CPU seconds for the three corners (whole sign-off run 1500 CPU
-seconds), against about 2000 with a 1.5 us record at a 25 ps step.
+1.5 us record moved the settled figures by less than 0.6%. The whole
+sign-off run took 1255 CPU seconds, nearly all of it in this bench, against
+about 2000 for the bench alone with a 1.5 us record at a 25 ps step.
