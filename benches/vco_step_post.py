@@ -25,6 +25,13 @@ def fail(message):
     sys.exit(1)
 
 
+def settle_after(t, y, final, band, step):
+    """Settling time counted from the step, for a record that starts just after it."""
+    if not step <= t[0] < step + 10e-9:
+        raise ValueError(f"record starts {(t[0] - step) * 1e9:.1f} ns after the step")
+    return (t[0] - step) + measure.settle_time(t, y, final, band, t[0])
+
+
 def crossings(time, wave):
     """Rising zero crossings of wave, linearly interpolated."""
     index = np.flatnonzero((wave[:-1] < 0) & (wave[1:] >= 0))
@@ -50,7 +57,7 @@ for number, step in enumerate(STEPS, start=1):
     inside = (ends_q >= step) & (ends_q <= stop)
     final_q = float(np.mean(vqm[inside & (ends_q >= step + FINAL_FROM)]))
     try:
-        q_settle = measure.settle_time(ends_q[inside], vqm[inside], final_q, VQM_BAND, step)
+        q_settle = settle_after(ends_q[inside], vqm[inside], final_q, VQM_BAND, step)
     except ValueError as error:
         failed.append(f"step {number}: Q supply {error}")
         q_settle = None
@@ -69,7 +76,7 @@ for number, step in enumerate(STEPS, start=1):
         dated = np.concatenate(([mine[np.argmax(gaps)] - 1e-12], dated))
         frequency = np.concatenate(([0.0], frequency))
     try:
-        f_settle = measure.settle_time(dated, frequency, final_f, FREQ_BAND * final_f, step)
+        f_settle = settle_after(dated, frequency, final_f, FREQ_BAND * final_f, step)
     except ValueError as error:
         failed.append(f"step {number}: frequency {error}")
         f_settle = None
