@@ -1265,3 +1265,60 @@ and vqm. At slow the amplitude still rings by about 10% at the end, and a
 1.5 us record moved the settled figures by less than 0.6%. The whole
 sign-off run took 1255 CPU seconds, nearly all of it in this bench, against
 about 2000 for the bench alone with a 1.5 us record at a 25 ps step.
+
+7. Supply loop benches
+======================
+
+One command bench (benches/loop.py) serves fbuf_loop, qbuf_loop and
+igen_loop. It places frost_top through benches/hookup.sp at codes 0 and 63,
+kicks the master and runs 250 ns of transient, then holds VQM's DC at the
+average of the last 50 ns through 1 mH and fails unless VQM and VQ lie in
+1.8 to 2.7 V at the operating point. It then breaks the loop at its sense
+pin by giving the hookup's tie an AC value, injects a current at the driven
+node, and combines the two runs in model/measure.py. The reason for the
+1 mH stand-in is given in section 3.
+
+The table gives the worst phase margin over codes 0 and 63 from the sign-off
+run on a clean clone before the core's layout key was set (schematic core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - tt
+     - slow
+     - fast
+   * - F buffer (fsense)
+     - 67.0 deg
+     - 65.9 deg
+     - 68.0 deg
+   * - Q buffer (qsense)
+     - 16.6 deg
+     - 28.9 deg
+     - 21.2 deg
+   * - replica regulator (rsense)
+     - 0.7 deg
+     - -1.8 deg
+     - 2.1 deg
+
+The F buffer keeps its margin. The Q buffer's own loop crosses unity near
+40 to 60 MHz with about 70 deg, but its loop gain dips to 1 near 1 MHz with
+about 160 deg of lag, where the path from VQ back to VQM closes through the
+current generator. The common-mode reference and the holder inverters of
+the replica run from VQ, so a rise of VQ raises the replica's current, the
+mirror's current and VQM, which the Q buffer copies to VQ again. The
+regulator's loop, with VQM free at its frequencies, is near zero margin for
+the same reason: its reference input VQM is fed by its own mirror. The old
+benches held VQM with a source and showed 70 to 77 deg, because that removed
+both paths. This agrees with the transient behaviour of section 4.3, where
+the master dies after each kick and recovers slowly. These two rows stay
+open with the Q loop.
+
+8. Records not yet made
+=======================
+
+The 20-seed sweep of the master (make mismatch-sweep) and the crossings of
+the specified ranges (slow and cold, fast and hot at 3.0 V, ss at 100 C,
+ff at 0 C, passives against transistors) have not been run on the circuit
+as it now stands. Slow at 100 C is a sign-off row and was run. Both stay on
+the pending list.
