@@ -206,7 +206,7 @@ The table lists the findings and the repair of each.
        the transient gain at 40 MHz and at a 20 mVpp guard tone at 180 MHz,
        within 0.3 dB, and exits non-zero on a miss.
      - calibrate at every corner, test_held_response_shift_is_caught_at_either_tone
-     - PASSES_R1
+     - yes, the held and transient gains agree within 0.16 dB at every corner (schematic core)
    * - R2
      - A calibration that ends with error set passed every row, because no
        row read the flag and the bench exited 0.
@@ -214,7 +214,7 @@ The table lists the findings and the repair of each.
      - calibrate prints its figures, then exits non-zero when error is set,
        so every row it feeds fails.
      - calibrate at every corner and sample
-     - PASSES_R2
+     - yes, mismatch sample 2 ends with error set and fails its row
    * - R3
      - settle_time returned 0 when nothing lay outside its band, so a VCO
        that never started passed vco_start_time and q_supply_settles.
@@ -223,7 +223,7 @@ The table lists the findings and the repair of each.
        start or ends outside it, and checks its record like the other
        measures. vco_start fails when the amplitude never reaches its window.
      - test_settle_time_fails_for_a_dead_vco and three more tests, vco_start
-     - PASSES_R3
+     - yes, the dead and unsettled cases fail; the start rows stay open
    * - R4
      - fbuf_loop drove a copy of the VF load without the VQM capacitor, its
        damping resistor, the current generator and the kick switch, and
@@ -233,7 +233,7 @@ The table lists the findings and the repair of each.
        bench by benches/hookup.sp. One command bench (benches/loop.py) breaks
        each loop at its pin of the real frost_top.
      - fbuf_loop, qbuf_loop, igen_loop at every corner
-     - PASSES_R4
+     - method yes; Q buffer and regulator margins open (design notes, section 7)
    * - R5
      - calibrate ran at reltol 1e-3 on the evidence of a 4 mV difference over
        300 ns, three times the harmonic budget at -38 dBc.
@@ -241,7 +241,7 @@ The table lists the findings and the repair of each.
      - Every calibrate figure is recorded at the chosen settings and at
        reltol 1e-4 (design notes, section 2).
      - calibrate at tt, both settings
-     - PASSES_R5
+     - yes, no figure moves by a tenth of its margin
    * - R6
      - One of four fixed-seed draws ended at 250 MHz with error clear, its
        master reading slow at every trial.
@@ -249,7 +249,7 @@ The table lists the findings and the repair of each.
      - The offset budget of finding C1, a mismatch sweep of the master over
        20 seeds, and a railed search that sets error (finding C3).
      - cutoff_mismatch, vco_starts_mismatch, make mismatch-sweep
-     - PASSES_R6
+     - no, sample 2 ends at 193.5 MHz with error set; sweep not run
    * - R7
      - The two-injection combination and the crossover search sat in
        .control scripts with no known-answer, swapped-sign or failed-measure
@@ -283,9 +283,9 @@ through it by hand. The table lists the findings.
        delta = Vd^2 / (2 Vov), 3.4 mV at code 63 with Vd = 65 mV, and a
        mirror 1% low alone leaves 85 mVpp.
      - fatal
-     - PASSES_C1_FIX
+     - Vd of 96 mV is set from vb, the replica is two copies of Inv3 with a 1:2 mirror, the regulator pair is 32 um by 4 um, and the budget gives 3 sigma of 7.1 mV. A forced offset of +7.5 mV stops the master and -7.5 mV gives 999 mVpp, so the window is about +/-3.7 mV and the budget does not fit it yet.
      - vco_start with the offset forced both ways, vco_starts_mismatch, make mismatch-sweep
-     - PASSES_C1
+     - no, open
    * - C2
      - At the DC operating point the master does not oscillate, the mirror's
        surplus drives VQM to about 3.4 V and rails the regulator, so the loop
@@ -295,7 +295,7 @@ through it by hand. The table lists the findings.
        average through a 1 MH bench inductor, fails unless VQM and VQ lie in
        1.8 to 2.7 V, and only then breaks the loop.
      - fbuf_loop, qbuf_loop, igen_loop
-     - PASSES_C2
+     - method yes; Q buffer and regulator margins open
    * - C3
      - A master at 202 MHz at code 111111 keeps the segment in on the coarse
        trial, reads slow at 63 on the later trial after a kick, and sets a
@@ -304,7 +304,7 @@ through it by hand. The table lists the findings.
      - The segment stays in only with the coarse count at the threshold plus
        3, and a top rail is flagged only with the segment out.
      - logic_bench, barely-reaching case
-     - PASSES_C3
+     - yes
    * - C4
      - Both edges counted behind one gate give even counts only (1.56%), the
        amplitude term at 800 mVpp is 1.07% and the largest DAC step 1.3%, so
@@ -313,7 +313,7 @@ through it by hand. The table lists the findings.
      - One gate per edge, a DAC string graded to at most 1.6% a step, the
        mean amplitude shift taken out of the target. Budget 4.4%.
      - cutoff, cutoff_mismatch, logic_bench
-     - PASSES_C4
+     - yes, cutoff within 2.2% at every corner (schematic core)
    * - C5
      - VQ follows the forced VQM and the 40 MHz gain moves only 0.13 dB per 1%
        of integrator loss, while the 200 mVpp tone's compression can trip
@@ -321,20 +321,20 @@ through it by hand. The table lists the findings.
      - minor
      - A 20 mVpp tone at 180 MHz is compared as well (finding R1).
      - calibrate
-     - PASSES_R1
+     - yes, the held and transient gains agree within 0.16 dB at every corner (schematic core)
    * - C6
      - The lossless point sits 36 to 57 mV below VF, so VQ reaches 1.743 V at
        code 0.
      - minor
      - The DAC starts at 1.86 V.
      - fbuf_loop and qbuf_loop range check at code 0, vco_start
-     - PASSES_C6
+     - yes, VF 1.858 V and VQM 1.816 V at code 0, tt
    * - C7
      - An asynchronous enable adds a cycle, so 95 cycles reach 3.80 us.
      - minor
      - A 4-cycle coarse window, 91 cycles and 3.64 us at worst.
      - logic_bench asynchronous enable case, calibration_time
-     - PASSES_C7
+     - yes, done 3.63 us after enable
 
 6. Cases from a second reading of the plan
 ==========================================
@@ -362,7 +362,7 @@ with nothing simulated. Each was given the shortest run that shows it.
        while VF settles. vco_step shows VQM and the frequency settled before
        the window.
      - vco_step at tt, slow and fast
-     - PASSES_S1
+     - no, VQM settles in 168 to 224 ns and the frequency in 109 to 166 ns at tt, against 120 ns
    * - S2
      - At typical the Q inverters' mean current rises only 6% at 600 mVpp, so
        the amplitude rests on an offset of about 13 mV, near 2 sigma of the
@@ -371,7 +371,7 @@ with nothing simulated. Each was given the shortest run that shows it.
      - The offset budget of finding C1, a forced offset both ways, and a 20
        seed sweep of the master.
      - vco_start forced-offset runs, make mismatch-sweep
-     - PASSES_S2
+     - no, open with finding C1
    * - S3
      - At power-up VQM and VQ are 0 V and the replica carries no current, a
        state the benches never saw because they started from an operating
@@ -380,4 +380,4 @@ with nothing simulated. Each was given the shortest run that shows it.
      - vco_start and calibrate ramp VDDA from 0 V before the kick, and the
        kick must bring VQM from 0 V to about VF at every corner.
      - vco_start and calibrate at every corner
-     - PASSES_S3
+     - benches yes; the kick leaves VQM 120 to 165 mV from VF at slow, and the start rows stay open
