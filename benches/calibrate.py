@@ -39,8 +39,9 @@ MAX_STEP    = "50p"
 TRANSIENT_OPTIONS = os.environ.get("FROST_TRANSIENT_OPTIONS", "method=gear reltol=1e-3 klu")
 GAIN_TOL_DB = 0.3
 
-# a DC node whose value moves with the mismatch draw, printed from both decks
-BIAS_NODE = "xtop.xcore.xgen.bias"
+# a DC net of frost_top whose value moves with the mismatch draw, printed
+# from both decks; a net inside the core is renamed when the core is extracted
+BIAS_NODE = "vcm"
 
 SAVED = " ".join(["v(inp) v(inn) v(outp) v(outn) v(done) v(error) v(coarse) v(enable)",
                   "v(xtop.vqm) v(lvco_clk) v(lkick) v(vf) v(vq)", f"v({BIAS_NODE})"]

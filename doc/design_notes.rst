@@ -360,6 +360,24 @@ At the end of the kick vqm is now 1.77 to 1.79 V at VF = 1.86 V and 2.60 to
 bench. This is not mended in the layout. A kick that leaves vqm near the
 lossless point, as proposed for the Q loop, would mend it.
 
+1.31 Whole-circuit benches lost their probes on the extracted core
+-----------------------------------------------------------------
+
+With frost_core's layout key in frost.toml, the first sign-off run on a clean
+clone ran the whole circuit with the extracted core. Its calibrate runs
+stopped at the end of the transient with "no such vector
+xtop.xcore.xgen.bias", because the extracted core is flat and the net is
+xtop.xcore.xgen_bias there, and vco_start and vco_step probe
+xtop.xcore.xvco.xp, which becomes xtop.xcore.xvco_xp. The sign-off command
+renames probes into a listed cell placed in the deck itself (segments), but
+not into one placed inside frost_top. calibrate now prints its
+draw-sensitive DC figure from vcm, a net of frost_top. The key, the master's
+trim of section 6.3 and an estimate of the ladder's segment plates were
+taken out again for this landing, because a second whole run did not fit
+in the time left. The whole-circuit benches therefore still run the
+schematic core, and the vco_start and vco_step probes must be renamed
+before the key goes back.
+
 2. Calibrate run time and solver settings
 =========================================
 
@@ -1159,7 +1177,10 @@ it to vss.
 
 The ladder's unit cells carry 8 fF of estimated wiring a node, so the
 extracted master must have the schematic master's node capacitance plus
-8 fF. The fixed integrating capacitors XCXP to XCYN were trimmed for this.
+8 fF. The trim below was worked out for the fixed integrating capacitors
+XCXP to XCYN. It is not in the committed circuit, because the whole-circuit
+benches still run the schematic core (note 1.31), where the trimmed master
+would run about 4% fast against the slave.
 The trim is smaller than the wiring in the table, because the schematic's
 devices (pre_layout=1) carry their own fringe and overlap estimates, which
 the extracted devices (pre_layout=0) drop. A first trim by the whole wiring
