@@ -1343,3 +1343,21 @@ the specified ranges (slow and cold, fast and hot at 3.0 V, ss at 100 C,
 ff at 0 C, passives against transistors) have not been run on the circuit
 as it now stands. Slow at 100 C is a sign-off row and was run. Both stay on
 the pending list.
+
+9. CI run time
+==============
+
+The first circuit's whole run on a clean clone took 37 minutes and 16,712
+CPU seconds. The calibrate transient is now 40% cheaper (section 2), and
+vco_start, vco_step, segments and core_start run at a 50 ps maximum step.
+A whole run of this commit on a clean clone was not completed. The run of
+commit 1d8255a (schematic core) was stopped after 38 minutes of wall time
+on 8 cores with vco_step and part of dac_transfer still running and the
+core's configuration not started. Its eight calibrate runs took 8,514 CPU
+seconds, 950 to 1,120 s each with eight sharing the machine, and the core's
+own run took about 1,255 CPU seconds. The whole run is therefore over the
+12,000 CPU seconds that fit 120 minutes on 2 cores. A run with the
+extracted core in the whole-circuit benches was slower still: its calibrate
+transients took about 33 minutes of wall time each with eight sharing the
+machine (note 1.31).
+

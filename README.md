@@ -30,38 +30,61 @@ The signal path is the bottom row. The two tuning loops sit above it.
 
 ## 2. Results
 
-The table below gives the figures of the sign-off run made by `.ci/run` on a
-clean clone of commit b0275b8 (the circuits as committed now), from the
-schematic of every block, since no block is drawn yet. Each figure comes from
-the bench named in the limits file: calibrate (transient with the search
-logic acting, then held-state .ac and .noise at the code found), vco_start
-and the three loop benches. Power is judged at tt alone and the last column
-is the slow corner at 100 C, where the code rails (design review, finding 6).
+The table below gives the figures of a sign-off run (`signoff run
+signoff/frost.toml` from `.ci/run`) on a clean clone of commit 1d8255a, from
+the schematic of every block. The circuits of that commit are the ones
+committed now, apart from the master's capacitors, which were trimmed for
+the extracted core and then set back. The run was stopped after its
+calibrate, loop, vco_start, segments and logic benches had finished, so
+vco_step at slow and fast and dac_transfer at fast come from the block runs
+named in the design notes. Slow at 100 C is the cutoff_slow_hot row, where
+the range bit takes the segments out.
 
-| Figure | Unit | tt | slow | fast | slow at 100 C |
-|---|---|---|---|---|---|
-| Rejection, 40 MHz against 500 MHz | dB | 48.2 | 47.5 | 49.3 | 41.4 |
-| Cutoff after calibration | MHz | 200.4 | 201.3 | 199.3 | 189.3 |
-| Code found |  | 29 | 45 | 22 | 63 |
-| Calibration time | us | 3.91 | 3.91 | 3.91 | 3.91 |
-| Passband error, 1 to 150 MHz | dB | 0.17 | 0.20 | 0.06 | 0.07 |
-| THD, 200 mVpp at 40 MHz | dBc | -54.3 | -56.9 | -51.9 | -59.6 |
-| Output noise, 1 to 200 MHz | uVrms | 236 | 221 | 277 | 276 |
-| Power, both supplies | mW | 34.1 | 35.0 | 40.4 | 46.1 |
-| VCO amplitude, codes 0 and 63 | mVpp | 393 to 536 | 368 to 470 | 498 to 810 | |
-| VCO start time | ns | 295 to 409 | 491 to 505 | 260 to 278 | |
-| Q supply settling | ns | 205 to 370 | 401 to 518 | 215 to 256 | |
-| F buffer phase margin | deg | 68 | 66 | 69 | |
-| Q buffer phase margin | deg | 73 | 71 | 74 | |
-| Regulator phase margin | deg | 74 | 70 | 77 | |
+| Figure | Unit | Limit | tt | slow | fast | slow at 100 C |
+|---|---|---|---|---|---|---|
+| Rejection, 40 MHz against 500 MHz | dB | >= 30 | 45.2 | 45.5 | 47.2 | 42.4 |
+| Cutoff after calibration | MHz | 190 to 210 | 195.8 | 198.7 | 196.6 | 198.8 |
+| Code found, segments out |  |  | 36, no | 51, no | 28, no | 54, yes |
+| Calibration time | us | <= 4.0 | 3.63 | 3.63 | 3.63 | 3.63 |
+| Passband error, 1 to 150 MHz | dB | <= 1.0 | 0.26 | 0.08 | 0.17 | 0.13 |
+| THD, 200 mVpp at 40 MHz | dBc | <= -38 | -52.9 | -57.1 | -49.1 | -55.3 |
+| Output noise, 1 to 200 MHz | uVrms | <= 400 | 235.7 | 223.6 | 280.8 | |
+| Power, both supplies | mW | <= 50 | 36.0 | 37.4 | 43.3 | |
+| F buffer phase margin | deg | >= 50 | 67.0 | 65.9 | 68.0 | |
+| Q buffer phase margin | deg | >= 50 | 16.6 | 28.9 | 21.2 | |
+| Regulator phase margin | deg | >= 50 | 0.7 | -1.8 | 2.1 | |
+| Segment speed-up, cutoff ratio |  | 1.15 to 1.21 | 1.183 | 1.191 | 1.174 | |
+| Master-slave tracking between segment states | % | +/-1 | 0.23 | 0.27 | 0.21 | |
 
-The four fixed-seed mismatch samples at tt ended at 201.5, 249.9, 200.1 and
-198.8 MHz. The sample at 249.9 MHz railed at code 63 (design notes, 1.14).
-The logic bench ran 757 checks with no failure, the Icarus reset test left
-no output unknown, and the stock OpenROAD flow routed the search logic with
-no violation and 0.21 ns of setup and 0.12 ns of hold slack at its slow and
-fast corners with a 5% derate. Every row not met stands in signoff/pending with its
-records.
+The four fixed-seed mismatch samples at tt ended at 196.3, 193.5, 197.7
+and 193.1 MHz. Sample 2 ended with error set, because its master stops after
+the kicks. The master's start-up misses its rows at every corner: it dies
+after each kick and recovers slowly, so vco_start gives no settled figure at
+tt code 0, slow and fast code 63, and vco_step needs 109 to 224 ns at tt to
+settle against the 120 ns before a window. The Q buffer and regulator
+margins are low once the loop benches keep the path through VQM (design
+notes, section 7). The logic bench ran 965 checks with no failure, the
+Icarus reset test left no output unknown, and the stock OpenROAD flow routed
+the search logic with no violation and 0.37 ns of setup and 0.12 ns of hold
+slack at its slow and fast corners with a 5% derate. The string DAC gives
+VF of 1.858 to 2.699 V at tt with gm steps of at most 1.39% (slow). Every
+row not met stands in signoff/pending with its records.
+
+The drawn core (signoff/frost_core.toml) is DRC-clean and LVS-matched with
+135 devices, and its extracted netlist starts the master at every corner
+(core_start, 150 to 800 mVpp). The planted layout fault, a mirror drain on
+the wrong net, is caught by LVS. The whole-circuit benches do not yet run the
+extracted core (design notes, note 1.31).
+
+![frost_core layout](doc/frost_core_layout.png)
+
+A whole `.ci/run` on a clean clone was not completed for the commit as it
+stands. The run of commit 1d8255a was stopped after 38 minutes of wall time
+on 8 cores, with vco_step and part of dac_transfer still running and
+signoff/frost_core.toml not yet started. Its eight calibrate runs alone took
+8,514 CPU seconds (950 to 1,120 s each), and core_start took about 1,255 CPU
+seconds in the core's own run, so the whole run is over the 12,000
+CPU-second aim that fits 120 minutes on 2 cores (design notes, section 9).
 
 ## 3. Getting started
 
