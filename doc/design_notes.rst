@@ -374,7 +374,11 @@ not into one placed inside frost_top. calibrate now prints its
 draw-sensitive DC figure from vcm, a net of frost_top. The key, the master's
 trim of section 6.3 and an estimate of the ladder's segment plates were
 taken out again for this landing, because a second whole run did not fit
-in the time left. The whole-circuit benches therefore still run the
+in the time left. With the capacitors set back in both the schematic and
+the layout, signoff run signoff/frost_core.toml passed again: DRC, LVS
+(135 devices), extraction, the planted fault, and core_start at 543 and
+620 mVpp (tt), 524 and 586 mVpp (slow) and 566 and 655 mVpp (fast) at VF =
+1.86 and 2.70 V (extracted core). The whole-circuit benches therefore still run the
 schematic core, and the vco_start and vco_step probes must be renamed
 before the key goes back.
 
