@@ -24,10 +24,7 @@ folder = Path(os.environ["SIGNOFF_DIR"])
 
 def node(waves, name):
     """A VCO node by its schematic name or by its name in the flat extracted core."""
-    found = [waves[v] for v in (f"v(xcore.xvco.{name})", f"v(xcore.xvco_{name})") if v in waves]
-    if len(found) != 1:
-        raise KeyError(f"VCO node {name} not found once in the record")
-    return found[0]
+    return measure.one_of(waves, (f"v(xcore.xvco.{name})", f"v(xcore.xvco_{name})"))
 
 
 for case in ("low", "high"):

@@ -48,14 +48,14 @@ XADN outn 0 cap_cmim w=12.9u l=12.9u
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xtop.xcore.xvco.xp) v(xtop.xcore.xvco.xn) v(xtop.vqm) v(vq) v(vf) v(outp) v(outn)
+save v(xtop.xcore.xvco_xp) v(xtop.xcore.xvco_xn) v(xtop.vqm) v(vq) v(vf) v(outp) v(outn)
 alterparam high = 0
 reset
 tran 50p 700n 0 50p
-wrdata vco_start_low.dat v(xtop.xcore.xvco.xp) v(xtop.xcore.xvco.xn) v(xtop.vqm) v(vq) v(vf) v(outp) v(outn)
+wrdata vco_start_low.dat v(xtop.xcore.xvco_xp) v(xtop.xcore.xvco_xn) v(xtop.vqm) v(vq) v(vf) v(outp) v(outn)
 alterparam high = 1
 reset
 tran 50p 700n 0 50p
-wrdata vco_start_high.dat v(xtop.xcore.xvco.xp) v(xtop.xcore.xvco.xn) v(xtop.vqm) v(vq) v(vf) v(outp) v(outn)
+wrdata vco_start_high.dat v(xtop.xcore.xvco_xp) v(xtop.xcore.xvco_xn) v(xtop.vqm) v(vq) v(vf) v(outp) v(outn)
 .endc
 .end

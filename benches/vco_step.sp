@@ -58,8 +58,8 @@ XADN outn 0 cap_cmim w=12.9u l=12.9u
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xtop.xcore.xvco.xp) v(xtop.xcore.xvco.xn) v(xtop.vqm) v(vf)
+save v(xtop.xcore.xvco_xp) v(xtop.xcore.xvco_xn) v(xtop.vqm) v(vf)
 tran 50p 2420n 0 50p
-wrdata vco_step.dat v(xtop.xcore.xvco.xp) v(xtop.xcore.xvco.xn) v(xtop.vqm) v(vf)
+wrdata vco_step.dat v(xtop.xcore.xvco_xp) v(xtop.xcore.xvco_xn) v(xtop.vqm) v(vf)
 .endc
 .end

@@ -78,6 +78,15 @@ XW2N v2n  vss cparasitic c=26f
 XW3P outp vss cparasitic c=18f   $ XGD; the core's cell brings its own
 XW3N outn vss cparasitic c=18f
 
+* segment bottom plates, about the 13 to 16 fF that the drawn master's carry,
+* which count only while the segments are out
+XWB1P b1p vss cparasitic c=15f
+XWB1N b1n vss cparasitic c=15f
+XWB2P b2p vss cparasitic c=15f
+XWB2N b2n vss cparasitic c=15f
+XWB3P b3p vss cparasitic c=15f
+XWB3N b3n vss cparasitic c=15f
+
 * supply distribution
 XWF vf vss cparasitic c=200f
 XWQ vq vss cparasitic c=200f

@@ -9,10 +9,10 @@ XGA xp xn yp yn vf vqm vss frost_gm
 XGB yp yn xn xp vf vqm vss frost_gm
 
 * integrating capacitors: 0.80 pF a node in all, less the cell parasitics (about 0.10 pF)
-XCXP xp vss cap_cmim w=17.99u l=17.99u                 $ 488 fF fixed
-XCXN xn vss cap_cmim w=17.99u l=17.99u                 $ as XCXP
-XCYP yp vss cap_cmim w=19.12u l=19.12u                 $ 551 fF fixed
-XCYN yn vss cap_cmim w=19.12u l=19.12u                 $ as XCYP
+XCXP xp vss cap_cmim w=17.57u l=17.57u                 $ 466 fF fixed, 22 fF off for drawn wiring beyond 8 fF
+XCXN xn vss cap_cmim w=17.64u l=17.64u                 $ 470 fF fixed, 19 fF off; the kick wire loads xp only
+XCYP yp vss cap_cmim w=18.64u l=18.64u                 $ 524 fF fixed, 27 fF off
+XCYN yn vss cap_cmim w=18.67u l=18.67u                 $ 526 fF fixed, 26 fF off
 
 * range segments, 18.15% of each node, switched as the ladder's
 XSXP xp bxp cap_cmim w=9.79u l=9.79u                   $ 145 fF segment

@@ -155,10 +155,10 @@ RESISTORS = [
 
 # cmim: name, side, top plate, bottom plate
 CAPACITORS = [
-    ("XCXP", 17.99, "xp",   "vss"),
-    ("XCXN", 17.99, "xn",   "vss"),
-    ("XCYP", 19.12, "yp",   "vss"),
-    ("XCYN", 19.12, "yn",   "vss"),
+    ("XCXP", 17.57, "xp",   "vss"),
+    ("XCXN", 17.64, "xn",   "vss"),
+    ("XCYP", 18.64, "yp",   "vss"),
+    ("XCYN", 18.67, "yn",   "vss"),
     ("XSXP", 9.79,  "xp",   "bxp"),
     ("XSXN", 9.79,  "xn",   "bxn"),
     ("XSYP", 9.79,  "yp",   "byp"),

@@ -24,6 +24,18 @@ LADDER_RL = 1.0
 # ngspice wrdata files
 # =============================================================================
 
+def one_of(waves, names):
+    """The one wave among names that the record holds.
+
+    A drawn cell is flat once extracted, so a node that the schematic calls
+    xcore.xvco.xp is xcore.xvco_xp there; a bench reads whichever it finds.
+    Neither or both fail."""
+    found = [name for name in names if name in waves]
+    if len(found) != 1:
+        raise KeyError(f"expected exactly one of {', '.join(names)} in the record, found {len(found)}")
+    return waves[found[0]]
+
+
 def read_wrdata(path):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 

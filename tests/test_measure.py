@@ -591,3 +591,20 @@ def test_phase_margin_fails_without_a_crossover_or_on_garbled_input():
         measure.phase_margin(f, loop)
     with pytest.raises(ValueError):
         measure.two_injection_loop_gain(np.zeros(5), np.ones(5), np.ones(5))
+
+
+# ------------------------------------------------------------------ one_of
+def test_one_of_takes_the_schematic_or_the_extracted_name():
+    schematic = {"v(xcore.xvco.xp)": np.array([1.0, 2.0])}
+    extracted = {"v(xcore.xvco_xp)": np.array([3.0, 4.0])}
+    names = ("v(xcore.xvco.xp)", "v(xcore.xvco_xp)")
+    assert measure.one_of(schematic, names)[1] == 2.0
+    assert measure.one_of(extracted, names)[0] == 3.0
+
+
+def test_one_of_fails_on_neither_or_both():
+    names = ("v(xcore.xvco.xp)", "v(xcore.xvco_xp)")
+    with pytest.raises(KeyError):
+        measure.one_of({"v(xcore.xvco.xn)": np.zeros(2)}, names)
+    with pytest.raises(KeyError):
+        measure.one_of({name: np.zeros(2) for name in names}, names)
