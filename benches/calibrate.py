@@ -7,7 +7,6 @@
 
 import os
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,6 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
+from spice_run import RunError, echoed, run, spiceinit  # noqa: E402
 
 # ============================================================================
 # Settings
@@ -32,11 +32,12 @@ T_ENABLE    = 60e-9
 T_SETTLE    = 100e-9       # after done, before the measurement window
 T_WINDOW    = 100e-9       # integer periods of 40 MHz and 500 MHz
 T_STOP      = 3.95e-6      # done by 3.75 us leaves the settling time and the window
-MAX_STEP    = "50p"
-# The transient runs at reltol 1e-3 with KLU, which .noise can't use, so the
-# held deck keeps the configuration's options. FROST_TRANSIENT_OPTIONS gives
-# the reference run at reltol 1e-4 that the design notes compare against.
-TRANSIENT_OPTIONS = os.environ.get("FROST_TRANSIENT_OPTIONS", "method=gear reltol=1e-3 klu")
+# The transient runs trapezoidal at reltol 1e-3 with KLU, which .noise can't
+# use, so the held deck keeps the configuration's options. FROST_TRANSIENT_OPTIONS
+# and FROST_MAX_STEP give the reference run (gear, reltol 1e-4, 50 ps) that
+# the design notes compare against.
+TRANSIENT_OPTIONS = os.environ.get("FROST_TRANSIENT_OPTIONS", "method=trap reltol=1e-3 klu")
+MAX_STEP    = os.environ.get("FROST_MAX_STEP", "100p")
 GAIN_TOL_DB = 0.3
 
 # a DC net of frost_top whose value moves with the mismatch draw, printed
@@ -51,7 +52,6 @@ LEVELS_ABOVE = ["circuits/frost_ladder.spice", "circuits/frost_top.spice"]
 STDCELLS     = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 COSIM_DECK   = ROOT / "rtl" / "frost_search_cosim.spice"
 COSIM_LIB    = ROOT / "build" / "rtl" / "frost_search_cosim.so"
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 CODE_PINS = " ".join(f"code{bit}" for bit in range(6))
 LOGIC_PINS = " ".join(f"lcode{bit}" for bit in range(6))
@@ -63,7 +63,7 @@ def fail(message):
 
 
 def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDD_LOGIC"]
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDD_LOGIC", "PDK_ROOT"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         fail("not run by signoff: " + ", ".join(missing) + " unset")
@@ -73,13 +73,6 @@ def environment():
 # ============================================================================
 # Decks
 # ============================================================================
-def spiceinit(folder):
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {kit / name}" for name in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def common(env, supply, options=""):
     includes = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
     includes += [f".include {ROOT / path}" for path in LEVELS_ABOVE]
@@ -183,27 +176,9 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    if status.returncode != 0:
-        fail(f"{name}: ngspice exited {status.returncode}, see {log}")
-    return log.read_text()
-
-
 # ============================================================================
 # Figures
 # ============================================================================
-def echoed(log, name):
-    for line in log.splitlines():
-        if line.startswith(name + " ="):
-            return float(line.split("=")[1])
-    fail(f"{name} missing from the ngspice log")
-
-
 def tone_gain_db(t, vin, vout, freq, window):
     periods = round(window * freq)
     return 20 * np.log10(measure.tone_amplitude(t, vout, freq, periods=periods)
@@ -213,7 +188,9 @@ def tone_gain_db(t, vin, vout, freq, window):
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
-    spiceinit(folder)
+    # ngspice drops trtol to 1 for any XSPICE device, which only shortens the
+    # steps here, because the logic's own events already set breakpoints.
+    spiceinit(folder, env["PDK_ROOT"], extra=["set xtrtol=7"])
     vdd = float(env["SIGNOFF_VDD"])
     vdd_logic = float(env["SIGNOFF_VDD_LOGIC"])
     if not COSIM_LIB.exists():
@@ -307,4 +284,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except RunError as error:
+        fail(str(error))

@@ -50,17 +50,21 @@ XC2N v2n 0 cap_cmim w=23.34u l=23.34u
 * start with the supplies up and VQM forced lost its operating point at slow.
 .ic v(vqm)=0
 
+* Trapezoidal steps of at most 100 ps at reltol 1e-3 keep the master's
+* frequency within 0.01% of gear at 50 ps and reltol 1e-4, in less than half
+* the time (design notes, section 2).
+.options method=trap reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames
 save v(xcore.xvco.xp) v(xcore.xvco.xn) v(vqm)
 alterparam vfset = 1.86
 reset
-tran 50p 1200n 0 50p
+tran 50p 1200n 0 100p
 wrdata core_start_low.dat v(xcore.xvco.xp) v(xcore.xvco.xn) v(vqm)
 alterparam vfset = 2.70
 reset
-tran 50p 1200n 0 50p
+tran 50p 1200n 0 100p
 wrdata core_start_high.dat v(xcore.xvco.xp) v(xcore.xvco.xn) v(vqm)
 .endc
 .end

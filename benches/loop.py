@@ -9,7 +9,6 @@ Usage: loop.py fbuf | qbuf | igen
 """
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -18,6 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
+from spice_run import RunError, echoed, run, spiceinit  # noqa: E402
 
 # ============================================================================
 # Settings
@@ -39,10 +39,11 @@ SUPPLY_RANGE = (1.8, 2.7)
 # the 2.4 pF VQM capacitor rings near 3 MHz, as the amplitude loop does, and
 # leaves VQM free at the supply loops' crossovers of 10 MHz and more.
 L_HOLD       = "1m"
+# the kicked transient only finds VQM's average, as calibrate's transient does
+TRANSIENT_OPTIONS = "method=trap reltol=1e-3"
 
 LEVELS_ABOVE = ["circuits/frost_ladder.spice", "circuits/frost_top.spice"]
 STDCELLS     = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
 def fail(message):
@@ -61,13 +62,6 @@ def environment():
 # ============================================================================
 # Decks
 # ============================================================================
-def spiceinit(folder, env):
-    kit = Path(env["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {kit / name}" for name in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def circuit(env, code, hold):
     """The whole circuit at a fixed code, with VQM held only when asked."""
     includes = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
@@ -117,11 +111,12 @@ XADN outn 0 cap_cmim w=12.9u l=12.9u
 def transient_deck(env, code):
     return f"""loop bench, kicked transient at code {code}
 {circuit(env, code, None)}
+.options {TRANSIENT_OPTIONS}
 .control
 set wr_singlescale
 set wr_vecnames
 save v(xtop.vqm) v(vq) v(vf)
-tran 50p {T_STOP} 0 50p
+tran 50p {T_STOP} 0 100p
 wrdata kicked_{code}.dat v(xtop.vqm) v(vq) v(vf)
 .endc
 .end
@@ -152,24 +147,6 @@ wrdata current_{code}.dat i({source.lower()})
 """
 
 
-def run(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    if status.returncode != 0:
-        fail(f"{name}: ngspice exited {status.returncode}, see {log}")
-    return log.read_text()
-
-
-def echoed(log, name):
-    for line in log.splitlines():
-        if line.startswith(name + " ="):
-            return float(line.split("=")[1])
-    fail(f"{name} missing from the ngspice log")
-
-
 # ============================================================================
 # Figures
 # ============================================================================
@@ -180,7 +157,7 @@ def main():
     source, sense, node = LOOPS[loop]
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
-    spiceinit(folder, env)
+    spiceinit(folder, env["PDK_ROOT"])
 
     worst = None
     for code in CODES:
@@ -220,4 +197,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except RunError as error:
+        fail(str(error))

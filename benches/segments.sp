@@ -65,6 +65,10 @@ EDRN drvn vcm sig 0 -0.5
 XADP outp 0 cap_cmim w=12.9u l=12.9u
 XADN outn 0 cap_cmim w=12.9u l=12.9u
 
+* Trapezoidal steps of at most 100 ps at reltol 1e-3 keep the master's
+* frequency within 0.01% of gear at 50 ps and reltol 1e-4, in less than half
+* the time (design notes, section 2).
+.options method=trap reltol=1e-3
 .control
 set noaskquit
 
@@ -76,7 +80,7 @@ set noaskquit
 foreach state 1 0
   alterparam segon = $state
   reset
-  tran 50p 1.1u 0 50p
+  tran 50p 1.1u 0 100p
   let vxd = v(xcore.xvco.xp) - v(xcore.xvco.xn)
   let tstart = -1
   let tend = -1

@@ -55,11 +55,15 @@ RINN inn vcm 50
 XADP outp 0 cap_cmim w=12.9u l=12.9u
 XADN outn 0 cap_cmim w=12.9u l=12.9u
 
+* Trapezoidal steps of at most 100 ps at reltol 1e-3 keep the master's
+* frequency within 0.01% of gear at 50 ps and reltol 1e-4, in less than half
+* the time (design notes, section 2).
+.options method=trap reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames
 save v(xtop.xcore.xvco_xp) v(xtop.xcore.xvco_xn) v(xtop.vqm) v(vf)
-tran 50p 2420n 0 50p
+tran 50p 2420n 0 100p
 wrdata vco_step.dat v(xtop.xcore.xvco_xp) v(xtop.xcore.xvco_xn) v(xtop.vqm) v(vf)
 .endc
 .end
