@@ -373,14 +373,17 @@ renames probes into a listed cell placed in the deck itself (segments), but
 not into one placed inside frost_top. calibrate now prints its
 draw-sensitive DC figure from vcm, a net of frost_top. The key, the master's
 trim of section 6.3 and an estimate of the ladder's segment plates were
-taken out again for this landing, because a second whole run did not fit
-in the time left. With the capacitors set back in both the schematic and
-the layout, signoff run signoff/frost_core.toml passed again: DRC, LVS
-(135 devices), extraction, the planted fault, and core_start at 543 and
-620 mVpp (tt), 524 and 586 mVpp (slow) and 566 and 655 mVpp (fast) at VF =
-1.86 and 2.70 V (extracted core). The whole-circuit benches therefore still run the
-schematic core, and the vco_start and vco_step probes must be renamed
-before the key goes back.
+taken out again for that landing.
+
+They are back now. vco_start and vco_step save the master's nodes by their
+flat names (xtop.xcore.xvco_xp), so these two benches run on the
+extracted core only, and a ``--schematic`` run of them stops at the save.
+Their scripts read whichever of the two names the record holds
+(measure.one_of), as core_start's does. core_start, whose core sits in the deck itself,
+keeps the schematic names, which the sign-off command renames. With the
+extracted core, calibrate at tt (gear, reltol 1e-3, 50 ps) found code 37
+and a cutoff of 198.75 MHz, against code 36 and 195.76 MHz on the schematic
+core, and vco_start at tt gave 588.5 and 562.9 mVpp at codes 0 and 63.
 
 2. Calibrate run time and solver settings
 =========================================
@@ -1181,10 +1184,10 @@ it to vss.
 
 The ladder's unit cells carry 8 fF of estimated wiring a node, so the
 extracted master must have the schematic master's node capacitance plus
-8 fF. The trim below was worked out for the fixed integrating capacitors
-XCXP to XCYN. It is not in the committed circuit, because the whole-circuit
-benches still run the schematic core (note 1.31), where the trimmed master
-would run about 4% fast against the slave.
+8 fF. The trim below is made on the fixed integrating capacitors XCXP to XCYN,
+in both the schematic and the layout script. The schematic master with the
+trim therefore runs about 4% fast against the slave, so every whole-circuit
+bench runs the extracted core (note 1.31).
 The trim is smaller than the wiring in the table, because the schematic's
 devices (pre_layout=1) carry their own fringe and overlap estimates, which
 the extracted devices (pre_layout=0) drop. A first trim by the whole wiring
