@@ -5,7 +5,7 @@ CONFIG  := signoff/frost.toml
 COSIM   := build/rtl/frost_search_cosim.so
 SOURCES := rtl/frost_search.sv rtl/frost_search_cosim.sv
 
-.PHONY: all cosim layout layout-png test calibrate vco-start vco-step mismatch-sweep loops signoff clean
+.PHONY: all cosim layout layout-png test calibrate vco-start vco-step mismatch-sweep loops crossings signoff clean
 
 all: cosim layout
 
@@ -50,6 +50,20 @@ loops:
 	signoff sim $(CONFIG) fbuf_loop --corner tt
 	signoff sim $(CONFIG) qbuf_loop --corner tt
 	signoff sim $(CONFIG) igen_loop --corner tt
+
+# shortest bench of each block at the crossings of the specified ranges,
+# every figure kept in the logs
+CROSSINGS        := ss_cold_high,ff_hot_low,ss_hot,ff_cold,ss_bcs,ff_wcs
+CROSSING_BENCHES := dac_transfer fbuf_loop qbuf_loop igen_loop segments
+
+crossings: $(COSIM) layout
+	mkdir -p build/crossings
+	status=0; \
+	signoff sim signoff/frost_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+		--samples 0 -j 3 --out build/crossings/frost > build/crossings/frost.log 2>&1 || status=1; \
+	signoff sim signoff/frost_core_crossings.toml core_start --corner $(CROSSINGS) \
+		--samples 0 -j 3 --out build/crossings/core > build/crossings/core.log 2>&1 || status=1; \
+	cat build/crossings/frost.log build/crossings/core.log; exit $$status
 
 signoff: $(COSIM)
 	signoff run $(CONFIG)
