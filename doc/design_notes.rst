@@ -382,6 +382,33 @@ the layout, signoff run signoff/frost_core.toml passed again: DRC, LVS
 schematic core, and the vco_start and vco_step probes must be renamed
 before the key goes back.
 
+1.32 VF at code 0 follows the resistor corner
+---------------------------------------------
+
+The crossing runs of fbuf_loop, qbuf_loop and igen_loop at ff_cold (ff, 0 C,
+3.6 V, bcs) and ss_bcs (ss, 0 C, 3.0 V, bcs), extracted core, stopped at
+code 0 with VQM at 1.791 and 1.789 V, under the Q buffer's 1.8 V floor. VF
+at code 0 was 1.842 V there, against 1.866 to 1.876 V with wcs passives
+(dac_transfer, schematic). The kit's rppd carries a contact head of 35 ohm
+per end with a temperature coefficient of -950 ppm/K, which does not follow
+the sheet resistance. Heads are 17% of the graded string but 0.1% of the
+one-piece bottom leg, so the tap-0 ratio moves with the resistor corner and
+with temperature. A bottom leg of about 70 series pieces (0.5 um by
+1.35 um) with the string's head share would hold VF at code 0 near 1.858 V
+at every corner by hand calculation. This fix to frost_dac.spice was not
+made or simulated in the time available.
+
+1.33 Drawn core unsettled at 100 C crossings
+--------------------------------------------
+
+core_start (extracted core) gave no figure at ss_hot (VF = 1.86 V) or at
+ff_hot_low and ff_wcs (VF = 2.70 V). At ss_hot the master started between
+600 and 900 ns and was still moving between 508 and
+730 mVpp at the end of the 1200 ns record. At ff_hot_low and ff_wcs it
+started only 1100 to 1190 ns in, with VQM 2.64 to 2.72 V. This is the
+late restart after the kick of notes 1.27 and 1.30, which is worse at
+100 C. The core is drawn and was not changed.
+
 2. Calibrate run time and solver settings
 =========================================
 
@@ -1365,3 +1392,84 @@ extracted core in the whole-circuit benches was slower still: its calibrate
 transients took about 33 minutes of wall time each with eight sharing the
 machine (note 1.31).
 
+10. Crossings
+=============
+
+Each block's shortest bench was run once at the six crossings of the
+specified ranges that the three corners leave out: ss_cold_high (ss, 0 C,
+3.6 V, wcs), ff_hot_low (ff, 100 C, 3.0 V, bcs), ss_hot (ss, 100 C, 3.0 V,
+wcs), ff_cold (ff, 0 C, 3.6 V, bcs), ss_bcs (ss, 0 C, 3.0 V, bcs) and
+ff_wcs (ff, 100 C, 3.6 V, wcs), each with the logic supply of its corner.
+The corners are in signoff/frost_crossings.toml and
+signoff/frost_core_crossings.toml, and make crossings runs them outside CI.
+The table gives the figures of that run against their limits. dac_transfer
+runs schematic blocks, and the other benches run the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block (bench, limit)
+     - ss_cold_high
+     - ff_hot_low
+     - ss_hot
+     - ff_cold
+     - ss_bcs
+     - ff_wcs
+   * - DAC and string (dac_transfer: gm step max 1.6%, VF code 0 1.84 to 1.88 V, code 63 2.68 to 2.72 V)
+     - 1.39%, 1.866 V, 2.701 V
+     - 1.20%, 1.853 V, 2.694 V
+     - 1.39%, 1.876 V, 2.701 V
+     - 1.15%, 1.842 V, 2.695 V
+     - 1.54%, 1.843 V, 2.696 V
+     - 1.19%, 1.874 V, 2.699 V
+   * - VF buffer (fbuf_loop, min 50 deg)
+     - 64.0 deg
+     - 68.7 deg
+     - 66.4 deg
+     - no figure, VQM 1.791 V
+     - no figure, VQM 1.789 V
+     - 66.9 deg
+   * - Q buffer (qbuf_loop, min 50 deg)
+     - 22.9 deg
+     - 22.1 deg
+     - 21.3 deg
+     - no figure, VQM 1.791 V
+     - no figure, VQM 1.789 V
+     - 21.8 deg
+   * - current generator (igen_loop, min 50 deg)
+     - -3.3 deg
+     - 2.1 deg
+     - 0.8 deg
+     - no figure, VQM 1.791 V
+     - no figure, VQM 1.789 V
+     - 2.2 deg
+   * - master core (core_start, 150 to 800 mVpp)
+     - 524 to 638 mVpp
+     - no figure, unsettled at VF 2.70 V
+     - no figure, unsettled at VF 1.86 V
+     - 552 to 658 mVpp
+     - 523 to 606 mVpp
+     - no figure, unsettled at VF 2.70 V
+   * - slave ladder and segments (segments: ratio 1.15 to 1.21, tracking within 1%, shape max 0.05 dB)
+     - 1.178, +0.30%, 0.005 dB
+     - 1.163, +0.51%, 0.008 dB
+     - 1.178, +0.34%, 0.009 dB
+     - 1.162, +0.47%, 0.004 dB
+     - 1.166, +0.54%, 0.007 dB
+     - 1.176, +0.27%, 0.010 dB
+
+The DAC, the VF buffer where it runs, and the segments hold their limits
+at every crossing. The lowest VF at code 0 (1.842 V at ff_cold) is 2 mV
+inside its limit, and the largest gm step (1.54% at ss_bcs) is 0.06% inside.
+
+The three loop benches stop at ff_cold and ss_bcs because VQM lies under
+1.8 V at code 0 (note 1.32). The cause is in the string DAC and its fix is
+described there, but it was not made or rerun. These two cases stay listed.
+
+The Q buffer and regulator margins miss their rows at every crossing, as at
+the three corners, because their loops close through the current generator
+(section 7). They stay with the Q loop on the pending list.
+
+core_start gives no figure at the three 100 C crossings, because the master
+restarts late after the kick and is not settled by the end of the record
+(note 1.33). The core is drawn and was not changed here.
