@@ -42,7 +42,7 @@ vco-step:
 # master start-up over 20 fixed-seed draws, every figure kept in the log
 mismatch-sweep:
 	mkdir -p build
-	signoff sim $(CONFIG) vco_start --corner tt --samples 20 -j 3 \
+	signoff sim $(CONFIG) vco_start --corner tt --samples 20 -j 6 \
 		--out build/mismatch_sweep > build/mismatch_sweep.log 2>&1; \
 	status=$$?; cat build/mismatch_sweep.log; exit $$status
 
@@ -59,9 +59,9 @@ CROSSING_BENCHES := dac_transfer fbuf_loop qbuf_loop igen_loop segments
 crossings: $(COSIM) layout
 	mkdir -p build/crossings
 	status=0; \
-	signoff sim signoff/frost_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	signoff sim benches/crossings/frost_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 		--samples 0 -j 3 --out build/crossings/frost > build/crossings/frost.log 2>&1 || status=1; \
-	signoff sim signoff/frost_core_crossings.toml core_start --corner $(CROSSINGS) \
+	signoff sim benches/crossings/frost_core_crossings.toml core_start --corner $(CROSSINGS) \
 		--samples 0 -j 3 --out build/crossings/core > build/crossings/core.log 2>&1 || status=1; \
 	cat build/crossings/frost.log build/crossings/core.log; exit $$status
 

@@ -481,6 +481,88 @@ moves by more than a tenth of its margin.
 The first circuit's transient, at a 25 ps step and 4.2 us, took 1152 to
 1853 CPU seconds a run with eight runs sharing eight cores.
 
+2.1 Trapezoidal steps
+---------------------
+
+Every transient bench now steps trapezoidally at reltol 1e-3 with a
+maximum step of 100 ps (calibrate also with KLU and ``set xtrtol=7``,
+because ngspice drops trtol to 1 for any XSPICE device). On 1.2 us pieces
+of calibrate's deck at tt (schematic), the master ran at 190.45 MHz with
+gear at 50 ps, 190.44 MHz trapezoidal at 100 ps, 189.92 MHz trapezoidal at
+200 ps and 189.87 MHz with gear at 100 ps, against 190.58 MHz with gear at
+25 ps and reltol 1e-4. The trapezoidal piece at 100 ps took 125 CPU seconds
+against 320 s with gear at 50 ps.
+
+The table compares the figures of each bench at tt on the extracted core
+at the chosen settings with a reference at reltol 1e-4 (gear, 50 ps, the
+settings before the change). Every figure that a bench prints was compared.
+The largest move against a row's margin is THD at 0.085 dB, against the
+0.98 dB margin of the stretch row, a tenth of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - Reference, reltol 1e-4
+     - Chosen
+   * - calibrate: code, cutoff
+     - 37, 198.75 MHz
+     - 37, 198.75 MHz
+   * - calibrate: passband error, THD, rejection
+     - 0.0822 dB, -45.98 dBc, 47.02 dB
+     - 0.0795 dB, -45.90 dBc, 46.85 dB
+   * - calibrate: noise, power, VQM, largest VQ
+     - 238.79 uV, 36.965 mW, 2.1543 V, 2.7161 V
+     - 238.75 uV, 36.965 mW, 2.1542 V, 2.7163 V
+   * - calibrate: gains at 40 and 180 MHz, transient and held
+     - -0.131, -0.100, -1.286, -1.166 dB
+     - -0.133, -0.102, -1.292, -1.169 dB
+   * - calibrate: transient CPU time
+     - 2062 s
+     - 809 s
+   * - vco_start: amplitude at codes 0 and 63
+     - 588.5, 562.9 mVpp
+     - 588.3, 563.5 mVpp
+   * - vco_start: final VQM at codes 0 and 63
+     - 1.8209, 2.6367 V
+     - 1.8209, 2.6365 V
+   * - vco_start: CPU time
+     - 535 s
+     - 252 s
+   * - vco_step: VQM and frequency settling
+     - 324 to 385 ns, 119.4 to 204.8 ns
+     - 324 to 385 ns, 119.7 to 205.3 ns
+   * - vco_step: frequency after steps 1 to 4
+     - 273.23, 224.36, 247.22, 224.38 MHz
+     - 273.16, 224.32, 247.16, 224.34 MHz
+   * - vco_step: CPU time
+     - 1223 s
+     - 531 s
+   * - segments: cutoff ratio, tracking, shape change
+     - 1.1709, 0.397%, 0.0053 dB
+     - 1.1709, 0.402%, 0.0053 dB
+   * - segments: master in and out
+     - 215.12, 250.89 MHz
+     - 215.09, 250.84 MHz
+   * - segments: CPU time
+     - 841 s
+     - 246 s
+   * - core_start: amplitude, settling
+     - 542 to 619.4 mVpp, 572 to 576 ns
+     - 541.7 to 618.1 mVpp, 572 to 575 ns
+   * - core_start: CPU time
+     - 627 s
+     - 275 s
+   * - fbuf, qbuf and igen loops: margins
+     - 66.73, 17.11, 0.73 deg
+     - 66.73, 17.11, 0.73 deg
+
+The vco_start and vco_step reference runs, the calibrate runs at gear and
+reltol 1e-3 and the trapezoidal runs shared the machine with other runs.
+The remaining vco_start and vco_step figures (kick error, VQ range, slave
+swing, VF and amplitudes after each step) were equal to the printed digits
+or moved by at most 1 mVpp.
+
 3. Departures from the plan
 ===========================
 
@@ -1372,28 +1454,25 @@ open with the Q loop.
 8. Records not yet made
 =======================
 
-The 20-seed sweep of the master (make mismatch-sweep) and the crossings of
-the specified ranges (slow and cold, fast and hot at 3.0 V, ss at 100 C,
-ff at 0 C, passives against transistors) have not been run on the circuit
-as it now stands. Slow at 100 C is a sign-off row and was run. Both stay on
-the pending list.
+The 20-seed sweep of the master (make mismatch-sweep) has not been run on
+the circuit as it now stands. A start on the extracted core was stopped
+before its first samples finished. The crossings were run (section 10).
 
 9. CI run time
 ==============
 
 The first circuit's whole run on a clean clone took 37 minutes and 16,712
-CPU seconds. The calibrate transient is now 40% cheaper (section 2), and
-vco_start, vco_step, segments and core_start run at a 50 ps maximum step.
-A whole run of this commit on a clean clone was not completed. The run of
-commit 1d8255a (schematic core) was stopped after 38 minutes of wall time
-on 8 cores with vco_step and part of dac_transfer still running and the
-core's configuration not started. Its eight calibrate runs took 8,514 CPU
-seconds, 950 to 1,120 s each with eight sharing the machine, and the core's
-own run took about 1,255 CPU seconds. The whole run is therefore over the
-12,000 CPU seconds that fit 120 minutes on 2 cores. A run with the
-extracted core in the whole-circuit benches was slower still: its calibrate
-transients took about 33 minutes of wall time each with eight sharing the
-machine (note 1.31).
+CPU seconds. The landing before this one passed CI in 3,130 s of wall
+time. With the extracted core, each calibrate transient took about 1,490
+CPU seconds at gear and 50 ps (tt), and 810 s at the trapezoidal settings
+of section 2.1. From the runs of section 2.1 at tt, a whole run is
+estimated at about 13,300 CPU seconds, still over the 12,000 that fit
+120 minutes on 2 cores: eight calibrate runs near 6,500 s,
+seven vco_start runs near 1,800 s, three vco_step runs near 1,600 s, three
+segments and core_start runs near 1,600 s and nine loop runs near 1,400 s, with about 500 s for the rest.
+A whole .ci/run of this commit on a clean clone was not run, so its wall
+and CPU time are not measured yet.
+
 
 10. Crossings
 =============
@@ -1403,8 +1482,9 @@ specified ranges that the three corners leave out: ss_cold_high (ss, 0 C,
 3.6 V, wcs), ff_hot_low (ff, 100 C, 3.0 V, bcs), ss_hot (ss, 100 C, 3.0 V,
 wcs), ff_cold (ff, 0 C, 3.6 V, bcs), ss_bcs (ss, 0 C, 3.0 V, bcs) and
 ff_wcs (ff, 100 C, 3.6 V, wcs), each with the logic supply of its corner.
-The corners are in signoff/frost_crossings.toml and
-signoff/frost_core_crossings.toml, and make crossings runs them outside CI.
+The corners are in benches/crossings/frost_crossings.toml and
+benches/crossings/frost_core_crossings.toml, and make crossings runs them
+outside CI.
 The table gives the figures of that run against their limits. dac_transfer
 runs schematic blocks, and the other benches run the extracted core.
 

@@ -73,18 +73,22 @@ row not met stands in signoff/pending with its records.
 The drawn core (signoff/frost_core.toml) is DRC-clean and LVS-matched with
 135 devices, and its extracted netlist starts the master at every corner
 (core_start, 150 to 800 mVpp). The planted layout fault, a mirror drain on
-the wrong net, is caught by LVS. The whole-circuit benches do not yet run the
-extracted core (design notes, note 1.31).
+the wrong net, is caught by LVS. The whole-circuit benches now run the
+extracted core with the master's wiring trim. At tt, calibrate on the
+extracted core found code 37 and a cutoff of 198.75 MHz, with 47.0 dB of
+rejection, -45.9 dBc of THD, 238.8 uVrms of noise and 37.0 mW (signoff sim,
+tt, design notes section 2.1). The table above is from the schematic core
+until a whole run on the extracted core is made.
 
 ![frost_core layout](doc/frost_core_layout.png)
 
-A whole `.ci/run` on a clean clone was not completed for the commit as it
-stands. The run of commit 1d8255a was stopped after 38 minutes of wall time
-on 8 cores, with vco_step and part of dac_transfer still running and
-signoff/frost_core.toml not yet started. Its eight calibrate runs alone took
-8,514 CPU seconds (950 to 1,120 s each), and core_start took about 1,255 CPU
-seconds in the core's own run, so the whole run is over the 12,000
-CPU-second aim that fits 120 minutes on 2 cores (design notes, section 9).
+A whole `.ci/run` on a clean clone was not run for the commit as it stands.
+Every transient bench now steps trapezoidally at most 100 ps at reltol
+1e-3, which halves its CPU time and moves no figure by more than a tenth of
+its margin against reltol 1e-4 (design notes, section 2.1). From the runs at
+tt, a whole run is estimated at about 13,300 CPU seconds, still over the
+12,000 CPU-second aim that fits 120 minutes on 2 cores (design notes,
+section 9).
 
 ## 3. Getting started
 
@@ -114,8 +118,9 @@ make test
 the core's layout, runs the tests, then `signoff run` on
 signoff/frost.toml and signoff/frost_core.toml, prints signoff/pending and
 the CPU time of the whole run. Longer records are make targets outside CI:
-`make vco-step`, `make mismatch-sweep` (20 fixed-seed draws of the master)
-and `make layout-png`.
+`make vco-step`, `make mismatch-sweep` (20 fixed-seed draws of the master),
+`make crossings` (each block's shortest bench at the crossings of the
+specified ranges) and `make layout-png`.
 
 ## 4. Contents
 
