@@ -15,7 +15,7 @@ module logic_bench_tb;
     localparam int  DONE_CYCLE    = 90;
     localparam real DONE_LIMIT    = 3640.0;  // ns from enable
     localparam int  KICK_CYCLE    = 3;
-    localparam int  KICK_LENGTH   = 2 + 6 * 2;   // start kick, then two cycles opening each bit trial
+    localparam int  KICK_LENGTH   = 2 + 6 * 1;   // start kick, then one cycle opening each bit trial
     localparam int  TIMEOUT       = 200;
 
     // ------------------------------------------------------------------------

@@ -3,7 +3,7 @@ vco_step: master VCO and Q supply through code steps of a search
 * vco_step.sp : master VCO and Q supply through code steps of a search
 * ----------------------------------------------------------------------------
 * The code moves 47, 63, 47, 55, 47 every 480 ns, the largest steps of VF of
-* sizes 16 and 8. Each trial starts with a two-cycle kick and its counting
+* sizes 16 and 8. Each trial starts with a one-cycle kick and its counting
 * window opens 120 ns after the step, as in the search.
 
 .include $ROOT/circuits/frost_ladder.spice
@@ -33,12 +33,12 @@ RC3 src3 lcode3 100
 RC4 src4 lcode4 100
 RC5 src5 lcode5 100
 
-* kick for two clocks at the start of each trial
+* start kick for two clocks, then one clock at the start of each trial
 VKS kicksrc 0 pwl(0 0 10n 0 10.5n {vdd_logic} 90n {vdd_logic} 90.5n 0
-+  500n 0 500.5n {vdd_logic} 580n {vdd_logic} 580.5n 0
-+  980n 0 980.5n {vdd_logic} 1060n {vdd_logic} 1060.5n 0
-+  1460n 0 1460.5n {vdd_logic} 1540n {vdd_logic} 1540.5n 0
-+  1940n 0 1940.5n {vdd_logic} 2020n {vdd_logic} 2020.5n 0)
++  500n 0 500.5n {vdd_logic} 540n {vdd_logic} 540.5n 0
++  980n 0 980.5n {vdd_logic} 1020n {vdd_logic} 1020.5n 0
++  1460n 0 1460.5n {vdd_logic} 1500n {vdd_logic} 1500.5n 0
++  1940n 0 1940.5n {vdd_logic} 1980n {vdd_logic} 1980.5n 0)
 RKS kicksrc lkick 100
 
 * other logic outputs at rest

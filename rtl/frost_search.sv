@@ -6,7 +6,9 @@ module frost_search #(
     parameter int KICK_CYCLES      = 2,
     parameter int WAIT_CYCLES      = 5,
     parameter int SETTLE_CYCLES    = 3,
-    parameter int TRIAL_KICKS      = 2,     // kick cycles opening each bit trial
+    // One kick cycle opens each bit trial. With two the drawn master left the
+    // kick near its rail and stopped inside the window at the slow corner.
+    parameter int TRIAL_KICKS      = 1,
     parameter int COARSE_CYCLES    = 4,
     parameter int COUNT_CYCLES     = 8,
     parameter int TARGET_COUNT     = 128,   // 200 MHz, both edges, 320 ns
