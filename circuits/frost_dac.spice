@@ -2,6 +2,15 @@
 * frost_dac.spice : 6-bit string DAC and VF buffer
 * ----------------------------------------------------------------------------
 
+* ============================================================================
+* Bottom leg piece
+* ============================================================================
+* The rppd contact heads (35 ohm um at each end, -950 ppm/K) do not follow the
+* sheet resistance, so the piece is sized to give them the string's share.
+.subckt frost_dac_leg a b vss
+XR a b vss rppd w=0.5u l=1.36u   $ 831 ohm, heads 140 ohm or 17 % as in the string
+.ends frost_dac_leg
+
 .subckt frost_dac vb code0 code1 code2 code3 code4 code5 coarse vf fsense seg vdda vddl vss
 
 * ============================================================================
@@ -167,7 +176,79 @@ XRS61  t62    t61    vss rppd w=1u l=2.865u   $ 11.34 mV
 XRS62  vb     t62    vss rppd w=1u l=2.965u   $ 11.72 mV
 
 * bottom leg, 0.817 V
-XRB    t0     vss    vss rppd w=1u l=27.08u b=7   $ 58.4 kohm in one bent resistor
+* Seventy equal pieces hold the tap-0 ratio at every resistor corner and
+* temperature. Keep them apart, because one long resistor would carry a far
+* smaller share of heads than the string and its ratio would drift.
+XRB0   t0     b1     vss frost_dac_leg   $ 58.2 kohm in all
+XRB1   b1     b2     vss frost_dac_leg
+XRB2   b2     b3     vss frost_dac_leg
+XRB3   b3     b4     vss frost_dac_leg
+XRB4   b4     b5     vss frost_dac_leg
+XRB5   b5     b6     vss frost_dac_leg
+XRB6   b6     b7     vss frost_dac_leg
+XRB7   b7     b8     vss frost_dac_leg
+XRB8   b8     b9     vss frost_dac_leg
+XRB9   b9     b10    vss frost_dac_leg
+XRB10  b10    b11    vss frost_dac_leg
+XRB11  b11    b12    vss frost_dac_leg
+XRB12  b12    b13    vss frost_dac_leg
+XRB13  b13    b14    vss frost_dac_leg
+XRB14  b14    b15    vss frost_dac_leg
+XRB15  b15    b16    vss frost_dac_leg
+XRB16  b16    b17    vss frost_dac_leg
+XRB17  b17    b18    vss frost_dac_leg
+XRB18  b18    b19    vss frost_dac_leg
+XRB19  b19    b20    vss frost_dac_leg
+XRB20  b20    b21    vss frost_dac_leg
+XRB21  b21    b22    vss frost_dac_leg
+XRB22  b22    b23    vss frost_dac_leg
+XRB23  b23    b24    vss frost_dac_leg
+XRB24  b24    b25    vss frost_dac_leg
+XRB25  b25    b26    vss frost_dac_leg
+XRB26  b26    b27    vss frost_dac_leg
+XRB27  b27    b28    vss frost_dac_leg
+XRB28  b28    b29    vss frost_dac_leg
+XRB29  b29    b30    vss frost_dac_leg
+XRB30  b30    b31    vss frost_dac_leg
+XRB31  b31    b32    vss frost_dac_leg
+XRB32  b32    b33    vss frost_dac_leg
+XRB33  b33    b34    vss frost_dac_leg
+XRB34  b34    b35    vss frost_dac_leg
+XRB35  b35    b36    vss frost_dac_leg
+XRB36  b36    b37    vss frost_dac_leg
+XRB37  b37    b38    vss frost_dac_leg
+XRB38  b38    b39    vss frost_dac_leg
+XRB39  b39    b40    vss frost_dac_leg
+XRB40  b40    b41    vss frost_dac_leg
+XRB41  b41    b42    vss frost_dac_leg
+XRB42  b42    b43    vss frost_dac_leg
+XRB43  b43    b44    vss frost_dac_leg
+XRB44  b44    b45    vss frost_dac_leg
+XRB45  b45    b46    vss frost_dac_leg
+XRB46  b46    b47    vss frost_dac_leg
+XRB47  b47    b48    vss frost_dac_leg
+XRB48  b48    b49    vss frost_dac_leg
+XRB49  b49    b50    vss frost_dac_leg
+XRB50  b50    b51    vss frost_dac_leg
+XRB51  b51    b52    vss frost_dac_leg
+XRB52  b52    b53    vss frost_dac_leg
+XRB53  b53    b54    vss frost_dac_leg
+XRB54  b54    b55    vss frost_dac_leg
+XRB55  b55    b56    vss frost_dac_leg
+XRB56  b56    b57    vss frost_dac_leg
+XRB57  b57    b58    vss frost_dac_leg
+XRB58  b58    b59    vss frost_dac_leg
+XRB59  b59    b60    vss frost_dac_leg
+XRB60  b60    b61    vss frost_dac_leg
+XRB61  b61    b62    vss frost_dac_leg
+XRB62  b62    b63    vss frost_dac_leg
+XRB63  b63    b64    vss frost_dac_leg
+XRB64  b64    b65    vss frost_dac_leg
+XRB65  b65    b66    vss frost_dac_leg
+XRB66  b66    b67    vss frost_dac_leg
+XRB67  b67    b68    vss frost_dac_leg
+XRB68  b68    b69    vss frost_dac_leg
+XRB69  b69    vss    vss frost_dac_leg
 
 * ============================================================================
 * Switch tree
