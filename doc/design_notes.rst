@@ -396,10 +396,17 @@ at code 0 was 1.842 V there, against 1.866 to 1.876 V with wcs passives
 per end with a temperature coefficient of -950 ppm/K, which does not follow
 the sheet resistance. Heads are 17% of the graded string but 0.1% of the
 one-piece bottom leg, so the tap-0 ratio moves with the resistor corner and
-with temperature. A bottom leg of about 70 series pieces (0.5 um by
-1.35 um) with the string's head share would hold VF at code 0 near 1.858 V
-at every corner by hand calculation. This fix to frost_dac.spice was not
-made or simulated in the time available.
+with temperature. The bottom leg is now 70 equal straight pieces of 0.5 um
+by 1.36 um, 58.2 kohm in all, whose heads are 16.9% of their resistance
+against the string's 16.8%. In resistor-only decks (string and leg from an
+ideal 1.2 V, bcs, typical and wcs at 0, 27 and 100 C) tap 0 now spans
+0.03 mV, against 13.4 mV before. dac_transfer (schematic) gives VF at code
+0 of 1.8545 to 1.8613 V over tt, slow, fast and the six crossings, with gm
+steps of at most 1.459% and every VF step at least 6.65 mV. fbuf_loop,
+qbuf_loop and igen_loop (extracted core) now give figures at ff_cold and
+ss_bcs, with VQM at 1.806 and 1.804 V at code 0, only 4 to 6 mV above the
+Q buffer's floor. Their margins there are 67.05 and 66.06 deg (F buffer),
+16.4 and 27.95 deg (Q buffer) and 1.02 and -4.09 deg (regulator).
 
 1.33 Drawn core unsettled at 100 C crossings
 --------------------------------------------
@@ -411,6 +418,52 @@ ff_hot_low and ff_wcs (VF = 2.70 V). At ss_hot the master started between
 started only 1100 to 1190 ns in, with VQM 2.64 to 2.72 V. This is the
 late restart after the kick of notes 1.27 and 1.30, which is worse at
 100 C. The core is drawn and was not changed.
+
+1.34 Drawn master stops inside the windows at the slow corner
+-------------------------------------------------------------
+
+The sign-off run of commit 1b6a101 on a clean clone (extracted core,
+trapezoidal settings) failed the cutoff row at the slow corner: calibrate
+kept the segments, ran every bit trial up to code 63 and ended at
+233.46 MHz with error clear. Its saved vco_clk shows that the master ran
+at about 150 MHz at code 32, 190 MHz at code 48 and 210 MHz at code 56, but
+stopped about 70 ns after each two-cycle trial kick and started again
+100 ns later, so every window lost about a third of its edges and read
+slow. The same deck at gear, reltol 1e-4 and 50 ps ended at code 60 and
+210.76 MHz, and with the schematic core (trapezoidal) at code 53 and
+192.03 MHz. The window count depends on where the restart falls, so small
+changes of the solver or the wiring move it by several codes.
+
+With no trial kick at all, an upward step of VF left the master dead for
+200 to 250 ns, and calibrate ended with error set at tt (code 56) and at
+slow (code 60), as in note 1.7. With one kick cycle at the start of each
+bit trial, the saved vco_clk at slow shows shorter and fewer stops after
+the kicks. Calibrate (extracted core,
+trapezoidal) then ended at code 37 and 198.81 MHz at tt, code 59 and
+208.16 MHz at slow, code 12 and 198.22 MHz at fast and code 55 with the
+segments out and 199.29 MHz at slow and 100 C, each with error clear. The
+logic bench (965 checks) and the flow (0.326 ns setup and 0.112 ns hold
+slack, no route violation) pass with the change. The search now kicks for
+one cycle at the start of each bit trial, and vco_step does the same. The
+stops themselves remain (section 4.3), so the slow figure keeps only
+1.8 MHz of margin. vco_step with one kick cycle (extracted core) settles
+in frequency 89.8 to 265.7 ns after the step at tt, 155.9 to 370.5 ns at
+slow and 46.4 to 161.8 ns at fast, slowest after the steps down, against
+119.7 to 205.3 ns at tt with two cycles. Its two rows were unmet before
+and stay pending.
+
+1.35 Kick target under VF
+-------------------------
+
+A kick that leaves VQM near the lossless point was tried on the schematic
+core. The kick switch was returned to a node held 35 or 55 mV under VF by
+a 7 uA sink through 5 or 7.9 kohm of rppd. In vco_start (tt, schematic)
+VQM ended the kick 194 and 223 mV under VF at code 63, because from
+power-up the switch must lift VQM by about 750 mV against the resting
+draw of the Q inverters through that resistance. The master never started
+and ended dead at code 63 in both runs, against 613 mVpp without the
+change. The kick target must be stiff, so a level shift under VF needs a
+follower or a separate low-impedance source. The change was not kept.
 
 2. Calibrate run time and solver settings
 =========================================
@@ -855,9 +908,9 @@ not oscillate.
 4.5 Code steps
 --------------
 
-vco_step moves the code 47, 63, 47, 55, 47 every 480 ns with a two-cycle
-kick at each step, as the search does, and reads VQM and the VCO's period
-by period frequency. Its first run (schematic, the circuit as committed)
+vco_step moves the code 47, 63, 47, 55, 47 every 480 ns with a kick at
+each step, as the search does (two cycles until note 1.34, one since),
+and reads VQM and the VCO's period by period frequency. Its first run (schematic, the circuit as committed)
 gave the settling times below, measured from the step. The window opens at
 120 ns.
 
@@ -930,8 +983,8 @@ where the record ended unsettled or the amplitude was outside the window.
      - 995
      - none
 
-Two of the four samples exceed 800 mVpp at code 63. The long sweep
-(make mismatch-sweep, vco_start at tt over 20 fixed seeds) was not run.
+Two of the four samples exceed 800 mVpp at code 63. The long sweep on the
+extracted core is in section 8.
 
 5. Search with the range bit
 ============================
@@ -959,7 +1012,7 @@ no kick, so the start phase still takes 10 cycles.
    * - coarse trial: window 4, read 1
      - 5
      - 111111, 0
-   * - six bits: kick 2, settle 1, window 8, read 1
+   * - six bits: kick 1, settle 2, window 8, read 1
      - 6 x 12
      - trial code, coarse held
    * - load final code, assert done
@@ -1451,28 +1504,63 @@ both paths. This agrees with the transient behaviour of section 4.3, where
 the master dies after each kick and recovers slowly. These two rows stay
 open with the Q loop.
 
-8. Records not yet made
-=======================
+8. Mismatch sweep
+=================
 
-The 20-seed sweep of the master (make mismatch-sweep) has not been run on
-the circuit as it now stands. A start on the extracted core was stopped
-before its first samples finished. The crossings were run (section 10).
+make mismatch-sweep ran vco_start at tt with 20 fixed-seed mismatch draws
+(extracted core, trapezoidal settings, commit 1b6a101). Each run starts
+from 0 V and kicks once, at code 0 and at code 63. The post gives a start
+time and a Q settling time only where the amplitude settles within its
+window by the end of the 700 ns record. The table below sorts the 21 runs
+by their outcome at code 63.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Outcome at code 63
+     - Runs
+     - Code 63 (mVpp)
+     - Start, Q settling (ns)
+   * - settled in the window
+     - samples 1, 4, 14, 17, 20
+     - 689 to 793
+     - 317 to 480, 284 to 433
+   * - still moving at the end
+     - nominal, samples 3, 5, 7, 10, 15
+     - 422 to 568
+     - none
+   * - over 800 mVpp
+     - samples 6, 12
+     - 807, 862
+     - none
+   * - dead at the end
+     - samples 2, 8, 9, 11, 13, 16, 18, 19
+     - 0 to 0.5
+     - none
+
+At code 0 none of the 21 runs settles within the record. Their amplitude at
+the end is 181 to 602 mVpp and VQM 1.790 to 1.830 V. In the eight dead
+draws at code 63 the master stopped after the kick and VQM ended at 2.55
+to 2.66 V, so it had not restarted when the record ended. Every draw
+fails vco_starts_mismatch, and the five settled ones also miss
+vco_start_time (300 ns) at 317 to 480 ns. This is the amplitude loop of
+section 4.3, and the rows stay pending.
 
 9. CI run time
 ==============
 
 The first circuit's whole run on a clean clone took 37 minutes and 16,712
-CPU seconds. The landing before this one passed CI in 3,130 s of wall
-time. With the extracted core, each calibrate transient took about 1,490
-CPU seconds at gear and 50 ps (tt), and 810 s at the trapezoidal settings
-of section 2.1. From the runs of section 2.1 at tt, a whole run is
-estimated at about 13,300 CPU seconds, still over the 12,000 that fit
-120 minutes on 2 cores: eight calibrate runs near 6,500 s,
-seven vco_start runs near 1,800 s, three vco_step runs near 1,600 s, three
-segments and core_start runs near 1,600 s and nine loop runs near 1,400 s, with about 500 s for the rest.
-A whole .ci/run of this commit on a clean clone was not run, so its wall
-and CPU time are not measured yet.
+CPU seconds. The landing before the extracted core passed CI in 3,130 s of
+wall time. With the extracted core, each calibrate transient took about
+1,490 CPU seconds at gear and 50 ps (tt), and 810 s at the trapezoidal
+settings of section 2.1.
 
+The CI run of commit 1b6a101 (extracted core, trapezoidal settings) took
+1,784 s of wall time, and the times printed at the end of .ci/run give
+11,106 s of user and 62 s of system time for its children, 11,168 CPU
+seconds in all, under the 12,000 that fit 120 minutes on 2 cores. Its
+signoff spec group took 1,585 s. That run failed only on the cutoff row at
+the slow corner (note 1.34).
 
 10. Crossings
 =============
@@ -1542,12 +1630,17 @@ runs schematic blocks, and the other benches run the extracted core.
      - 1.176, +0.27%, 0.010 dB
 
 The DAC, the VF buffer where it runs, and the segments hold their limits
-at every crossing. The lowest VF at code 0 (1.842 V at ff_cold) is 2 mV
-inside its limit, and the largest gm step (1.54% at ss_bcs) is 0.06% inside.
+at every crossing. In that run the lowest VF at code 0 (1.842 V at ff_cold)
+was 2 mV inside its limit, and the largest gm step (1.54% at ss_bcs) 0.06%
+inside.
 
-The three loop benches stop at ff_cold and ss_bcs because VQM lies under
-1.8 V at code 0 (note 1.32). The cause is in the string DAC and its fix is
-described there, but it was not made or rerun. These two cases stay listed.
+The three loop benches stopped at ff_cold and ss_bcs because VQM lay under
+1.8 V at code 0. The cause was the string DAC's bottom leg (note 1.32).
+After its change, dac_transfer was run again at the six crossings and the
+three loop benches at ff_cold and ss_bcs. VF at code 0 is now 1.8560 to
+1.8610 V at the crossings, with gm steps of at most 1.459%, and the loop
+benches give the figures of note 1.32, VQM sitting 4 to 6 mV above the
+floor. The other cells of the table are from the first run.
 
 The Q buffer and regulator margins miss their rows at every crossing, as at
 the three corners, because their loops close through the current generator

@@ -249,7 +249,7 @@ The table lists the findings and the repair of each.
      - The offset budget of finding C1, a mismatch sweep of the master over
        20 seeds, and a railed search that sets error (finding C3).
      - cutoff_mismatch, vco_starts_mismatch, make mismatch-sweep
-     - no, sample 2 ends at 193.5 MHz with error set; sweep not run
+     - no, sample 2 ends with error set; the 20-seed sweep (design notes, section 8) settles at code 63 in 5 draws and dies in 8
    * - R7
      - The two-injection combination and the crossover search sat in
        .control scripts with no known-answer, swapped-sign or failed-measure
@@ -371,7 +371,7 @@ with nothing simulated. Each was given the shortest run that shows it.
      - The offset budget of finding C1, a forced offset both ways, and a 20
        seed sweep of the master.
      - vco_start forced-offset runs, make mismatch-sweep
-     - no, open with finding C1
+     - no, open with finding C1; the master ends dead at code 63 in 8 of 20 sweep draws
    * - S3
      - At power-up VQM and VQ are 0 V and the replica carries no current, a
        state the benches never saw because they started from an operating
