@@ -441,8 +441,11 @@ bit trial, the saved vco_clk at slow shows shorter and fewer stops after
 the kicks. Calibrate (extracted core,
 trapezoidal) then ended at code 37 and 198.81 MHz at tt, code 59 and
 208.16 MHz at slow, code 12 and 198.22 MHz at fast and code 55 with the
-segments out and 199.29 MHz at slow and 100 C, each with error clear. The
-logic bench (965 checks) and the flow (0.326 ns setup and 0.112 ns hold
+segments out and 199.29 MHz at slow and 100 C, each with error clear. At
+slow the reference settings (gear, reltol 1e-4, 50 ps) gave the same code,
+208.17 MHz, -57.96 dBc of THD and 58.19 dB of rejection, against 208.16
+MHz, -58.54 dBc and 57.34 dB trapezoidal. These runs predate the DAC
+change of note 1.32. The logic bench (965 checks) and the flow (0.326 ns setup and 0.112 ns hold
 slack, no route violation) pass with the change. The search now kicks for
 one cycle at the start of each bit trial, and vco_step does the same. The
 stops themselves remain (section 4.3), so the slow figure keeps only
@@ -464,6 +467,58 @@ draw of the Q inverters through that resistance. The master never started
 and ended dead at code 63 in both runs, against 613 mVpp without the
 change. The kick target must be stiff, so a level shift under VF needs a
 follower or a separate low-impedance source. The change was not kept.
+
+1.36 Cutoff at the slow corner flips with any change
+----------------------------------------------------
+
+After the DAC change of note 1.32, the sign-off run of commit 94a5f76 on a
+clean clone again ended at code 63 and 233.38 MHz at slow, with every
+window short of edges as in note 1.34, while tt, fast, slow at 100 C and
+all four mismatch samples landed at 197.1 to 201.7 MHz. Four changes of
+the regulator were then run at slow (extracted core, calibrate) and at tt
+(vco_start), each redrawn in the layout script. The table counts the 20 ns
+intervals with fewer than four vco_clk edges between 0.8 and 3.6 us of the
+slow calibrate run, the stops that cost the windows their edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Regulator
+     - Slow cutoff (MHz)
+     - Stopped 20 ns intervals
+     - vco_start tt, code 0 and 63 (mVpp at the end)
+     - core_start
+   * - as committed (tail 14 uA, XCR 25 um)
+     - 233.38
+     - 38
+     - 588, 563, unsettled
+     - met
+   * - tail halved
+     - 199.53
+     - 8
+     - 523 (settled), 0
+     - no figure at slow
+   * - tail doubled
+     - 199.63
+     - 14
+     - 537, 706, unsettled
+     - met
+   * - XCR 35 um
+     - 197.01
+     - 19
+     - 568, 619 (settled)
+     - no figure at slow
+   * - XCR 15 um
+     - 204.60
+     - 14
+     - 587, 542, unsettled
+     - met
+
+Every change brings the slow corner back within its row, so the result at
+slow turns on where the stops fall and is not robust. The doubled tail
+(XMAT 8 um, about 28 uA) is kept, because it keeps the master running at
+both codes of vco_start and core_start meets its row at every corner. The
+stops stay until the amplitude loop of section 4.3 is mended.
 
 2. Calibrate run time and solver settings
 =========================================

@@ -126,7 +126,7 @@ GEN_MOS = [
     ("XMA2",   "nh", 32.0,  4.0,  4, "gate",   "vqm",    "tail",  "vss"),
     ("XMA3",   "ph", 16.0,  4.0,  2, "da",     "da",     "vdda",  "vdda"),
     ("XMA4",   "ph", 16.0,  4.0,  2, "gate",   "da",     "vdda",  "vdda"),
-    ("XMAT",   "nh", 4.0,   2.0,  2, "tail",   "bias",   "vss",   "vss"),
+    ("XMAT",   "nh", 8.0,   2.0,  4, "tail",   "bias",   "vss",   "vss"),
     ("XMKN",   "nh", 1.0,   0.45, 1, "kickhv", "kick",   "vss",   "vss"),
     ("XMKS",   "ph", 10.0,  0.45, 2, "vqm",    "kickhv", "vf",    "vdda"),
 ]
