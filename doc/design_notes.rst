@@ -423,37 +423,34 @@ late restart after the kick of notes 1.27 and 1.30, which is worse at
 -------------------------------------------------------------
 
 The sign-off run of commit 1b6a101 on a clean clone (extracted core,
-trapezoidal settings) failed the cutoff row at the slow corner: calibrate
-kept the segments, ran every bit trial up to code 63 and ended at
-233.46 MHz with error clear. Its saved vco_clk shows that the master ran
-at about 150 MHz at code 32, 190 MHz at code 48 and 210 MHz at code 56, but
-stopped about 70 ns after each two-cycle trial kick and started again
-100 ns later, so every window lost about a third of its edges and read
-slow. The same deck at gear, reltol 1e-4 and 50 ps ended at code 60 and
-210.76 MHz, and with the schematic core (trapezoidal) at code 53 and
-192.03 MHz. The window count depends on where the restart falls, so small
-changes of the solver or the wiring move it by several codes.
+trapezoidal settings) failed the cutoff row at the slow corner (ss, 0 C,
+3.0 V, wcs passives): calibrate kept the segments, ran every bit trial up
+to code 63 and ended at 233.46 MHz with error clear. Its saved vco_clk
+shows that the master ran at about 150 MHz at code 32, 190 MHz at code 48
+and 210 MHz at code 56, but stopped about 70 ns after each two-cycle trial
+kick and started again 100 ns later, so every window lost about a third of
+its edges and read slow.
 
+The runs that followed were made with the temperature set to 27 C by
+mistake, so they show the slow models at 27 C and not the slow corner.
+There, the same deck at gear, reltol 1e-4 and 50 ps ended at code 60 and
+210.76 MHz, and the schematic core (trapezoidal) at code 53 and 192.03 MHz.
 With no trial kick at all, an upward step of VF left the master dead for
 200 to 250 ns, and calibrate ended with error set at tt (code 56) and at
-slow (code 60), as in note 1.7. With one kick cycle at the start of each
-bit trial, the saved vco_clk at slow shows shorter and fewer stops after
-the kicks. Calibrate (extracted core,
-trapezoidal) then ended at code 37 and 198.81 MHz at tt, code 59 and
-208.16 MHz at slow, code 12 and 198.22 MHz at fast and code 55 with the
-segments out and 199.29 MHz at slow and 100 C, each with error clear. At
-slow the reference settings (gear, reltol 1e-4, 50 ps) gave the same code,
-208.17 MHz, -57.96 dBc of THD and 58.19 dB of rejection, against 208.16
-MHz, -58.54 dBc and 57.34 dB trapezoidal. These runs predate the DAC
-change of note 1.32. The logic bench (965 checks) and the flow (0.326 ns setup and 0.112 ns hold
-slack, no route violation) pass with the change. The search now kicks for
-one cycle at the start of each bit trial, and vco_step does the same. The
-stops themselves remain (section 4.3), so the slow figure keeps only
-1.8 MHz of margin. vco_step with one kick cycle (extracted core) settles
-in frequency 89.8 to 265.7 ns after the step at tt, 155.9 to 370.5 ns at
-slow and 46.4 to 161.8 ns at fast, slowest after the steps down, against
-119.7 to 205.3 ns at tt with two cycles. Its two rows were unmet before
-and stay pending.
+slow and 27 C (code 60), as in note 1.7. With one kick cycle at the start
+of each bit trial, the saved vco_clk shows shorter and fewer stops after
+the kicks, and calibrate ended at code 37 and 198.81 MHz at tt, code 59
+and 208.16 MHz at slow and 27 C (208.17 MHz at the reference settings),
+code 12 and 198.22 MHz at fast and code 55 with the segments out and
+199.29 MHz at slow and 100 C, each with error clear. The logic bench (965
+checks) and the flow (0.326 ns setup and 0.112 ns hold slack, no route
+violation) pass with the change, and the search now kicks for one cycle at
+the start of each bit trial. vco_step does the same. It settles in
+frequency 89.8 to 265.7 ns after the step at tt, 155.9 to 370.5 ns at slow
+and 46.4 to 161.8 ns at fast, slowest after the steps down, against 119.7
+to 205.3 ns at tt with two cycles. Its two rows were unmet before and stay
+pending. At the slow corner itself the one-cycle kick did not help (note
+1.36).
 
 1.35 Kick target under VF
 -------------------------
@@ -468,29 +465,30 @@ and ended dead at code 63 in both runs, against 613 mVpp without the
 change. The kick target must be stiff, so a level shift under VF needs a
 follower or a separate low-impedance source. The change was not kept.
 
-1.36 Cutoff at the slow corner flips with any change
-----------------------------------------------------
+1.36 Cutoff at the slow corner
+------------------------------
 
-After the DAC change of note 1.32, the sign-off run of commit 94a5f76 on a
-clean clone again ended at code 63 and 233.38 MHz at slow, with every
-window short of edges as in note 1.34, while tt, fast, slow at 100 C and
-all four mismatch samples landed at 197.1 to 201.7 MHz. Four changes of
-the regulator were then run at slow (extracted core, calibrate) and at tt
-(vco_start), each redrawn in the layout script. The table counts the 20 ns
-intervals with fewer than four vco_clk edges between 0.8 and 3.6 us of the
-slow calibrate run, the stops that cost the windows their edges.
+With the one-cycle trial kick and the DAC change of note 1.32, the sign-off
+run of commit 94a5f76 on a clean clone again ended at code 63 and 233.38
+MHz at the slow corner, with every window short of edges as in note 1.34,
+while tt, fast, slow at 100 C and all four mismatch samples landed at 197.1
+to 201.7 MHz. Four changes of the regulator were then run through calibrate
+at slow, again at 27 C by mistake, and through vco_start at tt, each
+redrawn in the layout script. The table counts the 20 ns intervals with
+fewer than four vco_clk edges between 0.8 and 3.6 us of the slow
+calibrate run, the stops that cost the windows their edges.
 
 .. list-table::
    :header-rows: 1
 
    * - Regulator
-     - Slow cutoff (MHz)
+     - Slow, 27 C, cutoff (MHz)
      - Stopped 20 ns intervals
      - vco_start tt, code 0 and 63 (mVpp at the end)
      - core_start
-   * - as committed (tail 14 uA, XCR 25 um)
-     - 233.38
-     - 38
+   * - tail 14 uA, XCR 25 um (before the DAC change)
+     - 208.16
+     - not counted
      - 588, 563, unsettled
      - met
    * - tail halved
@@ -514,11 +512,14 @@ slow calibrate run, the stops that cost the windows their edges.
      - 587, 542, unsettled
      - met
 
-Every change brings the slow corner back within its row, so the result at
-slow turns on where the stops fall and is not robust. The doubled tail
-(XMAT 8 um, about 28 uA) is kept, because it keeps the master running at
-both codes of vco_start and core_start meets its row at every corner. The
-stops stay until the amplitude loop of section 4.3 is mended.
+The doubled tail (XMAT 8 um, about 28 uA) keeps the master running at
+both codes of vco_start and core_start meets its row at every corner, so
+it was kept. Its sign-off run on a clean clone (commit 13936a8) ended at
+the slow corner at code 60 and 224.29 MHz, still over the row, with tt,
+fast, slow at 100 C and the four samples at 198.1 to 200.0 MHz. The row
+stays pending after three attempts at the slow corner (two kick cycles,
+one kick cycle, doubled tail), and the stops stay until the amplitude loop
+of section 4.3 is mended.
 
 2. Calibrate run time and solver settings
 =========================================
@@ -1616,6 +1617,14 @@ The CI run of commit 1b6a101 (extracted core, trapezoidal settings) took
 seconds in all, under the 12,000 that fit 120 minutes on 2 cores. Its
 signoff spec group took 1,585 s. That run failed only on the cutoff row at
 the slow corner (note 1.34).
+
+.ci/run on a clean clone of commit 13936a8 (doubled regulator tail, one
+kick cycle a trial, split DAC leg) took 1,699 s of wall time on this
+machine's 8 cores, with 11,446 s of user and 58 s of system time for its
+children, 11,504 CPU seconds in all. signoff run took 1,509 s on
+signoff/frost.toml and 178 s on signoff/frost_core.toml. It failed only on
+the cutoff row at the slow corner (note 1.36), which was then added to
+signoff/pending.
 
 10. Crossings
 =============

@@ -93,7 +93,7 @@ The table lists the ten findings in the order they were raised.
      - Both edges counted, target offset by half a DAC step, master nodes
        padded, larger main inverters, fixed terms added linearly (4.8%).
      - cutoff at every corner, cutoff_mismatch
-     - cutoff yes at tt, slow and fast
+     - yes at tt, fast, slow at 100 C and the four samples; no at slow, 224.3 MHz (design notes 1.36)
    * - 9
      - Calibrate run time not measured: a forced 10 ps step makes the 3.9 us
        transient take 61 minutes.
@@ -358,11 +358,11 @@ with nothing simulated. Each was given the shortest run that shows it.
        by the Vd surplus takes about 50 ns to follow. A window that loses
        edges reads too slow and the cutoff ends about 6% high.
      - serious
-     - Every trial opens with two cycles of kick, which returns VQM to VF
-       while VF settles. vco_step shows VQM and the frequency settled before
-       the window.
-     - vco_step at tt, slow and fast
-     - no, VQM settles in 168 to 224 ns and the frequency in 109 to 166 ns at tt, against 120 ns
+     - Every trial opens with a kick, which returns VQM to VF while VF
+       settles (two cycles, one since design notes 1.34). vco_step shows VQM
+       and the frequency settled before the window.
+     - vco_step at tt, slow and fast, cutoff at slow
+     - no, the master stops after the kicks at slow and the cutoff ends 12% high (224.3 MHz); VQM settles in 57 to 403 ns and the frequency in 59 to 229 ns, against 120 ns
    * - S2
      - At typical the Q inverters' mean current rises only 6% at 600 mVpp, so
        the amplitude rests on an offset of about 13 mV, near 2 sigma of the

@@ -31,64 +31,57 @@ The signal path is the bottom row. The two tuning loops sit above it.
 ## 2. Results
 
 The table below gives the figures of a sign-off run (`signoff run
-signoff/frost.toml` from `.ci/run`) on a clean clone of commit 1d8255a, from
-the schematic of every block. The circuits of that commit are the ones
-committed now, apart from the master's capacitors, which were trimmed for
-the extracted core and then set back. The run was stopped after its
-calibrate, loop, vco_start, segments and logic benches had finished, so
-vco_step at slow and fast and dac_transfer at fast come from the block runs
-named in the design notes. Slow at 100 C is the cutoff_slow_hot row, where
-the range bit takes the segments out.
+signoff/frost.toml` from `.ci/run`) on a clean clone of commit 13936a8.
+Every whole-circuit bench in it runs the extracted core (master VCO,
+current generator and one slave cell) with the schematics of the other
+blocks. Later commits change only signoff/pending and the documents. Slow
+is ss at 0 C and 3.0 V, fast is ff at 100 C and 3.6 V. Slow at 100 C is the
+cutoff_slow_hot row, where the range bit takes the segments out.
 
 | Figure | Unit | Limit | tt | slow | fast | slow at 100 C |
 |---|---|---|---|---|---|---|
-| Rejection, 40 MHz against 500 MHz | dB | >= 30 | 45.2 | 45.5 | 47.2 | 42.4 |
-| Cutoff after calibration | MHz | 190 to 210 | 195.8 | 198.7 | 196.6 | 198.8 |
-| Code found, segments out |  |  | 36, no | 51, no | 28, no | 54, yes |
+| Rejection, 40 MHz against 500 MHz | dB | >= 30 | 47.0 | 42.7 | 48.7 | 42.9 |
+| Cutoff after calibration | MHz | 190 to 210 | 199.0 | **224.3** | 198.8 | 198.9 |
+| Code found, segments out |  |  | 37, no | 60, no | 29, no | 55, yes |
 | Calibration time | us | <= 4.0 | 3.63 | 3.63 | 3.63 | 3.63 |
-| Passband error, 1 to 150 MHz | dB | <= 1.0 | 0.26 | 0.08 | 0.17 | 0.13 |
-| THD, 200 mVpp at 40 MHz | dBc | <= -38 | -52.9 | -57.1 | -49.1 | -55.3 |
-| Output noise, 1 to 200 MHz | uVrms | <= 400 | 235.7 | 223.6 | 280.8 | |
-| Power, both supplies | mW | <= 50 | 36.0 | 37.4 | 43.3 | |
-| F buffer phase margin | deg | >= 50 | 67.0 | 65.9 | 68.0 | |
-| Q buffer phase margin | deg | >= 50 | 16.6 | 28.9 | 21.2 | |
-| Regulator phase margin | deg | >= 50 | 0.7 | -1.8 | 2.1 | |
-| Segment speed-up, cutoff ratio |  | 1.15 to 1.21 | 1.183 | 1.191 | 1.174 | |
-| Master-slave tracking between segment states | % | +/-1 | 0.23 | 0.27 | 0.21 | |
+| Passband error, 1 to 150 MHz | dB | <= 1.0 | 0.10 | 0.11 | 0.30 | 0.09 |
+| THD, 200 mVpp at 40 MHz | dBc | <= -38 | -45.5 | -51.7 | -44.6 | -45.0 |
+| Output noise, 1 to 200 MHz | uVrms | <= 400 | 239.0 | 213.0 | 281.0 | 284.3 |
+| Power, both supplies (row at tt) | mW | <= 50 | 37.1 | 50.4 | 44.3 | 39.2 |
+| F buffer phase margin | deg | >= 50 | 65.7 | 64.3 | 66.7 | |
+| Q buffer phase margin | deg | >= 50 | **21.4** | **26.1** | **17.3** | |
+| Regulator phase margin | deg | >= 50 | **-0.7** | **-4.6** | **1.1** | |
+| Segment speed-up, cutoff ratio |  | 1.15 to 1.21 | 1.171 | 1.178 | 1.163 | |
+| Master-slave tracking between segment states | % | +/-1 | 0.39 | 0.30 | 0.48 | |
+| VF at code 0 and 63 | V | 1.84 to 1.88, 2.68 to 2.72 | 1.860, 2.699 | 1.861, 2.701 | 1.855, 2.692 | |
+| Largest gm step between codes | % | <= 1.6 | 1.27 | 1.41 | 1.20 | |
 
-The four fixed-seed mismatch samples at tt ended at 196.3, 193.5, 197.7
-and 193.1 MHz. Sample 2 ended with error set, because its master stops after
-the kicks. The master's start-up misses its rows at every corner: it dies
-after each kick and recovers slowly, so vco_start gives no settled figure at
-tt code 0, slow and fast code 63, and vco_step needs 109 to 224 ns at tt to
-settle against the 120 ns before a window. The Q buffer and regulator
-margins are low once the loop benches keep the path through VQM (design
-notes, section 7). The logic bench ran 965 checks with no failure, the
-Icarus reset test left no output unknown, and the stock OpenROAD flow routed
-the search logic with no violation and 0.37 ns of setup and 0.12 ns of hold
-slack at its slow and fast corners with a 5% derate. The string DAC gives
-VF of 1.858 to 2.699 V at tt with gm steps of at most 1.39% (slow). Every
-row not met stands in signoff/pending with its records.
+Figures in bold miss their rows. The four fixed-seed mismatch samples at tt
+ended at 198.1, 200.0, 199.0 and 198.4 MHz, all at code 37 with error
+clear. At the slow corner the master stops for 50 to 100 ns after each
+trial kick, so every window reads slow and the search climbs to code 60
+(design notes 1.34 and 1.36). The same cause leaves the master's start-up
+rows unmet: vco_start settles only at fast (573 and 708 mVpp, starting in
+327 to 491 ns against 300 ns), and vco_step settles the frequency within
+120 ns only at tt. The Q buffer and regulator margins are low because
+their loops close through VQM (design notes, section 7). The logic bench
+ran 965 checks with no failure, the Icarus reset test left no output
+unknown, and the stock OpenROAD flow routed the search logic with no
+violation and 0.326 ns of setup and 0.112 ns of hold slack at its slow
+and fast corners with a 5% derate. Every row not met stands in
+signoff/pending with its records.
 
-The drawn core (signoff/frost_core.toml) is DRC-clean and LVS-matched with
-135 devices, and its extracted netlist starts the master at every corner
-(core_start, 150 to 800 mVpp). The planted layout fault, a mirror drain on
-the wrong net, is caught by LVS. The whole-circuit benches now run the
-extracted core with the master's wiring trim. At tt, calibrate on the
-extracted core found code 37 and a cutoff of 198.75 MHz, with 47.0 dB of
-rejection, -45.9 dBc of THD, 238.8 uVrms of noise and 37.0 mW (signoff sim,
-tt, design notes section 2.1). The table above is from the schematic core
-until a whole run on the extracted core is made.
+The drawn core (signoff/frost_core.toml) is DRC-clean and LVS-matched, and
+its extracted netlist meets core_vco_starts at every corner. The planted
+layout fault, a mirror drain on the wrong net, is caught by LVS.
 
 ![frost_core layout](doc/frost_core_layout.png)
 
-A whole `.ci/run` on a clean clone was not run for the commit as it stands.
-Every transient bench now steps trapezoidally at most 100 ps at reltol
-1e-3, which halves its CPU time and moves no figure by more than a tenth of
-its margin against reltol 1e-4 (design notes, section 2.1). From the runs at
-tt, a whole run is estimated at about 13,300 CPU seconds, still over the
-12,000 CPU-second aim that fits 120 minutes on 2 cores (design notes,
-section 9).
+The run above took 1,699 s of wall time on 8 cores, and the times that
+`.ci/run` prints give 11,504 CPU seconds for its children, under the
+12,000 that fit 120 minutes on 2 cores (design notes, section 9). Every
+transient bench steps trapezoidally at most 100 ps at reltol 1e-3
+(design notes, section 2.1).
 
 ## 3. Getting started
 
