@@ -1624,7 +1624,12 @@ machine's 8 cores, with 11,446 s of user and 58 s of system time for its
 children, 11,504 CPU seconds in all. signoff run took 1,509 s on
 signoff/frost.toml and 178 s on signoff/frost_core.toml. It failed only on
 the cutoff row at the slow corner (note 1.36), which was then added to
-signoff/pending.
+signoff/pending. .ci/run on a clean clone of the next commit, 664f644,
+whose circuits and benches are the same, passed in 1,796 s of wall time
+with 12,100 s of user and 63 s of system time, 12,164 CPU seconds. The
+same work thus took 5.7% more CPU time on the second run, and the whole
+run sits at the 12,000 CPU-second aim rather than under it. The eight
+calibrate runs took 5,308 CPU seconds of it.
 
 10. Crossings
 =============

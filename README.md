@@ -78,8 +78,10 @@ layout fault, a mirror drain on the wrong net, is caught by LVS.
 ![frost_core layout](doc/frost_core_layout.png)
 
 The run above took 1,699 s of wall time on 8 cores, and the times that
-`.ci/run` prints give 11,504 CPU seconds for its children, under the
-12,000 that fit 120 minutes on 2 cores (design notes, section 9). Every
+`.ci/run` prints give 11,504 CPU seconds for its children. A second
+clean-clone run of the same circuits (commit 664f644) took 1,796 s and
+12,164 CPU seconds, over the 12,000 that fit 120 minutes on 2 cores, so
+the run time sits at that aim and is not yet met (design notes, section 9). Every
 transient bench steps trapezoidally at most 100 ps at reltol 1e-3
 (design notes, section 2.1).
 
