@@ -94,7 +94,7 @@ XMA1  da   rsense tail vss  sg13_hv_nmos w=32u l=4u ng=4
 XMA2  gate vqm    tail vss  sg13_hv_nmos w=32u l=4u ng=4
 XMA3  da   da     vdda vdda sg13_hv_pmos w=16u l=4u ng=2
 XMA4  gate da     vdda vdda sg13_hv_pmos w=16u l=4u ng=2
-XMAT  tail bias   vss  vss  sg13_hv_nmos w=8u  l=2u ng=4   $ about 28 uA, so the gate slews back quickly after a kick
+XMAT  tail bias   vss  vss  sg13_hv_nmos w=8u  l=2u ng=4   $ about 28 uA, four times the bias
 
 * loop compensation on the replica supply
 XCR   rsup vss cap_cmim w=25u l=25u

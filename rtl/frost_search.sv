@@ -6,8 +6,8 @@ module frost_search #(
     parameter int KICK_CYCLES      = 2,
     parameter int WAIT_CYCLES      = 5,
     parameter int SETTLE_CYCLES    = 3,
-    // One kick cycle opens each bit trial. With two the drawn master left the
-    // kick near its rail and stopped inside the window at the slow corner.
+    // One kick cycle opens each bit trial. The drawn master still stops for
+    // a while after it at the slow corner, which can cost a window its edges.
     parameter int TRIAL_KICKS      = 1,
     parameter int COARSE_CYCLES    = 4,
     parameter int COUNT_CYCLES     = 8,
