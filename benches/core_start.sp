@@ -53,7 +53,7 @@ XC2N v2n 0 cap_cmim w=23.34u l=23.34u
 * Trapezoidal steps of at most 100 ps at reltol 1e-3 keep the master's
 * frequency within 0.01% of gear at 50 ps and reltol 1e-4, in less than half
 * the time (design notes, section 2).
-.options method=trap reltol=1e-3
+.options method=trap reltol=1e-3 klu
 .control
 set wr_singlescale
 set wr_vecnames

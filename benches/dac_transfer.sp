@@ -5,10 +5,11 @@ dac_transfer: VF and unit-cell gm against code through the graded string
 * The code reaches the DAC through kit buffers from 1 kohm sources. VF carries
 * nine unit cells as its load and a tenth whose outputs are held at vcm, so
 * the current into those holds gives the transconductance at each code.
+* One .dc sweeps the code from 0 to 63, each point starting from the one
+* before, and the probe input from -1 mV to +1 mV at each code; the
+* transconductance is the change of the held current over those 2 mV.
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
-.param code = 0
 
 * supplies and reference
 VDDA vdda 0 {vdd}
@@ -16,13 +17,14 @@ VDDL vddl 0 {vdd_logic}
 VB   vbsrc 0 1.2
 RB   vbsrc vb 1k
 
-* code bits, 1 kohm sources squared by kit buffers
-VC0 c0s 0 {vdd_logic*(code - 2*floor(code/2))}
-VC1 c1s 0 {vdd_logic*(floor(code/2) - 2*floor(code/4))}
-VC2 c2s 0 {vdd_logic*(floor(code/4) - 2*floor(code/8))}
-VC3 c3s 0 {vdd_logic*(floor(code/8) - 2*floor(code/16))}
-VC4 c4s 0 {vdd_logic*(floor(code/16) - 2*floor(code/32))}
-VC5 c5s 0 {vdd_logic*(floor(code/32) - 2*floor(code/64))}
+* code bits, squared from the swept code value, through 1 kohm sources
+VCODE ncode 0 0
+BC0 c0s 0 V = {vdd_logic} * (floor(v(ncode) + 0.5) - 2 * floor(floor(v(ncode) + 0.5) / 2))
+BC1 c1s 0 V = {vdd_logic} * (floor(floor(v(ncode) + 0.5) / 2) - 2 * floor(floor(v(ncode) + 0.5) / 4))
+BC2 c2s 0 V = {vdd_logic} * (floor(floor(v(ncode) + 0.5) / 4) - 2 * floor(floor(v(ncode) + 0.5) / 8))
+BC3 c3s 0 V = {vdd_logic} * (floor(floor(v(ncode) + 0.5) / 8) - 2 * floor(floor(v(ncode) + 0.5) / 16))
+BC4 c4s 0 V = {vdd_logic} * (floor(floor(v(ncode) + 0.5) / 16) - 2 * floor(floor(v(ncode) + 0.5) / 32))
+BC5 c5s 0 V = {vdd_logic} * (floor(floor(v(ncode) + 0.5) / 32) - 2 * floor(floor(v(ncode) + 0.5) / 64))
 VCC ccs 0 0
 RC0 c0s c0r 1k
 RC1 c1s c1r 1k
@@ -66,7 +68,7 @@ XL8 vcm vcm l8p l8n vf vq 0 frost_gm
 XL9 vcm vcm l9p l9n vf vq 0 frost_gm
 
 * probe cell, driven differentially, outputs held at vcm
-VSIG sig 0 dc 0 ac 1
+VSIG sig 0 0
 EINP pin vcm sig 0  0.5
 EINN nin vcm sig 0 -0.5
 XP pin nin pout nout vf vq 0 frost_gm
@@ -75,19 +77,29 @@ VON nout vcm 0
 
 .control
 set noaskquit
+* inner sweep: probe input at -1 mV and +1 mV; outer sweep: the code
+dc VSIG -1m 1m 2m VCODE 0 63 1
+let held = (i(vop) - i(von)) / 2
 let vfs = vector(64)
 let gms = vector(64)
 let k = 0
 while k < 64
-  alterparam code = $&k
-  reset
-  op
-  let vfs[$&k] = v(vf)
-  ac lin 1 10e6 10e6
-  let gms[$&k] = abs(i(vop) - i(von)) / 2
-  destroy all
+  let lo = 2 * k
+  let hi = 2 * k + 1
+  let vfs[$&k] = (v(vf)[$&lo] + v(vf)[$&hi]) / 2
+  let gms[$&k] = abs(held[$&hi] - held[$&lo]) / 2e-3
   let k = k + 1
 end
+* the code that each point saw, to fail the bench on a misread bit
+let codes_seen = vector(64)
+let k = 0
+while k < 64
+  let lo = 2 * k
+  let codes_seen[$&k] = floor(v(ncode)[$&lo] + 0.5)
+  let k = k + 1
+end
+let code_error = vecmax(abs(codes_seen - vector(64)))
+echo "code_error = $&code_error"
 
 let steps_mv = (vfs[1,63] - vfs[0,62]) * 1e3
 let gm_ratio = gms[1,63] / gms[0,62]
@@ -107,14 +119,19 @@ while k < 64
   echo "code $&k: vf $&v V, gm $&g mS"
   let k = k + 1
 end
-echo "vf_code0 = $&vf0"
-echo "vf_code63 = $&vf63"
-echo "vf_min_step_mv = $&min_step_mv"
-echo "gm_code0_ms = $&gm0"
-echo "gm_code63_ms = $&gm63"
-echo "gm_span = $&span"
-echo "gm_step_max_pct = $&max_gm_step"
-echo "gm_step_min_pct = $&min_gm_step"
+* no figure at all when a point saw the wrong code
+if code_error > 0
+  echo "dac_transfer: the sweep did not step the code as planned"
+else
+  echo "vf_code0 = $&vf0"
+  echo "vf_code63 = $&vf63"
+  echo "vf_min_step_mv = $&min_step_mv"
+  echo "gm_code0_ms = $&gm0"
+  echo "gm_code63_ms = $&gm63"
+  echo "gm_span = $&span"
+  echo "gm_step_max_pct = $&max_gm_step"
+  echo "gm_step_min_pct = $&min_gm_step"
+end
 .endc
 
 .end

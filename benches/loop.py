@@ -40,7 +40,7 @@ SUPPLY_RANGE = (1.8, 2.7)
 # leaves VQM free at the supply loops' crossovers of 10 MHz and more.
 L_HOLD       = "1m"
 # the kicked transient only finds VQM's average, as calibrate's transient does
-TRANSIENT_OPTIONS = "method=trap reltol=1e-3"
+TRANSIENT_OPTIONS = "method=trap reltol=1e-3 klu"
 
 LEVELS_ABOVE = ["circuits/frost_ladder.spice", "circuits/frost_top.spice"]
 STDCELLS     = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
