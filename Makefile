@@ -5,7 +5,7 @@ CONFIG  := signoff/frost.toml
 COSIM   := build/rtl/frost_search_cosim.so
 SOURCES := rtl/frost_search.sv rtl/frost_search_cosim.sv
 
-.PHONY: all cosim layout layout-png test calibrate vco-start vco-step mismatch-sweep loops crossings signoff clean
+.PHONY: all cosim layout layout-png datasheet test calibrate vco-start vco-step mismatch-sweep loops crossings signoff clean
 
 all: cosim layout
 
@@ -24,6 +24,14 @@ build/gds/frost_core.gds: layout/frost_core.py
 
 layout-png: layout
 	klayout -zz -r layout/plot_layout.py
+
+# ---------------------------------------------------------------- datasheet
+# results table and curves from the last sign-off run in build/signoff,
+# named in every caption: make datasheet LABEL="sign-off run of <commit>"
+datasheet:
+	@test -n "$(LABEL)" || { echo "make datasheet: LABEL names the run" >&2; exit 1; }
+	python3 doc/results_table.py build/signoff "$(LABEL)"
+	python3 doc/plot_datasheet.py build/signoff/frost/spec "$(LABEL)"
 
 # ---------------------------------------------------------------- tests
 test: $(COSIM)

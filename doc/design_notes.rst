@@ -672,6 +672,111 @@ The remaining vco_start and vco_step figures (kick error, VQ range, slave
 swing, VF and amplitudes after each step) were equal to the printed digits
 or moved by at most 1 mVpp.
 
+2.2 KLU in every transient and one sweep for the DAC
+----------------------------------------------------
+
+The whole run used 11,504 and 12,164 CPU seconds on two clean-clone runs
+of the same circuits, at the 12,000 aim rather than under it (section 9).
+Two changes cut it. Every transient deck now uses KLU, as calibrate's
+transient already did (vco_start, vco_step, segments, core_start and the
+loop benches' kicked transient). dac_transfer ran 64 separate operating
+points, each from zero through gmin stepping. It now runs one .dc that
+sweeps the code from 0 to 63, each point starting from the one before,
+with the probe input at -1 mV and +1 mV at each code, and takes the
+transconductance from the change of the held current over those 2 mV
+instead of from an .ac at 10 MHz. A first version of the new deck had
+lost its supply sources and read 0 V at every code, and a nodeset on VF
+made the sweep's first point fail to converge, so the sweep starts from
+zero as the old operating points did. VF and gm at every code equal those
+of the old bench to the printed digits at tt, slow and fast (tt: VF
+1.85957 and 2.69859 V at codes 0 and 63, smallest VF step 6.83994 mV,
+largest gm step 1.27343%). The bench took 117 CPU seconds at tt against
+235 s for the old one run beside it, and 79 s and 11 s at slow and fast.
+Raising itl2 to 400 made it slower (222 s), so the default was kept.
+
+The table compares each bench's figures at tt on the extracted core at
+the chosen settings with a reference at gear, reltol 1e-4 and a 50 ps
+step, on the circuits of this section, with the CPU time of each run
+while seven others shared the machine. Every figure that a bench prints
+was compared. Of those not shown, vco_start's kick errors, VQ range and
+slave swing equal the reference to the printed digits, vco_step's VF and
+amplitude after each step move by at most 1 mV, and the segment bench's
+gains at its fixed frequencies move by at most 0.004 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - Reference, reltol 1e-4
+     - Chosen
+   * - calibrate: code, cutoff
+     - 37, 198.98 MHz
+     - 37, 198.98 MHz
+   * - calibrate: passband error, THD, rejection
+     - 0.1053 dB, -45.59 dBc, 47.12 dB
+     - 0.1027 dB, -45.50 dBc, 46.97 dB
+   * - calibrate: noise, power, VQM, largest VQ
+     - 239.07 uV, 37.086 mW, 2.1555 V, 2.7203 V
+     - 239.03 uV, 37.085 mW, 2.1555 V, 2.7204 V
+   * - calibrate: gains at 40 and 180 MHz, transient and held
+     - -0.115, -0.086, -1.260, -1.131 dB
+     - -0.117, -0.088, -1.267, -1.134 dB
+   * - calibrate: transient CPU time
+     - 1894 s
+     - 661 s (sign-off run of 664f644)
+   * - vco_start: amplitude at the end, codes 0 and 63
+     - 536.7, 708.1 mVpp
+     - 536.5, 706.3 mVpp
+   * - vco_start: final VQM, codes 0 and 63
+     - 1.8185, 2.6381 V
+     - 1.8184, 2.6378 V
+   * - vco_start: CPU time
+     - 532 s
+     - 199 s (232 s without KLU)
+   * - vco_step: VQM and frequency settling
+     - 161 to 233 ns, 64.2 to 119.5 ns
+     - 160 to 233 ns, 64.4 to 119.6 ns
+   * - vco_step: frequency after steps 1 to 4
+     - 272.86, 224.43, 247.02, 224.42 MHz
+     - 272.79, 224.40, 246.97, 224.38 MHz
+   * - vco_step: CPU time
+     - 1215 s
+     - 359 s
+   * - segments: cutoff ratio, tracking, shape change
+     - 1.17095, 0.385%, 0.0054 dB
+     - 1.17092, 0.390%, 0.0054 dB
+   * - segments: master in and out
+     - 215.02, 250.81 MHz
+     - 214.99, 250.76 MHz
+   * - segments: CPU time
+     - 510 s
+     - 194 s (203 s without KLU)
+   * - core_start: amplitude, settling
+     - 552.0 to 656.2 mVpp, 364 to 620 ns
+     - 551.6 to 654.6 mVpp, 364 to 620 ns
+   * - core_start: CPU time
+     - 432 s
+     - 150 s
+   * - fbuf, qbuf and igen loops: margins at code 0 and 63
+     - 65.67 and 69.80, 71.33 and 21.35, -0.66 and 3.36 deg
+     - 65.67 and 69.80, 71.33 and 21.35, -0.66 and 3.35 deg
+   * - loops: kicked VQM at code 63
+     - 2.6377 V
+     - 2.6374 V
+   * - loops: CPU time of each bench
+     - 260 to 276 s
+     - 105 to 122 s
+
+Two figures move by more than a tenth of their margin. vco_step's
+frequency settling at tt reads 119.6 ns against 119.5 ns in the
+reference, 0.4 ns inside the 120 ns row. The sign-off run of 13936a8,
+without KLU, gave the same 119.6 ns, so the move comes from the
+trapezoidal step and not from KLU. That row misses at slow and fast and
+stands in signoff/pending. Calibrate's THD at tt reads -45.50 dBc against
+-45.59 dBc, 0.09 dB of the 0.50 dB left to the stretch row, which gates
+nothing. Against the binding THD row the move is 1% of the margin. The
+calibrate settings are those of section 2.1 and were not changed here.
+
 3. Departures from the plan
 ===========================
 

@@ -1,0 +1,228 @@
+==============
+FROST datasheet
+==============
+
+1. Design
+=========
+
+FROST is a self-calibrating third-order elliptic gm-C low-pass filter with a
+200 MHz cutoff on IHP SG13G2, the anti-alias filter in front of the ADC of a
+wireline receiver. Every integrator is an inverter-based class-AB
+transconductor on sg13_hv devices with an inverter common-mode network. The
+main inverters run from a frequency supply VF, and the cross-coupled
+negative-resistance inverters run from a Q supply VQ.
+
+A master two-integrator VCO built from the same unit cell takes its Q supply
+VQM from a current generator. The generator's regulated replica inverter
+feeds the VCO through a 1:2 mirror of two replica copies, so the VCO's poles
+settle on the imaginary axis, and a class-AB buffer copies VQM to the slave
+as VQ. At enable a 6-bit successive-approximation search, with one coarse
+trial for the range bit, counts the master's edges over 8 clocks of the
+25 MHz clock and moves an rppd string DAC whose class-AB buffer drives VF.
+It then holds the code. The range bit takes switched segments (18.55% of
+each capacitor) out of every ladder and master node for slow silicon.
+
+The block diagram shows the signal path in the bottom row and the two
+tuning loops above it.
+
+::
+
+   vb ───────┬──────────────────────────────────────────┐
+             │                                          │
+   clk rst_n enable ─► search logic ─ code[5:0] ─► string DAC + F buffer ─► VF ─┬────────┬──────┐
+             │          ▲   │ done error kick coarse                            │        │      │
+             │          │   └──────────────► kick ─┐                            │        │      │
+             │          └ vco_clk ◄─ slicer ◄─ master VCO (2 x gm) ◄────────────┘        │      │
+             │                                     ▲ VQM (current fed)                   │      │
+             └──► current generator ───────────────┘──► Q buffer ──► VQ ──┐              │      │
+                  (regulated replica)                                     ▼              ▼      │
+   inp/inn ───────────────────────────────────────────────────► slave ladder (8 x gm) ──► outp/outn   vcm
+
+1.1 Pins
+--------
+
+The table lists the pins of frost_top with the search logic beside it.
+The sense pins close the three supply loops and are tied at the level
+above (fsense to vf, qsense to vq, rsense to rsup).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Range or function
+   * - inp, inn
+     - input
+     - VDDA
+     - differential signal on vcm, 200 mVpp nominal, from 50 ohm a side
+   * - outp, outn
+     - output
+     - VDDA
+     - differential output into the ADC, 250 fF a side
+   * - vcm
+     - output
+     - VDDA
+     - common-mode reference, about VF/2
+   * - vb
+     - input
+     - VDDA
+     - bias voltage, 1.2 V through 1 kohm
+   * - clk
+     - input
+     - VDDL
+     - 25 MHz search clock
+   * - rst_n
+     - input
+     - VDDL
+     - asynchronous reset, active low
+   * - enable
+     - input
+     - VDDL
+     - starts calibration on its rising edge
+   * - done
+     - output
+     - VDDL
+     - high when the code is held
+   * - error
+     - output
+     - VDDL
+     - high when the search railed or the master was dead
+   * - code[5:0], coarse
+     - output
+     - VDDL
+     - code found and range bit (coarse high takes the segments out)
+   * - vf, vq, rsup
+     - output
+     - VDDA
+     - frequency supply, Q supply and replica supply, 1.8 to 2.7 V
+   * - fsense, qsense, rsense
+     - input
+     - VDDA
+     - loop sense pins, tied to vf, vq and rsup
+   * - vdda
+     - supply
+     - 
+     - 3.0 to 3.6 V
+   * - vddl
+     - supply
+     - 
+     - 1.08 to 1.32 V
+   * - vss
+     - ground
+     - 
+     - 
+
+2. Results
+==========
+
+The table gives every row of the specification and the project's own rows,
+with the least, typical and greatest figure over the corners (tt, slow,
+fast, slow at 100 C and the four fixed-seed mismatch samples where the row
+has them). Slow is ss at 0 C and 3.0 V with wcs passives, fast is ff at
+100 C and 3.6 V with bcs passives, and tt is 27 C and 3.3 V. The margin is
+that of the worst figure, negative where the row is missed. The source
+column says what was simulated. Every whole-circuit bench runs the
+extracted core (master VCO, current generator and one slave cell, with
+their drawn capacitance) with the schematics of the other blocks, and
+dac_transfer runs the DAC's schematic. The sign-off command prints
+"schematic" for every figure of this configuration, because it judges the
+configuration as models. A row with no figure had no settled waveform to
+measure at some corner. The table is generated from the sign-off run named
+in its first line.
+
+.. include:: results.rst
+
+Rows not met stand in signoff/pending with their best figures and the
+attempts made. Their best figures so far are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Best figure
+     - Run
+   * - cutoff
+     - 224.29 MHz at slow (tt, fast, slow at 100 C and the samples at 198.1
+       to 200.0 MHz)
+     - sign-off run of 13936a8, extracted core
+   * - qbuf_phase_margin
+     - 17.3 deg (worst of the corners)
+     - sign-off run of 13936a8, extracted core
+   * - igen_phase_margin
+     - -4.6 deg (worst of the corners)
+     - sign-off run of 13936a8, extracted core
+   * - vco_starts, vco_start_time, q_supply_settles
+     - 509 to 719 mVpp, start 243 to 582 ns, Q supply settled 209 to 499 ns,
+       every case settled
+     - vco_start with Vd of 96 mV, schematic core (design notes 1.16)
+   * - q_supply_follows_step, vco_follows_step
+     - 57 to 403 ns and 59 to 229 ns
+     - sign-off run of 13936a8, extracted core
+
+The cause common to these rows is the master's amplitude loop. After each
+kick the master stops for 50 to 100 ns and restarts slowly, and the loops
+through VQM have little margin (design notes, sections 4.3 and 7).
+
+3. Curves
+=========
+
+The response at the held code is shown below at the three corners with the
+design response. The slow corner's search ends high (row cutoff).
+
+.. image:: plots/response.png
+
+The calibration trace at tt shows the code and the master's edges counted
+in each clock period. The search sums 8 clocks against a target of 128.
+
+.. image:: plots/calibration.png
+
+The master's start from 0 V is shown below, with its amplitude and VQM at
+codes 0 and 63 at the three corners. The shaded band is the amplitude row.
+
+.. image:: plots/vco_start.png
+
+The output noise density at the held code is shown below. It is a .noise
+estimate with VQM held, so the master's Q-loop noise and every clocked
+source are left out.
+
+.. image:: plots/noise.png
+
+The drawn core holds the master VCO, the current generator and one slave
+cell. Its layout is shown below.
+
+.. image:: frost_core_layout.png
+
+The curves are drawn by doc/plot_datasheet.py and the table by
+doc/results_table.py from a sign-off run's folders (``make datasheet``).
+
+4. Operating notes
+==================
+
+4.1 Enable and reset
+--------------------
+
+VDDA and VDDL are brought up with rst_n low and enable low. After rst_n is
+released, a rising edge of enable starts the search. The search first kicks
+the master, which returns VQM to VF, then makes the coarse trial for the
+range bit and six bit trials, each with one kick cycle, a wait and a count
+over 8 clocks. done rises 3.63 us after enable at every corner, within the
+4 us row, and the code stays held until rst_n falls.
+
+4.2 Error
+---------
+
+error rises when a count window finds the master stopped or under a
+quarter of the target count, and at done when the search ends on the rail
+that no code can mend (code 63 with the segments out, or code 0 with them
+in). With error high the code is not valid, and every row that the held
+code feeds fails.
+
+4.3 Noise figure
+----------------
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the noise figure is a .noise run at the held code with VQM
+held at its transient average. It is an estimate. It leaves out the noise
+of the master's Q loop and of the clocked logic, and it is judged on the
+extracted core.
