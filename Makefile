@@ -5,7 +5,7 @@ CONFIG  := signoff/frost.toml
 COSIM   := build/rtl/frost_search_cosim.so
 SOURCES := rtl/frost_search.sv rtl/frost_search_cosim.sv
 
-.PHONY: all cosim layout layout-png test calibrate vco-start vco-step mismatch-sweep loops crossings signoff clean
+.PHONY: all cosim layout layout-png test calibrate vco-start vco-step mismatch-sweep loops crossings model-sweeps signoff clean
 
 all: cosim layout
 
@@ -64,6 +64,11 @@ crossings: $(COSIM) layout
 	signoff sim benches/crossings/frost_core_crossings.toml core_start --corner $(CROSSINGS) \
 		--samples 0 -j 3 --out build/crossings/core > build/crossings/core.log 2>&1 || status=1; \
 	cat build/crossings/frost.log build/crossings/core.log; exit $$status
+
+# model sweeps from one model bench run at tt, plots in doc/plots
+model-sweeps: layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model_sweeps
+	python3 model/plot_sweeps.py build/model_sweeps/spec/model/tt doc/plots
 
 signoff: $(COSIM)
 	signoff run $(CONFIG)
