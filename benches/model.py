@@ -27,8 +27,8 @@ VF           = 2.2         # mid code
 VQ_SPAN      = (-0.5, 0.3) # search for the lossless point, relative to VF
 VQ_STEP      = 0.005
 VOD_PROBE    = 0.01        # differential output step for the conductance
-SWEEP_SPAN   = 0.6         # DC sweeps of the differential input and output
-FIT_SPAN     = 0.2         # cubic fit range of those sweeps
+SWEEP_SPAN   = 0.3         # DC sweep of the differential input and output
+SWEEP_STEP   = 0.02
 SOURCE_OHM   = 50.0
 F_TONE       = 40e6
 THD_LEVEL    = 0.1         # 200 mVpp differential, as the THD row
@@ -175,10 +175,8 @@ alter VOD acmag = 0
 noise v(nout) VID {CELL_SWEEP}
 setplot previous
 wrdata noise.dat onoise_spectrum
-dc VID -{SWEEP_SPAN} {SWEEP_SPAN} 0.01
-wrdata input_sweep.dat i(vod)
-dc VOD -{SWEEP_SPAN} {SWEEP_SPAN} 0.01
-wrdata output_sweep.dat i(vod)
+dc VOD -{SWEEP_SPAN} {SWEEP_SPAN} {SWEEP_STEP} VID -{SWEEP_SPAN} {SWEEP_SPAN} {SWEEP_STEP}
+wrdata cubic_sweep.dat i(vod)
 .endc
 .end
 """
@@ -265,14 +263,30 @@ def lossless_vq(path):
     return float(vq[k] + share * VQ_STEP)
 
 
-def cubic_fit(path, name, sign):
-    """Linear and cubic coefficients of sign * name against the sweep."""
+def cubic_surface(path):
+    """Coefficients of the output current against the differential input x
+    and output y, over the linear input coefficient: a dict keyed by the
+    powers (p, q) of x^p y^q, odd total degree up to 5.
+
+    The cell is symmetric, so the current is odd in (x, y) together. The
+    record holds the output sweep inside the input sweep."""
     sweep, vectors = measure.read_wrdata(path)
-    inside = np.abs(sweep) <= FIT_SPAN + 1e-9
-    if np.count_nonzero(inside) < 10:
-        raise ValueError(f"{path}: too few points within +-{FIT_SPAN} V")
-    coefficients = np.polynomial.polynomial.polyfit(sweep[inside], sign * vectors[name][inside], 5)
-    return float(coefficients[1]), float(coefficients[3])
+    current = vectors["i(vod)"]
+    grid = np.linspace(-SWEEP_SPAN, SWEEP_SPAN, round(2 * SWEEP_SPAN / SWEEP_STEP) + 1)
+    if current.size != grid.size ** 2:
+        raise ValueError(f"{path}: {current.size} points, the sweep makes {grid.size ** 2}")
+    output = np.tile(grid, grid.size)
+    if not np.allclose(sweep, output, atol=1e-9):
+        raise ValueError(f"{path}: the inner sweep is not the output's")
+    source = np.repeat(grid, grid.size)
+
+    powers = [(p, degree - p) for degree in (1, 3, 5) for p in range(degree, -1, -1)]
+    basis = np.array([source ** p * output ** q for p, q in powers]).T
+    coefficients, *_ = np.linalg.lstsq(basis, current, rcond=None)
+    linear = coefficients[powers.index((1, 0))]
+    if not linear > 0:
+        raise ValueError(f"{path}: the sweep shows no transconductance")
+    return {power: float(value / linear) for power, value in zip(powers, coefficients)}
 
 
 def cell_figures(folder, kelvin):
@@ -296,15 +310,12 @@ def cell_figures(folder, kelvin):
     wire = forward["i(vp_wire)"]
 
     noise_f, noise = measure.read_wrdata(folder / "noise.dat")
-    linear_in, cubic_in = cubic_fit(folder / "input_sweep.dat", "i(vod)", 1)
-    _, cubic_out = cubic_fit(folder / "output_sweep.dat", "i(vod)", -1)
-    if not linear_in > 0:
-        raise ValueError("the cell's input sweep shows no transconductance")
+    cubic = cubic_surface(folder / "cubic_sweep.dat")
 
     return {
         "f": f, **two_port, "branches": branches, "wire": wire,
         "noise_hz": noise_f, "noise": noise["onoise_spectrum"],
-        "gm3_ratio": cubic_in / linear_in, "go3_ratio": cubic_out / linear_in,
+        "cubic": cubic,
         "kelvin": kelvin,
     }
 
@@ -328,8 +339,9 @@ def model_cell(data, reference_hz):
         c_in=at(data["f"], data["input"], reference_hz).imag / w,
         c_out=at(data["f"], data["output"], reference_hz).imag / w,
         c_reverse=at(data["f"], data["reverse"], reference_hz).imag / w,
-        gm3_ratio=data["gm3_ratio"],
-        go3_ratio=data["go3_ratio"],
+        gm3_ratio=data["cubic"][(3, 0)],
+        go3_ratio=-data["cubic"][(0, 3)],
+        cross_ratios=(data["cubic"][(2, 1)], data["cubic"][(1, 2)]),
         noise_hz=tuple(data["noise_hz"]),
         noise_density=tuple(data["noise"]),
     )
@@ -426,6 +438,8 @@ def main():
         "cell_phase_reference_mhz": cell.reference_hz / 1e6,
         "cell_gm3_over_gm1":       cell.gm3_ratio,
         "cell_go3_over_gm1":       cell.go3_ratio,
+        "cell_x2y_over_gm1":       cell.cross_ratios[0],
+        "cell_xy2_over_gm1":       cell.cross_ratios[1],
         "cell_noise_pa_100mhz":    float(cell.noise(100e6)) * 1e12,
         "cell_c_in_ff":            cell.c_in * 1e15,
         "cell_c_out_ff":           cell.c_out * 1e15,

@@ -62,6 +62,8 @@ class Cell:
     go3_ratio      cubic coefficient of the current drawn by the output
                    against the differential output, over the linear input
                    coefficient, 1/V^2
+    cross_ratios   coefficients of vin^2 vout and vin vout^2 in the output
+                   current, over the linear input coefficient, 1/V^2
     noise_hz       frequencies of noise_density
     noise_density  short-circuit output noise current, A/sqrt(Hz)
     """
@@ -74,6 +76,7 @@ class Cell:
     c_reverse:     float = 0.0
     gm3_ratio:     float = 0.0
     go3_ratio:     float = 0.0
+    cross_ratios:  tuple = (0.0, 0.0)
     noise_hz:      tuple = ()
     noise_density: tuple = ()
 
@@ -270,20 +273,23 @@ def integrated_noise_vrms(ladder, f_lo=1e6, f_hi=200e6, points_per_decade=40):
 # =============================================================================
 # Each cell's cubic terms, evaluated on the linear solution, become current
 # sources at the distortion frequency in its output node (the harmonic-input
-# method). For v = Re(V e^jwt), v^3 holds Re(V^3/4 e^j3wt), and for two tones
-# the term at 2 w1 - w2 is Re(3/4 V1^2 conj(V2) e^j(2w1-w2)t).
+# method). For x = Re(X e^jwt), y = Re(Y e^jwt) the product x^2 y holds
+# Re(X^2 Y / 4 e^j3wt). For two tones, each factor of a cubic product can
+# carry the conjugate of tone 2 while the other two carry tone 1, and each
+# such choice adds a quarter of its phasor product at 2 w1 - w2.
 
-def _cell_cubic_currents(ladder, terms):
-    """Cubic current phasors at each node. terms(i, k) gives, for a cell
-    from node index i to k, the cubic phasors of its differential input
-    and output voltages."""
+def _cell_cubic_currents(ladder, products):
+    """Cubic current phasors at each node. products(x, y) gives the phasors
+    of x^3, x^2 y, x y^2 and y^3 at the distortion frequency, for a cell's
+    differential input x and output y."""
     cell = ladder.cell
     linear = cell.gm / 2     # per volt of differential input
+    weights = (cell.gm3_ratio, *cell.cross_ratios, -cell.go3_ratio)
     currents = np.zeros(len(NODES), dtype=complex)
     for first, second, sign in ladder.cells:
         i, k = _index(first), _index(second)
-        cubic_in, cubic_out = terms(i, k, sign)
-        currents[k] += linear * (cell.gm3_ratio * cubic_in - cell.go3_ratio * cubic_out)
+        terms = products(i, k, sign)
+        currents[k] += linear * sum(weight * term for weight, term in zip(weights, terms))
     return currents
 
 
@@ -292,35 +298,40 @@ def _output_for(ladder, freq, currents):
     return 2 * np.dot(z, currents)
 
 
+def _tone(ladder, freq, output_amplitude):
+    """Half-circuit node phasors for a tone giving output_amplitude peak."""
+    gain = response(ladder, [freq])[0]
+    return node_voltages(ladder, [freq])[0] * output_amplitude / abs(gain)
+
+
 def hd3(ladder, f0, output_amplitude):
     """Third harmonic over the fundamental at the output, for a tone of
     f0 giving output_amplitude volts peak differential."""
-    gain = response(ladder, [f0])[0]
-    half = node_voltages(ladder, [f0])[0] * output_amplitude / abs(gain)
+    half = _tone(ladder, f0, output_amplitude)
 
-    def terms(i, k, sign):
-        return (2 * sign * half[i]) ** 3 / 4, (2 * half[k]) ** 3 / 4
+    def products(i, k, sign):
+        x, y = 2 * sign * half[i], 2 * half[k]
+        return x ** 3 / 4, x ** 2 * y / 4, x * y ** 2 / 4, y ** 3 / 4
 
-    harmonic = _output_for(ladder, 3 * f0, _cell_cubic_currents(ladder, terms))
+    harmonic = _output_for(ladder, 3 * f0, _cell_cubic_currents(ladder, products))
     return float(abs(harmonic) / output_amplitude)
 
 
 def im3(ladder, f1, f2, output_amplitude):
     """Product at 2 f1 - f2 over either tone at the output, for two tones
     each giving output_amplitude volts peak differential."""
-    tones = []
-    for freq in (f1, f2):
-        gain = response(ladder, [freq])[0]
-        tones.append(node_voltages(ladder, [freq])[0] * output_amplitude / abs(gain))
-    first, second = tones
+    first = _tone(ladder, f1, output_amplitude)
+    second = _tone(ladder, f2, output_amplitude)
 
-    def terms(i, k, sign):
-        v1_in, v2_in = 2 * sign * first[i], 2 * sign * second[i]
-        v1_out, v2_out = 2 * first[k], 2 * second[k]
-        return (0.75 * v1_in ** 2 * np.conj(v2_in),
-                0.75 * v1_out ** 2 * np.conj(v2_out))
+    def products(i, k, sign):
+        x1, y1 = 2 * sign * first[i], 2 * first[k]
+        x2, y2 = np.conj(2 * sign * second[i]), np.conj(2 * second[k])
+        return (3 * x1 ** 2 * x2 / 4,
+                (x1 ** 2 * y2 + 2 * x1 * x2 * y1) / 4,
+                (y1 ** 2 * x2 + 2 * x1 * y1 * y2) / 4,
+                3 * y1 ** 2 * y2 / 4)
 
-    product = _output_for(ladder, 2 * f1 - f2, _cell_cubic_currents(ladder, terms))
+    product = _output_for(ladder, 2 * f1 - f2, _cell_cubic_currents(ladder, products))
     return float(abs(product) / output_amplitude)
 
 

@@ -142,12 +142,13 @@ def test_source_resistor_noise_alone():
 # Weak distortion
 # =============================================================================
 
-def cubic_amplifier(gm3_ratio=0.0, go3_ratio=0.0):
-    """One cell from a forced input into a 1/gm resistor, gain 1 at 1 kHz."""
+def cubic_amplifier(gm3_ratio=0.0, go3_ratio=0.0, cross_ratios=(0.0, 0.0), gain=1.0):
+    """One cell from a forced input into a resistor, the given gain at 1 kHz."""
     gm = 1e-3
-    cell = ladder.Cell(gm, math.inf, 0.0, 200e6, gm3_ratio=gm3_ratio, go3_ratio=go3_ratio)
+    cell = ladder.Cell(gm, math.inf, 0.0, 200e6, gm3_ratio=gm3_ratio, go3_ratio=go3_ratio,
+                       cross_ratios=cross_ratios)
     branches = (ladder.Branch("1", "0", 1e-12), ladder.Branch("2", "0", 1e-12),
-                ladder.Branch("3", "0", 1e3, 1 / gm))
+                ladder.Branch("3", "0", 1e3, gain / gm))
     return ladder.Ladder(cell, branches, 0.0, (("in", "3", +1),))
 
 
@@ -168,6 +169,20 @@ def test_output_cubic_adds_to_the_input_cubic():
     opposite = cubic_amplifier(gm3_ratio=-0.1, go3_ratio=-0.1)
     assert ladder.hd3(same, 1e3, 0.2) == pytest.approx(2e-3, rel=1e-6)
     assert ladder.hd3(opposite, 1e3, 0.2) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("cross_ratios, hd3_factor", [((0.1, 0.0), 1 / 2), ((0.0, 0.1), 1 / 4)])
+def test_cross_terms_of_a_known_cubic(cross_ratios, hd3_factor):
+    # gain 1/2, so the output y is half the input x, and A = 2 y. Then
+    # 0.1 x^2 y holds 0.1 A^3 / 32 at 3w, HD3 = 0.1 y^2 / 2, and
+    # 0.1 x y^2 holds 0.1 A^3 / 64, HD3 = 0.1 y^2 / 4. IM3 is three times
+    # HD3 in both, because the tones are in phase at every node.
+    amplifier = cubic_amplifier(cross_ratios=cross_ratios, gain=0.5)
+    assert abs(ladder.response(amplifier, [1e3])[0]) == pytest.approx(0.5, rel=1e-9)
+    output = 0.2
+    expected = 0.1 * hd3_factor * output ** 2
+    assert ladder.hd3(amplifier, 1e3, output) == pytest.approx(expected, rel=1e-6)
+    assert ladder.im3(amplifier, 1e3, 1.1e3, output) == pytest.approx(3 * expected, rel=1e-6)
 
 
 def test_amplitude_at_hd3_level():
@@ -224,6 +239,31 @@ def test_garbled_block_run_fails(tmp_path):
     record.write_text("\n".join(text) + "\n")
     with pytest.raises(ValueError):
         bench.lossless_vq(record)
+
+
+def cubic_rows(coefficients, points=None):
+    grid = np.linspace(-bench.SWEEP_SPAN, bench.SWEEP_SPAN,
+                       round(2 * bench.SWEEP_SPAN / bench.SWEEP_STEP) + 1)
+    rows = [(y, sum(value * x ** p * y ** q for (p, q), value in coefficients.items()))
+            for x in grid for y in grid]
+    return rows[:points]
+
+
+def test_cubic_surface_recovers_known_coefficients(tmp_path):
+    known = {(1, 0): 5e-4, (0, 1): -1e-7, (3, 0): -5e-5, (2, 1): -1.2e-5,
+             (1, 2): -7e-6, (0, 3): -3.2e-5, (5, 0): 2e-6}
+    record = tmp_path / "cubic_sweep.dat"
+    write_record(record, ["v-sweep", "i(vod)"], cubic_rows(known))
+    ratios = bench.cubic_surface(record)
+    for power in ((3, 0), (2, 1), (1, 2), (0, 3)):
+        assert ratios[power] == pytest.approx(known[power] / known[(1, 0)], rel=1e-6)
+
+
+def test_short_cubic_sweep_fails(tmp_path):
+    record = tmp_path / "cubic_sweep.dat"
+    write_record(record, ["v-sweep", "i(vod)"], cubic_rows({(1, 0): 5e-4}, points=-31))
+    with pytest.raises(ValueError, match="points"):
+        bench.cubic_surface(record)
 
 
 def test_missing_block_run_fails(tmp_path):
