@@ -73,12 +73,12 @@ def test_biquad_matches_substitution():
 def test_biquad_q_error_from_excess_phase():
     # Q = 5 built from lossless integrators with 2 degrees of excess phase
     # each. (A4) and (A5) give Q' = sqrt(1 - T2/Q + T2^2) / (1/Q - 2 T2),
-    # 7.65 here. Twice the phase would give 16.3, the opposite sign 3.70.
+    # 7.66 here. Twice the phase would give 16.55, the opposite sign 3.72.
     q, t2 = 5.0, math.tan(math.radians(2.0))
     _, _, _, b1, b0 = nonideal.biquad(0, 0, 1, 1 / q, 1, t2=t2)
     _, q_new = nonideal.pole_q(b1, b0)
     assert q_new == pytest.approx(math.sqrt(1 - t2 / q + t2 ** 2) / (1 / q - 2 * t2), rel=1e-12)
-    assert q_new == pytest.approx(7.654, abs=0.01)
+    assert q_new == pytest.approx(7.661, abs=0.001)
 
 
 def pole_near(network, s):
@@ -95,7 +95,7 @@ def test_ladder_q_error_from_excess_phase():
     # A two-integrator loop of ladder cells: the gyrator couples nodes 1 and
     # 2 of capacitance C, and node 1 loses gm/Q. With y21 = gm (1 - T2 S)
     # the node equations give (1 + T2^2) S^2 + (1/Q - 2 T2) S + 1, so
-    # Q' = sqrt(1 + T2^2) / (1/Q - 2 T2): 7.68 for Q = 5 and 2 degrees.
+    # Q' = sqrt(1 + T2^2) / (1/Q - 2 T2): 7.69 for Q = 5 and 2 degrees.
     gm, c, q, phase = 1e-3, 1e-12, 5.0, math.radians(2.0)
     w0 = gm / c
     cell = ladder.Cell(gm, math.inf, phase, w0 / (2 * math.pi))
@@ -109,7 +109,7 @@ def test_ladder_q_error_from_excess_phase():
     t2 = math.tan(phase)
     expected = math.sqrt(1 + t2 ** 2) / (1 / q - 2 * t2)
     assert abs(pole) / (-2 * pole.real) == pytest.approx(expected, rel=1e-6)
-    assert expected == pytest.approx(7.68, abs=0.01)
+    assert expected == pytest.approx(7.688, abs=0.001)
 
 
 # =============================================================================
@@ -132,10 +132,10 @@ def test_node_capacitance_moves_the_cutoff_in_proportion():
 
 def test_source_resistor_noise_alone():
     # no cell noise: the output carries the two 50 ohm resistors through
-    # the ladder, whose DC gain from the source is 1
-    ideal = ladder.ideal_ladder(source_ohm=1e-3)
+    # the ladder, whose gain from the source is 1 at low frequency
+    ideal = ladder.ideal_ladder(source_ohm=50.0)
     density = ladder.output_noise_density(ideal, [1e3])[0]
-    assert density == pytest.approx(math.sqrt(4 * ladder.BOLTZMANN * ideal.kelvin * 2e-3), rel=1e-3)
+    assert density == pytest.approx(math.sqrt(4 * ladder.BOLTZMANN * ideal.kelvin * 100.0), rel=1e-6)
 
 
 # =============================================================================
