@@ -64,7 +64,7 @@ XCBP  v1p outp cap_cmim w=7.78u l=7.78u                   $ 92 fF fixed
 XCBN  v1n outn cap_cmim w=7.78u l=7.78u                   $ as XCBP
 XSBP  v1p bbp  cap_cmim w=2.83u l=2.83u                   $ 12.5 fF segment
 XSBN  v1n bbn  cap_cmim w=2.83u l=2.83u                   $ as XSBP
-XMBP  bbp seg outp vss sg13_hv_nmos w=3u l=0.45u ng=1     $ about 1.5 kohm with 1.7 V of drive
+XMBP  bbp seg outp vss sg13_hv_nmos w=3u l=0.45u ng=1     $ about 0.7 kohm at tt (2.25 V of drive), 9 ps with its segment
 XMBN  bbn seg outn vss sg13_hv_nmos w=3u l=0.45u ng=1     $ as XMBP
 XBBP  bbp seg vf  vf  sg13_hv_pmos w=0.45u l=20u          $ plate bias when out
 XBBN  bbn seg vf  vf  sg13_hv_pmos w=0.45u l=20u          $ as XBBP

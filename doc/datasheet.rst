@@ -188,6 +188,22 @@ source are left out.
 
 .. image:: plots/noise.png
 
+The model (model/ladder.py) maps the unit cell's DC gain, excess phase,
+capacitances, cubic terms and noise, taken from block runs at each corner,
+through the non-ideal integrator equations (On the influence of non-ideal
+integrators on filter transfer functions, Appendix A) onto the ladder. Its
+response at tt is shown below against the transistor ladder at the same
+supplies (VF 2.2 V, VQ at the cell's lossless point, segments in).
+
+.. image:: plots/model_response.png
+
+The model's two-tone products at 40 and 50 MHz and its dynamic range are
+shown below (``make model-sweeps``).
+
+.. image:: plots/model_im3.png
+
+.. image:: plots/model_dynamic_range.png
+
 The drawn core holds the master VCO, the current generator and one slave
 cell. Its layout is shown below.
 
