@@ -521,6 +521,41 @@ stays pending after three attempts at the slow corner (two kick cycles,
 one kick cycle, doubled tail), and the stops stay until the amplitude loop
 of section 4.3 is mended.
 
+1.37 Model capacitances of the wrong sign
+-----------------------------------------
+
+The first model bench gave a model cutoff of 317 MHz. It negated the
+current of its probe source, but ngspice already reports a source's current
+as flowing into its positive node, so every cell capacitance came out
+negative. The probe current is now used as it is, and the model lands
+within 0.25% of the transistor ladder at tt, slow and fast (model bench on
+the extracted core).
+
+1.38 Model distortion 2.5 dB optimistic
+---------------------------------------
+
+With only the cell's input cubic (gm3) and output cubic, the model's HD3
+read 2.5 dB better than a transient of the transistor ladder. The cell's
+cross terms (input squared times output and input times output squared)
+were missing. One 31 by 31 DC sweep of input and output is now fitted to
+odd terms up to fifth order, and the model's HD3 lies within 0.15 dB of
+the transistor ladder's at tt, slow and fast near 99 mV of output. At 313
+mV of output (tt) the transistor ladder gave -39.55 dBc against about
+-40.7 dBc in the model, so the model's dynamic range is about 0.5 dB
+optimistic at tt.
+
+1.39 Bridge switch resistance and the cell load
+-----------------------------------------------
+
+A first deck measured the bridge segment's switch at 1344 ohm, because its
+source sat on a node that was not at AC ground. On an ideal common-mode
+node it reads 686 ohm at tt with 2.25 V of drive, and its comment in the
+ladder said 1.5 kohm at 1.7 V; the comment now gives the measured value.
+The same runs show each cell heavier than the node sizing assumed: node 1
+carries 4 x 80.8 + 2 x 28.6 = 380 fF of cell capacitance at tt against the
+324 fF that the fixed capacitors were sized for, so the ladder sits at
+197.5 MHz with VF at 2.2 V. Calibration takes this up in the code.
+
 2. Calibrate run time and solver settings
 =========================================
 
