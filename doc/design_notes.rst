@@ -549,8 +549,8 @@ optimistic at tt.
 
 A first deck measured the bridge segment's switch at 1344 ohm, because its
 source sat on a node that was not at AC ground. On an ideal common-mode
-node it reads 686 ohm at tt with 2.25 V of drive, and its comment in the
-ladder said 1.5 kohm at 1.7 V; the comment now gives the measured value.
+node it reads 686 ohm at tt with 2.25 V of drive. Its comment in the
+ladder said 1.5 kohm at 1.7 V and now gives the measured value.
 The same runs show each cell heavier than the node sizing assumed: node 1
 carries 4 x 80.8 + 2 x 28.6 = 380 fF of cell capacitance at tt against the
 324 fF that the fixed capacitors were sized for, so the ladder sits at
