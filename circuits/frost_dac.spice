@@ -3,6 +3,41 @@
 * ----------------------------------------------------------------------------
 
 * ============================================================================
+* Level shifter, 1.2 V to VDDA
+* ============================================================================
+* The cross-coupled pull-ups are long and narrow so that the pull-downs win at
+* vddl = 1.08 V, slow and cold, with VDDA at 3.6 V.
+.subckt frost_dac_shift in h hn vdda vddl vss
+XLN  cn in vss  vss  sg13_lv_nmos w=0.5u  l=0.13u   $ local complement on vddl
+XLP  cn in vddl vddl sg13_lv_pmos w=1u    l=0.13u   $ balanced rise and fall
+XHNA hn in vss  vss  sg13_hv_nmos w=4u    l=0.45u   $ strong pull-down, gate at vddl only
+XHNB h  cn vss  vss  sg13_hv_nmos w=4u    l=0.45u   $ as XHNA
+XHPA hn h  vdda vdda sg13_hv_pmos w=0.45u l=2u      $ weak latch pull-up
+XHPB h  hn vdda vdda sg13_hv_pmos w=0.45u l=2u      $ as XHPA
+.ends frost_dac_shift
+
+* ============================================================================
+* Code bit
+* ============================================================================
+* Every bit has the same drivers, sized for bit 0 and its 32 switch gates.
+.subckt frost_dac_bit in s sn vdda vddl vss
+XSH  in h hn vdda vddl vss frost_dac_shift
+XDNA s  hn vss  vss  sg13_hv_nmos w=2u l=0.45u   $ drives up to 32 switch gates
+XDPA s  hn vdda vdda sg13_hv_pmos w=4u l=0.45u   $ as XDNA
+XDNB sn h  vss  vss  sg13_hv_nmos w=2u l=0.45u   $ complement driver
+XDPB sn h  vdda vdda sg13_hv_pmos w=4u l=0.45u   $ as XDNB
+.ends frost_dac_bit
+
+* ============================================================================
+* String segment
+* ============================================================================
+* One straight rppd, 1 um wide, whose length sets its step. The contact heads
+* (about 70 ohm) are taken out of each length.
+.subckt frost_dac_seg a b vss l=1u
+XR a b vss rppd w=1u l={l}   $ 1 um wide for every step, the length sets it
+.ends frost_dac_seg
+
+* ============================================================================
 * Bottom leg piece
 * ============================================================================
 * The rppd contact heads (35 ohm um at each end, -950 ppm/K) do not follow the
@@ -11,169 +46,104 @@
 XR a b vss rppd w=0.5u l=1.36u   $ 831 ohm, heads 140 ohm or 17 % as in the string
 .ends frost_dac_leg
 
+* ============================================================================
+* Tree switch
+* ============================================================================
+* The gates swing to VDDA, so each switch keeps 1.8 V of drive at the 1.20 V tap.
+.subckt frost_dac_pick out low high sel seln vss
+XLOW  out seln low  vss sg13_hv_nmos w=2u l=0.45u   $ about 2 kohm on
+XHIGH out sel  high vss sg13_hv_nmos w=1u l=0.45u   $ as XLOW
+.ends frost_dac_pick
+
 .subckt frost_dac vb code0 code1 code2 code3 code4 code5 coarse vf fsense seg vdda vddl vss
 
 * ============================================================================
-* Level shifters, 1.2 V to VDDA
+* Level shifters
 * ============================================================================
-* The cross-coupled pull-ups are long and narrow so that the pull-downs win at
-* vddl = 1.08 V, slow and cold, with VDDA at 3.6 V.
-
-* bit 0
-XL0N  c0n code0 vss  vss  sg13_lv_nmos w=0.5u l=0.13u   $ local complement on vddl
-XL0P  c0n code0 vddl vddl sg13_lv_pmos w=1u   l=0.13u   $ balanced rise and fall
-XH0NA h0n code0 vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ strong pull-down, gate at vddl only
-XH0NB h0  c0n   vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ as XH0NA
-XH0PA h0n h0    vdda vdda sg13_hv_pmos w=0.45u l=2u   $ weak latch pull-up
-XH0PB h0  h0n   vdda vdda sg13_hv_pmos w=0.45u l=2u   $ as XH0PA
-XD0NA s0  h0n   vss  vss  sg13_hv_nmos w=2u   l=0.45u   $ drives 32 switch gates
-XD0PA s0  h0n   vdda vdda sg13_hv_pmos w=4u   l=0.45u   $ as XD0NA
-XD0NB s0n h0    vss  vss  sg13_hv_nmos w=2u   l=0.45u   $ complement driver
-XD0PB s0n h0    vdda vdda sg13_hv_pmos w=4u   l=0.45u   $ as XD0NB
-
-* bit 1
-XL1N  c1n code1 vss  vss  sg13_lv_nmos w=0.5u l=0.13u   $ local complement on vddl
-XL1P  c1n code1 vddl vddl sg13_lv_pmos w=1u   l=0.13u   $ balanced rise and fall
-XH1NA h1n code1 vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ strong pull-down, gate at vddl only
-XH1NB h1  c1n   vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ as XH1NA
-XH1PA h1n h1    vdda vdda sg13_hv_pmos w=0.45u l=2u   $ weak latch pull-up
-XH1PB h1  h1n   vdda vdda sg13_hv_pmos w=0.45u l=2u   $ as XH1PA
-XD1NA s1  h1n   vss  vss  sg13_hv_nmos w=2u   l=0.45u   $ drives 16 switch gates
-XD1PA s1  h1n   vdda vdda sg13_hv_pmos w=4u   l=0.45u   $ as XD1NA
-XD1NB s1n h1    vss  vss  sg13_hv_nmos w=2u   l=0.45u   $ complement driver
-XD1PB s1n h1    vdda vdda sg13_hv_pmos w=4u   l=0.45u   $ as XD1NB
-
-* bit 2
-XL2N  c2n code2 vss  vss  sg13_lv_nmos w=0.5u l=0.13u   $ local complement on vddl
-XL2P  c2n code2 vddl vddl sg13_lv_pmos w=1u   l=0.13u   $ balanced rise and fall
-XH2NA h2n code2 vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ strong pull-down, gate at vddl only
-XH2NB h2  c2n   vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ as XH2NA
-XH2PA h2n h2    vdda vdda sg13_hv_pmos w=0.45u l=2u   $ weak latch pull-up
-XH2PB h2  h2n   vdda vdda sg13_hv_pmos w=0.45u l=2u   $ as XH2PA
-XD2NA s2  h2n   vss  vss  sg13_hv_nmos w=2u   l=0.45u   $ drives 8 switch gates
-XD2PA s2  h2n   vdda vdda sg13_hv_pmos w=4u   l=0.45u   $ as XD2NA
-XD2NB s2n h2    vss  vss  sg13_hv_nmos w=2u   l=0.45u   $ complement driver
-XD2PB s2n h2    vdda vdda sg13_hv_pmos w=4u   l=0.45u   $ as XD2NB
-
-* bit 3
-XL3N  c3n code3 vss  vss  sg13_lv_nmos w=0.5u l=0.13u   $ local complement on vddl
-XL3P  c3n code3 vddl vddl sg13_lv_pmos w=1u   l=0.13u   $ balanced rise and fall
-XH3NA h3n code3 vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ strong pull-down, gate at vddl only
-XH3NB h3  c3n   vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ as XH3NA
-XH3PA h3n h3    vdda vdda sg13_hv_pmos w=0.45u l=2u   $ weak latch pull-up
-XH3PB h3  h3n   vdda vdda sg13_hv_pmos w=0.45u l=2u   $ as XH3PA
-XD3NA s3  h3n   vss  vss  sg13_hv_nmos w=2u   l=0.45u   $ drives 4 switch gates
-XD3PA s3  h3n   vdda vdda sg13_hv_pmos w=4u   l=0.45u   $ as XD3NA
-XD3NB s3n h3    vss  vss  sg13_hv_nmos w=2u   l=0.45u   $ complement driver
-XD3PB s3n h3    vdda vdda sg13_hv_pmos w=4u   l=0.45u   $ as XD3NB
-
-* bit 4
-XL4N  c4n code4 vss  vss  sg13_lv_nmos w=0.5u l=0.13u   $ local complement on vddl
-XL4P  c4n code4 vddl vddl sg13_lv_pmos w=1u   l=0.13u   $ balanced rise and fall
-XH4NA h4n code4 vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ strong pull-down, gate at vddl only
-XH4NB h4  c4n   vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ as XH4NA
-XH4PA h4n h4    vdda vdda sg13_hv_pmos w=0.45u l=2u   $ weak latch pull-up
-XH4PB h4  h4n   vdda vdda sg13_hv_pmos w=0.45u l=2u   $ as XH4PA
-XD4NA s4  h4n   vss  vss  sg13_hv_nmos w=2u   l=0.45u   $ drives 2 switch gates
-XD4PA s4  h4n   vdda vdda sg13_hv_pmos w=4u   l=0.45u   $ as XD4NA
-XD4NB s4n h4    vss  vss  sg13_hv_nmos w=2u   l=0.45u   $ complement driver
-XD4PB s4n h4    vdda vdda sg13_hv_pmos w=4u   l=0.45u   $ as XD4NB
-
-* bit 5
-XL5N  c5n code5 vss  vss  sg13_lv_nmos w=0.5u l=0.13u   $ local complement on vddl
-XL5P  c5n code5 vddl vddl sg13_lv_pmos w=1u   l=0.13u   $ balanced rise and fall
-XH5NA h5n code5 vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ strong pull-down, gate at vddl only
-XH5NB h5  c5n   vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ as XH5NA
-XH5PA h5n h5    vdda vdda sg13_hv_pmos w=0.45u l=2u   $ weak latch pull-up
-XH5PB h5  h5n   vdda vdda sg13_hv_pmos w=0.45u l=2u   $ as XH5PA
-XD5NA s5  h5n   vss  vss  sg13_hv_nmos w=2u   l=0.45u   $ drives 1 switch gates
-XD5PA s5  h5n   vdda vdda sg13_hv_pmos w=4u   l=0.45u   $ as XD5NA
-XD5NB s5n h5    vss  vss  sg13_hv_nmos w=2u   l=0.45u   $ complement driver
-XD5PB s5n h5    vdda vdda sg13_hv_pmos w=4u   l=0.45u   $ as XD5NB
+XL0 code0 s0 s0n vdda vddl vss frost_dac_bit   $ 32 switch gates
+XL1 code1 s1 s1n vdda vddl vss frost_dac_bit   $ 16 switch gates
+XL2 code2 s2 s2n vdda vddl vss frost_dac_bit   $ 8 switch gates
+XL3 code3 s3 s3n vdda vddl vss frost_dac_bit   $ 4 switch gates
+XL4 code4 s4 s4n vdda vddl vss frost_dac_bit   $ 2 switch gates
+XL5 code5 s5 s5n vdda vddl vss frost_dac_bit   $ 1 switch gate
 
 * coarse bit: seg sits at VDDA, segments in, while coarse is low
-XLCN  ccn coarse vss  vss  sg13_lv_nmos w=0.5u l=0.13u   $ local complement on vddl
-XLCP  ccn coarse vddl vddl sg13_lv_pmos w=1u   l=0.13u   $ balanced rise and fall
-XHCNA hcn coarse vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ strong pull-down, gate at vddl only
-XHCNB hc  ccn   vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ as XHCNA
-XHCPA hcn hc    vdda vdda sg13_hv_pmos w=0.45u l=2u   $ weak latch pull-up
-XHCPB hc  hcn   vdda vdda sg13_hv_pmos w=0.45u l=2u   $ as XHCPA
-XDCN  seg hc    vss  vss  sg13_hv_nmos w=4u   l=0.45u   $ drives every segment switch gate
-XDCP  seg hc    vdda vdda sg13_hv_pmos w=8u   l=0.45u   $ as XDCN
+XLC  coarse hc hcn vdda vddl vss frost_dac_shift
+XDCN seg hc vss  vss  sg13_hv_nmos w=4u l=0.45u   $ drives every segment switch gate
+XDCP seg hc vdda vdda sg13_hv_pmos w=8u l=0.45u   $ as XDCN
 
 * ============================================================================
 * Resistor string
 * ============================================================================
 * The taps are graded so that each code moves the unit cell's gm by the same
 * fraction, 1.39% a step, at the slow corner, where gm is steepest against VF
-* at every code. Tap 0 sits at 0.817 V and tap 63 at vb. Every segment is one
-* straight rppd, 1 um wide, whose length sets its step; the contact heads
-* (about 70 ohm) are taken out of each length. About 14 uA flows from vb.
+* at every code. Tap 0 sits at 0.817 V and tap 63 at vb. About 14 uA flows
+* from vb.
 
 * taps 0 to 63
-XRS0   t1     t0     vss rppd w=1u l=0.560u   $ 3.01 mV
-XRS1   t2     t1     vss rppd w=1u l=0.575u   $ 3.06 mV
-XRS2   t3     t2     vss rppd w=1u l=0.585u   $ 3.10 mV
-XRS3   t4     t3     vss rppd w=1u l=0.600u   $ 3.15 mV
-XRS4   t5     t4     vss rppd w=1u l=0.610u   $ 3.19 mV
-XRS5   t6     t5     vss rppd w=1u l=0.625u   $ 3.24 mV
-XRS6   t7     t6     vss rppd w=1u l=0.640u   $ 3.30 mV
-XRS7   t8     t7     vss rppd w=1u l=0.655u   $ 3.36 mV
-XRS8   t9     t8     vss rppd w=1u l=0.670u   $ 3.41 mV
-XRS9   t10    t9     vss rppd w=1u l=0.685u   $ 3.46 mV
-XRS10  t11    t10    vss rppd w=1u l=0.700u   $ 3.51 mV
-XRS11  t12    t11    vss rppd w=1u l=0.715u   $ 3.57 mV
-XRS12  t13    t12    vss rppd w=1u l=0.735u   $ 3.63 mV
-XRS13  t14    t13    vss rppd w=1u l=0.750u   $ 3.69 mV
-XRS14  t15    t14    vss rppd w=1u l=0.770u   $ 3.77 mV
-XRS15  t16    t15    vss rppd w=1u l=0.790u   $ 3.84 mV
-XRS16  t17    t16    vss rppd w=1u l=0.805u   $ 3.90 mV
-XRS17  t18    t17    vss rppd w=1u l=0.825u   $ 3.96 mV
-XRS18  t19    t18    vss rppd w=1u l=0.845u   $ 4.03 mV
-XRS19  t20    t19    vss rppd w=1u l=0.865u   $ 4.11 mV
-XRS20  t21    t20    vss rppd w=1u l=0.885u   $ 4.17 mV
-XRS21  t22    t21    vss rppd w=1u l=0.905u   $ 4.25 mV
-XRS22  t23    t22    vss rppd w=1u l=0.930u   $ 4.34 mV
-XRS23  t24    t23    vss rppd w=1u l=0.950u   $ 4.43 mV
-XRS24  t25    t24    vss rppd w=1u l=0.975u   $ 4.51 mV
-XRS25  t26    t25    vss rppd w=1u l=1.000u   $ 4.59 mV
-XRS26  t27    t26    vss rppd w=1u l=1.025u   $ 4.68 mV
-XRS27  t28    t27    vss rppd w=1u l=1.050u   $ 4.77 mV
-XRS28  t29    t28    vss rppd w=1u l=1.075u   $ 4.87 mV
-XRS29  t30    t29    vss rppd w=1u l=1.100u   $ 4.96 mV
-XRS30  t31    t30    vss rppd w=1u l=1.130u   $ 5.06 mV
-XRS31  t32    t31    vss rppd w=1u l=1.160u   $ 5.17 mV
-XRS32  t33    t32    vss rppd w=1u l=1.185u   $ 5.28 mV
-XRS33  t34    t33    vss rppd w=1u l=1.215u   $ 5.39 mV
-XRS34  t35    t34    vss rppd w=1u l=1.250u   $ 5.50 mV
-XRS35  t36    t35    vss rppd w=1u l=1.285u   $ 5.62 mV
-XRS36  t37    t36    vss rppd w=1u l=1.320u   $ 5.75 mV
-XRS37  t38    t37    vss rppd w=1u l=1.355u   $ 5.88 mV
-XRS38  t39    t38    vss rppd w=1u l=1.395u   $ 6.02 mV
-XRS39  t40    t39    vss rppd w=1u l=1.430u   $ 6.16 mV
-XRS40  t41    t40    vss rppd w=1u l=1.470u   $ 6.30 mV
-XRS41  t42    t41    vss rppd w=1u l=1.510u   $ 6.45 mV
-XRS42  t43    t42    vss rppd w=1u l=1.555u   $ 6.60 mV
-XRS43  t44    t43    vss rppd w=1u l=1.600u   $ 6.77 mV
-XRS44  t45    t44    vss rppd w=1u l=1.645u   $ 6.94 mV
-XRS45  t46    t45    vss rppd w=1u l=1.695u   $ 7.11 mV
-XRS46  t47    t46    vss rppd w=1u l=1.745u   $ 7.29 mV
-XRS47  t48    t47    vss rppd w=1u l=1.795u   $ 7.47 mV
-XRS48  t49    t48    vss rppd w=1u l=1.850u   $ 7.67 mV
-XRS49  t50    t49    vss rppd w=1u l=1.910u   $ 7.89 mV
-XRS50  t51    t50    vss rppd w=1u l=1.975u   $ 8.12 mV
-XRS51  t52    t51    vss rppd w=1u l=2.035u   $ 8.34 mV
-XRS52  t53    t52    vss rppd w=1u l=2.100u   $ 8.57 mV
-XRS53  t54    t53    vss rppd w=1u l=2.165u   $ 8.82 mV
-XRS54  t55    t54    vss rppd w=1u l=2.235u   $ 9.08 mV
-XRS55  t56    t55    vss rppd w=1u l=2.320u   $ 9.37 mV
-XRS56  t57    t56    vss rppd w=1u l=2.400u   $ 9.66 mV
-XRS57  t58    t57    vss rppd w=1u l=2.480u   $ 9.95 mV
-XRS58  t59    t58    vss rppd w=1u l=2.565u   $ 10.26 mV
-XRS59  t60    t59    vss rppd w=1u l=2.660u   $ 10.60 mV
-XRS60  t61    t60    vss rppd w=1u l=2.765u   $ 10.98 mV
-XRS61  t62    t61    vss rppd w=1u l=2.865u   $ 11.34 mV
-XRS62  vb     t62    vss rppd w=1u l=2.965u   $ 11.72 mV
+XRS0   t1     t0     vss frost_dac_seg l=0.560u  $ 3.01 mV
+XRS1   t2     t1     vss frost_dac_seg l=0.575u  $ 3.06 mV
+XRS2   t3     t2     vss frost_dac_seg l=0.585u  $ 3.10 mV
+XRS3   t4     t3     vss frost_dac_seg l=0.600u  $ 3.15 mV
+XRS4   t5     t4     vss frost_dac_seg l=0.610u  $ 3.19 mV
+XRS5   t6     t5     vss frost_dac_seg l=0.625u  $ 3.24 mV
+XRS6   t7     t6     vss frost_dac_seg l=0.640u  $ 3.30 mV
+XRS7   t8     t7     vss frost_dac_seg l=0.655u  $ 3.36 mV
+XRS8   t9     t8     vss frost_dac_seg l=0.670u  $ 3.41 mV
+XRS9   t10    t9     vss frost_dac_seg l=0.685u  $ 3.46 mV
+XRS10  t11    t10    vss frost_dac_seg l=0.700u  $ 3.51 mV
+XRS11  t12    t11    vss frost_dac_seg l=0.715u  $ 3.57 mV
+XRS12  t13    t12    vss frost_dac_seg l=0.735u  $ 3.63 mV
+XRS13  t14    t13    vss frost_dac_seg l=0.750u  $ 3.69 mV
+XRS14  t15    t14    vss frost_dac_seg l=0.770u  $ 3.77 mV
+XRS15  t16    t15    vss frost_dac_seg l=0.790u  $ 3.84 mV
+XRS16  t17    t16    vss frost_dac_seg l=0.805u  $ 3.90 mV
+XRS17  t18    t17    vss frost_dac_seg l=0.825u  $ 3.96 mV
+XRS18  t19    t18    vss frost_dac_seg l=0.845u  $ 4.03 mV
+XRS19  t20    t19    vss frost_dac_seg l=0.865u  $ 4.11 mV
+XRS20  t21    t20    vss frost_dac_seg l=0.885u  $ 4.17 mV
+XRS21  t22    t21    vss frost_dac_seg l=0.905u  $ 4.25 mV
+XRS22  t23    t22    vss frost_dac_seg l=0.930u  $ 4.34 mV
+XRS23  t24    t23    vss frost_dac_seg l=0.950u  $ 4.43 mV
+XRS24  t25    t24    vss frost_dac_seg l=0.975u  $ 4.51 mV
+XRS25  t26    t25    vss frost_dac_seg l=1.000u  $ 4.59 mV
+XRS26  t27    t26    vss frost_dac_seg l=1.025u  $ 4.68 mV
+XRS27  t28    t27    vss frost_dac_seg l=1.050u  $ 4.77 mV
+XRS28  t29    t28    vss frost_dac_seg l=1.075u  $ 4.87 mV
+XRS29  t30    t29    vss frost_dac_seg l=1.100u  $ 4.96 mV
+XRS30  t31    t30    vss frost_dac_seg l=1.130u  $ 5.06 mV
+XRS31  t32    t31    vss frost_dac_seg l=1.160u  $ 5.17 mV
+XRS32  t33    t32    vss frost_dac_seg l=1.185u  $ 5.28 mV
+XRS33  t34    t33    vss frost_dac_seg l=1.215u  $ 5.39 mV
+XRS34  t35    t34    vss frost_dac_seg l=1.250u  $ 5.50 mV
+XRS35  t36    t35    vss frost_dac_seg l=1.285u  $ 5.62 mV
+XRS36  t37    t36    vss frost_dac_seg l=1.320u  $ 5.75 mV
+XRS37  t38    t37    vss frost_dac_seg l=1.355u  $ 5.88 mV
+XRS38  t39    t38    vss frost_dac_seg l=1.395u  $ 6.02 mV
+XRS39  t40    t39    vss frost_dac_seg l=1.430u  $ 6.16 mV
+XRS40  t41    t40    vss frost_dac_seg l=1.470u  $ 6.30 mV
+XRS41  t42    t41    vss frost_dac_seg l=1.510u  $ 6.45 mV
+XRS42  t43    t42    vss frost_dac_seg l=1.555u  $ 6.60 mV
+XRS43  t44    t43    vss frost_dac_seg l=1.600u  $ 6.77 mV
+XRS44  t45    t44    vss frost_dac_seg l=1.645u  $ 6.94 mV
+XRS45  t46    t45    vss frost_dac_seg l=1.695u  $ 7.11 mV
+XRS46  t47    t46    vss frost_dac_seg l=1.745u  $ 7.29 mV
+XRS47  t48    t47    vss frost_dac_seg l=1.795u  $ 7.47 mV
+XRS48  t49    t48    vss frost_dac_seg l=1.850u  $ 7.67 mV
+XRS49  t50    t49    vss frost_dac_seg l=1.910u  $ 7.89 mV
+XRS50  t51    t50    vss frost_dac_seg l=1.975u  $ 8.12 mV
+XRS51  t52    t51    vss frost_dac_seg l=2.035u  $ 8.34 mV
+XRS52  t53    t52    vss frost_dac_seg l=2.100u  $ 8.57 mV
+XRS53  t54    t53    vss frost_dac_seg l=2.165u  $ 8.82 mV
+XRS54  t55    t54    vss frost_dac_seg l=2.235u  $ 9.08 mV
+XRS55  t56    t55    vss frost_dac_seg l=2.320u  $ 9.37 mV
+XRS56  t57    t56    vss frost_dac_seg l=2.400u  $ 9.66 mV
+XRS57  t58    t57    vss frost_dac_seg l=2.480u  $ 9.95 mV
+XRS58  t59    t58    vss frost_dac_seg l=2.565u  $ 10.26 mV
+XRS59  t60    t59    vss frost_dac_seg l=2.660u  $ 10.60 mV
+XRS60  t61    t60    vss frost_dac_seg l=2.765u  $ 10.98 mV
+XRS61  t62    t61    vss frost_dac_seg l=2.865u  $ 11.34 mV
+XRS62  vb     t62    vss frost_dac_seg l=2.965u  $ 11.72 mV
 
 * bottom leg, 0.817 V
 * Seventy equal pieces hold the tap-0 ratio at every resistor corner and
@@ -253,146 +223,82 @@ XRB69  b69    vss    vss frost_dac_leg
 * ============================================================================
 * Switch tree
 * ============================================================================
-* Bit 0 picks between neighbouring taps, bit 5 picks the half. The gates swing
-* to VDDA, so each switch keeps 1.8 V of drive at the 1.20 V tap.
+* Bit 0 picks between neighbouring taps, bit 5 picks the half.
 
 * bit 0
-XS0_0  n0_0    s0n t0      vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_1  n0_0    s0  t1      vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_2  n0_1    s0n t2      vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_3  n0_1    s0  t3      vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_4  n0_2    s0n t4      vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_5  n0_2    s0  t5      vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_6  n0_3    s0n t6      vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_7  n0_3    s0  t7      vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_8  n0_4    s0n t8      vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_9  n0_4    s0  t9      vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_10 n0_5    s0n t10     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_11 n0_5    s0  t11     vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_12 n0_6    s0n t12     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_13 n0_6    s0  t13     vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_14 n0_7    s0n t14     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_15 n0_7    s0  t15     vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_16 n0_8    s0n t16     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_17 n0_8    s0  t17     vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_18 n0_9    s0n t18     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_19 n0_9    s0  t19     vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_20 n0_10   s0n t20     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_21 n0_10   s0  t21     vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_22 n0_11   s0n t22     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_23 n0_11   s0  t23     vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_24 n0_12   s0n t24     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_25 n0_12   s0  t25     vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_26 n0_13   s0n t26     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_27 n0_13   s0  t27     vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_28 n0_14   s0n t28     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_29 n0_14   s0  t29     vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_30 n0_15   s0n t30     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_31 n0_15   s0  t31     vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_32 n0_16   s0n t32     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_33 n0_16   s0  t33     vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_34 n0_17   s0n t34     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_35 n0_17   s0  t35     vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_36 n0_18   s0n t36     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_37 n0_18   s0  t37     vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_38 n0_19   s0n t38     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_39 n0_19   s0  t39     vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_40 n0_20   s0n t40     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_41 n0_20   s0  t41     vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_42 n0_21   s0n t42     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_43 n0_21   s0  t43     vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_44 n0_22   s0n t44     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_45 n0_22   s0  t45     vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_46 n0_23   s0n t46     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_47 n0_23   s0  t47     vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_48 n0_24   s0n t48     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_49 n0_24   s0  t49     vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_50 n0_25   s0n t50     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_51 n0_25   s0  t51     vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_52 n0_26   s0n t52     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_53 n0_26   s0  t53     vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_54 n0_27   s0n t54     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_55 n0_27   s0  t55     vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_56 n0_28   s0n t56     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_57 n0_28   s0  t57     vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_58 n0_29   s0n t58     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_59 n0_29   s0  t59     vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_60 n0_30   s0n t60     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_61 n0_30   s0  t61     vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS0_62 n0_31   s0n t62     vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS0_63 n0_31   s0  vb      vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS0_0   n0_0   t0     t1     s0 s0n vss frost_dac_pick
+XS0_1   n0_1   t2     t3     s0 s0n vss frost_dac_pick
+XS0_2   n0_2   t4     t5     s0 s0n vss frost_dac_pick
+XS0_3   n0_3   t6     t7     s0 s0n vss frost_dac_pick
+XS0_4   n0_4   t8     t9     s0 s0n vss frost_dac_pick
+XS0_5   n0_5   t10    t11    s0 s0n vss frost_dac_pick
+XS0_6   n0_6   t12    t13    s0 s0n vss frost_dac_pick
+XS0_7   n0_7   t14    t15    s0 s0n vss frost_dac_pick
+XS0_8   n0_8   t16    t17    s0 s0n vss frost_dac_pick
+XS0_9   n0_9   t18    t19    s0 s0n vss frost_dac_pick
+XS0_10  n0_10  t20    t21    s0 s0n vss frost_dac_pick
+XS0_11  n0_11  t22    t23    s0 s0n vss frost_dac_pick
+XS0_12  n0_12  t24    t25    s0 s0n vss frost_dac_pick
+XS0_13  n0_13  t26    t27    s0 s0n vss frost_dac_pick
+XS0_14  n0_14  t28    t29    s0 s0n vss frost_dac_pick
+XS0_15  n0_15  t30    t31    s0 s0n vss frost_dac_pick
+XS0_16  n0_16  t32    t33    s0 s0n vss frost_dac_pick
+XS0_17  n0_17  t34    t35    s0 s0n vss frost_dac_pick
+XS0_18  n0_18  t36    t37    s0 s0n vss frost_dac_pick
+XS0_19  n0_19  t38    t39    s0 s0n vss frost_dac_pick
+XS0_20  n0_20  t40    t41    s0 s0n vss frost_dac_pick
+XS0_21  n0_21  t42    t43    s0 s0n vss frost_dac_pick
+XS0_22  n0_22  t44    t45    s0 s0n vss frost_dac_pick
+XS0_23  n0_23  t46    t47    s0 s0n vss frost_dac_pick
+XS0_24  n0_24  t48    t49    s0 s0n vss frost_dac_pick
+XS0_25  n0_25  t50    t51    s0 s0n vss frost_dac_pick
+XS0_26  n0_26  t52    t53    s0 s0n vss frost_dac_pick
+XS0_27  n0_27  t54    t55    s0 s0n vss frost_dac_pick
+XS0_28  n0_28  t56    t57    s0 s0n vss frost_dac_pick
+XS0_29  n0_29  t58    t59    s0 s0n vss frost_dac_pick
+XS0_30  n0_30  t60    t61    s0 s0n vss frost_dac_pick
+XS0_31  n0_31  t62    vb     s0 s0n vss frost_dac_pick
 
 * bit 1
-XS1_0  n1_0    s1n n0_0    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS1_1  n1_0    s1  n0_1    vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS1_2  n1_1    s1n n0_2    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS1_3  n1_1    s1  n0_3    vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS1_4  n1_2    s1n n0_4    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS1_5  n1_2    s1  n0_5    vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS1_6  n1_3    s1n n0_6    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS1_7  n1_3    s1  n0_7    vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS1_8  n1_4    s1n n0_8    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS1_9  n1_4    s1  n0_9    vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS1_10 n1_5    s1n n0_10   vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS1_11 n1_5    s1  n0_11   vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS1_12 n1_6    s1n n0_12   vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS1_13 n1_6    s1  n0_13   vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS1_14 n1_7    s1n n0_14   vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS1_15 n1_7    s1  n0_15   vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS1_16 n1_8    s1n n0_16   vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS1_17 n1_8    s1  n0_17   vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS1_18 n1_9    s1n n0_18   vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS1_19 n1_9    s1  n0_19   vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS1_20 n1_10   s1n n0_20   vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS1_21 n1_10   s1  n0_21   vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS1_22 n1_11   s1n n0_22   vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS1_23 n1_11   s1  n0_23   vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS1_24 n1_12   s1n n0_24   vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS1_25 n1_12   s1  n0_25   vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS1_26 n1_13   s1n n0_26   vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS1_27 n1_13   s1  n0_27   vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS1_28 n1_14   s1n n0_28   vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS1_29 n1_14   s1  n0_29   vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS1_30 n1_15   s1n n0_30   vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS1_31 n1_15   s1  n0_31   vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS1_0   n1_0   n0_0   n0_1   s1 s1n vss frost_dac_pick
+XS1_1   n1_1   n0_2   n0_3   s1 s1n vss frost_dac_pick
+XS1_2   n1_2   n0_4   n0_5   s1 s1n vss frost_dac_pick
+XS1_3   n1_3   n0_6   n0_7   s1 s1n vss frost_dac_pick
+XS1_4   n1_4   n0_8   n0_9   s1 s1n vss frost_dac_pick
+XS1_5   n1_5   n0_10  n0_11  s1 s1n vss frost_dac_pick
+XS1_6   n1_6   n0_12  n0_13  s1 s1n vss frost_dac_pick
+XS1_7   n1_7   n0_14  n0_15  s1 s1n vss frost_dac_pick
+XS1_8   n1_8   n0_16  n0_17  s1 s1n vss frost_dac_pick
+XS1_9   n1_9   n0_18  n0_19  s1 s1n vss frost_dac_pick
+XS1_10  n1_10  n0_20  n0_21  s1 s1n vss frost_dac_pick
+XS1_11  n1_11  n0_22  n0_23  s1 s1n vss frost_dac_pick
+XS1_12  n1_12  n0_24  n0_25  s1 s1n vss frost_dac_pick
+XS1_13  n1_13  n0_26  n0_27  s1 s1n vss frost_dac_pick
+XS1_14  n1_14  n0_28  n0_29  s1 s1n vss frost_dac_pick
+XS1_15  n1_15  n0_30  n0_31  s1 s1n vss frost_dac_pick
 
 * bit 2
-XS2_0  n2_0    s2n n1_0    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS2_1  n2_0    s2  n1_1    vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS2_2  n2_1    s2n n1_2    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS2_3  n2_1    s2  n1_3    vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS2_4  n2_2    s2n n1_4    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS2_5  n2_2    s2  n1_5    vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS2_6  n2_3    s2n n1_6    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS2_7  n2_3    s2  n1_7    vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS2_8  n2_4    s2n n1_8    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS2_9  n2_4    s2  n1_9    vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS2_10 n2_5    s2n n1_10   vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS2_11 n2_5    s2  n1_11   vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS2_12 n2_6    s2n n1_12   vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS2_13 n2_6    s2  n1_13   vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS2_14 n2_7    s2n n1_14   vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS2_15 n2_7    s2  n1_15   vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS2_0   n2_0   n1_0   n1_1   s2 s2n vss frost_dac_pick
+XS2_1   n2_1   n1_2   n1_3   s2 s2n vss frost_dac_pick
+XS2_2   n2_2   n1_4   n1_5   s2 s2n vss frost_dac_pick
+XS2_3   n2_3   n1_6   n1_7   s2 s2n vss frost_dac_pick
+XS2_4   n2_4   n1_8   n1_9   s2 s2n vss frost_dac_pick
+XS2_5   n2_5   n1_10  n1_11  s2 s2n vss frost_dac_pick
+XS2_6   n2_6   n1_12  n1_13  s2 s2n vss frost_dac_pick
+XS2_7   n2_7   n1_14  n1_15  s2 s2n vss frost_dac_pick
 
 * bit 3
-XS3_0  n3_0    s3n n2_0    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS3_1  n3_0    s3  n2_1    vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS3_2  n3_1    s3n n2_2    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS3_3  n3_1    s3  n2_3    vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS3_4  n3_2    s3n n2_4    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS3_5  n3_2    s3  n2_5    vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS3_6  n3_3    s3n n2_6    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS3_7  n3_3    s3  n2_7    vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS3_0   n3_0   n2_0   n2_1   s3 s3n vss frost_dac_pick
+XS3_1   n3_1   n2_2   n2_3   s3 s3n vss frost_dac_pick
+XS3_2   n3_2   n2_4   n2_5   s3 s3n vss frost_dac_pick
+XS3_3   n3_3   n2_6   n2_7   s3 s3n vss frost_dac_pick
 
 * bit 4
-XS4_0  n4_0    s4n n3_0    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS4_1  n4_0    s4  n3_1    vss sg13_hv_nmos w=1u l=0.45u $ as above
-XS4_2  n4_1    s4n n3_2    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS4_3  n4_1    s4  n3_3    vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS4_0   n4_0   n3_0   n3_1   s4 s4n vss frost_dac_pick
+XS4_1   n4_1   n3_2   n3_3   s4 s4n vss frost_dac_pick
 
 * bit 5
-XS5_0  dac     s5n n4_0    vss sg13_hv_nmos w=2u l=0.45u $ about 2 kohm on
-XS5_1  dac     s5  n4_1    vss sg13_hv_nmos w=1u l=0.45u $ as above
+XS5_0   dac    n4_0   n4_1   s5 s5n vss frost_dac_pick
 
 * ============================================================================
 * Bias
