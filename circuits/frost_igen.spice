@@ -8,18 +8,12 @@
 * Common-mode reference
 * ============================================================================
 * a VCO node at rest (two main inverters and one Q inverter), twice over
-XMCN1 cmr cmr vss vss sg13_hv_nmos w=4u     l=0.45u ng=2
-XMCP1 cmr cmr vf  vf  sg13_hv_pmos w=12u    l=0.45u ng=4
-XMCN2 cmr cmr vss vss sg13_hv_nmos w=4u     l=0.45u ng=2
-XMCP2 cmr cmr vf  vf  sg13_hv_pmos w=12u    l=0.45u ng=4
-XMCN3 cmr cmr vss vss sg13_hv_nmos w=4.48u  l=0.45u ng=2
-XMCP3 cmr cmr vq  vq  sg13_hv_pmos w=13.44u l=0.45u ng=4
-XMCN4 cmr cmr vss vss sg13_hv_nmos w=4u     l=0.45u ng=2
-XMCP4 cmr cmr vf  vf  sg13_hv_pmos w=12u    l=0.45u ng=4
-XMCN5 cmr cmr vss vss sg13_hv_nmos w=4u     l=0.45u ng=2
-XMCP5 cmr cmr vf  vf  sg13_hv_pmos w=12u    l=0.45u ng=4
-XMCN6 cmr cmr vss vss sg13_hv_nmos w=4.48u  l=0.45u ng=2
-XMCP6 cmr cmr vq  vq  sg13_hv_pmos w=13.44u l=0.45u ng=4
+XMC1 cmr cmr vf vss frost_inv
+XMC2 cmr cmr vf vss frost_inv
+XMC3 cmr cmr vq vss frost_inv_q
+XMC4 cmr cmr vf vss frost_inv
+XMC5 cmr cmr vf vss frost_inv
+XMC6 cmr cmr vq vss frost_inv_q
 
 * ============================================================================
 * Vd from vb
@@ -63,18 +57,12 @@ XMRNL2 rout rlo vss  vss  sg13_hv_nmos w=2.24u l=0.45u ng=1
 XMRPL2 rout rlo rsup rsup sg13_hv_pmos w=6.72u l=0.45u ng=2
 
 * replica output held like a VCO node, twice over
-XMHN1 rout rout vss vss sg13_hv_nmos w=4u     l=0.45u ng=2
-XMHP1 rout rout vf  vf  sg13_hv_pmos w=12u    l=0.45u ng=4
-XMHN2 rout rout vss vss sg13_hv_nmos w=4u     l=0.45u ng=2
-XMHP2 rout rout vf  vf  sg13_hv_pmos w=12u    l=0.45u ng=4
-XMHN3 rout rout vss vss sg13_hv_nmos w=4.48u  l=0.45u ng=2
-XMHP3 rout rout vq  vq  sg13_hv_pmos w=13.44u l=0.45u ng=4
-XMHN4 rout rout vss vss sg13_hv_nmos w=4u     l=0.45u ng=2
-XMHP4 rout rout vf  vf  sg13_hv_pmos w=12u    l=0.45u ng=4
-XMHN5 rout rout vss vss sg13_hv_nmos w=4u     l=0.45u ng=2
-XMHP5 rout rout vf  vf  sg13_hv_pmos w=12u    l=0.45u ng=4
-XMHN6 rout rout vss vss sg13_hv_nmos w=4.48u  l=0.45u ng=2
-XMHP6 rout rout vq  vq  sg13_hv_pmos w=13.44u l=0.45u ng=4
+XMH1 rout rout vf vss frost_inv
+XMH2 rout rout vf vss frost_inv
+XMH3 rout rout vq vss frost_inv_q
+XMH4 rout rout vf vss frost_inv
+XMH5 rout rout vf vss frost_inv
+XMH6 rout rout vq vss frost_inv_q
 
 * ============================================================================
 * Regulator and mirror

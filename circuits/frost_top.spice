@@ -41,10 +41,8 @@ XCORE vf vqm vq kick vco_clk rsup rsense outn outp outp outn seg vb vdda vddl vs
 XLAD inp inn outp outn vf vq seg vss frost_ladder
 
 * common-mode reference: two main inverters diode-connected, about 0.5 kohm
-XMVN1 vcm vcm vss vss sg13_hv_nmos w=4u  l=0.45u ng=2
-XMVP1 vcm vcm vf  vf  sg13_hv_pmos w=12u l=0.45u ng=4
-XMVN2 vcm vcm vss vss sg13_hv_nmos w=4u  l=0.45u ng=2
-XMVP2 vcm vcm vf  vf  sg13_hv_pmos w=12u l=0.45u ng=4
+XMV1 vcm vcm vf vss frost_inv
+XMV2 vcm vcm vf vss frost_inv
 
 * core wiring
 XWVQM vqm   vss cparasitic c=50f

@@ -21,23 +21,52 @@ OUTPUT = ROOT / "build/gds"
 # ============================================================================
 # Devices
 # ============================================================================
+
+def inverter_sizes(path):
+    """(w, l, ng) in um of each device type in the unit inverter subcircuits."""
+    types = {"sg13_hv_nmos": "nh", "sg13_hv_pmos": "ph"}
+    sizes = {}
+    cell = None
+    for line in path.read_text().splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            cell = words[1]
+        elif words[0] == ".ends":
+            cell = None
+        elif cell and cell.startswith("frost_inv"):
+            values = dict(word.split("=") for word in words if "=" in word)
+            kind = types[next(word for word in words if word in types)]
+            sizes[(cell, kind)] = (float(values["w"].rstrip("u")), float(values["l"].rstrip("u")),
+                                   int(values["ng"]))
+    return sizes
+
+
+# unit inverters, read from the schematic so that layout and schematic keep one size
+INVERTERS = inverter_sizes(ROOT / "circuits/frost_gm.spice")
+MAIN_N = INVERTERS[("frost_inv", "nh")]
+MAIN_P = INVERTERS[("frost_inv", "ph")]
+Q_N    = INVERTERS[("frost_inv_q", "nh")]
+Q_P    = INVERTERS[("frost_inv_q", "ph")]
+
 # MOS: name, type, w, l, ng, drain, gate, source, bulk (um)
 # types: nh, ph thick oxide; nl, pl thin oxide
 
 # unit transconductor, nets named as in frost_gm
 GM = [
-    ("MN1", "nh", 4.0,   0.45, 2, "outn", "inp",  "vss", "vss"),
-    ("MN2", "nh", 4.0,   0.45, 2, "outp", "inn",  "vss", "vss"),
-    ("MN4", "nh", 4.0,   0.45, 2, "outp", "outp", "vss", "vss"),
-    ("MN5", "nh", 4.0,   0.45, 2, "outn", "outn", "vss", "vss"),
-    ("MN3", "nh", 4.48,  0.45, 2, "outn", "outp", "vss", "vss"),
-    ("MN6", "nh", 4.48,  0.45, 2, "outp", "outn", "vss", "vss"),
-    ("MP1", "ph", 12.0,  0.45, 4, "outn", "inp",  "vf",  "vf"),
-    ("MP2", "ph", 12.0,  0.45, 4, "outp", "inn",  "vf",  "vf"),
-    ("MP4", "ph", 12.0,  0.45, 4, "outp", "outp", "vf",  "vf"),
-    ("MP5", "ph", 12.0,  0.45, 4, "outn", "outn", "vf",  "vf"),
-    ("MP3", "ph", 13.44, 0.45, 4, "outn", "outp", "vq",  "vq"),
-    ("MP6", "ph", 13.44, 0.45, 4, "outp", "outn", "vq",  "vq"),
+    ("MN1", "nh", *MAIN_N,        "outn", "inp",  "vss", "vss"),
+    ("MN2", "nh", *MAIN_N,        "outp", "inn",  "vss", "vss"),
+    ("MN4", "nh", *MAIN_N,        "outp", "outp", "vss", "vss"),
+    ("MN5", "nh", *MAIN_N,        "outn", "outn", "vss", "vss"),
+    ("MN3", "nh", *Q_N,           "outn", "outp", "vss", "vss"),
+    ("MN6", "nh", *Q_N,           "outp", "outn", "vss", "vss"),
+    ("MP1", "ph", *MAIN_P,        "outn", "inp",  "vf",  "vf"),
+    ("MP2", "ph", *MAIN_P,        "outp", "inn",  "vf",  "vf"),
+    ("MP4", "ph", *MAIN_P,        "outp", "outp", "vf",  "vf"),
+    ("MP5", "ph", *MAIN_P,        "outn", "outn", "vf",  "vf"),
+    ("MP3", "ph", *Q_P,           "outn", "outp", "vq",  "vq"),
+    ("MP6", "ph", *Q_P,           "outp", "outn", "vq",  "vq"),
 ]
 
 # the three unit cells: prefix, inp, inn, outp, outn, vq
@@ -72,18 +101,18 @@ VCO_MOS = [
 
 # current generator
 GEN_MOS = [
-    ("XMCN1",  "nh", 4.0,   0.45, 2, "cmr",    "cmr",    "vss",   "vss"),
-    ("XMCP1",  "ph", 12.0,  0.45, 4, "cmr",    "cmr",    "vf",    "vf"),
-    ("XMCN2",  "nh", 4.0,   0.45, 2, "cmr",    "cmr",    "vss",   "vss"),
-    ("XMCP2",  "ph", 12.0,  0.45, 4, "cmr",    "cmr",    "vf",    "vf"),
-    ("XMCN3",  "nh", 4.48,  0.45, 2, "cmr",    "cmr",    "vss",   "vss"),
-    ("XMCP3",  "ph", 13.44, 0.45, 4, "cmr",    "cmr",    "vq",    "vq"),
-    ("XMCN4",  "nh", 4.0,   0.45, 2, "cmr",    "cmr",    "vss",   "vss"),
-    ("XMCP4",  "ph", 12.0,  0.45, 4, "cmr",    "cmr",    "vf",    "vf"),
-    ("XMCN5",  "nh", 4.0,   0.45, 2, "cmr",    "cmr",    "vss",   "vss"),
-    ("XMCP5",  "ph", 12.0,  0.45, 4, "cmr",    "cmr",    "vf",    "vf"),
-    ("XMCN6",  "nh", 4.48,  0.45, 2, "cmr",    "cmr",    "vss",   "vss"),
-    ("XMCP6",  "ph", 13.44, 0.45, 4, "cmr",    "cmr",    "vq",    "vq"),
+    ("XMCN1",  "nh", *MAIN_N,        "cmr",    "cmr",    "vss",   "vss"),
+    ("XMCP1",  "ph", *MAIN_P,        "cmr",    "cmr",    "vf",    "vf"),
+    ("XMCN2",  "nh", *MAIN_N,        "cmr",    "cmr",    "vss",   "vss"),
+    ("XMCP2",  "ph", *MAIN_P,        "cmr",    "cmr",    "vf",    "vf"),
+    ("XMCN3",  "nh", *Q_N,           "cmr",    "cmr",    "vss",   "vss"),
+    ("XMCP3",  "ph", *Q_P,           "cmr",    "cmr",    "vq",    "vq"),
+    ("XMCN4",  "nh", *MAIN_N,        "cmr",    "cmr",    "vss",   "vss"),
+    ("XMCP4",  "ph", *MAIN_P,        "cmr",    "cmr",    "vf",    "vf"),
+    ("XMCN5",  "nh", *MAIN_N,        "cmr",    "cmr",    "vss",   "vss"),
+    ("XMCP5",  "ph", *MAIN_P,        "cmr",    "cmr",    "vf",    "vf"),
+    ("XMCN6",  "nh", *Q_N,           "cmr",    "cmr",    "vss",   "vss"),
+    ("XMCP6",  "ph", *Q_P,           "cmr",    "cmr",    "vq",    "vq"),
     ("XMB",    "nh", 2.0,   2.0,  1, "bias",   "bias",   "vss",   "vss"),
     ("XMVT",   "nh", 1.0,   2.0,  1, "vtail",  "bias",   "vss",   "vss"),
     ("XMV1",   "nh", 4.0,   2.0,  1, "vdio",   "vb",     "vtail", "vss"),
@@ -104,18 +133,18 @@ GEN_MOS = [
     ("XMRPH2", "ph", 6.72,  0.45, 2, "rout",   "rhi",    "rsup",  "rsup"),
     ("XMRNL2", "nh", 2.24,  0.45, 1, "rout",   "rlo",    "vss",   "vss"),
     ("XMRPL2", "ph", 6.72,  0.45, 2, "rout",   "rlo",    "rsup",  "rsup"),
-    ("XMHN1",  "nh", 4.0,   0.45, 2, "rout",   "rout",   "vss",   "vss"),
-    ("XMHP1",  "ph", 12.0,  0.45, 4, "rout",   "rout",   "vf",    "vf"),
-    ("XMHN2",  "nh", 4.0,   0.45, 2, "rout",   "rout",   "vss",   "vss"),
-    ("XMHP2",  "ph", 12.0,  0.45, 4, "rout",   "rout",   "vf",    "vf"),
-    ("XMHN3",  "nh", 4.48,  0.45, 2, "rout",   "rout",   "vss",   "vss"),
-    ("XMHP3",  "ph", 13.44, 0.45, 4, "rout",   "rout",   "vq",    "vq"),
-    ("XMHN4",  "nh", 4.0,   0.45, 2, "rout",   "rout",   "vss",   "vss"),
-    ("XMHP4",  "ph", 12.0,  0.45, 4, "rout",   "rout",   "vf",    "vf"),
-    ("XMHN5",  "nh", 4.0,   0.45, 2, "rout",   "rout",   "vss",   "vss"),
-    ("XMHP5",  "ph", 12.0,  0.45, 4, "rout",   "rout",   "vf",    "vf"),
-    ("XMHN6",  "nh", 4.48,  0.45, 2, "rout",   "rout",   "vss",   "vss"),
-    ("XMHP6",  "ph", 13.44, 0.45, 4, "rout",   "rout",   "vq",    "vq"),
+    ("XMHN1",  "nh", *MAIN_N,        "rout",   "rout",   "vss",   "vss"),
+    ("XMHP1",  "ph", *MAIN_P,        "rout",   "rout",   "vf",    "vf"),
+    ("XMHN2",  "nh", *MAIN_N,        "rout",   "rout",   "vss",   "vss"),
+    ("XMHP2",  "ph", *MAIN_P,        "rout",   "rout",   "vf",    "vf"),
+    ("XMHN3",  "nh", *Q_N,           "rout",   "rout",   "vss",   "vss"),
+    ("XMHP3",  "ph", *Q_P,           "rout",   "rout",   "vq",    "vq"),
+    ("XMHN4",  "nh", *MAIN_N,        "rout",   "rout",   "vss",   "vss"),
+    ("XMHP4",  "ph", *MAIN_P,        "rout",   "rout",   "vf",    "vf"),
+    ("XMHN5",  "nh", *MAIN_N,        "rout",   "rout",   "vss",   "vss"),
+    ("XMHP5",  "ph", *MAIN_P,        "rout",   "rout",   "vf",    "vf"),
+    ("XMHN6",  "nh", *Q_N,           "rout",   "rout",   "vss",   "vss"),
+    ("XMHP6",  "ph", *Q_P,           "rout",   "rout",   "vq",    "vq"),
     ("XMP0A",  "ph", 80.0,  1.0,  8, "rsup",   "gate",   "vdda",  "vdda"),
     ("XMP0B",  "ph", 80.0,  1.0,  8, "rsup",   "gate",   "vdda",  "vdda"),
     ("XMP1",   "ph", 80.0,  1.0,  8, "vqm",    "gate",   "vdda",  "vdda"),
@@ -133,10 +162,10 @@ GEN_MOS = [
 
 # row-end dummies, every terminal on the well or substrate net
 DUMMIES = [
-    ("DN1", "nh", 4.0,  0.45, 2, "vss", "vss", "vss", "vss"),
-    ("DN2", "nh", 4.0,  0.45, 2, "vss", "vss", "vss", "vss"),
-    ("DP1", "ph", 12.0, 0.45, 4, "vf",  "vf",  "vf",  "vf"),
-    ("DP2", "ph", 12.0, 0.45, 4, "vf",  "vf",  "vf",  "vf"),
+    ("DN1", "nh", *MAIN_N,        "vss", "vss", "vss", "vss"),
+    ("DN2", "nh", *MAIN_N,        "vss", "vss", "vss", "vss"),
+    ("DP1", "ph", *MAIN_P,        "vf",  "vf",  "vf",  "vf"),
+    ("DP2", "ph", *MAIN_P,        "vf",  "vf",  "vf",  "vf"),
 ]
 
 # rppd: name, w, l, bends, plus, minus

@@ -70,12 +70,38 @@ def test_no_multiplier_on_own_blocks(path):
             assert not re.search(r"\bm\s*=", line), f"{path.name}: m= on '{line}'"
 
 
+def subcircuit_bodies():
+    bodies = {}
+    body = None
+    for path in CIRCUITS:
+        for line in statements(path):
+            words = line.lower().split()
+            if words[0] == ".subckt":
+                body = bodies.setdefault(line.split()[1], [])
+            elif words[0] == ".ends":
+                body = None
+            elif body is not None:
+                body.append(line)
+    return bodies
+
+
+def transistors(bodies, name):
+    count = 0
+    for line in bodies[name]:
+        if master(line) in bodies:
+            count += transistors(bodies, master(line))
+        elif "sg13_" in master(line):
+            count += 1
+    return count
+
+
 def test_transistor_counts():
     """Each block holds transistors, not a behavioural stand-in."""
+    bodies = subcircuit_bodies()
     for path in CIRCUITS:
         if path.stem in ("frost_top", "frost_core", "frost_ladder"):
             continue
-        count = sum(1 for line in instances(path) if "sg13_" in master(line))
+        count = transistors(bodies, path.stem)
         assert count >= 6, f"{path.name}: only {count} transistors"
 
 
