@@ -36,7 +36,7 @@ def main():
                    if key not in ("CFLAGS", "CXXFLAGS", "CPPFLAGS", "LDFLAGS")}
     build = subprocess.run(
         ["verilator", "--binary", "--timing", "--no-sched-zero-delay", "--timescale", "1ns/1ps", "-Wall",
-         "--top-module", TOP, "--Mdir", str(folder), "-o", TOP, *map(str, SOURCES)],
+         "--top-module", TOP, "--Mdir", str(folder), "-o", TOP, f"-I{ROOT / 'benches'}", *map(str, SOURCES)],
         env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     if build.returncode != 0:
         sys.stderr.write(build.stdout + build.stderr)

@@ -30,7 +30,8 @@ def main():
     image.unlink(missing_ok=True)
 
     # build
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "logic_reset_tb", "-o", str(image), *map(str, SOURCES)],
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "logic_reset_tb", "-o", str(image),
+                            f"-I{ROOT / 'benches'}", *map(str, SOURCES)],
                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
     if build.returncode != 0 or not image.exists():
         sys.stderr.write(build.stdout + build.stderr)

@@ -6,24 +6,7 @@
 
 module logic_reset_tb;
 
-    logic       clk;
-    logic       rst_n;
-    logic       enable;
-    logic       vco_clk;
-    logic [5:0] code;
-    logic       coarse, done, error, kick;
-
-    frost_search dut (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .enable  (enable),
-        .vco_clk (vco_clk),
-        .code    (code),
-        .coarse  (coarse),
-        .done    (done),
-        .error   (error),
-        .kick    (kick)
-    );
+    `include "logic_dut.svh"
 
     // clocks
     initial begin

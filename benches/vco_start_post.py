@@ -26,11 +26,6 @@ def fail(message):
     sys.exit(1)
 
 
-def master(waves, name):
-    """A node of the master VCO by its schematic or its extracted name."""
-    return measure.one_of(waves, (f"v(xtop.xcore.xvco.{name})", f"v(xtop.xcore.xvco_{name})"))
-
-
 if not os.environ.get("SIGNOFF_DIR"):
     sys.exit(f"{Path(__file__).name}: SIGNOFF_DIR is unset, so there is no run folder to read")
 folder = Path(os.environ["SIGNOFF_DIR"])
@@ -54,7 +49,7 @@ for case in ("low", "high"):
     print(f"slave_mvpp = {np.ptp(slave[time >= time[-1] - T_FINAL]) * 1e3:.1f}")
 
     # master amplitude
-    differential = master(waves, "xp") - master(waves, "xn")
+    differential = measure.master_node(waves, "xp") - measure.master_node(waves, "xn")
     ends, swing = measure.sliding_peak_to_peak(time, differential, WINDOW)
     final = float(np.mean(swing[ends >= ends[-1] - T_FINAL]))
     print(f"amplitude_mvpp = {final * 1e3:.1f}")

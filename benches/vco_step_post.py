@@ -25,11 +25,6 @@ def fail(message):
     sys.exit(1)
 
 
-def master(waves, name):
-    """A node of the master VCO by its schematic or its extracted name."""
-    return measure.one_of(waves, (f"v(xtop.xcore.xvco.{name})", f"v(xtop.xcore.xvco_{name})"))
-
-
 def settle_after(t, y, final, band, step):
     """Settling time counted from the step, for a record that starts just after it."""
     if not step <= t[0] < step + 10e-9:
@@ -50,7 +45,7 @@ folder = Path(os.environ["SIGNOFF_DIR"])
 time, waves = measure.read_wrdata(folder / "vco_step.dat")
 if time[-1] < STEPS[-1] + TRIAL - 1e-9:
     fail(f"record ends at {time[-1] * 1e9:.0f} ns")
-differential = master(waves, "xp") - master(waves, "xn")
+differential = measure.master_node(waves, "xp") - measure.master_node(waves, "xn")
 edges = crossings(time, differential)
 ends_q, vqm = measure.sliding_mean(time, waves["v(xtop.vqm)"], MEAN_WINDOW)
 

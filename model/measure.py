@@ -36,6 +36,11 @@ def one_of(waves, names):
     return waves[found[0]]
 
 
+def master_node(waves, name):
+    """A node of the master VCO placed at the top level, by either name."""
+    return one_of(waves, (f"v(xtop.xcore.xvco.{name})", f"v(xtop.xcore.xvco_{name})"))
+
+
 def read_wrdata(path):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
