@@ -1858,3 +1858,77 @@ the three corners, because their loops close through the current generator
 core_start gives no figure at the three 100 C crossings, because the master
 restarts late after the kick and is not settled by the end of the record
 (note 1.33). The core is drawn and was not changed here.
+
+11. Planted faults
+==================
+
+Each planted fault is a patch under tests/faults/ that signoff applies to a
+copy of the project, and each must turn a passing row into a failing one.
+The table gives the slip, the row that catches it and the figures from the
+runs made while they were written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+     - Clean
+     - With the slip
+   * - layout_mirror_drain (frost_core)
+     - one mirror output device of the current generator drawn with its
+       drain on rsup
+     - LVS of frost_core
+     - match
+     - no match
+   * - fault_circuit_model
+     - L2 node capacitors XC2P and XC2N drawn 17.32 um square (453 fF)
+       in place of 20.38 um (626 fF)
+     - model_cutoff_agreement (model bench)
+     - 0.22 to 0.25%
+     - 8.8 to 9.3% at tt, slow and fast
+   * - fault_circuit
+     - F buffer divider drawn at six times its resistance (90 um units),
+       with the trim lengthened so that VF holds
+     - fbuf_phase_margin (fbuf_loop)
+     - 64.3 to 66.7 deg
+     - 37.7 to 41.3 deg at tt, slow and fast
+   * - fault_logic
+     - bit trial compares count <= threshold in place of count < threshold
+     - logic_bench failures
+     - 0 of 965
+     - 28
+
+The figures with the slips come from the model bench and fbuf_loop run on
+patched copies at the three corners and, for the logic slip, from the
+faults check of signoff. Whether the faults check catches every fault in a
+whole run is shown by the sign-off run of section 9.
+
+The F buffer has no Miller capacitor and no zero resistor, so its margin
+is set by the output pole and the divider. Its margin against the
+divider's resistance at tt, at codes 0 and 63, shows how close that slip
+lies to the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Divider resistance
+     - Phase margin, codes 0 and 63
+   * - as drawn
+     - 65.7, 69.8 deg
+   * - 3 times
+     - 55.5, 59.5 deg
+   * - 4 times
+     - 49.9, 53.9 deg
+   * - 6 times
+     - 38.7, 42.8 deg
+   * - 10 times
+     - 19.6, 24.0 deg
+
+A first patch at ten times the resistance gave no figure rather than a
+catch. VF rang from 1.52 to 2.09 V after the kick at slow, VQM averaged
+1.795 V over the last 50 ns of the kicked transient, under the bench's
+1.8 V floor, and the bench exited with an error, which signoff does not
+count as a catch. Eight times lost the figure at slow too, so the patch
+uses six. The bench reads VQM from a 250 ns transient that is still
+settling, and slow at code 0 leaves only 18 mV over the floor.
