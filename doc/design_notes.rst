@@ -1932,3 +1932,61 @@ catch. VF rang from 1.52 to 2.09 V after the kick at slow, VQM averaged
 count as a catch. Eight times lost the figure at slow too, so the patch
 uses six. The bench reads VQM from a 250 ns transient that is still
 settling, and slow at code 0 leaves only 18 mV over the floor.
+
+12. Model
+=========
+
+The model bench characterises frost_gm at VF = 2.2 V and at its own
+lossless point, with the segments in, and runs the transistor ladder
+(frost_ladder with the extracted core's load cell, the 250 fF ADC loads
+and 50 ohm a side) at the same supplies. The table gives the block
+figures and the agreement from model bench runs at tt, slow and fast made
+while the bench was written, on the circuits that the sign-off run of
+section 9 uses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - cutoff, model and transistors (MHz)
+     - 197.95, 197.46
+     - 162.42, 162.07
+     - 213.26, 212.72
+   * - cutoff error (%)
+     - 0.248
+     - 0.216
+     - 0.253
+   * - noise 1 to 200 MHz, model and transistors (uVrms)
+     - 240.6, 239.5
+     - 236.6, 235.3
+     - 270.1, 268.9
+   * - dynamic range (dB)
+     - 59.61
+     - 60.29
+     - 56.75
+   * - VQ at the lossless point (V)
+     - 2.1465
+     - 2.1476
+     - 2.1589
+   * - cell gm (mS), DC gain (dB)
+     - 1.0006, 102.9
+     - 0.8815, 106.0
+     - 0.9994, 99.0
+   * - excess phase at the cutoff (deg)
+     - 0.737
+     - 0.656
+     - 0.833
+   * - cell input, output and reverse capacitance (fF)
+     - 28.6, 80.8, 3.36
+     - 27.5, 78.3, 3.20
+     - 29.8, 83.7, 3.58
+
+The model's HD3 was checked once against transients of the transistor
+ladder alone near 99 mV of output (-60.60 against -60.72 dBc at tt,
+-61.75 against -61.81 at slow, -56.88 against -57.02 at fast) and its IM3
+at tt (-63.90 against -63.93 dBc). These transients are not part of any
+bench. The model leaves out common-mode effects, even-order and fifth-order
+products and mismatch. A model bench run takes about 9 CPU seconds.
