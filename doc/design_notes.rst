@@ -727,7 +727,10 @@ of the old bench to the printed digits at tt, slow and fast (tt: VF
 1.85957 and 2.69859 V at codes 0 and 63, smallest VF step 6.83994 mV,
 largest gm step 1.27343%). The bench took 117 CPU seconds at tt against
 235 s for the old one run beside it, and 79 s and 11 s at slow and fast.
-Raising itl2 to 400 made it slower (222 s), so the default was kept.
+Raising itl2 to 400 made it slower (222 s), so the default was kept. In
+the sign-off run of 79850f5 one point of the sweep at tt converged only
+through ngspice's transient fallback, which signoff notes. VF at all 64
+codes there equals the old bench's within 10 uV and gm within 4 ppm.
 
 The table compares each bench's figures at tt on the extracted core at
 the chosen settings with a reference at gear, reltol 1e-4 and a 50 ps
@@ -1770,6 +1773,33 @@ with 12,100 s of user and 63 s of system time, 12,164 CPU seconds. The
 same work thus took 5.7% more CPU time on the second run, and the whole
 run sits at the 12,000 CPU-second aim rather than under it. The eight
 calibrate runs took 5,308 CPU seconds of it.
+
+Section 2.2 then put KLU into every transient and made dac_transfer one
+sweep. The benches that changed took about 10 to 65% less CPU time in
+runs side by side (for example vco_start 199 against 232 s, dac_transfer
+117 against 235 s at tt). The model bench (about 9 s a corner) and three
+planted faults (248 s of wall time for the faults check) were added.
+.ci/run on a clean clone of commit 79850f5 passed (SIGNOFF OPEN for frost
+with every miss in signoff/pending, the three faults caught, SIGNOFF PASS
+for frost_core) in 2,044 s of wall time, with 12,418 s of user and 77 s of
+system time for its children, 12,494 CPU seconds. signoff run took 1,848
+s on signoff/frost.toml and 178 s on signoff/frost_core.toml. The run is
+over the 12,000 aim.
+
+Nearly all of the rise is calibrate. Its eight transients took 715 to 822
+CPU seconds each, 6,548 s in all, against 653 to 674 s each (5,308 s) in
+the run of 664f644, with the same deck and circuits that are equal device
+for device. The other benches together fell from about 6,900 to 5,950 s.
+To find whether the circuit files' new hierarchy (frost_inv and the DAC's
+subcircuits) had slowed calibrate, the calibrate bench was run at tt on
+the commits before and after that change side by side, alone on the
+machine: 725 and 773 s at 27 C, 750 and 751 s at 100 C, with equal codes
+and cutoffs. The same deck thus takes 10 to 20% more CPU time now than in
+the earlier run, with no change of circuit, and the CPU seconds of a whole
+run have ranged from 11,168 to 12,494 over five runs. A cut that holds
+the aim with that spread needs about 2,000 CPU seconds more, most of it
+from calibrate, and was not found. .option bypass=1 left vco_start's CPU
+time unchanged (192 against 194 s).
 
 10. Crossings
 =============

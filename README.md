@@ -30,13 +30,15 @@ The signal path is the bottom row. The two tuning loops sit above it.
 
 ## 2. Results
 
-The table below gives the figures of a sign-off run (`signoff run
-signoff/frost.toml` from `.ci/run`) on a clean clone of commit 13936a8.
-Every whole-circuit bench in it runs the extracted core (master VCO,
-current generator and one slave cell) with the schematics of the other
-blocks. Later commits change only signoff/pending and the documents. Slow
-is ss at 0 C and 3.0 V, fast is ff at 100 C and 3.6 V. Slow at 100 C is the
-cutoff_slow_hot row, where the range bit takes the segments out.
+The datasheet (doc/datasheet.rst) gives every row with its least, typical
+and greatest figure, its margin and the source of each figure, with the
+main curves. The table below gives the main figures of the same sign-off
+run (`signoff run signoff/frost.toml` from `.ci/run`) on a clean clone of
+commit 79850f5. Every whole-circuit bench in it runs the extracted core
+(master VCO, current generator and one slave cell) with the schematics of
+the other blocks. Slow is ss at 0 C and 3.0 V, fast is ff at 100 C and
+3.6 V. Slow at 100 C is the cutoff_slow_hot row, where the range bit takes
+the segments out.
 
 | Figure | Unit | Limit | tt | slow | fast | slow at 100 C |
 |---|---|---|---|---|---|---|
@@ -51,8 +53,9 @@ cutoff_slow_hot row, where the range bit takes the segments out.
 | F buffer phase margin | deg | >= 50 | 65.7 | 64.3 | 66.7 | |
 | Q buffer phase margin | deg | >= 50 | **21.4** | **26.1** | **17.3** | |
 | Regulator phase margin | deg | >= 50 | **-0.7** | **-4.6** | **1.1** | |
+| Model cutoff against the transistor ladder | % | <= 3 | 0.25 | 0.22 | 0.25 | |
+| Model dynamic range (stretch) | dB | >= 50 | 59.6 | 60.3 | 56.7 | |
 | Segment speed-up, cutoff ratio |  | 1.15 to 1.21 | 1.171 | 1.178 | 1.163 | |
-| Master-slave tracking between segment states | % | +/-1 | 0.39 | 0.30 | 0.48 | |
 | VF at code 0 and 63 | V | 1.84 to 1.88, 2.68 to 2.72 | 1.860, 2.699 | 1.861, 2.701 | 1.855, 2.692 | |
 | Largest gm step between codes | % | <= 1.6 | 1.27 | 1.41 | 1.20 | |
 
@@ -71,19 +74,25 @@ violation and 0.326 ns of setup and 0.112 ns of hold slack at its slow
 and fast corners with a 5% derate. Every row not met stands in
 signoff/pending with its records.
 
-The drawn core (signoff/frost_core.toml) is DRC-clean and LVS-matched, and
-its extracted netlist meets core_vco_starts at every corner. The planted
-layout fault, a mirror drain on the wrong net, is caught by LVS.
+The three planted faults of this configuration were each caught by the
+same run: a ladder capacitor at the wrong size by the model's cutoff
+agreement, an F buffer divider at six times its resistance by the F
+buffer's margin, and an off-by-one bit trial by the logic bench (design
+notes, section 11). The drawn core (signoff/frost_core.toml) is DRC-clean
+and LVS-matched, its extracted netlist meets core_vco_starts at every
+corner, and its planted layout fault, a mirror drain on the wrong net, is
+caught by LVS.
 
 ![frost_core layout](doc/frost_core_layout.png)
 
-The run above took 1,699 s of wall time on 8 cores, and the times that
-`.ci/run` prints give 11,504 CPU seconds for its children. A second
-clean-clone run of the same circuits (commit 664f644) took 1,796 s and
-12,164 CPU seconds, over the 12,000 that fit 120 minutes on 2 cores, so
-the run time sits at that aim and is not yet met (design notes, section 9). Every
-transient bench steps trapezoidally at most 100 ps at reltol 1e-3
-(design notes, section 2.1).
+The run took 2,044 s of wall time on 8 cores, and the times that `.ci/run`
+prints give 12,418 s of user and 77 s of system time for its children,
+12,494 CPU seconds. That is over the 12,000 that fit 120 minutes on 2
+cores, so the run time is not met. The eight calibrate transients took
+715 to 822 CPU seconds each against 653 to 674 s in an earlier run of the
+same deck (design notes, section 9). Every transient bench steps
+trapezoidally at most 100 ps at reltol 1e-3 with KLU (design notes,
+sections 2.1 and 2.2).
 
 ## 3. Getting started
 
@@ -115,7 +124,10 @@ signoff/frost.toml and signoff/frost_core.toml, prints signoff/pending and
 the CPU time of the whole run. Longer records are make targets outside CI:
 `make vco-step`, `make mismatch-sweep` (20 fixed-seed draws of the master),
 `make crossings` (each block's shortest bench at the crossings of the
-specified ranges) and `make layout-png`.
+specified ranges), `make model-sweeps` (the model's two-tone and dynamic
+range plots), `make layout-png`, and `make datasheet LABEL="..."`, which
+draws the datasheet's results table and curves from the last sign-off run
+in build/signoff.
 
 ## 4. Contents
 
@@ -126,9 +138,9 @@ The repository is laid out as follows.
 | circuits/ | one SPICE subcircuit per block |
 | rtl/ | search logic, its d_cosim wrapper and build script |
 | benches/ | ngspice decks, command benches and their scripts |
-| model/ | measurement code in Python |
+| model/ | measurement code and the filter model in Python |
 | layout/ | the core's klayout.db script and its picture script |
 | flow/ | the OpenROAD flow script of the search logic |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | tests/ | pytest tests, with tests/cases/, tests/fixtures/ and tests/faults/ |
-| doc/ | design review, design notes and the layout picture |
+| doc/ | datasheet with its plots and their generators, design review, design notes |
