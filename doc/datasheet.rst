@@ -125,11 +125,10 @@ that of the worst figure, negative where the row is missed. The source
 column says what was simulated. Every whole-circuit bench runs the
 extracted core (master VCO, current generator and one slave cell, with
 their drawn capacitance) with the schematics of the other blocks, and
-dac_transfer runs the DAC's schematic. The sign-off command prints
-"schematic" for every figure of this configuration, because it judges the
-configuration as models. A row with no figure had no settled waveform to
-measure at some corner. The table is generated from the sign-off run named
-in its first line.
+dac_transfer runs the DAC's schematic. The sign-off command labels every
+figure of this configuration "schematic", although the core in it is
+extracted. A row with no figure had no settled waveform to measure at some
+corner. The table is generated from the sign-off run that it names.
 
 .. include:: results.rst
 
@@ -145,20 +144,20 @@ attempts made. Their best figures so far are these.
    * - cutoff
      - 224.29 MHz at slow (tt, fast, slow at 100 C and the samples at 198.1
        to 200.0 MHz)
-     - sign-off run of 13936a8, extracted core
+     - sign-off runs of 13936a8 and 79850f5, extracted core
    * - qbuf_phase_margin
      - 17.3 deg (worst of the corners)
-     - sign-off run of 13936a8, extracted core
+     - sign-off runs of 13936a8 and 79850f5, extracted core
    * - igen_phase_margin
      - -4.6 deg (worst of the corners)
-     - sign-off run of 13936a8, extracted core
+     - sign-off runs of 13936a8 and 79850f5, extracted core
    * - vco_starts, vco_start_time, q_supply_settles
      - 509 to 719 mVpp, start 243 to 582 ns, Q supply settled 209 to 499 ns,
        every case settled
      - vco_start with Vd of 96 mV, schematic core (design notes 1.16)
    * - q_supply_follows_step, vco_follows_step
      - 57 to 403 ns and 59 to 229 ns
-     - sign-off run of 13936a8, extracted core
+     - sign-off runs of 13936a8 and 79850f5, extracted core
 
 The cause common to these rows is the master's amplitude loop. After each
 kick the master stops for 50 to 100 ns and restarts slowly, and the loops

@@ -1789,14 +1789,14 @@ over the 12,000 aim.
 Nearly all of the rise is calibrate. Its eight transients took 715 to 822
 CPU seconds each, 6,548 s in all, against 653 to 674 s each (5,308 s) in
 the run of 664f644, with the same deck and circuits that are equal device
-for device. The other benches together fell from about 6,900 to 5,950 s.
+for device. The rest of the run fell from 6,856 to 5,946 CPU seconds.
 To find whether the circuit files' new hierarchy (frost_inv and the DAC's
 subcircuits) had slowed calibrate, the calibrate bench was run at tt on
 the commits before and after that change side by side, alone on the
 machine: 725 and 773 s at 27 C, 750 and 751 s at 100 C, with equal codes
 and cutoffs. The same deck thus takes 10 to 20% more CPU time now than in
 the earlier run, with no change of circuit, and the CPU seconds of a whole
-run have ranged from 11,168 to 12,494 over five runs. A cut that holds
+run have ranged from 11,168 to 12,494 over the four runs measured. A cut that holds
 the aim with that spread needs about 2,000 CPU seconds more, most of it
 from calibrate, and was not found. .option bypass=1 left vco_start's CPU
 time unchanged (192 against 194 s).
