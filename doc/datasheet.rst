@@ -1,6 +1,6 @@
-==============
+===============
 FROST datasheet
-==============
+===============
 
 1. Design
 =========

@@ -127,7 +127,7 @@ about 300 ns after the kick. The row allows 300 ns. The records so far are
 slow, first whole sign-off run).
 
 1.13 Code-63 amplitude over the row at the fast corner
------------------------------------------------------
+------------------------------------------------------
 
 After the changes above, vco_start gave 990 mVpp at code 63 at the fast corner
 and 773 mVpp at tt (schematic), against at most 800 mVpp, because the
@@ -361,7 +361,7 @@ bench. This is not mended in the layout. A kick that leaves vqm near the
 lossless point, as proposed for the Q loop, would mend it.
 
 1.31 Whole-circuit benches lost their probes on the extracted core
------------------------------------------------------------------
+------------------------------------------------------------------
 
 With frost_core's layout key in frost.toml, the first sign-off run on a clean
 clone ran the whole circuit with the extracted core. Its calibrate runs
