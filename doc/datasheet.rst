@@ -13,10 +13,11 @@ main inverters run from a frequency supply VF, and the cross-coupled
 negative-resistance inverters run from a Q supply VQ.
 
 A master two-integrator VCO built from the same unit cell takes its Q supply
-VQM from a current generator. The generator's regulated replica inverter
-feeds the VCO through a 1:2 mirror of two replica copies, so the VCO's poles
-settle on the imaginary axis, and a class-AB buffer copies VQM to the slave
-as VQ. At enable a 6-bit successive-approximation search, with one coarse
+VQM from a current generator. The generator's regulated replica, two copies
+of the Q inverter, feeds VQM through a 1:2 mirror, which gives the four
+times a replica inverter's current that a 1:4 mirror would. The VCO's poles
+so settle on the imaginary axis, and a class-AB buffer copies VQM to the
+slave as VQ. At enable a 6-bit successive-approximation search, with one coarse
 trial for the range bit, counts the master's edges over 8 clocks of the
 25 MHz clock and moves an rppd string DAC whose class-AB buffer drives VF.
 It then holds the code. The range bit takes switched segments (18.55% of
