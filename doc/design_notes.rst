@@ -1801,6 +1801,17 @@ the aim with that spread needs about 2,000 CPU seconds more, most of it
 from calibrate, and was not found. .option bypass=1 left vco_start's CPU
 time unchanged (192 against 194 s).
 
+.ci/run on a clean clone of commit d65c75d, which changes only documents,
+the datasheet's generators and the pending list against 79850f5, passed
+in 1,854 s of wall time with 11,187 s of user and 69 s of system time,
+11,256 CPU seconds, under the aim. signoff run took 1,678 s on
+signoff/frost.toml and 162 s on signoff/frost_core.toml, the faults check
+248 s and 243 s in the two runs. Every figure of its values.csv equals
+that of the run of 79850f5. Its calibrate transients took 610 to 716 CPU
+seconds each, 5,388 s in all. The two runs of the same work thus differ
+by 1,238 CPU seconds, nearly all of it in calibrate, and the aim is met
+by the later run with 744 s to spare and missed by the earlier one.
+
 10. Crossings
 =============
 

@@ -85,12 +85,16 @@ caught by LVS.
 
 ![frost_core layout](doc/frost_core_layout.png)
 
-The run took 2,044 s of wall time on 8 cores, and the times that `.ci/run`
-prints give 12,418 s of user and 77 s of system time for its children,
-12,494 CPU seconds. That is over the 12,000 that fit 120 minutes on 2
-cores, so the run time is not met. The eight calibrate transients took
-715 to 822 CPU seconds each against 653 to 674 s in an earlier run of the
-same deck (design notes, section 9). Every transient bench steps
+That run took 2,044 s of wall time on 8 cores, and the times that
+`.ci/run` prints give 12,418 s of user and 77 s of system time for its
+children, 12,494 CPU seconds, over the 12,000 that fit 120 minutes on 2
+cores. A second `.ci/run` on a clean clone of commit d65c75d, whose
+circuits, benches and figures are the same (later commits change only
+documents), passed in 1,854 s with 11,187 s of user and 69 s of system
+time, 11,256 CPU seconds, under it. The eight calibrate transients took
+610 to 716 CPU seconds each in the second run and 715 to 822 s in the
+first, so the same work varies by about 10% from run to run on this
+machine (design notes, section 9). Every transient bench steps
 trapezoidally at most 100 ps at reltol 1e-3 with KLU (design notes,
 sections 2.1 and 2.2).
 
