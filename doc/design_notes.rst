@@ -1801,8 +1801,8 @@ the aim with that spread needs about 2,000 CPU seconds more, most of it
 from calibrate, and was not found. .option bypass=1 left vco_start's CPU
 time unchanged (192 against 194 s).
 
-.ci/run on a clean clone of commit d65c75d, which changes only documents,
-the datasheet's generators and the pending list against 79850f5, passed
+.ci/run on a clean clone of commit d65c75d, which changes only documents
+and the datasheet's results generator against 79850f5, passed
 in 1,854 s of wall time with 11,187 s of user and 69 s of system time,
 11,256 CPU seconds, under the aim. signoff run took 1,678 s on
 signoff/frost.toml and 162 s on signoff/frost_core.toml, the faults check
