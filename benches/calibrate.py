@@ -6,7 +6,6 @@
 .ac and .noise at the code found, and prints the calibrate figures."""
 
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -15,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
-from spice_run import RunError, echoed, run, spiceinit  # noqa: E402
+from spice_run import RunError, child_cpu_seconds, echoed, run, spiceinit  # noqa: E402
 
 # ============================================================================
 # Settings
@@ -169,11 +168,6 @@ wrdata noise.dat onoise_spectrum
 .endc
 .end
 """
-
-
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # ============================================================================

@@ -51,10 +51,8 @@ EVQ vq vqo vf 0 1
 VVQ vqo 0 -0.05
 
 * common-mode reference as in frost_top
-XMVN1 vcm vcm 0  0  sg13_hv_nmos w=4u  l=0.45u ng=2
-XMVP1 vcm vcm vf vf sg13_hv_pmos w=12u l=0.45u ng=4
-XMVN2 vcm vcm 0  0  sg13_hv_nmos w=4u  l=0.45u ng=2
-XMVP2 vcm vcm vf vf sg13_hv_pmos w=12u l=0.45u ng=4
+XMV1 vcm vcm vf 0 frost_inv
+XMV2 vcm vcm vf 0 frost_inv
 
 * nine unit cells as the rest of the VF load
 XL1 vcm vcm l1p l1n vf vq 0 frost_gm

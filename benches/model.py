@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import ladder  # noqa: E402
 import measure  # noqa: E402
-from spice_run import RunError, echoed, run, spiceinit  # noqa: E402
+from spice_run import RunError, child_cpu_seconds, echoed, run, spiceinit  # noqa: E402
 
 # ============================================================================
 # Settings
@@ -73,11 +73,6 @@ def environment():
     if missing:
         fail("not run by signoff: " + ", ".join(missing) + " unset")
     return {name: os.environ[name] for name in names}
-
-
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def own_cpu_seconds():
@@ -207,10 +202,8 @@ XCORE vf vqm vq kick vco_clk rsup rsense outn outp outp outn seg vb vdda vddl 0 
 XLAD  inp inn outp outn vf vq seg 0 frost_ladder
 
 * common-mode reference as in frost_top
-XMVN1 vcm vcm 0  0  sg13_hv_nmos w=4u  l=0.45u ng=2
-XMVP1 vcm vcm vf vf sg13_hv_pmos w=12u l=0.45u ng=4
-XMVN2 vcm vcm 0  0  sg13_hv_nmos w=4u  l=0.45u ng=2
-XMVP2 vcm vcm vf vf sg13_hv_pmos w=12u l=0.45u ng=4
+XMV1 vcm vcm vf 0 frost_inv
+XMV2 vcm vcm vf 0 frost_inv
 
 * differential driver on the common-mode reference, 50 ohm a side
 VSIG sig 0 dc 0 ac 1

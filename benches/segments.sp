@@ -49,10 +49,8 @@ RVQB vqb vq {rbuf}
 XLAD inp inn outp outn vf vq seg 0 frost_ladder
 
 * common-mode reference as in frost_top
-XMVN1 vcm vcm 0  0  sg13_hv_nmos w=4u  l=0.45u ng=2
-XMVP1 vcm vcm vf vf sg13_hv_pmos w=12u l=0.45u ng=4
-XMVN2 vcm vcm 0  0  sg13_hv_nmos w=4u  l=0.45u ng=2
-XMVP2 vcm vcm vf vf sg13_hv_pmos w=12u l=0.45u ng=4
+XMV1 vcm vcm vf 0 frost_inv
+XMV2 vcm vcm vf 0 frost_inv
 
 * differential driver on the common-mode reference, 50 ohm a side
 VSIG sig 0 dc 0 ac 1

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # spice_run.py : ngspice runs for the command benches
 # ----------------------------------------------------------------------------
+import resource
 import subprocess
 from pathlib import Path
 
@@ -17,6 +18,12 @@ def spiceinit(folder, pdk_root, extra=()):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *extra]
     lines += [f"osdi {kit / name}" for name in OSDI]
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def child_cpu_seconds():
+    """CPU time of every ngspice run that this process has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run(folder, name, text):

@@ -67,7 +67,8 @@ def run_facts(folder):
     return float(temperature.group(1)), float(supply.group(1)), figures
 
 
-def caption(figure, folder, celsius, vdd, figures):
+def caption(figure, folder, facts):
+    celsius, vdd, figures = facts
     cells = (folder / "cells.spice").read_text()
     core = "extracted" if "frost_core, extracted" in cells else "schematic"
     text = (f"Run: model bench at {folder.name} ({vdd:g} V, {celsius:g} C), frost_gm schematic, "
@@ -75,6 +76,12 @@ def caption(figure, folder, celsius, vdd, figures):
             "(cell lossless point), segments in. Made by make model-sweeps.")
     figure.text(0.01, 0.01, text, fontsize=6, wrap=True, va="bottom")
     figure.subplots_adjust(left=0.14, bottom=0.2, hspace=0.35)
+
+
+def save(figure, folder, target, facts, name):
+    caption(figure, folder, facts)
+    figure.savefig(target / name, dpi=DPI)
+    plt.close(figure)
 
 
 # ============================================================================
@@ -103,9 +110,7 @@ def plot_response(model, folder, target, facts):
     lower.set_ylabel("output noise (nV/sqrt(Hz))")
     lower.grid(True, which="both", alpha=0.3)
     lower.legend(fontsize=7)
-    caption(figure, folder, facts[0], facts[1], facts[2])
-    figure.savefig(target / "model_response.png", dpi=DPI)
-    plt.close(figure)
+    save(figure, folder, target, facts, "model_response.png")
 
 
 def plot_intermodulation(model, folder, target, facts):
@@ -124,9 +129,7 @@ def plot_intermodulation(model, folder, target, facts):
     axes.set_title("Two tones at 40 and 50 MHz, model (cubic terms of the unit cell)", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7)
-    caption(figure, folder, facts[0], facts[1], facts[2])
-    figure.savefig(target / "model_im3.png", dpi=DPI)
-    plt.close(figure)
+    save(figure, folder, target, facts, "model_im3.png")
 
 
 def plot_dynamic_range(model, folder, target, facts):
@@ -149,9 +152,7 @@ def plot_dynamic_range(model, folder, target, facts):
     axes.set_title("Dynamic range, model", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7)
-    caption(figure, folder, facts[0], facts[1], facts[2])
-    figure.savefig(target / "model_dynamic_range.png", dpi=DPI)
-    plt.close(figure)
+    save(figure, folder, target, facts, "model_dynamic_range.png")
 
 
 def main():
