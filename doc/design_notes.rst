@@ -1812,6 +1812,16 @@ seconds each, 5,388 s in all. The two runs of the same work thus differ
 by 1,238 CPU seconds, nearly all of it in calibrate, and the aim is met
 by the later run with 744 s to spare and missed by the earlier one.
 
+A third .ci/run, on a clean clone of commit 6003e10, passed in 1,984 s
+of wall time with 11,885 s of user and 72 s of system time, 11,957 CPU
+seconds, 43 s under the aim. That commit places the vcm reference of
+dac_transfer, segments and the model bench from frost_inv, as frost_top
+does, and moves the benches' CPU-time helper into one module. Its
+values.csv equals that of the run of d65c75d, and its calibrate
+transients took 639 to 746 CPU seconds each, 5,695 s in all. The aim is
+thus met by two of the three runs, with no margin against the spread of
+this machine.
+
 10. Crossings
 =============
 

@@ -91,10 +91,13 @@ children, 12,494 CPU seconds, over the 12,000 that fit 120 minutes on 2
 cores. A second `.ci/run` on a clean clone of commit d65c75d, whose
 circuits, benches and figures are the same (later commits change only
 documents), passed in 1,854 s with 11,187 s of user and 69 s of system
-time, 11,256 CPU seconds, under it. The eight calibrate transients took
-610 to 716 CPU seconds each in the second run and 715 to 822 s in the
-first, so the same work varies by about 10% from run to run on this
-machine (design notes, section 9). Every transient bench steps
+time, 11,256 CPU seconds, under it. A third run, of commit 6003e10 (the
+same circuits, with the benches' vcm reference placed from frost_inv and
+equal figures), passed in 1,984 s with 11,957 CPU seconds, 43 s under it.
+The eight calibrate transients took 610 to 716 CPU seconds each in the
+second run and 715 to 822 s in the first, so the same work varies by
+about 10% from run to run on this machine, and the aim is met without
+margin (design notes, section 9). Every transient bench steps
 trapezoidally at most 100 ps at reltol 1e-3 with KLU (design notes,
 sections 2.1 and 2.2).
 
