@@ -23,7 +23,7 @@ RB   vbsrc vb 1k
 RSEG seg 0 1k
 
 * core, slave cell as the ladder's load termination
-XCORE vf vqm vq kick vco_clk rsup rsup outn outp outp outn seg vb vdda vddl 0 frost_core
+XCORE vf vqm vq kick vco_clk rsup rsup gate gate outn outp outp outn seg vb vdda vddl 0 frost_core
 
 * Q buffer
 XQB vqm vq vq vdda 0 frost_qbuf

@@ -198,7 +198,7 @@ VRSENSE rsense rsup 0
 XWCK vco_clk 0 cparasitic c=10f
 
 * core for the ladder's load cell, and the slave ladder
-XCORE vf vqm vq kick vco_clk rsup rsense outn outp outp outn seg vb vdda vddl 0 frost_core
+XCORE vf vqm vq kick vco_clk rsup rsense gate gate outn outp outp outn seg vb vdda vddl 0 frost_core
 XLAD  inp inn outp outn vf vq seg 0 frost_ladder
 
 * common-mode reference as in frost_top

@@ -35,7 +35,7 @@ VKS kicksrc 0 pulse(0 {vdd_logic} 20n 0.5n 0.5n 80n 1)
 RKS kicksrc kick 100
 
 * master, current generator and the ladder's load cell
-XCORE vf vqm vq kick vco_clk rsup rsense outn outp outp outn seg vb vdda vddl 0 frost_core
+XCORE vf vqm vq kick vco_clk rsup rsense gate gate outn outp outp outn seg vb vdda vddl 0 frost_core
 VRSENSE rsense rsup 0
 XVCL vco_load vco_clk vddl 0 sg13g2_buf_1
 XWVQM vqm 0 cparasitic c=50f

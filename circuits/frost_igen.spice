@@ -2,7 +2,7 @@
 * frost_igen.spice : replica current generator, 1:2 into the VCO Q supply
 * ----------------------------------------------------------------------------
 
-.subckt frost_igen vqm vq vf kick rsup rsense vb vdda vss
+.subckt frost_igen vqm vq vf kick rsup rsense rdrive rgate vb vdda vss
 
 * ============================================================================
 * Common-mode reference
@@ -68,20 +68,20 @@ XMH6 rout rout vq vss frost_inv_q
 * Regulator and mirror
 * ============================================================================
 * pass devices and the four mirror devices, long and drain-matched
-XMP0A rsup gate vdda vdda sg13_hv_pmos w=80u l=1u ng=8
-XMP0B rsup gate vdda vdda sg13_hv_pmos w=80u l=1u ng=8
-XMP1  vqm  gate vdda vdda sg13_hv_pmos w=80u l=1u ng=8
-XMP2  vqm  gate vdda vdda sg13_hv_pmos w=80u l=1u ng=8
-XMP3  vqm  gate vdda vdda sg13_hv_pmos w=80u l=1u ng=8
-XMP4  vqm  gate vdda vdda sg13_hv_pmos w=80u l=1u ng=8
+XMP0A rsup rgate vdda vdda sg13_hv_pmos w=80u l=1u ng=8
+XMP0B rsup rgate vdda vdda sg13_hv_pmos w=80u l=1u ng=8
+XMP1  vqm  rgate vdda vdda sg13_hv_pmos w=80u l=1u ng=8
+XMP2  vqm  rgate vdda vdda sg13_hv_pmos w=80u l=1u ng=8
+XMP3  vqm  rgate vdda vdda sg13_hv_pmos w=80u l=1u ng=8
+XMP4  vqm  rgate vdda vdda sg13_hv_pmos w=80u l=1u ng=8
 
-* NMOS pair, the gate rises when rsense is above vqm. It senses vqm itself,
+* NMOS pair, rdrive rises when rsense is above vqm. It senses vqm itself,
 * not the Q buffer's copy, to keep that buffer's offset out of the loop.
 * The pair and its load are large because their offset enters one for one.
 XMA1  da   rsense tail vss  sg13_hv_nmos w=32u l=4u ng=4
-XMA2  gate vqm    tail vss  sg13_hv_nmos w=32u l=4u ng=4
+XMA2  rdrive vqm  tail vss  sg13_hv_nmos w=32u l=4u ng=4
 XMA3  da   da     vdda vdda sg13_hv_pmos w=16u l=4u ng=2
-XMA4  gate da     vdda vdda sg13_hv_pmos w=16u l=4u ng=2
+XMA4  rdrive da   vdda vdda sg13_hv_pmos w=16u l=4u ng=2
 XMAT  tail bias   vss  vss  sg13_hv_nmos w=8u  l=2u ng=4   $ about 28 uA, four times the bias
 
 * loop compensation on the replica supply

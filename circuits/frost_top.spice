@@ -3,13 +3,14 @@
 * ----------------------------------------------------------------------------
 * The search logic is co-simulated, so it sits outside this subcircuit on the
 * nets named l*: buffered inputs towards it and its raw outputs back. The
-* sense pins close the F buffer, Q buffer and regulator loops at the level
-* above (benches/hookup.sp), where the loop benches break them.
+* sense pins and the regulator's rdrive and rgate close the F buffer, Q
+* buffer and regulator loops at the level above (benches/hookup.sp), where
+* the loop benches break them.
 
 .subckt frost_top inp inn outp outn vcm vb clk rst_n enable
 + done error coarse code0 code1 code2 code3 code4 code5
 + lclk lrst_n lenable lvco_clk lcode0 lcode1 lcode2 lcode3 lcode4 lcode5 lcoarse ldone lerror lkick
-+ vf vq rsup fsense qsense rsense
++ vf vq rsup fsense qsense rsense rdrive rgate
 + vdda vddl vss
 
 * logic inputs
@@ -35,7 +36,7 @@ XDAC vb code0 code1 code2 code3 code4 code5 coarse vf fsense seg vdda vddl vss f
 XQB  vqm vq qsense vdda vss frost_qbuf
 
 * master, current generator and the slave load termination
-XCORE vf vqm vq kick vco_clk rsup rsense outn outp outp outn seg vb vdda vddl vss frost_core
+XCORE vf vqm vq kick vco_clk rsup rsense rdrive rgate outn outp outp outn seg vb vdda vddl vss frost_core
 
 * slave ladder
 XLAD inp inn outp outn vf vq seg vss frost_ladder

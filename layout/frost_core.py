@@ -145,16 +145,16 @@ GEN_MOS = [
     ("XMHP5",  "ph", *MAIN_P,        "rout",   "rout",   "vf",    "vf"),
     ("XMHN6",  "nh", *Q_N,           "rout",   "rout",   "vss",   "vss"),
     ("XMHP6",  "ph", *Q_P,           "rout",   "rout",   "vq",    "vq"),
-    ("XMP0A",  "ph", 80.0,  1.0,  8, "rsup",   "gate",   "vdda",  "vdda"),
-    ("XMP0B",  "ph", 80.0,  1.0,  8, "rsup",   "gate",   "vdda",  "vdda"),
-    ("XMP1",   "ph", 80.0,  1.0,  8, "vqm",    "gate",   "vdda",  "vdda"),
-    ("XMP2",   "ph", 80.0,  1.0,  8, "vqm",    "gate",   "vdda",  "vdda"),
-    ("XMP3",   "ph", 80.0,  1.0,  8, "vqm",    "gate",   "vdda",  "vdda"),
-    ("XMP4",   "ph", 80.0,  1.0,  8, "vqm",    "gate",   "vdda",  "vdda"),
+    ("XMP0A",  "ph", 80.0,  1.0,  8, "rsup",   "rgate",  "vdda",  "vdda"),
+    ("XMP0B",  "ph", 80.0,  1.0,  8, "rsup",   "rgate",  "vdda",  "vdda"),
+    ("XMP1",   "ph", 80.0,  1.0,  8, "vqm",    "rgate",  "vdda",  "vdda"),
+    ("XMP2",   "ph", 80.0,  1.0,  8, "vqm",    "rgate",  "vdda",  "vdda"),
+    ("XMP3",   "ph", 80.0,  1.0,  8, "vqm",    "rgate",  "vdda",  "vdda"),
+    ("XMP4",   "ph", 80.0,  1.0,  8, "vqm",    "rgate",  "vdda",  "vdda"),
     ("XMA1",   "nh", 32.0,  4.0,  4, "da",     "rsense", "tail",  "vss"),
-    ("XMA2",   "nh", 32.0,  4.0,  4, "gate",   "vqm",    "tail",  "vss"),
+    ("XMA2",   "nh", 32.0,  4.0,  4, "rdrive", "vqm",    "tail",  "vss"),
     ("XMA3",   "ph", 16.0,  4.0,  2, "da",     "da",     "vdda",  "vdda"),
-    ("XMA4",   "ph", 16.0,  4.0,  2, "gate",   "da",     "vdda",  "vdda"),
+    ("XMA4",   "ph", 16.0,  4.0,  2, "rdrive", "da",     "vdda",  "vdda"),
     ("XMAT",   "nh", 8.0,   2.0,  4, "tail",   "bias",   "vss",   "vss"),
     ("XMKN",   "nh", 1.0,   0.45, 1, "kickhv", "kick",   "vss",   "vss"),
     ("XMKS",   "ph", 10.0,  0.45, 2, "vqm",    "kickhv", "vf",    "vdda"),
@@ -236,7 +236,7 @@ ROWS = [
 GM_ROWS = [(False, GM_N), (True, GM_P)]
 GM_PORTS = ["inp", "inn", "outp", "outn", "vf", "vq", "vss"]
 
-PORTS = ["vf", "vqm", "vq", "kick", "vco_clk", "rsup", "rsense", "sinp", "sinn",
+PORTS = ["vf", "vqm", "vq", "kick", "vco_clk", "rsup", "rsense", "rdrive", "rgate", "sinp", "sinn",
          "soutp", "soutn", "seg", "vb", "vdda", "vddl", "vss"]
 
 # ============================================================================
