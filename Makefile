@@ -5,7 +5,7 @@ CONFIG  := signoff/frost.toml
 COSIM   := build/rtl/frost_search_cosim.so
 SOURCES := rtl/frost_search.sv rtl/frost_search_cosim.sv
 
-.PHONY: all cosim layout layout-png datasheet test calibrate vco-start vco-step mismatch-sweep loops crossings model-sweeps signoff clean
+.PHONY: all cosim layout layout-png datasheet test calibrate vco-start vco-step mismatch-sweep loops crossings envelope-coefficients model-sweeps signoff clean
 
 all: cosim layout
 
@@ -72,6 +72,14 @@ crossings: $(COSIM) layout
 	signoff sim benches/crossings/frost_core_crossings.toml core_start --corner $(CROSSINGS) \
 		--samples 0 -j 3 --out build/crossings/core > build/crossings/core.log 2>&1 || status=1; \
 	cat build/crossings/frost.log build/crossings/core.log; exit $$status
+
+# envelope model coefficients and the model against the transient, three
+# corners, each figure kept in the log
+envelope-coefficients: layout
+	mkdir -p build
+	signoff sim benches/envelope.toml envelope --corner tt,slow,fast --samples 0 -j 3 \
+		--out build/envelope > build/envelope.log 2>&1; \
+	status=$$?; cat build/envelope/spec/envelope/*/command.log; exit $$status
 
 # model sweeps from one model bench run at tt, plots in doc/plots
 model-sweeps: layout

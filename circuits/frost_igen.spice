@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* frost_igen.spice : replica current generator, 1:2 into the VCO Q supply
+* frost_igen.spice : replica current generator, 1:1 into the VCO Q supply
 * ----------------------------------------------------------------------------
 
 .subckt frost_igen vqm vq vf kick rsup rsense rdrive rgate vb vdda vss
@@ -7,13 +7,20 @@
 * ============================================================================
 * Common-mode reference
 * ============================================================================
-* a VCO node at rest (two main inverters and one Q inverter), twice over
-XMC1 cmr cmr vf vss frost_inv
-XMC2 cmr cmr vf vss frost_inv
-XMC3 cmr cmr vq vss frost_inv_q
-XMC4 cmr cmr vf vss frost_inv
-XMC5 cmr cmr vf vss frost_inv
-XMC6 cmr cmr vq vss frost_inv_q
+* a VCO node at rest (two main inverters and one Q inverter), four times over,
+* twice the replica's area of a VCO node for matching
+XMC1  cmr cmr vf vss frost_inv
+XMC2  cmr cmr vf vss frost_inv
+XMC3  cmr cmr vq vss frost_inv_q
+XMC4  cmr cmr vf vss frost_inv
+XMC5  cmr cmr vf vss frost_inv
+XMC6  cmr cmr vq vss frost_inv_q
+XMC7  cmr cmr vf vss frost_inv
+XMC8  cmr cmr vf vss frost_inv
+XMC9  cmr cmr vq vss frost_inv_q
+XMC10 cmr cmr vf vss frost_inv
+XMC11 cmr cmr vf vss frost_inv
+XMC12 cmr cmr vq vss frost_inv_q
 
 * ============================================================================
 * Vd from vb
@@ -45,8 +52,9 @@ XRDL  cmr rlo vss rppd w=1u l=40u b=0
 * ============================================================================
 * Replica
 * ============================================================================
-* two copies of Inv3, each split in halves at +Vd and -Vd, so the extra
-* current is the curvature term alone, as in the VCO
+* four copies of Inv3, each split in halves at +Vd and -Vd, so the extra
+* current is the curvature term alone, as in the VCO. Four rather than two
+* halve the replica's share of the offset budget.
 XMRNH1 rout rhi vss  vss  sg13_hv_nmos w=2.24u l=0.45u ng=1
 XMRPH1 rout rhi rsup rsup sg13_hv_pmos w=6.72u l=0.45u ng=2
 XMRNL1 rout rlo vss  vss  sg13_hv_nmos w=2.24u l=0.45u ng=1
@@ -55,21 +63,38 @@ XMRNH2 rout rhi vss  vss  sg13_hv_nmos w=2.24u l=0.45u ng=1
 XMRPH2 rout rhi rsup rsup sg13_hv_pmos w=6.72u l=0.45u ng=2
 XMRNL2 rout rlo vss  vss  sg13_hv_nmos w=2.24u l=0.45u ng=1
 XMRPL2 rout rlo rsup rsup sg13_hv_pmos w=6.72u l=0.45u ng=2
+XMRNH3 rout rhi vss  vss  sg13_hv_nmos w=2.24u l=0.45u ng=1
+XMRPH3 rout rhi rsup rsup sg13_hv_pmos w=6.72u l=0.45u ng=2
+XMRNL3 rout rlo vss  vss  sg13_hv_nmos w=2.24u l=0.45u ng=1
+XMRPL3 rout rlo rsup rsup sg13_hv_pmos w=6.72u l=0.45u ng=2
+XMRNH4 rout rhi vss  vss  sg13_hv_nmos w=2.24u l=0.45u ng=1
+XMRPH4 rout rhi rsup rsup sg13_hv_pmos w=6.72u l=0.45u ng=2
+XMRNL4 rout rlo vss  vss  sg13_hv_nmos w=2.24u l=0.45u ng=1
+XMRPL4 rout rlo rsup rsup sg13_hv_pmos w=6.72u l=0.45u ng=2
 
-* replica output held like a VCO node, twice over
-XMH1 rout rout vf vss frost_inv
-XMH2 rout rout vf vss frost_inv
-XMH3 rout rout vq vss frost_inv_q
-XMH4 rout rout vf vss frost_inv
-XMH5 rout rout vf vss frost_inv
-XMH6 rout rout vq vss frost_inv_q
+* replica output held like a VCO node, four times over
+XMH1  rout rout vf vss frost_inv
+XMH2  rout rout vf vss frost_inv
+XMH3  rout rout vq vss frost_inv_q
+XMH4  rout rout vf vss frost_inv
+XMH5  rout rout vf vss frost_inv
+XMH6  rout rout vq vss frost_inv_q
+XMH7  rout rout vf vss frost_inv
+XMH8  rout rout vf vss frost_inv
+XMH9  rout rout vq vss frost_inv_q
+XMH10 rout rout vf vss frost_inv
+XMH11 rout rout vf vss frost_inv
+XMH12 rout rout vq vss frost_inv_q
 
 * ============================================================================
 * Regulator and mirror
 * ============================================================================
-* pass devices and the four mirror devices, long and drain-matched
+* four pass devices for the replica's four copies and four mirror devices for
+* the VCO's four Q inverters, long and drain-matched
 XMP0A rsup rgate vdda vdda sg13_hv_pmos w=80u l=1u ng=8
 XMP0B rsup rgate vdda vdda sg13_hv_pmos w=80u l=1u ng=8
+XMP0C rsup rgate vdda vdda sg13_hv_pmos w=80u l=1u ng=8
+XMP0D rsup rgate vdda vdda sg13_hv_pmos w=80u l=1u ng=8
 XMP1  vqm  rgate vdda vdda sg13_hv_pmos w=80u l=1u ng=8
 XMP2  vqm  rgate vdda vdda sg13_hv_pmos w=80u l=1u ng=8
 XMP3  vqm  rgate vdda vdda sg13_hv_pmos w=80u l=1u ng=8
@@ -78,14 +103,23 @@ XMP4  vqm  rgate vdda vdda sg13_hv_pmos w=80u l=1u ng=8
 * NMOS pair, rdrive rises when rsense is above vqm. It senses vqm itself,
 * not the Q buffer's copy, to keep that buffer's offset out of the loop.
 * The pair and its load are large because their offset enters one for one.
-XMA1  da   rsense tail vss  sg13_hv_nmos w=32u l=4u ng=4
-XMA2  rdrive vqm  tail vss  sg13_hv_nmos w=32u l=4u ng=4
-XMA3  da   da     vdda vdda sg13_hv_pmos w=16u l=4u ng=2
-XMA4  rdrive da   vdda vdda sg13_hv_pmos w=16u l=4u ng=2
-XMAT  tail bias   vss  vss  sg13_hv_nmos w=8u  l=2u ng=4   $ about 28 uA, four times the bias
+XMA1  da     rsense tail vss  sg13_hv_nmos w=128u l=4u ng=16   $ 0.56 mS, four times the area of the first pair
+XMA2  rdrive vqm    tail vss  sg13_hv_nmos w=128u l=4u ng=16
+XMA3  da     da     vdda vdda sg13_hv_pmos w=64u  l=4u ng=8
+XMA4  rdrive da     vdda vdda sg13_hv_pmos w=64u  l=4u ng=8
+XMAT  tail   bias   vss  vss  sg13_hv_nmos w=40u  l=2u ng=8    $ about 130 uA, the output's limit
+
+* proportional path: rdrive moves with the error at once through XRZ (gain
+* 0.56 mS x 2.5 kohm = 1.4, which multiplies the VCO's own damping by about
+* 3.4 at codes 0 and 63) and integrates on XCI. Its pole with the pass
+* gates (1.6 to 2.3 pF) sits at 28 to 40 MHz, and the integrator, 0.56 mS
+* into 6.7 pF, is no slower than before the path. R and C were chosen on
+* the envelope model (design notes).
+XRZ   rdrive zi  vss rppd w=1u l=10.3u b=0                    $ 2.5 kohm
+XCI   zi     vdda cap_cmim w=57.7u l=57.7u                    $ 5 pF, to vdda like the pass devices' sources
 
 * loop compensation on the replica supply
-XCR   rsup vss cap_cmim w=25u l=25u
+XCR   rsup vss cap_cmim w=35.36u l=35.36u   $ twice the first, as the replica doubled
 
 * ============================================================================
 * Start-up
@@ -101,7 +135,7 @@ XMKS  vqm    kickhv vf  vdda sg13_hv_pmos w=10u l=0.45u ng=2
 * 1 uA lifts vqm out of that state
 XRSU  vdda vqm vss rppd w=0.5u l=97u b=15
 
-* half the trickle into rsup, so that the mirror gives the trickle back and
-* the Q supply's current is not raised by it
-XRSR  vdda rsup vss rppd w=0.5u l=97u b=31
+* the same trickle into rsup, so that the 1:1 mirror gives the trickle back
+* and the Q supply's current is not raised by it
+XRSR  vdda rsup vss rppd w=0.5u l=97u b=15
 .ends frost_igen
