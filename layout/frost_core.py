@@ -236,6 +236,13 @@ ROWS = [
 GM_ROWS = [(False, GM_N), (True, GM_P)]
 GM_PORTS = ["inp", "inn", "outp", "outn", "vf", "vq", "vss"]
 
+# The master's nodes are drawn in one piece on each master cell and joined in
+# the channel under the capacitor row, so none of them runs beside the slave
+# cell's nets. Those are the filter's output nodes and lie between two vss
+# tracks. Each unit cell's two rows start at one x.
+MASTER_NODES = ["xp", "xn", "yp", "yn"]
+SHIELDED     = ["sinp", "sinn", "soutp", "soutn"]
+
 PORTS = ["vf", "vqm", "vq", "kick", "vco_clk", "rsup", "rsense", "rdrive", "rgate", "sinp", "sinn",
          "soutp", "soutn", "seg", "vb", "vdda", "vddl", "vss"]
 
@@ -251,6 +258,8 @@ WIRE       = 0.3
 PAD        = 0.4
 VIA        = 0.19
 SPINE      = 0.8
+PIECE_GAP  = 20.0     # pins further apart start a new piece of a master node
+SHIELD_END = 1.5      # shield overhang beyond the shielded tracks
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -420,11 +429,19 @@ def tie(kind, net):
     return ties[(kind, net)]
 
 
-def place_row(flip, names, y_base):
+def unit_cell_of(name):
+    """Prefix of the unit cell that a device belongs to, or None."""
+    if name[:1] in {c[0] for c in GM_CELLS} and name[1:] in {d[0] for d in GM}:
+        return name[:1]
+    return None
+
+
+def place_row(flip, names, y_base, starts, found):
     """Places one row with its bottom at y_base.
 
-    Returns its pins in the top cell, its height, its width and the free
-    spaces between its devices."""
+    A unit cell starts no further left than starts gives, and found gets
+    where it starts. Returns the row's pins in the top cell, its height, its
+    width and the free spaces between its devices."""
     entries = build_row(names)
     types = {mos_table[n][1] if n in mos_table else "" for n in names}
     well = {t[:1] for t in types} if "" not in types else set()
@@ -433,8 +450,16 @@ def place_row(flip, names, y_base):
     placed = []
     previous_bulk = None
     since_tap = TAP_PITCH
-    for cell, pins, bulk in entries:
+    previous_unit = None
+    for name, (cell, pins, bulk) in zip(names, entries):
         width = cell.dbbox().width()
+        unit = unit_cell_of(name)
+        if unit and unit != previous_unit:
+            shift = max(0.0, starts.get(unit, 0.0) - x)
+            x += shift
+            since_tap += shift
+            found[unit] = max(found.get(unit, 0.0), x)
+        previous_unit = unit
         if tie_kind and (bulk != previous_bulk or since_tap + width > TAP_PITCH):
             if previous_bulk is not None and bulk != previous_bulk:
                 x += WELL_GAP
@@ -494,7 +519,32 @@ def channel_nets(pins_below, pins_above):
     for _, _, _, net, direction in pins_above:
         if direction == "down" and net not in nets:
             nets.append(net)
+
+    # shielded nets on the tracks nearest the row above, vss below them and a
+    # shield track above
+    shielded = [net for net in nets if net in SHIELDED]
+    if shielded:
+        if "vss" not in nets:
+            sys.exit(f"frost_core.py: no vss track to shield {', '.join(shielded)}")
+        nets = [net for net in nets if net not in shielded and net != "vss"] + ["vss"] + shielded + ["shield"]
     return nets
+
+
+def pieces(xs, split):
+    """Spans of the pins, split where neighbouring pins leave a gap wider than PIECE_GAP."""
+    xs = sorted(xs)
+    spans = [[xs[0], xs[0]]]
+    for x in xs[1:]:
+        if split and x - spans[-1][1] > PIECE_GAP:
+            spans.append([x, x])
+        else:
+            spans[-1][1] = x
+    return spans
+
+
+def free_x(candidates, taken, clearance=0.7):
+    """First candidate at least clearance from every taken x."""
+    return next((x for x in candidates if all(abs(x - other) >= clearance for other in taken)), None)
 
 
 def draw(name, plan, ports):
@@ -502,10 +552,13 @@ def draw(name, plan, ports):
     global top
     top = layout.create_cell(name)
 
-    # rows are placed once with empty channels to find each channel's nets,
-    # then again with the channels sized
+    # rows are placed with empty channels to find each channel's nets, then
+    # again with the channels sized and each unit cell's two rows starting
+    # at one x, until nothing moves
     heights = [0.0] * (len(plan) + 1)
-    for attempt in range(2):
+    starts = {}
+    while True:
+        found = {}
         for instance in list(top.each_inst()):
             instance.delete()
         for layer_index in layer.values():
@@ -515,7 +568,7 @@ def draw(name, plan, ports):
         right = 0.0
         for index, (flip, names) in enumerate(plan):
             y += heights[index]
-            pins, height, width, gaps = place_row(flip, names, y)
+            pins, height, width, gaps = place_row(flip, names, y, starts, found)
             rows.append((pins, y, height, gaps))
             y += height
             right = max(right, width)
@@ -524,7 +577,10 @@ def draw(name, plan, ports):
             below = rows[index - 1][0] if index > 0 else []
             above = rows[index][0] if index < len(plan) else []
             needed.append(channel_nets(below, above))
-        heights = [len(n) * TRACK + 1.6 for n in needed]
+        sized = [len(n) * TRACK + 1.6 for n in needed]
+        if sized == heights and found == starts:
+            break
+        heights, starts = sized, found
     y_top = y + heights[-1]
 
     # track heights
@@ -535,7 +591,7 @@ def draw(name, plan, ports):
             track_y[(index, net)] = base + 0.8 + position * TRACK + PAD / 2
 
     # risers: up on Metal2 into the channel above, down on Metal4 into the one below
-    spans = {}
+    pins_x = {}
     metal4 = {}        # channel: x of the Metal4 risers in it
     for index, (pins, y_base, height, gaps) in enumerate(rows):
         for x, y, metal, net, direction in pins:
@@ -545,43 +601,54 @@ def draw(name, plan, ports):
             stack(top, x, y, metal, riser)
             box(top, riser, x - WIRE / 2, y, x + WIRE / 2, ty)
             stack(top, x, ty, riser, "Metal3")
-            low, high = spans.get((channel, net), (x, x))
-            spans[(channel, net)] = (min(low, x), max(high, x))
+            pins_x.setdefault((channel, net), []).append(x)
             if riser == "Metal4":
                 metal4.setdefault(channel, []).append(x)
+    spans = {key: pieces(xs, key[1] in MASTER_NODES) for key, xs in pins_x.items()}
     channels_of = {}
     for (channel, net) in sorted(spans):
         channels_of.setdefault(net, []).append(channel)
 
     # a net in two neighbouring channels crosses the row between them on
-    # Metal4, in the free space nearest its pins
+    # Metal4, in the free space nearest its pins. A piece of a master node
+    # crosses over its own cell's devices instead.
     bridges = {}
     for net, channels in channels_of.items():
         if len(channels) != 2 or channels[1] != channels[0] + 1:
+            if any(len(spans[(c, net)]) > 1 for c in channels):
+                sys.exit(f"frost_core.py: {net} is in pieces but not in two neighbouring channels")
             continue
         lower, upper = channels
-        pins_x = spans[(lower, net)] + spans[(upper, net)]
-        centre = (min(pins_x) + max(pins_x)) / 2
-        taken = metal4.get(lower, []) + metal4.get(upper, [])
-        best = None
-        for left, right_edge in rows[lower][3]:
-            x = left + 0.5
-            while x <= right_edge - 0.5:
-                if all(abs(x - other) >= 0.7 for other in taken):
-                    if best is None or abs(x - centre) < abs(best - centre):
-                        best = x
-                x += 0.1
-        if best is None:
-            continue
-        bridges[net] = best
-        metal4.setdefault(lower, []).append(best)
-        metal4.setdefault(upper, []).append(best)
-        low_y, high_y = track_y[(lower, net)], track_y[(upper, net)]
-        box(top, "Metal4", best - WIRE / 2, low_y, best + WIRE / 2, high_y)
-        for channel in channels:
-            stack(top, best, track_y[(channel, net)], "Metal3", "Metal4")
-            low, high = spans[(channel, net)]
-            spans[(channel, net)] = (min(low, best), max(high, best))
+        split = max(channels, key=lambda c: len(spans[(c, net)]))
+        if len(spans[(lower, net)]) > 1 and len(spans[(upper, net)]) > 1:
+            sys.exit(f"frost_core.py: {net} is in pieces in both channels")
+        if len(spans[(split, net)]) > 1:
+            targets = [(piece, (piece[0] + piece[1]) / 2) for piece in spans[(split, net)]]
+        else:
+            ends = spans[(lower, net)][0] + spans[(upper, net)][0]
+            targets = [(None, (min(ends) + max(ends)) / 2)]
+        for piece, centre in targets:
+            taken = metal4.get(lower, []) + metal4.get(upper, [])
+            candidates = []
+            for left, right_edge in [piece] if piece else rows[lower][3]:
+                x = left + 0.5
+                while x <= right_edge - 0.5:
+                    candidates.append(x)
+                    x += 0.1
+            best = free_x(sorted(candidates, key=lambda x: abs(x - centre)), taken)
+            if best is None:
+                if piece:
+                    sys.exit(f"frost_core.py: no room to bridge a piece of {net}")
+                break
+            bridges.setdefault(net, []).append(best)
+            metal4.setdefault(lower, []).append(best)
+            metal4.setdefault(upper, []).append(best)
+            low_y, high_y = track_y[(lower, net)], track_y[(upper, net)]
+            box(top, "Metal4", best - WIRE / 2, low_y, best + WIRE / 2, high_y)
+            for channel in channels:
+                stack(top, best, track_y[(channel, net)], "Metal3", "Metal4")
+                span = piece if channel == split and piece else spans[(channel, net)][0]
+                span[0], span[1] = min(span[0], best), max(span[1], best)
 
     # spines join the other nets in several channels, on Metal4 beside the
     # rows, left of them for a net whose pins lie mostly in the left third
@@ -590,19 +657,42 @@ def draw(name, plan, ports):
     x_left = -2.0
     for net in sorted(channels_of):
         if len(channels_of[net]) > 1 and net not in bridges:
-            ends = [x for c in channels_of[net] for x in spans[(c, net)]]
+            ends = [x for c in channels_of[net] for x in spans[(c, net)][0]]
             if sum(ends) / len(ends) < right / 3:
                 spine_x[net] = x_left
                 x_left -= SPINE
             else:
                 spine_x[net] = x_right
                 x_right += SPINE
-    for (channel, net), (low, high) in spans.items():
+
+    # shield over the shielded tracks and their risers, tied down to the vss
+    # track at both ends clear of the Metal4 risers
+    for channel, nets in enumerate(needed):
+        if "shield" not in nets:
+            continue
+        ends = [x for net in SHIELDED if (channel, net) in spans for x in spans[(channel, net)][0]]
+        low, high = min(ends) - SHIELD_END, max(ends) + SHIELD_END
+        shield_y, ground_y = track_y[(channel, "shield")], track_y[(channel, "vss")]
+        for end, outward in ((low, -1), (high, 1)):
+            x = free_x([end + outward * 0.1 * step for step in range(100)], metal4.get(channel, []))
+            if x is None:
+                sys.exit(f"frost_core.py: no room to tie the shield in channel {channel}")
+            metal4.setdefault(channel, []).append(x)
+            low, high = min(low, x), max(high, x)
+            box(top, "Metal4", x - WIRE / 2, ground_y, x + WIRE / 2, shield_y)
+            stack(top, x, shield_y, "Metal3", "Metal4")
+            stack(top, x, ground_y, "Metal3", "Metal4")
+        box(top, "Metal3", low - PAD / 2, shield_y - PAD / 2, high + PAD / 2, shield_y + PAD / 2)
+        ground = spans[(channel, "vss")][0]
+        ground[0], ground[1] = min(ground[0], low), max(ground[1], high)
+
+    for (channel, net), net_pieces in spans.items():
         ty = track_y[(channel, net)]
-        end = spine_x.get(net, high)
-        box(top, "Metal3", min(low, end) - PAD / 2, ty - PAD / 2, max(high, end) + PAD / 2, ty + PAD / 2)
+        for low, high in net_pieces:
+            end = spine_x.get(net, high)
+            box(top, "Metal3", min(low, end) - PAD / 2, ty - PAD / 2, max(high, end) + PAD / 2, ty + PAD / 2)
         if net in spine_x:
-            stack(top, end, ty, "Metal3", "Metal4")
+            stack(top, spine_x[net], ty, "Metal3", "Metal4")
     for net, sx in spine_x.items():
         ys = [track_y[(c, net)] for c in channels_of[net]]
         box(top, "Metal4", sx - WIRE / 2, min(ys), sx + WIRE / 2, max(ys))
@@ -614,7 +704,7 @@ def draw(name, plan, ports):
         if net in channels_of:
             channel = channels_of[net][0]
             ty = track_y[(channel, net)]
-            px = spine_x.get(net, spans[(channel, net)][1])
+            px = spine_x.get(net, spans[(channel, net)][-1][1])
         else:
             ty = y_top + 1.0
             px = stub_x
