@@ -28,6 +28,12 @@ XBXN bxn seg vf  vf  sg13_hv_pmos w=0.45u l=20u        $ as XBXP
 XBYP byp seg vf  vf  sg13_hv_pmos w=0.45u l=20u        $ as XBXP
 XBYN byn seg vf  vf  sg13_hv_pmos w=0.45u l=20u        $ as XBXP
 
+* VF decoupling at the master. The master's supply current closes here and
+* not through the VF wiring that the slave cell shares.
+XCF1 vf vss cap_cmim w=17.9u l=17.9u                   $ 484 fF, the capacitor row's free length in three plates no taller than XCYN
+XCF2 vf vss cap_cmim w=17.9u l=17.9u                   $ as XCF1
+XCF3 vf vss cap_cmim w=17.9u l=17.9u                   $ as XCF1
+
 * kick: a few uA pull xp off balance, so a noiseless start is not left to
 * round-off. It is kept weak because every trial of the search kicks, and a
 * stronger pull stopped the running VCO for 50 ns after each kick.
@@ -36,6 +42,8 @@ XMK xp kick vss vss sg13_hv_nmos w=0.5u l=2u ng=1
 * Q supply decoupling with series damping resistor for the amplitude loop. It
 * returns to vf, not to ground, so that vqm follows the search's steps of vf;
 * otherwise an upward step leaves the VCO damped and it dies within the window.
+* At the master's frequency XRQ (3.6 kohm) hides XCQ (330 ohm at 200 MHz), so
+* the pair need not sit beside the Q inverters.
 XCQ  vqm qdamp cap_cmim w=40u l=40u
 XRQ  qdamp vf vss rppd w=1u l=14u b=0
 

@@ -197,6 +197,9 @@ CAPACITORS = [
     ("XCV",  10.0,  "vg",   "vss"),
     ("XCS",  6.0,   "xp",   "sin"),
     ("XCD",  6.0,   "xn",   "dn"),
+    ("XCF1", 17.9,  "vf",   "vss"),
+    ("XCF2", 17.9,  "vf",   "vss"),
+    ("XCF3", 17.9,  "vf",   "vss"),
 ]
 
 # ============================================================================
@@ -218,7 +221,8 @@ ROWS = [
             + ["B" + d for d in reversed(GM_N)] + REPLICA_N + ["DN2"]),
     (True,  ["DP1"] + ["A" + d for d in GM_P] + ["S" + d for d in reversed(GM_P)]
             + ["B" + d for d in reversed(GM_P)] + REPLICA_P + ["DP2"]),
-    (True,  ["XCS", "XSXP", "XCXP", "XSYP", "XCYP", "XSYN", "XCYN", "XSXN", "XCXN", "XCD"]),
+    (True,  ["XCS", "XSXP", "XCXP", "XSYP", "XCYP", "XSYN", "XCYN", "XSXN", "XCXN", "XCD",
+             "XCF1", "XCF2", "XCF3"]),
     (False, ["XMXP", "XMCN1", "XMCN2", "XMCN3", "XMCN4", "XMCN5", "XMCN6",
              "XMYP", "XMHN1", "XMHN2", "XMHN3", "XMHN4", "XMHN5", "XMHN6",
              "XMYN", "XMB", "XMVT", "XMV1", "XMV2", "XMVF", "XMAT",
