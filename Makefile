@@ -75,7 +75,7 @@ crossings: $(COSIM) layout
 
 # envelope model coefficients and the model against the transient, three
 # corners, each figure kept in the log
-envelope-coefficients: layout
+envelope-coefficients:
 	mkdir -p build
 	signoff sim benches/envelope.toml envelope --corner tt,slow,fast --samples 0 -j 3 \
 		--out build/envelope > build/envelope.log 2>&1; \

@@ -112,9 +112,9 @@ XMAT  tail   bias   vss  vss  sg13_hv_nmos w=40u  l=2u ng=8    $ about 130 uA, t
 * proportional path: rdrive moves with the error at once through XRZ (gain
 * 0.56 mS x 2.5 kohm = 1.4, which multiplies the VCO's own damping by about
 * 3.4 at codes 0 and 63) and integrates on XCI. Its pole with the pass
-* gates (1.6 to 2.3 pF) sits at 28 to 40 MHz, and the integrator, 0.56 mS
-* into 6.7 pF, is no slower than before the path. R and C were chosen on
-* the envelope model (design notes).
+* gates (2.1 to 2.4 pF) sits at 26 to 30 MHz. The integrator, 0.56 mS into
+* 7.2 pF, is as fast as before the path, because start-up waits on it after
+* the kick (design notes, sections 1.40 and 4.3).
 XRZ   rdrive zi  vss rppd w=1u l=10.3u b=0                    $ 2.5 kohm
 XCI   zi     vdda cap_cmim w=57.7u l=57.7u                    $ 5 pF, to vdda like the pass devices' sources
 

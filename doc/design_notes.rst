@@ -556,6 +556,56 @@ carries 4 x 80.8 + 2 x 28.6 = 380 fF of cell capacitance at tt against the
 324 fF that the fixed capacitors were sized for, so the ladder sits at
 197.5 MHz with VF at 2.2 V. Calibration takes this up in the code.
 
+1.40 Master stops after the start kick
+--------------------------------------
+
+With the proportional path in, the master survives every trial kick and
+code step at tt, slow and fast (whole circuit, schematic, a search-like
+sequence of codes 63, 32, 16, 24 and 63, 32, 48, 40 with a one-cycle kick
+at each step), but after power-up and the two-cycle start kick it still
+stops for 300 to 400 ns. During the kick the weak kick device latches the
+master's nodes off balance, the latched master draws more from VQM than
+the replica does, and rsup - VQM reads +12 to +30 mV with no oscillation.
+The regulator winds the pass gates up by 100 to 170 mV, and when the kick
+ends VQM falls 100 to 200 mV under the lossless point. The master then
+waits for the integrator to climb back on the dead master's -5 to -7 mV.
+Four trials, each on the same whole-circuit sequence at tt and slow:
+
+1. The proportional path alone (0.56 mS into 1.8 kohm and 5 pF): the master
+   leaves the start kick at 0.9 to 2.1 Vpp and is dead from 220 to 560 ns.
+2. A second kick switch from rsup to VF, so that both inputs are pulled to
+   VF: dead from 200 to 600 ns.
+3. A kick switch from rsup to VQM, so that the error is held near zero:
+   the latched master's extra draw still reads 12 mV through the switch,
+   and the master restarts at 520 ns at tt.
+4. The regulator's tail switched off during every kick: the start is no
+   better, and the master stops after each upward code step, because the
+   regulator must raise the current while the kick holds VQM (note 1.41).
+
+The path as committed is the first trial with 2.5 kohm and 7.5 pF. The
+start rows stay open. A kick that does not latch the master, or a start
+kick that ends with VQM at the lossless point rather than at VF, are the
+next candidates.
+
+1.41 Regulator frozen during the kick
+-------------------------------------
+
+The fourth trial of note 1.40 switched the regulator's tail off while kick
+was high. At tt the master then stopped for about 200 ns after the upward
+step from code 32 to 48, and at slow for about 60 ns after the upward step
+from code 16 to 24. An upward step moves the lossless point above VQM,
+and only the regulator can raise the current. The switch was removed.
+
+1.42 Schematic calibrate short at slow
+--------------------------------------
+
+A calibrate run at slow on the schematic core with the proportional path
+ended at code 49 and 192.8 MHz, and at 100 C at code 51 and 188.9 MHz, with
+the master at 200.4 MHz in the last windows. The master's integrating
+capacitors are trimmed for the drawn core's wiring (section 6.3), so the
+schematic master runs about 4% fast and a schematic search lands low. Only
+the extracted runs judge the cutoff.
+
 2. Calibrate run time and solver settings
 =========================================
 
@@ -1009,90 +1059,166 @@ as the square law gives, so the window at code 63 spans only about
 4.3 Amplitude loop
 ------------------
 
-VQM is not an integrating node. The Q inverters' supply conductance is
-about 5 mS, so VQM settles within a nanosecond to wherever the mirror's
-current meets their draw, and the VQM capacitor and its damping resistor
-act only above the loop's frequencies. The loop's integrator is the
-regulator's output, which moves with rsup - VQM. With matched replica
-conductances that difference is proportional to A^2 - A0^2 alone. The
-only damping is the instant fall of VQM with A^2 through the 5 mS, which is
-set by the VCO, so the envelope decays as exp(-alpha t / 2) for any
-regulator speed up to critical damping. The first run (record 1, tt,
-code 0) gives alpha of about 1.3e7 1/s, a settling time of about 450 ns from
-the rail.
+VQM is not an integrating node. The Q inverters' supply conductance g
+(0.84 to 2.5 mS, below) settles VQM within a nanosecond to wherever the
+mirror's current meets their draw, so the regulator's output is the loop's
+integrator, and with matched replica conductances rsup - VQM carries
+c (A^2 - A0^2) / g alone. The only damping of the first circuit was the
+VCO's own, the immediate fall of VQM with A^2.
 
-The kick holds VQM at VF for 80 ns, 34 to 76 mV above the lossless point,
-so the VCO leaves the kick near its rail at most corners. The regulator then
-cuts the supply until the amplitude falls, VQM ends up to 100 mV below the
-lossless point and the VCO may stop. With the VCO stopped, rsup - VQM is
-only the replica's curvature term, and VQM climbs back at about 1 mV/ns.
+The loop is now designed on the envelope model in model/envelope.py. Its
+states are ln A, the pass gates, the integrating capacitor and the Q
+buffer's output. VQM is algebraic, the mirror is square law and cannot
+sink, the regulator clips at its tail current, and the proportional
+resistor with the pass gates' capacitance gives the path's pole. The kick
+is a conductance from VQM to VF. tests/test_envelope.py checks a loop of
+known damping (0.5 from the closed form), the damping's move with the
+integrator both ways, the proportional path's factor 1 + m, the loss of
+damping when its pole reaches the crossover, a swapped mirror or regulator
+sign that must read unstable, the Q buffer path (k_q m > 1 unstable) and
+missing or garbled coefficients, which must fail.
 
-The table below gives the envelope after the kick in the committed circuit
-(vco_start, tt, schematic): differential amplitude over a 10 ns window and
-the mean of VQM.
+The coefficients come from benches/envelope_coefficients.py (make
+envelope-coefficients, schematic, since the extracted core is flat):
+the master alone with VQM forced at five levels gives the growth rate per
+volt kg, the lossless point, the compression beta, the draw per A^2 and g,
+the current generator alone with its gate and error forced gives the
+mirror's gm_m, the regulator's G and clip, the gate and integrating
+capacitances and the proportional resistor, and the core closed through
+its neighbours gives the rest amplitude, VQM and the Q buffer's lag. The
+table gives the run of the committed circuit.
 
 .. list-table::
    :header-rows: 1
 
-   * - After kick (ns)
-     - Code 63 (mVpp)
-     - VQM (V)
-     - Code 0 (mVpp)
-     - VQM (V)
-   * - 40
-     - 0
-     - 2.476
-     - 39
-     - 1.896
-   * - 80
-     - 0
-     - 2.675
-     - 1587
-     - 1.770
-   * - 120
-     - 87
-     - 2.675
-     - 92
-     - 1.669
-   * - 160
-     - 458
-     - 2.661
-     - 1
-     - 1.689
-   * - 200
-     - 960
-     - 2.645
-     - 0
-     - 1.744
-   * - 280
-     - 625
-     - 2.625
-     - 3
-     - 1.844
-   * - 360
-     - 557
-     - 2.631
-     - 733
-     - 1.741
-   * - 440
-     - 636
-     - 2.631
-     - 414
-     - 1.788
-   * - 520
-     - 618
-     - 2.630
-     - 441
-     - 1.757
-   * - 600
-     - 608
-     - 2.630
-     - 608
-     - 1.763
+   * - Corner, code
+     - kg (1/(s mV))
+     - c/g (mV/Vpp^2)
+     - beta (mV/Vpp^2)
+     - gm_m/g
+     - A0 (mVpp)
+     - Damping ratio
+     - Settling (ns)
+   * - tt, 0
+     - 1.54e6
+     - 51
+     - 20
+     - 1.65
+     - 554
+     - 0.86
+     - 29
+   * - tt, 63
+     - 1.17e6
+     - 13
+     - 26
+     - 1.71
+     - 669
+     - 0.67
+     - 77
+   * - slow, 0
+     - 1.43e6
+     - 72
+     - 13
+     - 1.70
+     - 530
+     - 0.99
+     - 27
+   * - slow, 63
+     - 1.12e6
+     - 15
+     - 20
+     - 1.68
+     - 651
+     - 0.63
+     - 88
+   * - fast, 0
+     - 1.32e6
+     - 34
+     - 29
+     - 1.63
+     - 590
+     - 0.70
+     - 45
+   * - fast, 63
+     - 1.11e6
+     - 10
+     - 36
+     - 1.75
+     - 729
+     - 0.80
+     - 65
 
-Meeting 300 ns needs a kick that leaves VQM near the lossless point rather
-than at VF, or a regulator that cuts the supply slowly and restores it
-quickly. Neither is built.
+The proportional path has its own pair (0.56 mS, four times the first
+pair's area) into 2.5 kohm in series with 5 pF, so m = gm_m G R / g is
+about 2.4 at both ends of the range. A scan of the model over 1.8 to
+3.5 kohm and 5 to 10 pF set the resistor: 1.8 kohm left code 63 at 0.55 to
+0.62 (slow, tt) and 3.5 kohm put code 0 under 0.7. With 7.5 pF the model
+gives 0.76 or more at all six points, but that integrator is a fifth slower
+than the first circuit's, and a calibrate run at slow 100 C (extracted
+core) then ended with error set because the master was still stopped in
+the coarse window after the start (note 1.40). 5 pF keeps the integrator's
+speed and leaves code 63 at 0.63 to 0.67 at slow and tt, under the target
+of 0.7. At the lowest working amplitude of 400 mVpp the model gives 0.40 at
+tt and 0.37 at slow at code 63, because both damping terms scale with A0^2
+and the code-63 draw term c/g is a quarter of code 0's. The path's pole
+with the gates (2.1 to 2.4 pF) sits at 26 to 30 MHz. k_q, the rise of rsup
+per volt of VQ above VQM through the reference and holders on VQ, is 0.14
+to 0.17, so k_q m stays at 0.4, under the 1 at which the Q buffer's lag
+would close a positive loop.
+
+The model against the transient of the same run (the closed core, a
+one-cycle trial kick on the running master, settling to 10% of A0):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - Peak, transient (mVpp)
+     - Peak, model (mVpp)
+     - Settling, transient (ns)
+     - Settling, model (ns)
+   * - tt, 0
+     - 828
+     - 862
+     - 48
+     - 9
+   * - tt, 63
+     - 1336
+     - 1624
+     - 84
+     - 54
+   * - slow, 0
+     - 784
+     - 807
+     - 50
+     - 8
+   * - slow, 63
+     - 1384
+     - 1679
+     - 98
+     - 47
+   * - fast, 0
+     - 834
+     - 906
+     - 28
+     - 14
+   * - fast, 63
+     - 1121
+     - 1350
+     - 110
+     - 59
+
+The model finds the peak within 9% at code 0 and 20 to 22% high at code
+63, and settles 1.6 to 6 times faster than the transient. Its growth
+rate is read at small amplitude, and the transient's 10 ns peak-to-peak
+window adds about 10 ns. Every trial kick settles inside 200 ns in the
+transient. The start is where the model fails: after power-up and the
+two-cycle start kick the transient master settles 284 to 318 ns after the
+kick at code 0 and is still unsettled 400 ns after it at code 63 (note
+1.40), while the model settles in 37 to 97 ns. The kick
+latches the master's nodes against the weak kick device, the latched
+master draws more from VQM than the replica, and the regulator winds up
+during the kick, which the model does not carry.
 
 4.4 Start-up from 0 V
 ---------------------
