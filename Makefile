@@ -5,7 +5,7 @@ CONFIG  := signoff/frost.toml
 COSIM   := build/rtl/frost_search_cosim.so
 SOURCES := rtl/frost_search.sv rtl/frost_search_cosim.sv
 
-.PHONY: all cosim layout layout-png datasheet test calibrate vco-start vco-step mismatch-sweep loops crossings envelope-coefficients model-sweeps signoff clean
+.PHONY: all cosim layout layout-png datasheet test calibrate vco-start vco-step mismatch-sweep loops crossings envelope-coefficients forced-offset model-sweeps signoff clean
 
 all: cosim layout
 
@@ -77,9 +77,22 @@ crossings: $(COSIM) layout
 # corners, each figure kept in the log
 envelope-coefficients:
 	mkdir -p build
-	signoff sim benches/envelope.toml envelope --corner tt,slow,fast --samples 0 -j 3 \
+	signoff sim benches/schematic.toml envelope --corner tt,slow,fast --samples 0 -j 3 \
 		--out build/envelope > build/envelope.log 2>&1; \
 	status=$$?; cat build/envelope/spec/envelope/*/command.log; exit $$status
+
+# vco_start on the schematic with three sigma of replica offset forced each
+# way, each a patch applied to a copy of the sources
+forced-offset:
+	status=0; \
+	for sign in plus minus; do \
+		rm -rf build/forced/$$sign; mkdir -p build/forced/$$sign; \
+		git archive HEAD | tar -x -C build/forced/$$sign; \
+		patch -d build/forced/$$sign -p1 < tests/cases/forced_offset_$$sign.patch || status=1; \
+		( cd build/forced/$$sign && signoff sim benches/schematic.toml vco_start --corner tt --samples 0 \
+			--out run ) > build/forced/$$sign.log 2>&1 || status=1; \
+		cat build/forced/$$sign.log; \
+	done; exit $$status
 
 # model sweeps from one model bench run at tt, plots in doc/plots
 model-sweeps: layout
