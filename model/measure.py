@@ -187,6 +187,88 @@ def _dft_amplitude(samples, cycles):
     return 2 * abs(np.sum(samples * phasor)) / len(samples)
 
 
+def settled_thd_dbc(first_dbc, second_dbc, tolerance_db=1.0):
+    """THD of two successive windows, the larger of the two.
+
+    Fails when they differ by more than tolerance_db, because the output
+    is then still settling."""
+    values = (float(first_dbc), float(second_dbc))
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError("non-finite THD")
+    if not tolerance_db > 0:
+        raise ValueError("tolerance must be positive")
+    if abs(values[0] - values[1]) > tolerance_db:
+        raise ValueError(f"THD of successive windows reads {values[0]:.2f} and "
+                         f"{values[1]:.2f} dBc, more than {tolerance_db:g} dB apart")
+    return max(values)
+
+
+# =============================================================================
+# Spur at a measured frequency
+# =============================================================================
+
+# 4-term Blackman-Harris, sidelobes under -92 dB from 4 bins out
+WINDOW_TERMS = (0.35875, 0.48829, 0.14128, 0.01168)
+WHOLE_PERIOD_TOLERANCE = 1e-3
+
+
+def rising_edges(t, v, level, start, stop):
+    """Times at which v rises through level inside start..stop, interpolated."""
+    t, v = _record(t, v)
+    if not start < stop:
+        raise ValueError("the window must start before it stops")
+    index = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
+    times = t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+    return times[(times >= start) & (times <= stop)]
+
+
+def whole_periods(t, v, level, start, stop, minimum=4):
+    """Frequency from the rising edges inside start..stop.
+
+    Returns (frequency, first edge, last edge); the two edges bound whole
+    periods, at least minimum of them."""
+    edges = rising_edges(t, v, level, start, stop)
+    if edges.size < minimum + 1:
+        raise ValueError(f"{max(edges.size - 1, 0)} whole periods in the window, "
+                         f"at least {minimum} needed")
+    return (edges.size - 1) / (edges[-1] - edges[0]), float(edges[0]), float(edges[-1])
+
+
+def windowed_amplitude(t, v, freq, t_start, t_stop):
+    """Peak amplitude at freq over t_start..t_stop, which must hold whole
+    periods of freq.
+
+    The samples are weighted by a Blackman-Harris window, so a tone at
+    least 5 periods of the window away leaks less than -92 dB of itself."""
+    if not (freq > 0 and t_stop > t_start):
+        raise ValueError("frequency and window must be positive")
+    periods = (t_stop - t_start) * freq
+    cycles = round(periods)
+    if cycles < 2 or abs(periods - cycles) > WHOLE_PERIOD_TOLERANCE:
+        raise ValueError(f"the window holds {periods:.4f} periods, not a whole number of 2 or more")
+    t, v = _record(t, v)
+    if not t[0] <= t_start < t_stop <= t[-1]:
+        raise ValueError("window lies outside the record")
+
+    points = cycles * POINTS_PER_PERIOD
+    grid = t_start + (t_stop - t_start) * np.arange(points) / points
+    near = slice(max(np.searchsorted(t, t_start) - 4, 0), np.searchsorted(t, t_stop) + 4)
+    samples = CubicSpline(t[near], v[near])(grid)
+
+    phase = 2 * np.pi * np.arange(points) / points
+    weights = sum((-1) ** k * a * np.cos(k * phase) for k, a in enumerate(WINDOW_TERMS))
+    phasor = np.exp(-1j * cycles * phase)
+    return float(2 * abs(np.sum(weights * samples * phasor)) / np.sum(weights))
+
+
+def spur_dbc(t, v, freq, t_start, t_stop, reference):
+    """Component of v at freq over whole periods, in dB of a reference
+    peak amplitude."""
+    if not (math.isfinite(reference) and reference > 0):
+        raise ValueError("the reference amplitude must be positive")
+    return 20 * math.log10(windowed_amplitude(t, v, freq, t_start, t_stop) / reference)
+
+
 # =============================================================================
 # Frequency sweeps
 # =============================================================================
@@ -375,6 +457,38 @@ def sliding_mean(t, v, width, step=1e-9):
     ends = np.arange(t[0] + width, t[-1] + 1e-15, step)
     integral = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
     return ends, (np.interp(ends, t, integral) - np.interp(ends - width, t, integral)) / width
+
+
+def damping_ratio(t, y, final, band, t_start):
+    """Damping ratio of a second-order settling from its first two lobes.
+
+    The largest excursion from final after t_start and the largest one of
+    opposite sign that follows give the log decrement over half a ringing
+    period. Fails when the record never leaves the band, when it does not
+    swing through final by more than the band (no ringing to read) and
+    when the second lobe runs to the end of the record."""
+    t, y = _record(t, y)
+    if not band > 0 or not np.isfinite(final):
+        raise ValueError("the band must be finite and wider than zero")
+    if not t[0] <= t_start < t[-1]:
+        raise ValueError("start lies outside the record")
+    deviation = (y - final)[t >= t_start]
+    if np.max(np.abs(deviation)) <= band:
+        raise ValueError("never leaves the band after the start, so nothing rings")
+
+    first = int(np.argmax(np.abs(deviation)))
+    sign = np.sign(deviation[first])
+    rest = deviation[first:] * sign
+    across = np.flatnonzero(rest < -band)
+    if across.size == 0:
+        raise ValueError("no swing through the final value, so no damping ratio is read")
+    back = np.flatnonzero(rest[across[0]:] >= 0)
+    if back.size == 0:
+        raise ValueError("the second lobe runs to the end of the record")
+    second = -np.min(rest[across[0]:across[0] + back[0]])
+
+    decrement = math.log(abs(deviation[first]) / second)
+    return decrement / math.sqrt(math.pi ** 2 + decrement ** 2)
 
 
 # =============================================================================

@@ -160,6 +160,130 @@ def test_thd_rejects_bad_records():
         measure.thd_dbc(t, v[:-2], F0)
 
 
+@pytest.mark.parametrize("first, second", [(-53.4, -53.0), (-53.0, -53.4)])
+def test_settled_thd_takes_the_worse_window(first, second):
+    assert measure.settled_thd_dbc(first, second) == pytest.approx(-53.0)
+
+
+@pytest.mark.parametrize("first, second", [(-46.4, -53.4), (-53.4, -46.4), (-50.0, -48.0), (-48.0, -50.0),
+                                           (-50.0, -48.9)])
+def test_settled_thd_fails_while_settling(first, second):
+    with pytest.raises(ValueError):
+        measure.settled_thd_dbc(first, second)
+
+
+def test_settled_thd_rejects_garbled_figures():
+    with pytest.raises(ValueError):
+        measure.settled_thd_dbc(float("nan"), -50.0)
+    with pytest.raises(ValueError):
+        measure.settled_thd_dbc(-50.0, -50.0, tolerance_db=0)
+
+
+# =============================================================================
+# Spur at a measured frequency
+# =============================================================================
+
+F_SPUR = 199.7e6
+
+
+def clock(t, freq, high=1.2, delay=0.3e-9):
+    """Square wave with 50 ps edges, as the slicer gives it."""
+    phase = ((t - delay) * freq) % 1.0
+    edge = 50e-12 * freq
+    return high * np.clip(np.minimum(phase, 0.5 - phase) / edge + 0.5, 0.0, 1.0)
+
+
+def test_whole_periods_of_a_clock():
+    t = nonuniform_time(400e-9, 5e-12, 15e-12)
+    freq, first, last = measure.whole_periods(t, clock(t, F_SPUR), 0.6, 100e-9, 300e-9)
+    assert freq == pytest.approx(F_SPUR, rel=1e-5)
+    assert (last - first) * F_SPUR == pytest.approx(round((last - first) * F_SPUR), abs=1e-3)
+    assert 100e-9 <= first < 100e-9 + 1 / F_SPUR
+    assert 300e-9 - 1 / F_SPUR < last <= 300e-9
+
+
+def test_whole_periods_fails_without_enough_edges():
+    t = nonuniform_time(400e-9, 5e-12, 15e-12)
+    with pytest.raises(ValueError):
+        measure.whole_periods(t, clock(t, F_SPUR), 0.6, 100e-9, 115e-9)
+    with pytest.raises(ValueError):
+        measure.whole_periods(t, np.full(t.size, 1.2), 0.6, 100e-9, 300e-9)
+    with pytest.raises(ValueError):
+        measure.whole_periods(t, clock(t, F_SPUR), 0.6, 300e-9, 100e-9)
+    with pytest.raises(ValueError):
+        measure.whole_periods(t, clock(t, F_SPUR)[:-1], 0.6, 100e-9, 300e-9)
+
+
+def output_with_spur(t, spur_dbc, tones=True):
+    """A 40 MHz output tone of 0.1 V with a spur at F_SPUR, the other test
+    tones and an offset."""
+    v = 0.004 + tone(t, 0.1 * 10 ** (spur_dbc / 20), F_SPUR, 0.7)
+    if tones:
+        v = v + tone(t, 0.1, F0, 0.2) + tone(t, 0.3e-3, 500e6, 1.1) + tone(t, 0.5e-3, 3 * F0, 2.0)
+    return v
+
+
+def spur_window(periods=20, start=150e-9):
+    return start, start + periods / F_SPUR
+
+
+@pytest.mark.parametrize("level", [-46.0, -60.0, -72.0])
+def test_spur_known_answer_alone(level):
+    t = nonuniform_time(400e-9, 20e-12, 60e-12)
+    reading = measure.spur_dbc(t, output_with_spur(t, level, tones=False), F_SPUR, *spur_window(), 0.1)
+    assert reading == pytest.approx(level, abs=0.01)
+
+
+@pytest.mark.parametrize("level", [-46.0, -60.0])
+def test_spur_beside_the_test_tones(level):
+    # The 40 MHz tone stands 60 dB over a -60 dBc spur and 16 periods of the
+    # window away, and must move the reading by less than 0.01 dB.
+    t = nonuniform_time(400e-9, 20e-12, 60e-12)
+    reading = measure.spur_dbc(t, output_with_spur(t, level), F_SPUR, *spur_window(), 0.1)
+    assert reading == pytest.approx(level, abs=0.01)
+
+
+def test_spur_reference_and_factor_of_two():
+    t = nonuniform_time(400e-9, 20e-12, 60e-12)
+    v = output_with_spur(t, -60.0)
+    assert measure.spur_dbc(t, v, F_SPUR, *spur_window(), 0.05) == pytest.approx(-60.0 + 6.0206, abs=0.01)
+    assert measure.spur_dbc(t, 2 * v, F_SPUR, *spur_window(), 0.1) == pytest.approx(-60.0 + 6.0206, abs=0.01)
+
+
+def test_spur_fails_off_whole_periods():
+    t = nonuniform_time(400e-9, 20e-12, 60e-12)
+    v = output_with_spur(t, -60.0)
+    start, _ = spur_window()
+    with pytest.raises(ValueError):
+        measure.spur_dbc(t, v, F_SPUR, start, start + 20.5 / F_SPUR, 0.1)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(t, v, F_SPUR * 1.01, *spur_window(), 0.1)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(t, v, F_SPUR, start, start + 1 / F_SPUR, 0.1)
+
+
+def test_spur_fails_on_a_bad_record_or_reference():
+    t = nonuniform_time(400e-9, 20e-12, 60e-12)
+    v = output_with_spur(t, -60.0)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(t, v, F_SPUR, *spur_window(start=320e-9), 0.1)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(t, v[:-1], F_SPUR, *spur_window(), 0.1)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(t, np.where(t > 200e-9, np.nan, v), F_SPUR, *spur_window(), 0.1)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(t, v, F_SPUR, *spur_window(), 0.0)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(t, v, F_SPUR, *spur_window(), float("nan"))
+
+
+def test_spur_of_a_measured_clock():
+    t = nonuniform_time(400e-9, 5e-12, 15e-12)
+    freq, first, last = measure.whole_periods(t, clock(t, F_SPUR), 0.6, 150e-9, 380e-9)
+    reading = measure.spur_dbc(t, output_with_spur(t, -60.0), freq, first, last, 0.1)
+    assert reading == pytest.approx(-60.0, abs=0.01)
+
+
 # =============================================================================
 # Rejection
 # =============================================================================
@@ -479,6 +603,71 @@ def test_settle_time_of_a_start_up_envelope_scales_with_tau():
     slow = measure.settle_time(t, 0.6 * (1 - np.exp(-t / 80e-9)), 0.6, 0.06, 0.0)
     assert fast == pytest.approx(40e-9 * np.log(10), rel=1e-3)
     assert slow == pytest.approx(2 * fast, rel=1e-3)
+
+
+def second_order_envelope(t, final, start, zeta, f_ring=4e6, t0=100e-9):
+    """Envelope that leaves start at t0 with zero slope and rings into final."""
+    sigma = zeta * 2 * np.pi * f_ring / math.sqrt(1 - zeta ** 2)
+    omega = 2 * np.pi * f_ring
+    after = np.clip(t - t0, 0.0, None)
+    decay = np.exp(-sigma * after) * (np.cos(omega * after) + sigma / omega * np.sin(omega * after))
+    return final + (start - final) * decay
+
+
+@pytest.mark.parametrize("zeta", [0.2, 0.45, 0.7])
+@pytest.mark.parametrize("start", [1.6, 0.0])
+def test_damping_ratio_of_a_second_order_envelope(zeta, start):
+    # from above (a kick to the rail) and from below (a start from rest)
+    t = np.linspace(0.0, 1.5e-6, 15001)
+    y = second_order_envelope(t, 0.55, start, zeta)
+    assert measure.damping_ratio(t, y, 0.55, 2e-3, 50e-9) == pytest.approx(zeta, abs=0.01)
+
+
+def test_damping_ratio_orders_two_envelopes():
+    t = np.linspace(0.0, 1.5e-6, 15001)
+    light = measure.damping_ratio(t, second_order_envelope(t, 0.55, 1.6, 0.25), 0.55, 2e-3, 50e-9)
+    heavy = measure.damping_ratio(t, second_order_envelope(t, 0.55, 1.6, 0.6), 0.55, 2e-3, 50e-9)
+    assert light < heavy
+    assert heavy / light == pytest.approx(2.4, rel=0.05)
+
+
+def test_damping_ratio_of_a_growing_envelope_is_negative_or_fails():
+    t = np.linspace(0.0, 1.5e-6, 15001)
+    after = np.clip(t - 100e-9, 0.0, None)
+    growing = 0.55 + 0.05 * np.exp(after / 400e-9) * np.cos(2 * np.pi * 4e6 * after)
+    try:
+        reading = measure.damping_ratio(t, growing, 0.55, 2e-3, 50e-9)
+    except ValueError:
+        return
+    assert reading < 0
+
+
+def test_damping_ratio_fails_without_ringing():
+    t = np.linspace(0.0, 1.5e-6, 15001)
+    overdamped = 0.55 + 1.05 * np.exp(-np.clip(t - 100e-9, 0, None) / 80e-9)
+    with pytest.raises(ValueError):
+        measure.damping_ratio(t, overdamped, 0.55, 2e-3, 50e-9)
+    dead = np.zeros(t.size)
+    with pytest.raises(ValueError):
+        measure.damping_ratio(t, dead, 0.0, 2e-3, 50e-9)
+    with pytest.raises(ValueError):
+        measure.damping_ratio(t, dead, float(np.mean(dead)), 0.0, 50e-9)
+
+
+def test_damping_ratio_fails_on_a_cut_or_garbled_record():
+    t = np.linspace(0.0, 1.5e-6, 15001)
+    y = second_order_envelope(t, 0.55, 1.6, 0.3)
+    cut = t < 200e-9
+    with pytest.raises(ValueError):
+        measure.damping_ratio(t[cut], y[cut], 0.55, 2e-3, 50e-9)
+    with pytest.raises(ValueError):
+        measure.damping_ratio(t, y[:-1], 0.55, 2e-3, 50e-9)
+    with pytest.raises(ValueError):
+        measure.damping_ratio(t[::-1], y[::-1], 0.55, 2e-3, 50e-9)
+    with pytest.raises(ValueError):
+        measure.damping_ratio(t, np.where(t > 5e-7, np.nan, y), 0.55, 2e-3, 50e-9)
+    with pytest.raises(ValueError):
+        measure.damping_ratio(t, y, 0.55, 2e-3, 2e-6)
 
 
 def test_sliding_window_is_stamped_at_its_end():
