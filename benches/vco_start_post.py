@@ -19,6 +19,7 @@ AMP_BAND   = 0.10
 VQM_BAND   = 5e-3
 AMP_MIN    = 0.150      # the row's window; outside it no start time is given
 AMP_MAX    = 0.800
+RING_BAND  = 0.02       # of the final amplitude, for the damping ratio
 
 
 def fail(message):
@@ -26,54 +27,71 @@ def fail(message):
     sys.exit(1)
 
 
+def report(name, value, scale=1.0, digits=1):
+    """Prints one figure, or nan with the reason where it has no value.
+
+    A nan line makes the figure's row fail at this run, where leaving the
+    line out would let the other code's value stand for both."""
+    if isinstance(value, str):
+        print(f"vco_start_post: {name}: {value}", file=sys.stderr)
+        print(f"{name} = nan")
+    else:
+        print(f"{name} = {value * scale:.{digits}f}")
+
+
 if not os.environ.get("SIGNOFF_DIR"):
     sys.exit(f"{Path(__file__).name}: SIGNOFF_DIR is unset, so there is no run folder to read")
 folder = Path(os.environ["SIGNOFF_DIR"])
-failed = []
 for case in ("low", "high"):
-    time, waves = measure.read_wrdata(folder / f"vco_start_{case}.dat")
+    try:
+        time, waves = measure.read_wrdata(folder / f"vco_start_{case}.dat")
+        vqm_raw = waves["v(xtop.vqm)"]
+        vf_raw = waves["v(vf)"]
+        vq_raw = waves["v(vq)"]
+        slave = waves["v(outp)"] - waves["v(outn)"]
+        differential = measure.master_node(waves, "xp") - measure.master_node(waves, "xn")
+    except (OSError, KeyError, ValueError) as error:
+        fail(f"code {case}: {error}")
     if time[-1] < T_KICK_END + 4 * T_FINAL:
         fail(f"code {case}: record ends at {time[-1] * 1e9:.0f} ns")
 
-    # kick and slave supply
-    vqm_raw = waves["v(xtop.vqm)"]
-    vf_raw = waves["v(vf)"]
+    # kick and slave supply, read whether or not the master settles
     at_kick = time <= T_KICK
     after_kick = time >= T_KICK_END
-    print(f"code_{case}_vqm_before_kick_v = {np.max(vqm_raw[at_kick]):.3f}")
-    print(f"code_{case}_kick_error_v = "
-          f"{np.interp(T_KICK_END, time, vqm_raw - vf_raw):.3f}")
-    print(f"vq_min_v = {np.min(waves['v(vq)'][after_kick]):.3f}")
-    print(f"vq_max_v = {np.max(waves['v(vq)'][after_kick]):.3f}")
-    slave = waves["v(outp)"] - waves["v(outn)"]
-    print(f"slave_mvpp = {np.ptp(slave[time >= time[-1] - T_FINAL]) * 1e3:.1f}")
+    report(f"code_{case}_vqm_before_kick_v", np.max(vqm_raw[at_kick]), digits=3)
+    report(f"code_{case}_kick_error_v", np.interp(T_KICK_END, time, vqm_raw - vf_raw), digits=3)
+    report("vq_min_v", np.min(vq_raw[after_kick]), digits=3)
+    report("vq_max_v", np.max(vq_raw[after_kick]), digits=3)
+    report("slave_mvpp", np.ptp(slave[time >= time[-1] - T_FINAL]), scale=1e3)
 
-    # master amplitude
-    differential = measure.master_node(waves, "xp") - measure.master_node(waves, "xn")
+    # master amplitude and its envelope
     ends, swing = measure.sliding_peak_to_peak(time, differential, WINDOW)
     final = float(np.mean(swing[ends >= ends[-1] - T_FINAL]))
-    print(f"amplitude_mvpp = {final * 1e3:.1f}")
-
-    ends_q, vqm = measure.sliding_mean(time, vqm_raw, WINDOW)
-    final_q = float(np.mean(vqm[ends_q >= ends_q[-1] - T_FINAL]))
-    print(f"code_{case}_vqm_v = {final_q:.4f}")
-
-    # start and settling, only for a VCO that reached its window
-    if not AMP_MIN <= final <= AMP_MAX:
-        failed.append(f"code {case}: final amplitude {final * 1e3:.0f} mVpp "
-                      "outside the window, no start time")
-        continue
+    print(f"code_{case}_end_mvpp = {final * 1e3:.1f}")
     try:
         start = measure.settle_time(ends, swing, final, AMP_BAND * final, T_KICK)
-        q_settle = measure.settle_time(ends_q, vqm, final_q, VQM_BAND, T_KICK)
+        if start <= 0:
+            raise ValueError("settled before the kick, record not from power-up")
     except ValueError as error:
-        failed.append(f"code {case}: {error}")
-        continue
-    if start <= 0 or q_settle <= 0:
-        failed.append(f"code {case}: settled before the kick, record not from power-up")
-        continue
-    print(f"start_ns = {start * 1e9:.1f}")
-    print(f"q_settle_ns = {q_settle * 1e9:.1f}")
+        start = f"code {case}: amplitude {error}"
+    report("amplitude_mvpp", start if isinstance(start, str) else final, scale=1e3)
+    if not isinstance(start, str) and not AMP_MIN <= final <= AMP_MAX:
+        start = f"code {case}: final amplitude {final * 1e3:.0f} mVpp outside the window, no start time"
+    report("start_ns", start, scale=1e9)
+    try:
+        damping = measure.damping_ratio(ends, swing, final, RING_BAND * final, T_KICK_END)
+    except ValueError as error:
+        damping = f"code {case}: {error}"
+    report("damping_ratio", damping, digits=3)
 
-if failed:
-    fail("; ".join(failed))
+    # master Q supply
+    ends_q, vqm = measure.sliding_mean(time, vqm_raw, WINDOW)
+    final_q = float(np.mean(vqm[ends_q >= ends_q[-1] - T_FINAL]))
+    report(f"code_{case}_vqm_v", final_q, digits=4)
+    try:
+        q_settle = measure.settle_time(ends_q, vqm, final_q, VQM_BAND, T_KICK)
+        if q_settle <= 0:
+            raise ValueError("settled before the kick, record not from power-up")
+    except ValueError as error:
+        q_settle = f"code {case}: VQM {error}"
+    report("q_settle_ns", q_settle, scale=1e9)
