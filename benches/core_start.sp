@@ -66,5 +66,8 @@ alterparam vfset = 2.70
 reset
 tran 50p 1200n 0 100p
 wrdata core_start_high.dat v(xcore.xvco.xp) v(xcore.xvco.xn) v(vqm)
+* CPU time of this run
+set cpu = `python3 $ROOT/benches/cpu_time.py`
+echo "cpu_s = $cpu"
 .endc
 .end

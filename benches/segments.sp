@@ -186,6 +186,9 @@ echo "master_ratio = $&fm_ratio"
 echo "cutoff_ratio = $&fc_ratio"
 echo "tracking_pct = $&tracking_pct"
 echo "shape_change_db = $&shape_db"
+* CPU time of this run
+set cpu = `python3 $ROOT/benches/cpu_time.py`
+echo "cpu_s = $cpu"
 .endc
 
 .end

@@ -61,5 +61,8 @@ alterparam high = 1
 reset
 tran 50p 700n 0 100p
 wrdata vco_start_high.dat v(xtop.xcore.xvco_xp) v(xtop.xcore.xvco_xn) v(xtop.vqm) v(vq) v(vf) v(outp) v(outn)
+* CPU time of this run
+set cpu = `python3 $ROOT/benches/cpu_time.py`
+echo "cpu_s = $cpu"
 .endc
 .end

@@ -65,5 +65,8 @@ set wr_vecnames
 save v(xtop.xcore.xvco_xp) v(xtop.xcore.xvco_xn) v(xtop.vqm) v(vf)
 tran 50p 2420n 0 100p
 wrdata vco_step.dat v(xtop.xcore.xvco_xp) v(xtop.xcore.xvco_xn) v(xtop.vqm) v(vf)
+* CPU time of this run
+set cpu = `python3 $ROOT/benches/cpu_time.py`
+echo "cpu_s = $cpu"
 .endc
 .end
