@@ -5,9 +5,13 @@ dac_transfer: VF and unit-cell gm against code through the graded string
 * The code reaches the DAC through kit buffers from 1 kohm sources. VF carries
 * nine unit cells as its load and a tenth whose outputs are held at vcm, so
 * the current into those holds gives the transconductance at each code.
-* One .dc sweeps the code from 0 to 63, each point starting from the one
+* One .dc steps through the 64 codes, each point starting from the one
 * before, and the probe input from -1 mV to +1 mV at each code; the
 * transconductance is the change of the held current over those 2 mV.
+* The codes are visited in Gray order, so one bit and one level shifter
+* change from point to point. In counting order the step from code 47 to
+* 48 flips five latches at once, and Newton, gmin and source stepping all
+* failed there until ngspice fell back to a transient operating point.
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -17,14 +21,15 @@ VDDL vddl 0 {vdd_logic}
 VB   vbsrc 0 1.2
 RB   vbsrc vb 1k
 
-* code bits, squared from the swept code value, through 1 kohm sources
+* code bits, the Gray code of the swept index, through 1 kohm sources
+.func bitof(n, w) = floor(floor(n + 0.5) / w) - 2 * floor(floor(n + 0.5) / (2 * w))
 VCODE ncode 0 0
-BC0 c0s 0 V = {vdd_logic} * (floor(v(ncode) + 0.5) - 2 * floor(floor(v(ncode) + 0.5) / 2))
-BC1 c1s 0 V = {vdd_logic} * (floor(floor(v(ncode) + 0.5) / 2) - 2 * floor(floor(v(ncode) + 0.5) / 4))
-BC2 c2s 0 V = {vdd_logic} * (floor(floor(v(ncode) + 0.5) / 4) - 2 * floor(floor(v(ncode) + 0.5) / 8))
-BC3 c3s 0 V = {vdd_logic} * (floor(floor(v(ncode) + 0.5) / 8) - 2 * floor(floor(v(ncode) + 0.5) / 16))
-BC4 c4s 0 V = {vdd_logic} * (floor(floor(v(ncode) + 0.5) / 16) - 2 * floor(floor(v(ncode) + 0.5) / 32))
-BC5 c5s 0 V = {vdd_logic} * (floor(floor(v(ncode) + 0.5) / 32) - 2 * floor(floor(v(ncode) + 0.5) / 64))
+BC0 c0s 0 V = {vdd_logic} * abs(bitof(v(ncode), 1) - bitof(v(ncode), 2))
+BC1 c1s 0 V = {vdd_logic} * abs(bitof(v(ncode), 2) - bitof(v(ncode), 4))
+BC2 c2s 0 V = {vdd_logic} * abs(bitof(v(ncode), 4) - bitof(v(ncode), 8))
+BC3 c3s 0 V = {vdd_logic} * abs(bitof(v(ncode), 8) - bitof(v(ncode), 16))
+BC4 c4s 0 V = {vdd_logic} * abs(bitof(v(ncode), 16) - bitof(v(ncode), 32))
+BC5 c5s 0 V = {vdd_logic} * bitof(v(ncode), 32)
 VCC ccs 0 0
 RC0 c0s c0r 1k
 RC1 c1s c1r 1k
@@ -75,28 +80,31 @@ VON nout vcm 0
 
 .control
 set noaskquit
-* inner sweep: probe input at -1 mV and +1 mV; outer sweep: the code
+* inner sweep: probe input at -1 mV and +1 mV; outer sweep: the Gray index
 dc VSIG -1m 1m 2m VCODE 0 63 1
 let held = (i(vop) - i(von)) / 2
+let half = v(vddl) / 2
+let seen = (v(code0) gt half) + 2 * (v(code1) gt half) + 4 * (v(code2) gt half)
+let seen = seen + 8 * (v(code3) gt half) + 16 * (v(code4) gt half) + 32 * (v(code5) gt half)
+
+* each point filed under the code that the DAC's buffers gave it
 let vfs = vector(64)
 let gms = vector(64)
+let hits = vector(64) * 0
+let split = 0
 let k = 0
 while k < 64
   let lo = 2 * k
   let hi = 2 * k + 1
-  let vfs[$&k] = (v(vf)[$&lo] + v(vf)[$&hi]) / 2
-  let gms[$&k] = abs(held[$&hi] - held[$&lo]) / 2e-3
+  let code = seen[$&lo]
+  let split = split + abs(seen[$&hi] - code)
+  let vfs[$&code] = (v(vf)[$&lo] + v(vf)[$&hi]) / 2
+  let gms[$&code] = abs(held[$&hi] - held[$&lo]) / 2e-3
+  let hits[$&code] = hits[$&code] + 1
   let k = k + 1
 end
-* the code that each point saw, to fail the bench on a misread bit
-let codes_seen = vector(64)
-let k = 0
-while k < 64
-  let lo = 2 * k
-  let codes_seen[$&k] = floor(v(ncode)[$&lo] + 0.5)
-  let k = k + 1
-end
-let code_error = vecmax(abs(codes_seen - vector(64)))
+* every code exactly once, and the same code at both probe inputs
+let code_error = vecmax(abs(hits - 1)) + split
 echo "code_error = $&code_error"
 
 let steps_mv = (vfs[1,63] - vfs[0,62]) * 1e3
@@ -130,6 +138,9 @@ else
   echo "gm_step_max_pct = $&max_gm_step"
   echo "gm_step_min_pct = $&min_gm_step"
 end
+* CPU time of this run
+set cpu = `python3 $ROOT/benches/cpu_time.py`
+echo "cpu_s = $cpu"
 .endc
 
 .end
