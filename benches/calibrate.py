@@ -28,15 +28,17 @@ AMP_GUARD   = 0.010        # 20 mVpp, small enough not to compress
 T_RAMP      = 10e-9
 T_RESET     = 20e-9
 T_ENABLE    = 60e-9
-T_SETTLE    = 100e-9       # after done, before the measurement window
-T_WINDOW    = 100e-9       # integer periods of 40 MHz and 500 MHz
-T_STOP      = 3.95e-6      # done by 3.75 us leaves the settling time and the window
-# The transient runs trapezoidal at reltol 1e-3 with KLU, which .noise can't
-# use, so the held deck keeps the configuration's options. FROST_TRANSIENT_OPTIONS
-# and FROST_MAX_STEP give the reference run (gear, reltol 1e-4, 50 ps) that
-# the design notes compare against.
-TRANSIENT_OPTIONS = os.environ.get("FROST_TRANSIENT_OPTIONS", "method=trap reltol=1e-3 klu")
-MAX_STEP    = os.environ.get("FROST_MAX_STEP", "100p")
+T_SETTLE    = 100e-9       # after done, before the first window
+T_WINDOW    = 100e-9       # whole periods of 40, 180 and 500 MHz
+T_STOP      = 4.05e-6      # done by 3.75 us leaves the settling time and two windows
+THD_AGREE_DB = 1.0
+# The transient runs trapezoidal at reltol 3e-3 with KLU, which .noise can't
+# use, so the held deck keeps the configuration's options. Steps sit at the
+# 150 ps maximum nearly throughout, and a 200 ps maximum moved the rejection
+# by 2.6 dB. FROST_TRANSIENT_OPTIONS and FROST_MAX_STEP give the reference
+# run (gear, reltol 1e-4, 50 ps) that the design notes compare against.
+TRANSIENT_OPTIONS = os.environ.get("FROST_TRANSIENT_OPTIONS", "method=trap reltol=3e-3 klu")
+MAX_STEP    = os.environ.get("FROST_MAX_STEP", "150p")
 GAIN_TOL_DB = 0.3
 
 # a DC net of frost_top whose value moves with the mismatch draw, printed
@@ -211,23 +213,39 @@ def main():
     error = int(waves["v(error)"][-1] > half)
     coarse = int(waves["v(coarse)"][-1] > half)
 
-    start = t_done + T_SETTLE
-    stop = start + T_WINDOW
+    # two successive windows after done, the later one for the tone figures
+    first = t_done + T_SETTLE
+    windows = [(first + k * T_WINDOW, first + (k + 1) * T_WINDOW) for k in range(2)]
+    start, stop = windows[-1]
     if stop > time[-1]:
-        fail("no room for the measurement window after done")
-    # a little more than the window; the measurements take its last periods
-    window = (time >= start - 2e-9) & (time <= stop)
-    tw = time[window]
-    vin = waves["v(inp)"][window] - waves["v(inn)"][window]
-    vout = waves["v(outp)"][window] - waves["v(outn)"][window]
+        fail("no room for both measurement windows after done")
+    vin_all = waves["v(inp)"] - waves["v(inn)"]
+    vout_all = waves["v(outp)"] - waves["v(outn)"]
+
+    def span(begin, end):
+        # a little more than the window, since the measurements take its last periods
+        return (time >= begin - 2e-9) & (time <= end)
+
+    periods = round(T_WINDOW * F_PASS)
+    thd_windows = [measure.thd_dbc(time[span(*bounds)], vout_all[span(*bounds)], F_PASS, periods=periods)
+                   for bounds in windows]
+
+    window = span(start, stop)
+    tw, vin, vout = time[window], vin_all[window], vout_all[window]
     vqm = float(np.trapezoid(waves["v(xtop.vqm)"][window], tw) / (tw[-1] - tw[0]))
     rejection = measure.rejection_db(tw, vin, vout, F_PASS, F_STOP)
-    thd = measure.thd_dbc(tw, vout, F_PASS, periods=round(T_WINDOW * F_PASS))
     gains_transient = {freq: tone_gain_db(tw, vin, vout, freq, T_WINDOW) for freq in (F_PASS, F_GUARD)}
     after_enable = time >= t_enable
     vq_max = float(np.max(waves["v(vq)"][after_enable]))
     power = measure.average_power_w(
         time, [(vdd, waves["i(vdda)"]), (vdd_logic, waves["i(vddl)"])], start, stop)
+
+    # master spur at the output, over whole master periods of both windows
+    f_master, edge_first, edge_last = measure.whole_periods(
+        time, waves["v(lvco_clk)"], half, windows[0][0], windows[-1][1])
+    both = span(windows[0][0], windows[-1][1])
+    fundamental = measure.tone_amplitude(time[both], vout_all[both], F_PASS, periods=2 * periods)
+    spur = measure.spur_dbc(time, vout_all, f_master, edge_first, edge_last, fundamental)
 
     # held state at the found code
     held_log = run(folder, "held", held_deck(env, code, coarse, vqm))
@@ -247,7 +265,10 @@ def main():
         "error":              error,
         "cutoff_mhz":         cutoff / 1e6,
         "passband_error_db":  passband,
-        "thd_dbc":            thd,
+        "thd_first_dbc":      thd_windows[0],
+        "thd_second_dbc":     thd_windows[1],
+        "spur_dbc":           spur,
+        "master_mhz":         f_master / 1e6,
         "rejection_db":       rejection,
         "noise_uvrms":        noise_rms * 1e6,
         "power_mw":           power * 1e3,
@@ -261,7 +282,12 @@ def main():
         "dc_bias_held_v":     echoed(held_log, "held_bias"),
         "cpu_transient_s":    cpu_transient,
         "cpu_held_s":         cpu_held,
+        "cpu_s":              cpu_transient + cpu_held,
     }
+    try:
+        figures["thd_dbc"] = measure.settled_thd_dbc(*thd_windows, THD_AGREE_DB)
+    except ValueError as unsettled:
+        print(f"calibrate: {unsettled}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
@@ -275,10 +301,12 @@ def main():
         fail("the held state does not reproduce the calibrated filter")
     if error:
         fail("the search ended with error set, so the calibration did not complete")
+    if "thd_dbc" not in figures:
+        fail("the output is still settling, so no THD is given")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except RunError as error:
+    except (RunError, ValueError) as error:
         fail(str(error))
