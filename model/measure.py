@@ -447,27 +447,191 @@ def two_injection_loop_gain(v_input, v_output, i_source):
 def phase_margin(f, loop_gain):
     """Phase margin in degrees and crossover in Hz of a loop gain.
 
-    Takes the first fall of |T| through 1 and wraps the margin into
-    (-180, 180], so a loop whose feedback has the wrong sign reads negative."""
+    Every crossing of |T| through 1 is read, rising or falling, and the one
+    with the least margin is returned. A loop gain that dips to 1 below its
+    main crossover is judged there too. The margin is wrapped into
+    (-180, 180], so a loop whose feedback has the wrong sign reads negative.
+    The crossover must be bracketed: |T| above 1 at the lowest frequency and
+    below 1 at the highest."""
     f = np.asarray(f, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
     if f.shape != loop_gain.shape or f.size < 2 or f[0] <= 0 or np.any(np.diff(f) <= 0):
         raise ValueError("frequencies must be positive and increasing, one gain each")
-    if not np.all(np.isfinite(loop_gain)):
-        raise ValueError("non-finite loop gain")
+    if not np.all(np.isfinite(loop_gain)) or np.any(loop_gain == 0):
+        raise ValueError("non-finite or zero loop gain")
     magnitude = np.abs(loop_gain)
     if magnitude[0] <= 1:
         raise ValueError("loop gain is below 1 at the lowest frequency")
-    falls = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
-    if falls.size == 0:
-        raise ValueError("loop gain never falls through 1")
+    if magnitude[-1] >= 1:
+        raise ValueError("loop gain is still 1 or more at the highest frequency")
+    above = magnitude >= 1
+    crossings = np.flatnonzero(above[:-1] != above[1:])
 
-    k = int(falls[0])
-    x = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
-    crossover = math.exp(math.log(f[k]) + x * (math.log(f[k + 1]) - math.log(f[k])))
-    phase = np.unwrap(np.angle(loop_gain[k:k + 2]))
-    at_crossover = math.degrees(phase[0] + x * (phase[1] - phase[0]))
-    margin = (180 + at_crossover + 180) % 360 - 180
-    if margin == -180:
-        margin = 180.0
-    return float(margin), float(crossover)
+    worst = None
+    for k in crossings:
+        k = int(k)
+        x = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
+        crossover = math.exp(math.log(f[k]) + x * (math.log(f[k + 1]) - math.log(f[k])))
+        phase = np.unwrap(np.angle(loop_gain[k:k + 2]))
+        at_crossover = math.degrees(phase[0] + x * (phase[1] - phase[0]))
+        margin = (180 + at_crossover + 180) % 360 - 180
+        if margin == -180:
+            margin = 180.0
+        if worst is None or margin < worst[0]:
+            worst = (float(margin), float(crossover))
+    return worst
+
+
+def worst_margin(margins):
+    """The entry of least margin among (label, margin, crossover) entries."""
+    margins = list(margins)
+    if not margins:
+        raise ValueError("no margins given")
+    for label, margin, crossover in margins:
+        if not (math.isfinite(margin) and math.isfinite(crossover)):
+            raise ValueError(f"{label}: non-finite margin or crossover")
+    return min(margins, key=lambda entry: entry[1])
+
+
+# =============================================================================
+# Multi-tone injection on a running circuit
+# =============================================================================
+
+def tone_phasors(t, v, t_start, window, freqs, edge=0.0):
+    """Peak phasor of each tone over one window of whole periods.
+
+    Each tone is read by a single-bin DFT over t_start to t_start + window,
+    on a uniform grid resampled from the solver's steps. A tone that does
+    not make a whole number of periods in the window fails. The phasor P
+    refers to a cosine starting at t_start, v = Re(P exp(j 2 pi f (t - t_start))).
+
+    A drifting operating point would leak into every bin, so the straight
+    line between the window's two ends is taken out first, each end averaged
+    over edge seconds centred on it. A signal that repeats with the window
+    has equal ends, so the line then removes only its mean."""
+    t, v = _record(t, v)
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.ndim != 1 or freqs.size == 0 or np.any(freqs <= 0):
+        raise ValueError("tone frequencies must be positive")
+    if not window > 0 or edge < 0:
+        raise ValueError("the window must be positive and the edge not negative")
+    cycles = freqs * window
+    whole = np.round(cycles)
+    if np.any(np.abs(cycles - whole) > 1e-6 * np.maximum(whole, 1)) or np.any(whole < 1):
+        raise ValueError("a tone does not make a whole number of periods in the window")
+    if np.unique(whole).size != whole.size:
+        raise ValueError("two tones fall into one bin")
+    t_stop = t_start + window
+    if t_start - edge / 2 < t[0] or t_stop + edge / 2 > t[-1]:
+        raise ValueError("the window lies outside the record")
+
+    inside = (t >= t_start - window / 8 - edge) & (t <= t_stop + window / 8 + edge)
+    spline = CubicSpline(t[inside], v[inside])
+    points = POINTS_PER_PERIOD * int(whole.max())
+    grid = t_start + window * np.arange(points) / points
+    samples = spline(grid)
+
+    def end_value(centre):
+        if edge == 0:
+            return float(spline(centre))
+        return float(spline.integrate(centre - edge / 2, centre + edge / 2) / edge)
+
+    first, last = end_value(t_start), end_value(t_stop)
+    samples = samples - (first + (last - first) * (grid - t_start) / window)
+    n = np.arange(points)
+    return np.array([2 * np.sum(samples * np.exp(-2j * np.pi * k * n / points)) / points
+                     for k in whole.astype(int)])
+
+
+def tone_floor(t, v, t_start, window, freqs, edge=0.0):
+    """Residual next to each tone, read from the nearest bins that carry none.
+
+    A transient still settling, or a ring of the loop itself, spreads over
+    every bin of the window, so the empty bins just below and above a tone
+    show how much of its reading is not its own. Returns the larger of the
+    two magnitudes for each tone."""
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.ndim != 1 or freqs.size == 0 or not window > 0:
+        raise ValueError("tone frequencies and a positive window are needed")
+    bins = np.round(freqs * window).astype(int)
+    taken = set(bins.tolist())
+    neighbours = []
+    for k in bins:
+        below = next((j for j in range(k - 1, 0, -1) if j not in taken), None)
+        above = next(j for j in range(k + 1, k + len(taken) + 2) if j not in taken)
+        neighbours.append([j for j in (below, above) if j is not None])
+    empty = sorted({j for pair in neighbours for j in pair})
+    phasors = tone_phasors(t, v, t_start, window, np.array(empty) / window, edge)
+    level = dict(zip(empty, np.abs(phasors)))
+    return np.array([max(level[j] for j in pair) for pair in neighbours])
+
+
+def loop_gain_spread(loop_gain, phasors, floors):
+    """Largest relative move of a loop gain when one record moves by its floor.
+
+    loop_gain maps the list of phasor arrays to the loop gain at each tone.
+    Each record in turn is moved by its floor along itself, against itself
+    and at right angles, and the largest |dT / T| over all of them is
+    returned for each tone. A move that
+    leaves the loop gain undefined counts as unbounded."""
+    phasors = [np.asarray(p, dtype=complex) for p in phasors]
+    floors = [np.asarray(f, dtype=float) for f in floors]
+    if len(phasors) != len(floors) or any(p.shape != f.shape for p, f in zip(phasors, floors)):
+        raise ValueError("one floor is needed for each phasor")
+    if not all(np.all(np.isfinite(f)) and np.all(f >= 0) for f in floors):
+        raise ValueError("floors must be finite and not negative")
+    base = np.asarray(loop_gain(phasors), dtype=complex)
+    spread = np.zeros(base.shape)
+    for index, floor in enumerate(floors):
+        record = phasors[index]
+        unit = np.where(record == 0, 1, record / np.where(record == 0, 1, np.abs(record)))
+        for direction in (1, 1j, -1, -1j):
+            moved = list(phasors)
+            moved[index] = record + direction * unit * floor
+            try:
+                with np.errstate(divide="ignore", invalid="ignore"):
+                    change = np.abs(np.asarray(loop_gain(moved), dtype=complex) / base - 1)
+            except ValueError:
+                change = np.full(base.shape, np.inf)
+            spread = np.maximum(spread, np.where(np.isfinite(change), change, np.inf))
+    return spread
+
+
+def check_injection(measured, amplitudes, tolerance):
+    """Fails unless every tone of an injection came out at its set amplitude.
+
+    measured holds the phasors read from the injected source, amplitudes the
+    amplitudes set in the deck, one each. A tone missing from the source, or
+    read at a frequency where the deck put none, fails here."""
+    measured = np.abs(np.asarray(measured, dtype=complex))
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if measured.shape != amplitudes.shape or measured.size == 0:
+        raise ValueError("one set amplitude is needed for each measured tone")
+    if not (np.all(np.isfinite(measured)) and np.all(amplitudes > 0)):
+        raise ValueError("injection records must be finite and set amplitudes positive")
+    off = np.flatnonzero(np.abs(measured / amplitudes - 1) > tolerance)
+    if off.size:
+        k = int(off[0])
+        raise ValueError(f"tone {k} of the injection reads {measured[k]:.4g} against "
+                         f"{amplitudes[k]:.4g} set")
+
+
+def voltage_loop_gain(v_input, v_output):
+    """Loop gain of a break whose sense side is a gate, T = -v_output / v_input."""
+    v_input = np.asarray(v_input, dtype=complex)
+    v_output = np.asarray(v_output, dtype=complex)
+    if v_input.shape != v_output.shape or v_input.size < 2:
+        raise ValueError("injection records differ in length or are short")
+    if not np.all(np.isfinite(np.concatenate((v_input, v_output)))) or np.any(v_input == 0):
+        raise ValueError("injection records must be finite and non-zero")
+    return -v_output / v_input
+
+
+def minimum_swing(t, v, t_start, t_stop, width):
+    """Least peak-to-peak of v over the windows of the given width that end
+    from t_start + width to t_stop, so a stop anywhere inside shows."""
+    ends, swing = sliding_peak_to_peak(t, v, width)
+    inside = (ends >= t_start + width) & (ends <= t_stop)
+    if not inside.any():
+        raise ValueError("no whole window between the start and the stop")
+    return float(swing[inside].min())

@@ -3,6 +3,7 @@
 # =============================================================================
 
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -608,3 +609,185 @@ def test_one_of_fails_on_neither_or_both():
         measure.one_of({"v(xcore.xvco.xn)": np.zeros(2)}, names)
     with pytest.raises(KeyError):
         measure.one_of({name: np.zeros(2) for name in names}, names)
+
+
+# =============================================================================
+# Multi-tone injection on a running circuit
+# =============================================================================
+# loop_tran.cir: T = 10 / (1 + jf / 1 MHz) broken between x and y, voltage
+# tones read from 100 ns and current tones from 600 ns, both 400 ns long
+LOOP_TONES   = np.array([5, 7.5, 10, 12.5, 15, 20]) * 1e6
+LOOP_WINDOW  = 400e-9
+LOOP_EDGE    = 10e-9
+LOOP_VOLTAGE = (100e-9, 10e-3)
+LOOP_CURRENT = (600e-9, 10e-6)
+
+
+def first_order_loop(f, gain=10.0, pole=1e6):
+    return gain / (1 + 1j * np.asarray(f) / pole)
+
+
+@pytest.fixture(scope="module")
+def loop_record(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("loop_tran")
+    (folder / "loop_tran.cir").write_text((CASES / "loop_tran.cir").read_text())
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    status = subprocess.run(["ngspice", "-b", "loop_tran.cir"], cwd=folder, capture_output=True, text=True)
+    assert status.returncode == 0, status.stdout + status.stderr
+    return measure.read_wrdata(folder / "loop_tran.dat")
+
+
+def loop_phasors(record, name, start, freqs=LOOP_TONES, window=LOOP_WINDOW):
+    t, waves = record
+    return measure.tone_phasors(t, waves[name], start, window, freqs, LOOP_EDGE)
+
+
+def loop_injections(record):
+    start = LOOP_VOLTAGE[0]
+    x, xb, y = (loop_phasors(record, name, start) for name in ("v(x)", "v(xb)", "v(y)"))
+    through, injected = (loop_phasors(record, name, LOOP_CURRENT[0]) for name in ("i(vb)", "i(vi)"))
+    return x, xb, y, through, injected
+
+
+def test_tone_phasors_known_phase_on_a_nonuniform_record():
+    t = nonuniform_time(1.2e-6, 50e-12, 150e-12)
+    v = 0.3 + 2e5 * t + tone(t - 100e-9, 1e-3, 5e6) + tone(t - 100e-9, 2e-3, 12.5e6, math.pi / 2)
+    phasors = measure.tone_phasors(t, v, 100e-9, 400e-9, [5e6, 12.5e6], 10e-9)
+    assert phasors == pytest.approx([-1e-3j, 2e-3], abs=2e-6)
+
+
+def test_two_injection_reads_the_known_loop_from_a_transient(loop_record):
+    x, xb, y, through, injected = loop_injections(loop_record)
+    measure.check_injection(x - xb, [LOOP_VOLTAGE[1]] * LOOP_TONES.size, 0.02)
+    measure.check_injection(injected, [LOOP_CURRENT[1]] * LOOP_TONES.size, 0.02)
+    loop = measure.two_injection_loop_gain(x, y, through / injected)
+    assert np.allclose(loop, first_order_loop(LOOP_TONES), rtol=0.01)
+    margin, crossover = measure.phase_margin(LOOP_TONES, loop)
+    assert margin == pytest.approx(95.74, abs=0.5)
+    assert crossover == pytest.approx(9.95e6, rel=0.02)
+
+
+def test_voltage_injection_alone_reads_the_unloaded_side(loop_record):
+    # y also feeds RL through the series source, so the voltage ratio alone
+    # reads 10.5 mS into RO and CO
+    x, _, y, _, _ = loop_injections(loop_record)
+    loop = measure.voltage_loop_gain(x, y)
+    assert np.allclose(loop, first_order_loop(LOOP_TONES, 21.0, 0.5e6), rtol=0.01)
+
+
+def test_swapped_sign_reads_unstable(loop_record):
+    x, _, y, through, injected = loop_injections(loop_record)
+    good, _ = measure.phase_margin(LOOP_TONES, measure.voltage_loop_gain(x, y))
+    swapped, _ = measure.phase_margin(LOOP_TONES, measure.voltage_loop_gain(x, -y))
+    assert good > 90
+    assert swapped < 0
+    loop = measure.two_injection_loop_gain(-x, y, through / injected)
+    assert measure.phase_margin(LOOP_TONES, loop)[0] < 0
+
+
+def test_window_of_broken_periods_fails(loop_record):
+    t, waves = loop_record
+    with pytest.raises(ValueError):
+        measure.tone_phasors(t, waves["v(x)"], 100e-9, 410e-9, LOOP_TONES, LOOP_EDGE)
+    with pytest.raises(ValueError):
+        measure.tone_phasors(t, waves["v(x)"], 100e-9, 400e-9, [5e6, 5.001e6], LOOP_EDGE)
+    with pytest.raises(ValueError):
+        measure.tone_phasors(t, waves["v(x)"], 700e-9, 400e-9, LOOP_TONES, LOOP_EDGE)
+
+
+def test_missing_tone_fails(loop_record):
+    # 17.5 MHz makes 7 whole periods but the deck injects nothing there
+    freqs = np.append(LOOP_TONES, 17.5e6)
+    x, xb = (loop_phasors(loop_record, name, LOOP_VOLTAGE[0], freqs) for name in ("v(x)", "v(xb)"))
+    with pytest.raises(ValueError):
+        measure.check_injection(x - xb, [LOOP_VOLTAGE[1]] * freqs.size, 0.02)
+    with pytest.raises(ValueError):
+        measure.check_injection(x - xb, [2 * LOOP_VOLTAGE[1]] * freqs.size, 0.02)
+
+
+def test_garbled_injection_records_fail(loop_record):
+    t, waves = loop_record
+    garbled = waves["v(x)"].copy()
+    garbled[len(garbled) // 3] = np.nan
+    with pytest.raises(ValueError):
+        measure.tone_phasors(t, garbled, 100e-9, 400e-9, LOOP_TONES, LOOP_EDGE)
+    with pytest.raises(ValueError):
+        measure.tone_phasors(t[::-1], waves["v(x)"], 100e-9, 400e-9, LOOP_TONES, LOOP_EDGE)
+    with pytest.raises(ValueError):
+        measure.voltage_loop_gain(np.zeros(LOOP_TONES.size), np.ones(LOOP_TONES.size))
+    with pytest.raises(ValueError):
+        measure.check_injection(np.ones(3), [1.0, 1.0], 0.02)
+
+
+@pytest.mark.parametrize("phases", [(-120, -160), (-160, -120)])
+def test_phase_margin_takes_the_worst_of_several_crossings(phases):
+    # |T| falls through 1, rises again and falls once more
+    f = np.array([1, 2, 3, 4, 5, 6]) * 1e6
+    magnitude = np.array([10, 2, 0.5, 2, 0.5, 0.1])
+    first, last = phases
+    phase = np.radians([-90, first, first, last, last, -170])
+    margin, crossover = measure.phase_margin(f, magnitude * np.exp(1j * phase))
+    assert margin == pytest.approx(20, abs=1e-9)
+    assert crossover == pytest.approx(2.5e6 if first == -160 else 4.5e6, rel=0.05)
+
+
+def test_phase_margin_needs_the_crossover_bracketed():
+    f = np.array([1, 2, 3]) * 1e6
+    with pytest.raises(ValueError):
+        measure.phase_margin(f, np.array([10, 2, 1.2]) + 0j)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_margin_in_either_order(order):
+    margins = [("code 0", 61.0, 4e6), ("code 63", 38.5, 7e6)][::order]
+    assert measure.worst_margin(margins) == ("code 63", 38.5, 7e6)
+    with pytest.raises(ValueError):
+        measure.worst_margin([])
+    with pytest.raises(ValueError):
+        measure.worst_margin(margins + [("code 31", float("nan"), 5e6)])
+
+
+def test_minimum_swing_sees_a_stop_inside_the_span():
+    t = np.linspace(0, 1e-6, 20001)
+    v = 0.3 * np.sin(2 * np.pi * 200e6 * t)
+    v[(t > 500e-9) & (t < 560e-9)] = 0.0
+    assert measure.minimum_swing(t, v, 0, 400e-9, 10e-9) == pytest.approx(0.6, rel=0.01)
+    assert measure.minimum_swing(t, v, 0, 1e-6, 10e-9) < 0.01
+    with pytest.raises(ValueError):
+        measure.minimum_swing(t, v, 0.995e-6, 1e-6, 10e-9)
+
+
+def test_tone_floor_reads_the_empty_bins_beside_each_tone():
+    # tones at bins 2 and 4 of a 1 us window, 0.1 mV at bin 3 and 0.3 mV at bin 5
+    t = nonuniform_time(1.2e-6, 50e-12, 150e-12)
+    v = tone(t, 1e-3, 2e6) + tone(t, 1e-3, 4e6) + tone(t, 0.1e-3, 3e6) + tone(t, 0.3e-3, 5e6)
+    floors = measure.tone_floor(t, v, 0.1e-6, 1e-6, [2e6, 4e6], 5e-9)
+    assert floors == pytest.approx([0.1e-3, 0.3e-3], rel=0.02)
+
+
+def test_tone_floor_of_the_loop_record_is_far_below_its_tones(loop_record):
+    x = loop_phasors(loop_record, "v(x)", LOOP_VOLTAGE[0])
+    t, waves = loop_record
+    floors = measure.tone_floor(t, waves["v(x)"], LOOP_VOLTAGE[0], LOOP_WINDOW, LOOP_TONES, LOOP_EDGE)
+    assert np.all(floors < 0.01 * np.abs(x))
+
+
+def test_loop_gain_spread_of_a_ratio():
+    # T = -d / s with s = 1 mV, d = -2 mV: a floor of 0.1 mV on s moves T by 1/9 at most
+    sense, driven = np.array([1e-3 + 0j]), np.array([-2e-3 + 0j])
+    spread = measure.loop_gain_spread(lambda values: measure.voltage_loop_gain(*values) * np.ones(1),
+                                      [np.repeat(sense, 2), np.repeat(driven, 2)],
+                                      [np.array([1e-4, 0.0]), np.array([0.0, 2e-4])])
+    assert spread == pytest.approx([1 / 9, 0.1], rel=1e-6)
+
+
+def test_loop_gain_spread_is_unbounded_when_a_floor_swamps_its_record(loop_record):
+    x, _, y, _, _ = loop_injections(loop_record)
+    spread = measure.loop_gain_spread(lambda values: measure.voltage_loop_gain(*values),
+                                      [x, y], [np.abs(x), np.zeros(x.size)])
+    assert np.all(spread > 1e3)
+    with pytest.raises(ValueError):
+        measure.loop_gain_spread(lambda values: measure.voltage_loop_gain(*values), [x, y], [np.abs(x)])
+    with pytest.raises(ValueError):
+        measure.loop_gain_spread(lambda values: measure.voltage_loop_gain(*values),
+                                 [x, y], [np.full(x.size, np.nan), np.zeros(x.size)])
