@@ -54,10 +54,9 @@ mismatch-sweep:
 		--out build/mismatch_sweep > build/mismatch_sweep.log 2>&1; \
 	status=$$?; cat build/mismatch_sweep.log; exit $$status
 
-loops:
-	signoff sim $(CONFIG) fbuf_loop --corner tt
-	signoff sim $(CONFIG) qbuf_loop --corner tt
-	signoff sim $(CONFIG) igen_loop --corner tt
+# F buffer in .ac, Q buffer and regulator on the running master
+loops: layout
+	signoff sim $(CONFIG) fbuf_loop qbuf_loop igen_loop --corner tt,slow,fast --samples 0 -j 2
 
 # shortest bench of each block at the crossings of the specified ranges,
 # every figure kept in the logs

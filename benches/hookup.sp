@@ -2,8 +2,9 @@
 * hookup.sp : frost_top with its sense pins tied
 * ----------------------------------------------------------------------------
 * Every bench places the whole circuit through this file. The four sources
-* are the wires that close the F buffer, Q buffer and regulator loops; a loop
-* bench breaks its loop by giving one of them an AC value.
+* are the wires that close the F buffer, Q buffer and regulator loops. The F
+* buffer's loop bench breaks its loop by giving VFSENSE an AC value, and the
+* other two loops are broken on the core alone (master_loop.py).
 
 XTOP inp inn outp outn vcm vb clk rst_n enable done error coarse
 + code0 code1 code2 code3 code4 code5

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# loop.py : supply loop phase margins on the whole circuit
+# loop.py : F buffer phase margin on the whole circuit
 # ----------------------------------------------------------------------------
-"""Loop gain of the F buffer, the Q buffer or the replica regulator, broken
-at its sense pin of frost_top, at codes 0 and 63.
+"""Loop gain of the F buffer, broken at the sense pin of frost_top, at codes
+0 and 63. The Q buffer and the regulator close through the master's
+envelope and are measured on the running master by master_loop.py.
 
-Usage: loop.py fbuf | qbuf | igen
+Usage: loop.py fbuf
 """
 
 import os
@@ -25,19 +26,14 @@ from spice_run import RunError, echoed, run, spiceinit  # noqa: E402
 # break source of frost_top's hookup, and the node that the loop drives
 LOOPS = {
     "fbuf": ("VFSENSE", "fsense", "vf"),
-    "qbuf": ("VQSENSE", "qsense", "vq"),
-    "igen": ("VRSENSE", "rsense", "rsup"),
 }
 CODES        = (0, 63)
 T_KICK       = 5e-9
 T_STOP       = 250e-9
 T_AVERAGE    = 50e-9       # VQM averaged over the last ten VCO periods
 SUPPLY_RANGE = (1.8, 2.7)
-# A running master pins VQM through its amplitude loop: a rise of VQM grows
-# the amplitude, whose supply current then rises as the integral of the
-# rise, so the loop looks like an inductor from VQM to ground. 1 mH against
-# the 2.4 pF VQM capacitor rings near 3 MHz, as the amplitude loop does, and
-# leaves VQM free at the supply loops' crossovers of 10 MHz and more.
+# VQM's DC is held at the master's running average through 1 mH, which
+# leaves VQM and its capacitor free at the F buffer's crossover.
 L_HOLD       = "1m"
 # the kicked transient only finds VQM's average, as calibrate's transient does
 TRANSIENT_OPTIONS = "method=trap reltol=1e-3 klu"
@@ -74,9 +70,6 @@ def circuit(env, code, hold):
         held = ""
     else:
         kick = "VKS kicksrc 0 0"
-        # VQM's DC is held at its oscillating average through the
-        # amplitude loop's stand-in, which keeps the mirror's path through
-        # VQM open at the supply loops' crossovers.
         held = f"LHOLD xtop.vqm vqmhold {L_HOLD}\nVHOLD vqmhold 0 {hold:.6f}"
     return "\n".join(includes) + f"""
 
