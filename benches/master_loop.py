@@ -24,7 +24,7 @@ T_RAMP       = 20e-9
 T_KICK       = 100e-9
 KICK_CYCLE   = 40e-9       # one period of the 25 MHz clock
 T_VF_EDGE    = 10e-9
-T_SETTLE     = 400e-9      # from the end of each kick to the first tones
+T_SETTLE     = 600e-9      # from the end of each kick to the first tones
 T_LEAD       = 300e-9      # tones on and ramping, not read
 T_EDGE       = 10e-9       # drift line through the window's ends, averaged this long
 SWING_WIDTH  = 10e-9       # two master periods at the slow end
@@ -32,18 +32,20 @@ SWING_MIN    = 0.1         # differential Vpp below which the master counts as s
 SUPPLY_RANGE = (1.8, 2.7)
 
 # Each loop reads its tones over one window of whole periods of all of them.
+# The low tones sit on odd bins, so that every tone has empty bins beside it
+# to show the residual, and the products of two low tones fall between tones.
 # Amplitudes are per tone: volts for the series source, amperes for the shunt.
 LOOPS = {
     "igen": {
         "window":  1500e-9,
-        "tones":   (1, 2, 3, 4, 5, 6, 8, 10, 12, 15, 18, 24),
-        "volts":   0.4e-3,
-        "amperes": 0.02e-6,
+        "tones":   (1, 3, 5, 7, 9, 12, 15, 18, 21, 24),
+        "volts":   0.25e-3,
+        "amperes": 15e-9,
     },
     "qbuf": {
         "window":  2000e-9,
-        "tones":   (1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 14, 16, 20, 24, 32, 48, 64, 96, 128, 192),
-        "volts":   0.3e-3,
+        "tones":   (1, 3, 5, 7, 9, 11, 13, 16, 20, 24, 32, 48, 64, 96, 128, 192),
+        "volts":   0.2e-3,
         "amperes": None,
     },
 }
