@@ -62,10 +62,12 @@ SPREAD_MAX    = 0.1
 TRANSIENT_OPTIONS = os.environ.get("FROST_TRANSIENT_OPTIONS", "method=trap reltol=1e-3 klu")
 MAX_STEP          = os.environ.get("FROST_MAX_STEP", "100p")
 
-# The F buffer's closed-loop output is inductive from 10 kHz to 10 MHz:
-# 0.67 uH at code 0 and 0.32 uH at code 63, about 0.1 ohm below 100 kHz
-# (.ac of frost_dac at tt with the core, the ladder and vcm as its load).
-# Its own decoupling capacitors are placed on vf as in frost_dac.
+# The F buffer's closed-loop output is inductive from 10 kHz to 10 MHz, 0.67 uH
+# at code 0 and 0.32 uH at code 63, with 0.07 and 0.02 ohm at 1 kHz (.ac of
+# frost_top at tt, extracted core, VQM held at the master's running average).
+# Above 10 MHz it turns resistive, 17 and 8 ohm at 10 MHz, which this
+# stand-in leaves out. Its own decoupling capacitors are placed on vf as in
+# frost_dac.
 L_VF_CODE_0  = 0.67e-6
 L_VF_CODE_63 = 0.32e-6
 R_VF         = 0.1
