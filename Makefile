@@ -81,13 +81,15 @@ envelope-coefficients:
 	status=$$?; cat build/envelope/spec/envelope/*/command.log; exit $$status
 
 # vco_start on the schematic with three sigma of replica offset forced each
-# way, each a patch applied to a copy of the sources
+# way, each a patch applied to a copy of the sources; the copy's deck probes
+# the master by its hierarchical name, as the schematic core is not flat
 forced-offset:
 	status=0; \
 	for sign in plus minus; do \
 		rm -rf build/forced/$$sign; mkdir -p build/forced/$$sign; \
 		git archive HEAD | tar -x -C build/forced/$$sign; \
 		patch -d build/forced/$$sign -p1 < tests/cases/forced_offset_$$sign.patch || status=1; \
+		sed -i 's/xcore\.xvco_x\([pn]\)/xcore.xvco.x\1/g' build/forced/$$sign/benches/vco_start.sp; \
 		( cd build/forced/$$sign && signoff sim benches/schematic.toml vco_start --corner tt --samples 0 \
 			--out run ) > build/forced/$$sign.log 2>&1 || status=1; \
 		cat build/forced/$$sign.log; \
