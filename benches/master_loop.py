@@ -24,8 +24,9 @@ T_RAMP       = 20e-9
 T_KICK       = 100e-9
 KICK_CYCLE   = 40e-9       # one period of the 25 MHz clock
 T_VF_EDGE    = 10e-9
-T_SETTLE     = 600e-9      # from the end of each kick to the first tones
-T_LEAD       = 300e-9      # tones on and ramping, not read
+T_SETTLE     = 600e-9      # from the end of the start kick to the first tones
+T_SETTLE_STEP = 300e-9     # from the end of the code step's kick; trial kicks settle in 28 to 110 ns
+T_LEAD       = 150e-9      # tones on and ramping, not read
 T_EDGE       = 10e-9       # drift line through the window's ends, averaged this long
 SWING_WIDTH  = 10e-9       # two master periods at the slow end
 SWING_MIN    = 0.1         # differential Vpp below which the master counts as stopped
@@ -37,14 +38,14 @@ SUPPLY_RANGE = (1.8, 2.7)
 # Amplitudes are per tone: volts for the series source, amperes for the shunt.
 LOOPS = {
     "igen": {
-        "window":  1500e-9,
-        "tones":   (1, 3, 5, 7, 9, 12, 15, 18, 21, 24),
+        "window":  500e-9,
+        "tones":   (1, 3, 5, 7, 9, 11, 13, 15, 19, 25),
         "volts":   0.25e-3,
         "amperes": 15e-9,
     },
     "qbuf": {
-        "window":  2000e-9,
-        "tones":   (1, 3, 5, 7, 9, 11, 13, 16, 20, 24, 32, 48, 64, 96, 128, 192),
+        "window":  1000e-9,
+        "tones":   (1, 3, 5, 7, 9, 11, 13, 15, 19, 25, 33, 47, 65, 95),
         "volts":   0.2e-3,
         "amperes": None,
     },
@@ -56,11 +57,11 @@ INJECTION_TOL = 0.02       # measured injection against its set amplitude
 # 0.8 dB or 5.7 deg.
 SPREAD_MAX    = 0.1
 
-# Trapezoidal steps at reltol 1e-3 with KLU, as the core's start-up bench.
+# Trapezoidal steps of at most 150 ps at reltol 3e-3 with KLU, as calibrate.
 # FROST_TRANSIENT_OPTIONS and FROST_MAX_STEP give the reference run (gear,
 # reltol 1e-4, 50 ps) that the design notes compare against.
-TRANSIENT_OPTIONS = os.environ.get("FROST_TRANSIENT_OPTIONS", "method=trap reltol=1e-3 klu")
-MAX_STEP          = os.environ.get("FROST_MAX_STEP", "100p")
+TRANSIENT_OPTIONS = os.environ.get("FROST_TRANSIENT_OPTIONS", "method=trap reltol=3e-3 klu")
+MAX_STEP          = os.environ.get("FROST_MAX_STEP", "150p")
 
 # The F buffer's closed-loop output is inductive from 10 kHz to 10 MHz, 0.67 uH
 # at code 0 and 0.32 uH at code 63, with 0.07 and 0.02 ohm at 1 kHz (.ac of
@@ -104,7 +105,7 @@ def schedule(loop):
         if index:
             plan["steps"].append(t)
         plan["kicks"].append((t, t + cycles * KICK_CYCLE))
-        t += cycles * KICK_CYCLE + T_SETTLE
+        t += cycles * KICK_CYCLE + (T_SETTLE_STEP if index else T_SETTLE)
         for injection in injections:
             start = t + T_LEAD
             plan["windows"].append({"code": code, "injection": injection, "on": t,

@@ -31,7 +31,8 @@ def test_windows_follow_each_other_after_their_kicks(loop):
     for before, after in zip(windows, windows[1:]):
         assert after["on"] >= before["stop"]
     first_63 = next(w for w in windows if w["code"] == 63)
-    assert first_63["on"] - plan["kicks"][1][1] == pytest.approx(master_loop.T_SETTLE)
+    assert windows[0]["on"] - plan["kicks"][0][1] == pytest.approx(master_loop.T_SETTLE)
+    assert first_63["on"] - plan["kicks"][1][1] == pytest.approx(master_loop.T_SETTLE_STEP)
     assert plan["stop"] >= windows[-1]["stop"] + master_loop.T_EDGE
 
 
