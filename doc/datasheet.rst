@@ -13,11 +13,12 @@ main inverters run from a frequency supply VF, and the cross-coupled
 negative-resistance inverters run from a Q supply VQ.
 
 A master two-integrator VCO built from the same unit cell takes its Q supply
-VQM from a current generator. The generator's regulated replica, two copies
-of the Q inverter, feeds VQM through a 1:2 mirror, which gives the four
-times a replica inverter's current that a 1:4 mirror would. The VCO's poles
-so settle on the imaginary axis, and a class-AB buffer copies VQM to the
-slave as VQ. At enable a 6-bit successive-approximation search, with one coarse
+VQM from a current generator. The generator's regulated replica, four copies
+of the Q inverter, feeds VQM through a 1:1 mirror, which gives the four
+times a replica inverter's current that the master's four Q inverters
+draw. The regulator integrates on 5 pF through 2.5 kohm, so a proportional
+path damps the master's amplitude loop. The VCO's poles so settle on the
+imaginary axis, and a class-AB buffer copies VQM to the slave as VQ. At enable a 6-bit successive-approximation search, with one coarse
 trial for the range bit, counts the master's edges over 8 clocks of the
 25 MHz clock and moves an rppd string DAC whose class-AB buffer drives VF.
 It then holds the code. The range bit takes switched segments (18.55% of

@@ -582,7 +582,8 @@ Four trials, each on the same whole-circuit sequence at tt and slow:
    better, and the master stops after each upward code step, because the
    regulator must raise the current while the kick holds VQM (note 1.41).
 
-The path as committed is the first trial with 2.5 kohm and 7.5 pF. The
+The path as committed is the first trial with 2.5 kohm and 5 pF (section
+4.3 gives the choice; 7.5 pF was tried and taken back, note 1.43). The
 start rows stay open. A kick that does not latch the master, or a start
 kick that ends with VQM at the lossless point rather than at VF, are the
 next candidates.
@@ -605,6 +606,87 @@ the master at 200.4 MHz in the last windows. The master's integrating
 capacitors are trimmed for the drawn core's wiring (section 6.3), so the
 schematic master runs about 4% fast and a schematic search lands low. Only
 the extracted runs judge the cutoff.
+
+1.43 Cutoff at the slow corner with the proportional path
+--------------------------------------------------------
+
+Calibrate at slow (ss, 0 C, 3.0 V) on the extracted core with the path at
+2.5 kohm and 5 pF ended at code 63 and 233.6 MHz, against 224.29 MHz before
+the path (note 1.36); slow at 100 C ended at code 55 and 198.95 MHz. With
+7.5 pF the slow corner ended at 224.6 MHz and slow at 100 C with error set.
+Both runs were made outside the configuration, on a copy of the project.
+The edge count per 40 ns clock in the slow waveform shows the cause: after
+each upward code step the master's amplitude falls to about 300 mVpp some
+80 ns after the kick, and the slicer, whose input is coupled through XCS
+(54 fF) into its own self-bias of about 10 kohm, drops edges at that
+amplitude, so the windows read slow and the search climbs. The master does
+not stop there; the slicer misses it. The path stays at 5 pF and the
+cutoff row stays open at slow. The next candidates are a slicer that
+counts down to 200 mVpp and a loop that does not undershoot after an
+upward step at slow.
+
+1.44 The master's spur through the core's wiring
+-------------------------------------------------
+
+In the held state the output carried the master's own frequency at
+-46.1 dBc of the 40 MHz tone at tt, against -68.7 dBc on the schematic
+core, so the drawn wiring carried about 22 dB of it. Every net of the
+first drawn core ran out to a Metal4 spine at the core's edge, and the
+master's nodes ran beside the slave cell's outputs, which are the filter's
+output nodes, over the core's height; extraction gave 4.5 fF from xn to
+soutn. The master's four nodes are now drawn in one piece on each master
+cell and joined in the channel under the capacitor row, and the slave
+cell's four nets each lie between two vss tracks (section 6.1). Extraction
+then gives under 0.1 fF from any master node to a slave net. A held-state
+run of the extracted core outside the configuration read -79.4 dBc at tt,
+-80.4 dBc at slow and -78.1 dBc at fast, and the same run at gear, reltol
+1e-4 and 50 ps agreed within 0.01 dB. 1.45 pF of VF decoupling at the
+master (XCF1 to XCF3) was added with the wiring and by itself moved the
+spur by less than 1 dB; it stays, as the plan asks for the master's VF
+branch to be decoupled. core_start was unchanged. calibrate's spur_dbc in
+the sign-off run is given in section 9.
+
+1.45 THD read while the output settles
+-------------------------------------
+
+calibrate now reads THD in two successive 100 ns windows and fails unless
+they agree within 1 dB. With the first window 100 ns after done, the run
+at tt read -53.56 and -55.77 dBc at 27 C and -56.27 and -57.75 dBc at
+100 C, and the bench failed at both. THD over a 100 ns window sliding in
+10 ns steps over the same records (extracted core, trapezoidal) moved
+from -42.3 dBc 50 ns after done to -53.6 dBc at 100 ns, and stayed
+within -55.7 to -56.4 dBc from 140 ns on at 27 C (-55.8 to -57.8 dBc at
+100 C). The slave's output is still settling from the last trial kick
+and the step to the held code for about 140 ns. The first window now
+opens 150 ns after done, and the record runs to 4.1 us.
+
+1.46 dac_transfer's operating point through the transient fallback
+------------------------------------------------------------------
+
+signoff noted that dac_transfer's sweep converged at one point only
+through ngspice's transient operating point. The sweep stepped the code in
+counting order, each point starting from the one before, and from code 47
+to 48 five level shifters flip at once: Newton, gmin stepping and source
+stepping all failed there, at the one point where five latches change
+state together, so the latches rather than a floating node were what Newton
+could not carry across the step. The sweep now visits the codes in Gray order, so one bit and one
+level shifter change between points, and each point is filed under the
+code that the DAC's buffers gave it.
+
+1.47 Loop benches on the running master give no margin at code 0
+------------------------------------------------------------------
+
+qbuf_loop and igen_loop now break the Q buffer's and the regulator's loops
+on the running master (section 7). At tt, code 63 gives a regulator
+crossing at 5.8 MHz with 45.6 deg whose residual is too large to count,
+and a Q buffer loop that crosses three times with a worst reading of
+-99.5 deg. At code 0, with VQM at the bottom of the Q buffer's range, the
+regulator's loop gain stays near 1 with the phase near 180 deg up to 50
+MHz, and the Q buffer's records carry a residual larger than the tones.
+Each bench exits with its reasons, so both rows stay open. The candidates
+are a code-0 reading with VQM lifted off the Q buffer's floor (the width
+excess of section 4.3) and larger injections at code 0, where the residual
+is the master's own envelope.
 
 2. Calibrate run time and solver settings
 =========================================
@@ -1007,7 +1089,9 @@ The terms of delta below are estimated from the kit's mismatch parameters
 (threshold 7 mV um for hv NMOS and 4.5 mV um for hv PMOS, per device) and
 the sizes as built. A pair counts both devices. The regulator's load enters
 through the ratio of its gm to the pair's (about 0.45), and a mirror error
-of 1% counts as 2 mV.
+of 1% counts as 2 mV. The replica and the common-mode reference are
+doubled against the first circuit, and the regulator's pair and load have
+four times its area.
 
 .. list-table::
    :header-rows: 1
@@ -1016,17 +1100,17 @@ of 1% counts as 2 mV.
      - Devices
      - Sigma (mV)
    * - Regulator pair
-     - XMA1, XMA2, 32 um by 4 um
-     - 0.87
+     - XMA1, XMA2, 128 um by 4 um
+     - 0.44
    * - Regulator load
-     - XMA3, XMA4, 16 um by 4 um
-     - 0.36
+     - XMA3, XMA4, 64 um by 4 um
+     - 0.18
    * - Replica PMOS
-     - four halves of 6.72 um by 0.45 um, mean
-     - 1.29
+     - eight halves of 6.72 um by 0.45 um, mean
+     - 0.91
    * - Common-mode reference
-     - six diode-connected inverters
-     - 1.14
+     - twelve diode-connected inverters
+     - 0.81
    * - VCO node common mode
      - four nodes of three inverters
      - 0.80
@@ -1034,27 +1118,29 @@ of 1% counts as 2 mV.
      - four of 13.44 um by 0.45 um, mean
      - 0.91
    * - Mirror
-     - 80 um by 1 um, two against four
-     - 0.38
+     - 80 um by 1 um, four against four
+     - 0.31
    * - Vd halves
      - current copies and the two Rd
      - 0.29
    * - Total, root sum of squares
      -
-     - 2.36
+     - 1.83
 
-Three sigma is 7.1 mV, inside +/-7.5 mV but with almost no room for the
-systematic spread. The runs of note 1.16 show that spread. The amplitude
-grows from code 0 to code 63 (509 to 572 mVpp at code 0 and 655 to 719 mVpp
-at code 63 in record 1), which reads as a systematic delta of about -3 to
--5 mV at code 63. Against the upper end of the window this
-leaves about 3 mV, 1.3 sigma, at fast code 63. Cutting Vd to centre code 63
-weakened the loop (record 2 of note 1.16), so Vd stays at 96 mV. The common
-mode reference and the replica could each be doubled again (about 1.6 mA
-more from VF and VQ) to bring three sigma to 6.0 mV. The runs of section
-4.6 show, however, that the amplitude is about twice as sensitive to delta
-as the square law gives, so the window at code 63 spans only about
-+/-3.7 mV of delta and this budget does not fit it.
+Three sigma is 5.5 mV, against 7.1 mV for the first circuit. The runs of
+section 4.6 measured the amplitude's sensitivity: with A the peak of one
+node (a quarter of the differential peak-to-peak), A^2 falls by k = 5.2 V
+times delta. The amplitude row's window of 150 to 800 mVpp then spans,
+around the nominal amplitude A_nom,
+
+   delta = (A_nom^2 - A^2) / k.
+
+For 612 mVpp at code 63 (schematic, tt; A_nom = 153 mV) that is +4.2 mV
+towards 150 mVpp and -3.2 mV towards 800 mVpp. The budget's three sigma of
+5.5 mV fits neither side. Doubling the replica and the reference again would
+bring three sigma to about 4.9 mV for about 1.6 mA more from VF and VQ,
+still outside the window's -3.2 mV. The forced runs of section 4.6 show
+what three sigma does.
 
 4.3 Amplitude loop
 ------------------
@@ -1310,6 +1396,54 @@ where the record ended unsettled or the amplitude was outside the window.
 
 Two of the four samples exceed 800 mVpp at code 63. The long sweep on the
 extracted core is in section 8.
+
+The budget's three sigma was then forced both ways on the circuit with the
+proportional path (make forced-offset: tests/cases/forced_offset_plus.patch
+and forced_offset_minus.patch put 5.5 mV between the Vd string and cmr in a
+copy, and vco_start runs on the schematic at tt, codes 0 and 63 in one
+run). The table gives the forced runs of commit 6bcd713 and the unforced
+run of commit 94e2f8e, whose circuits are the same. The start time and Q
+settling need a settled amplitude by the end of the 700 ns record; the
+damping ratio is the post's, read from the envelope's overshoots after each
+kick where it has two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Delta
+     - Code 0 at the end (mVpp)
+     - Code 63 at the end (mVpp)
+     - VQM at the end, codes 0 and 63 (V)
+     - Damping ratio
+     - Start, Q settling (ns)
+   * - +5.5 mV
+     - 460.3, unsettled
+     - 0, stopped
+     - 1.818, 2.549
+     - 0.53 to 0.99
+     - none, none
+   * - none
+     - 548.7, unsettled
+     - 946.1
+     - 1.819, 2.715
+     - none
+     - none, none
+   * - -5.5 mV
+     - 640.7, unsettled
+     - 946.4
+     - 1.820, 2.646
+     - 0.01 to 0.51
+     - none, 356 to 380
+
+At +5.5 mV the master stops at code 63 after the kick and had not
+restarted by the end of the record, as at +7.5 mV before. At -5.5 mV and
+unforced the master at code 63 ends at 946 mVpp, over the 800 mVpp limit,
+and the schematic core's VQ reaches 2.76 to 2.78 V. No run settles within
+its window by the end of the record. The schematic master runs about 4%
+fast (note 1.42), so these runs show the direction and size of the offset's
+effect, and the extracted runs of the sign-off judge the rows. The runs took
+164 to 336 CPU seconds each; the spread is the machine's load, as the
+three ran beside other work.
 
 5. Search with the range bit
 ============================
@@ -1573,7 +1707,7 @@ direction of every device. The rows are listed below from the bottom.
      - Contents
    * - 1
      - NMOS of master cell A, the slave cell and master cell B, in that order,
-       then the two replica copies; a dummy at each end; kick device XMK
+       then the four replica copies; a dummy at each end; kick device XMK
        beyond the left dummy
    * - 2
      - PMOS of the same cells, the replica PMOS beside master B's Q
@@ -1582,23 +1716,24 @@ direction of every device. The rows are listed below from the bottom.
      - master integrating capacitors and their range segments in one array,
        each segment beside its node's fixed capacitor (XSXP XCXP XSYP XCYP
        XSYN XCYN XSXN XCXN), slicer coupling capacitors XCS and XCD at the
-       ends
+       ends, then the master's VF decoupling XCF1 to XCF3
    * - 4
      - segment switches XMXP to XMXN, each under its segment, with the
-       common-mode reference, replica holders, Vd amplifier and bias between
-       them; then the regulator pair and tail, the Vd mirror NMOS and the
+       twelve common-mode reference devices, twelve replica holders, Vd
+       amplifier and bias between them; then the regulator pair and tail, the Vd mirror NMOS and the
        kick level shifter
    * - 5
      - segment plate biases XBXP to XBXN, each above its switch, with
        common-mode reference and holder PMOS between them (wells on vf and vq)
    * - 6
-     - PMOS on vdda: kick switch, regulator load, Vd amplifier load, Vd
-       mirror, then the pass devices and the mirror
+     - PMOS on vdda: kick switch, regulator loads, Vd amplifier load, Vd
+       mirror, then the four pass devices and the four mirror devices
    * - 7, 8
      - slicer NMOS and PMOS (thin oxide)
    * - 9
-     - rppd resistors, Q decoupling capacitor XCQ, compensation XCR and Vd
-       filter XCV
+     - rppd resistors (the proportional resistor XRZ among them), Q
+       decoupling capacitor XCQ, compensation XCR, Vd filter XCV and the
+       regulator's integrating capacitor XCI
 
 Each group of PMOS devices on one well net shares one NWell with its own
 tie, and every device lies within 18 um of a tie. A thick-oxide row is
@@ -1610,17 +1745,21 @@ into the channel below, where each net has one horizontal Metal3 track. A
 net that uses two neighbouring channels crosses the row between them on
 Metal4 in the nearest gap between devices. Other nets in several channels
 are joined by Metal4 spines beside the rows, on the left for a net whose
-pins lie mostly in the left third and on the right otherwise. Each port is
-labelled on its Metal3 track.
+pins lie mostly in the left third and on the right otherwise. The master's
+four nodes take no spine: each is drawn in one piece on each master cell
+and the pieces are joined in the channel under the capacitor row. The slave
+cell's nets (sinp, sinn, soutp, soutn), which are the filter's output
+nodes, each run between two vss tracks (note 1.44). Each port is labelled
+on its Metal3 track.
 
 6.2 Matching
 ------------
 
 The slave cell sits between the two master cells, so a linear gradient along
-the row moves the masters' mean and the slave alike. The two pass devices
-XMP0A and XMP0B and the four mirror devices are placed in the order XMP1
-XMP0A XMP2 XMP3 XMP0B XMP4, so the pass pair and the mirror share one
-centroid along the row. The integrators' capacitors are mirrored so that
+the row moves the masters' mean and the slave alike. The four pass devices
+XMP0A to XMP0D and the four mirror devices are placed in the order XMP0A
+XMP1 XMP2 XMP0B XMP0C XMP3 XMP4 XMP0D, so the pass devices and the mirror
+share one centroid along the row. The integrators' capacitors are mirrored so that
 their top plates drop straight into the channel that carries the cells'
 outputs, and no VCO node needs a spine. The slave's unit capacitors belong
 to frost_ladder, which stays schematic, so the array holds the master's
@@ -1784,50 +1923,76 @@ about 2000 for the bench alone with a 1.5 us record at a 25 ps step.
 7. Supply loop benches
 ======================
 
-One command bench (benches/loop.py) serves fbuf_loop, qbuf_loop and
-igen_loop. It places frost_top through benches/hookup.sp at codes 0 and 63,
-kicks the master and runs 250 ns of transient, then holds VQM's DC at the
-average of the last 50 ns through 1 mH and fails unless VQM and VQ lie in
-1.8 to 2.7 V at the operating point. It then breaks the loop at its sense
-pin by giving the hookup's tie an AC value, injects a current at the driven
-node, and combines the two runs in model/measure.py. The reason for the
-1 mH stand-in is given in section 3.
+fbuf_loop stays an .ac bench (benches/loop.py fbuf). It places frost_top
+through benches/hookup.sp at codes 0 and 63, kicks the master and runs
+250 ns of transient, then holds VQM's DC at the average of the last 50 ns
+through 1 mH, which leaves VQM free at the F buffer's crossover, breaks the
+loop at fsense by giving the hookup's tie an AC value, injects a current at
+vf, and combines the two runs in model/measure.py.
 
-The table gives the worst phase margin over codes 0 and 63 from the sign-off
-run on a clean clone before the core's layout key was set (schematic core).
+The Q buffer's and the regulator's loops close through the master's
+envelope, so qbuf_loop and igen_loop run benches/master_loop.py, a
+transient of the running master: the drawn core with its neighbours (the
+Q buffer, the slave ladder on VQ and VF, the logic's kick buffer), VF
+through the F buffer's closed-loop output impedance (0.67 uH at code 0 and
+0.32 uH at code 63 from an .ac of frost_top at tt, extracted core), and
+the supplies from 0 V. The master starts with a two-cycle kick at code 0,
+runs 600 ns, is read, steps to code 63 with a one-cycle kick, runs 300 ns
+and is read again. Each reading is a window of whole periods of every
+tone, after a 150 ns lead in which the tones ramp up. The low tones sit on
+odd bins, so the even bins beside them hold the residual and the products
+of two tones. The Q buffer's loop is broken at qsense by a series source
+(one window of 1 us, 14 tones from 1 to 95 MHz). The regulator's is broken
+at the pass gates, between rdrive and rgate, by a series voltage source in
+one window and a shunt current into rdrive in the next (two windows of
+500 ns, 10 tones from 2 to 50 MHz), combined by the two-injection formula.
+model/measure.py reads the phasors over whole periods after removing a
+drift line through each window's ends, checks every injection against its
+set amplitude, and gives a tone no figure when the residual in the bins
+beside it moves its loop gain by more than 10%. The margin is the worst
+over every crossing. tests/test_measure.py reads a first-order loop from
+the transient of an RC deck (tests/cases/loop_tran.cir) with its known
+margin, a swapped sign that must read unstable, a window of unwhole
+periods and a missing tone, which must fail; tests/test_master_loop.py
+checks the schedule and the bench's failures.
+
+The first cut of the bench (1.5 us and 2 us windows, 600 ns after every
+kick, 100 ps steps at reltol 1e-3) ran 8.6 us of transient for igen_loop
+and did not finish within the bench's 30 minutes at tt on a loaded
+machine. The windows, leads and step above bring the records to 3.73 us
+(igen_loop) and 3.43 us (qbuf_loop). The run at tt (extracted core,
+trapezoidal at 150 ps and reltol 3e-3, 620 and 569 CPU seconds on a
+machine running 16 simulations on 8 cores) gave:
 
 .. list-table::
    :header-rows: 1
 
-   * - Loop
-     - tt
-     - slow
-     - fast
-   * - F buffer (fsense)
-     - 67.0 deg
-     - 65.9 deg
-     - 68.0 deg
-   * - Q buffer (qsense)
-     - 16.6 deg
-     - 28.9 deg
-     - 21.2 deg
-   * - replica regulator (rsense)
-     - 0.7 deg
-     - -1.8 deg
-     - 2.1 deg
+   * - Loop, code
+     - Loop gain
+     - Figure
+   * - Q buffer, 0
+     - -1.1 dB at 1 MHz, falling to -15.6 dB at 11 MHz, a peak of 23 dB
+       at 19 MHz, 1.9 dB at 33 MHz and -0.9 dB at 47 MHz
+     - none: the residual moves the loop gain by 0.14 to 45 times at every
+       tone, and the gain is under 1 at the lowest tone
+   * - Q buffer, 63
+     - 8.3 dB at 1 MHz, crossing near 4 MHz and again near 7 MHz, a peak of
+       15.7 dB at 13 MHz with the phase through 180 deg, and crossing near
+       40 MHz
+     - -99.5 deg at 7.19 MHz, residual inside 10% at every tone
+   * - regulator, 0
+     - 0.3 to 9.1 dB from 2 to 50 MHz with the phase at 150 to 180 deg
+     - none: no crossing below 50 MHz
+   * - regulator, 63
+     - 11.9 dB at 2 MHz, crossing at 5.8 MHz, -18.3 dB at 50 MHz
+     - 45.6 deg at 5.8 MHz, but the residual moves the loop gain by 16 to
+       133% at every tone
 
-The F buffer keeps its margin. The Q buffer's own loop crosses unity near
-40 to 60 MHz with about 70 deg, but its loop gain dips to 1 near 1 MHz with
-about 160 deg of lag, where the path from VQ back to VQM closes through the
-current generator. The common-mode reference and the holder inverters of
-the replica run from VQ, so a rise of VQ raises the replica's current, the
-mirror's current and VQM, which the Q buffer copies to VQ again. The
-regulator's loop, with VQM free at its frequencies, is near zero margin for
-the same reason: its reference input VQM is fed by its own mirror. The old
-benches held VQM with a source and showed 70 to 77 deg, because that removed
-both paths. This agrees with the transient behaviour of section 4.3, where
-the master dies after each kick and recovers slowly. These two rows stay
-open with the Q loop.
+At code 0 VQM and VQ both sit at 1.8196 V, the resting point at the
+bottom of the Q buffer's range, and neither loop reads as a linear loop
+there. At code 63 the regulator's loop crosses once with about 46 deg, and
+the Q buffer's loop peaks near 13 MHz, where the closed amplitude loop
+has its natural frequency (section 4.3). Both rows stay open (note 1.47).
 
 8. Mismatch sweep
 =================

@@ -130,9 +130,13 @@ the core's layout, runs the tests, then `signoff run` on
 signoff/frost.toml and signoff/frost_core.toml, prints signoff/pending and
 the CPU time of the whole run. Longer records are make targets outside CI:
 `make vco-step`, `make mismatch-sweep` (20 fixed-seed draws of the master),
-`make crossings` (each block's shortest bench at the crossings of the
-specified ranges), `make model-sweeps` (the model's two-tone and dynamic
-range plots), `make layout-png`, and `make datasheet LABEL="..."`, which
+`make loops` (the three supply loops at the three corners), `make crossings`
+(each block's shortest bench at the crossings of the specified ranges),
+`make envelope-coefficients` (the envelope model's coefficients from the
+schematic, with the model against the transient), `make forced-offset`
+(vco_start with three sigma of replica offset forced each way, as patches
+on a copy), `make model-sweeps` (the model's two-tone and dynamic range
+plots), `make layout-png`, and `make datasheet LABEL="..."`, which
 draws the datasheet's results table and curves from the last sign-off run
 in build/signoff.
 
@@ -145,7 +149,7 @@ The repository is laid out as follows.
 | circuits/ | one SPICE subcircuit per block |
 | rtl/ | search logic, its d_cosim wrapper and build script |
 | benches/ | ngspice decks, command benches and their scripts |
-| model/ | measurement code and the filter model in Python |
+| model/ | measurement code, the filter model and the envelope model of the master's amplitude loop, in Python |
 | layout/ | the core's klayout.db script and its picture script |
 | flow/ | the OpenROAD flow script of the search logic |
 | signoff/ | sign-off configurations, locked limits, pending list |
