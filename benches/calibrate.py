@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
-from spice_run import RunError, child_cpu_seconds, echoed, run, spiceinit  # noqa: E402
+from spice_run import RunError, child_cpu_seconds, echoed, run, signoff_environment, spiceinit  # noqa: E402
 
 # ============================================================================
 # Settings
@@ -63,13 +63,6 @@ def fail(message):
     print(f"calibrate: {message}", file=sys.stderr)
     sys.exit(1)
 
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDD_LOGIC", "PDK_ROOT"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail("not run by signoff: " + ", ".join(missing) + " unset")
-    return {name: os.environ[name] for name in names}
 
 
 # ============================================================================
@@ -183,7 +176,7 @@ def tone_gain_db(t, vin, vout, freq, window):
 
 
 def main():
-    env = environment()
+    env = signoff_environment("SIGNOFF_VDD", "SIGNOFF_VDD_LOGIC")
     folder = Path(env["SIGNOFF_DIR"])
     # ngspice drops trtol to 1 for any XSPICE device, which only shortens the
     # steps here, because the logic's own events already set breakpoints.

@@ -9,7 +9,6 @@ writes them to envelope_coefficients.json in the run folder."""
 
 import json
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -19,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import envelope  # noqa: E402
 import measure  # noqa: E402
-from spice_run import RunError, child_cpu_seconds, echoed, run, spiceinit  # noqa: E402
+from spice_run import RunError, child_cpu_seconds, echoed, run, signoff_environment, spiceinit  # noqa: E402
 
 # ============================================================================
 # Settings
@@ -34,13 +33,6 @@ ERROR_STEP   = 2e-3                              # rsense - vqm steps for the re
 A_FLOOR      = 1e-4
 TRANSIENT    = "method=trap reltol=1e-3 klu"
 
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD_LOGIC", "PDK_ROOT"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise RunError(f"environment lacks {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
 
 
 def preamble(env, title):
@@ -304,7 +296,7 @@ def comparison(loop, record):
 
 
 def main():
-    env = environment()
+    env = signoff_environment("SIGNOFF_VDD_LOGIC")
     folder = Path(env["SIGNOFF_DIR"])
     spiceinit(folder, env["PDK_ROOT"])
     table = {}

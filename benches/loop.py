@@ -18,7 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
-from spice_run import RunError, echoed, run, spiceinit  # noqa: E402
+from spice_run import RunError, echoed, run, signoff_environment, spiceinit  # noqa: E402
 
 # ============================================================================
 # Settings
@@ -46,13 +46,6 @@ def fail(message):
     print(f"loop: {message}", file=sys.stderr)
     sys.exit(1)
 
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "PDK_ROOT"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail("not run by signoff: " + ", ".join(missing) + " unset")
-    return {name: os.environ[name] for name in names}
 
 
 # ============================================================================
@@ -148,7 +141,7 @@ def main():
         fail("usage: loop.py " + " | ".join(LOOPS))
     loop = sys.argv[1]
     source, sense, node = LOOPS[loop]
-    env = environment()
+    env = signoff_environment()
     folder = Path(env["SIGNOFF_DIR"])
     spiceinit(folder, env["PDK_ROOT"])
 

@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
-from spice_run import RunError, child_cpu_seconds, run, spiceinit  # noqa: E402
+from spice_run import RunError, child_cpu_seconds, run, signoff_environment, spiceinit  # noqa: E402
 
 # ============================================================================
 # Settings
@@ -82,13 +82,6 @@ def fail(message):
     print(f"master_loop: {message}", file=sys.stderr)
     sys.exit(1)
 
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "PDK_ROOT"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail("not run by signoff: " + ", ".join(missing) + " unset")
-    return {name: os.environ[name] for name in names}
 
 
 # ============================================================================
@@ -302,7 +295,7 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in LOOPS:
         fail("usage: master_loop.py " + " | ".join(LOOPS))
     loop = sys.argv[1]
-    env = environment()
+    env = signoff_environment()
     folder = Path(env["SIGNOFF_DIR"])
     spiceinit(folder, env["PDK_ROOT"])
 

@@ -7,7 +7,6 @@ figures through the ladder model, and runs the transistor ladder's .ac and
 .noise at the same supplies for comparison."""
 
 import math
-import os
 import resource
 import sys
 from pathlib import Path
@@ -18,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import ladder  # noqa: E402
 import measure  # noqa: E402
-from spice_run import RunError, child_cpu_seconds, echoed, run, spiceinit  # noqa: E402
+from spice_run import RunError, child_cpu_seconds, echoed, run, signoff_environment, spiceinit  # noqa: E402
 
 # ============================================================================
 # Settings
@@ -66,13 +65,6 @@ def fail(message):
     print(f"model: {message}", file=sys.stderr)
     sys.exit(1)
 
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "PDK_ROOT"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail("not run by signoff: " + ", ".join(missing) + " unset")
-    return {name: os.environ[name] for name in names}
 
 
 def own_cpu_seconds():
@@ -383,7 +375,7 @@ def response_difference_db(f, model, transistor, f_hi):
 
 
 def main():
-    env = environment()
+    env = signoff_environment("SIGNOFF_TEMP")
     folder = Path(env["SIGNOFF_DIR"])
     spiceinit(folder, env["PDK_ROOT"])
     kelvin = float(env["SIGNOFF_TEMP"]) + 273.15

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # spice_run.py : ngspice runs for the command benches
 # ----------------------------------------------------------------------------
+import os
 import resource
 import subprocess
 from pathlib import Path
@@ -10,6 +11,15 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 class RunError(Exception):
     pass
+
+
+def signoff_environment(*extra):
+    """The variables that signoff sets for a command bench, with EXTRA."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", *extra, "PDK_ROOT"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RunError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {name: os.environ[name] for name in names}
 
 
 def spiceinit(folder, pdk_root, extra=()):
