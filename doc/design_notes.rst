@@ -688,6 +688,21 @@ are a code-0 reading with VQM lifted off the Q buffer's floor (the width
 excess of section 4.3) and larger injections at code 0, where the residual
 is the master's own envelope.
 
+1.48 Slicer gap at the step to the held code
+--------------------------------------------
+
+The edge count per 40 ns clock in calibrate's waveform at tt (extracted
+core, run of 7e66adb) reads 7 to 9 through every trial kick and code step
+of the search, which is the master running at about 200 MHz with no stop.
+At done the search steps from code 39 down to the held code 38 without a
+kick, and there vco_clk gives no edge for 37 ns (a 37.4 ns gap between
+edges 4 ns after done) before it runs on at 5 ns periods. The record does
+not hold the master's nodes, so whether the master slowed its swing under
+the slicer's threshold or the slicer alone missed it was not read. The
+search is over by then and the THD and spur windows open 150 ns after
+done, so no figure moves; the gap is left open with the slicer's threshold
+of note 1.43.
+
 2. Calibrate run time and solver settings
 =========================================
 
@@ -946,6 +961,39 @@ stands in signoff/pending. Calibrate's THD at tt reads -45.50 dBc against
 -45.59 dBc, 0.09 dB of the 0.50 dB left to the stretch row, which gates
 nothing. Against the binding THD row the move is 1% of the margin. The
 calibrate settings are those of section 2.1 and were not changed here.
+
+2.3 Settings of the circuit with the proportional path
+------------------------------------------------------
+
+calibrate and the running-master loop benches step trapezoidally at most
+150 ps at reltol 3e-3, and segments at most 100 ps at reltol 3e-3 with
+a 1.0 us record (1.1 us before). Each was run at tt beside its reference
+at gear, reltol 1e-4 and 50 ps, on the same circuit (extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench: figure (row)
+     - Trapezoidal
+     - Reference
+   * - segments: cutoff ratio (1.15 to 1.21)
+     - 1.1713
+     - 1.1713
+   * - segments: tracking (within 1%)
+     - 0.6986%
+     - 0.6931%
+   * - segments: shape change (at most 0.05 dB)
+     - 0.005757 dB
+     - 0.005817 dB
+   * - segments: CPU time
+     - 506 s
+     - 1357 s
+@CAL_REF_ROWS@
+The earlier settings (trapezoidal at reltol 1e-3 and 1.1 us) ran beside
+them and gave equal segments figures in about 590 CPU seconds. Each figure
+moves by less than a tenth of its margin. The three ran together with
+other simulations on the machine, so their CPU times compare with each
+other only. @LOOP_REF@
 
 3. Departures from the plan
 ===========================
@@ -1344,6 +1392,34 @@ gave the settling times below, measured from the step. The window opens at
      - 119 to 197
      - 114 to 157
      - 253.8, 269.1, 283.6
+
+With the proportional path (extracted core, run of c501dc0 at the three
+corners, one kick cycle a step, trapezoidal at 100 ps) every step kept the
+master running, at 597 to 737 mVpp after the steps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VQM within 5 mV (ns)
+     - Frequency within 0.5% (ns)
+     - Frequency at VF 2.36, 2.51, 2.70 V (MHz)
+   * - tt
+     - 182 to 219
+     - 78.4 to 138.3
+     - 223.1, 245.5, 271.2
+   * - slow
+     - 177 to 234
+     - 95.0 to 151.2
+     - 186.7, 208.6, 233.1
+   * - fast
+     - 152 to 204
+     - 20.2 to 69.0
+     - 235.8, 256.5, 280.9
+
+The frequency follows within the 120 ns row at fast; at tt and slow the
+largest steps take up to 138 and 151 ns, and VQM settles in 152 to 234 ns
+at every corner, so both step rows stay open.
 
 4.6 Forced offset and mismatch samples
 --------------------------------------
@@ -1998,43 +2074,54 @@ has its natural frequency (section 4.3). Both rows stay open (note 1.47).
 =================
 
 make mismatch-sweep ran vco_start at tt with 20 fixed-seed mismatch draws
-(extracted core, trapezoidal settings, commit 1b6a101). Each run starts
-from 0 V and kicks once, at code 0 and at code 63. The post gives a start
-time and a Q settling time only where the amplitude settles within its
-window by the end of the 700 ns record. The table below sorts the 21 runs
-by their outcome at code 63.
+(extracted core with the proportional path, trapezoidal settings, commit
+c501dc0). Each run starts from 0 V and kicks once, at code 0 and at code
+63. The post gives each figure on its own: the amplitude and start time
+where the amplitude settles within 10% by the end of the 700 ns record,
+the damping ratio where the envelope swings through its final value, and
+the Q settling where VQM settles within 5 mV.
+
+At code 0 all 21 runs settle, at 413.1 to 598.5 mVpp, starting in 398 to
+587 ns, with a damping ratio of 0.435 to 0.531 and VQM settled in 415 to
+500 ns (none in sample 2). VQ dips to 1.656 to 1.703 V after the kick.
+The table below sorts the runs by their outcome at code 63.
 
 .. list-table::
    :header-rows: 1
 
    * - Outcome at code 63
      - Runs
-     - Code 63 (mVpp)
-     - Start, Q settling (ns)
+     - End of record (mVpp)
+     - Start, Q settling (ns); damping
    * - settled in the window
-     - samples 1, 4, 14, 17, 20
-     - 689 to 793
-     - 317 to 480, 284 to 433
-   * - still moving at the end
-     - nominal, samples 3, 5, 7, 10, 15
-     - 422 to 568
-     - none
+     - nominal, samples 3, 7, 9, 14, 15, 18
+     - 697.1 to 783.5
+     - 441 to 596, 405 to 477 (none in sample 9); 0.77 to 0.79 where read
    * - over 800 mVpp
-     - samples 6, 12
-     - 807, 862
+     - samples 5, 6, 10, 11, 13, 20
+     - 802.9 to 1136.3
+     - none; 0.05 to 0.19 where read
+   * - still moving at the end
+     - samples 8, 19
+     - 793.8, 775.6
+     - none
+   * - restarting after a stop
+     - samples 1, 12, 16, 17
+     - 3.3 to 166.0
      - none
    * - dead at the end
-     - samples 2, 8, 9, 11, 13, 16, 18, 19
-     - 0 to 0.5
-     - none
+     - samples 2, 4
+     - 0
+     - none; 0.92 before the stop
 
-At code 0 none of the 21 runs settles within the record. Their amplitude at
-the end is 181 to 602 mVpp and VQM 1.790 to 1.830 V. In the eight dead
-draws at code 63 the master stopped after the kick and VQM ended at 2.55
-to 2.66 V, so it had not restarted when the record ended. Every draw
-fails vco_starts_mismatch, and the five settled ones also miss
-vco_start_time (300 ns) at 317 to 480 ns. This is the amplitude loop of
-section 4.3, and the rows stay pending.
+The proportional path has ended the deaths at code 0: the sweep before it
+(commit 1b6a101) had no run settled at code 0, and this one has all of
+them. At code 63 the offset sets the outcome as the budget of section 4.2
+predicts: the draws on the dead side of the window stop after the kick or
+restart late, and those on the other side settle over 800 mVpp with little
+damping, since the loop's damping falls with the rest amplitude's draw
+term (section 4.3). Every run misses vco_start_time (300 ns) and the
+code-0 runs miss slave_q_supply_low, so the rows stay pending.
 
 9. CI run time
 ==============

@@ -381,3 +381,143 @@ with nothing simulated. Each was given the shortest run that shows it.
        kick must bring VQM from 0 V to about VF at every corner.
      - vco_start and calibrate at every corner
      - benches yes; the kick leaves VQM 120 to 165 mV from VF at slow, and the start rows stay open
+
+7. Review of the drawn circuit
+==============================
+
+The landed circuit (range bit, drawn core, model and datasheet) was read as
+a design review, with the sign-off run of commit 799a5c6 on a clean clone.
+The table gives each finding, its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Passes
+   * - D1
+     - The cutoff row, met by the first circuit, stood in the pending list
+       after the slow corner ended at 224.3 MHz, so CI no longer failed on it.
+     - serious
+     - The proportional path of D3, so that the master survives the trial
+       kicks.
+     - calibrate at slow
+     - no: slow ends at @CUT_SLOW@ in the sign-off run of @RUN@ (design notes 1.43); the row stays in signoff/pending
+   * - D2
+     - slave_q_supply_low was made a stretch row because VQM sat near 1.8 V
+       at code 0.
+     - serious
+     - The row is binding again. The Q inverters' width excess stays at 12%,
+       which starts the master at fast code 63 with 53 mV of excess and keeps
+       the resting VQM at 1.81 V or more at code 0 (design notes 4.3).
+     - vco_start vq_min_v at every corner
+     - no: binding, missed at 1.685, 1.644 and 1.749 V (tt, slow, fast, sign-off run of @RUN@); in signoff/pending
+   * - D3
+     - The amplitude loop had no designed damping: the master left each kick
+       near its rail and stopped for 50 to 100 ns.
+     - fatal
+     - A proportional path with its own pair into 2.5 kohm and 5 pF, sized
+       on the envelope model (model/envelope.py, tests/test_envelope.py,
+       design notes 4.3).
+     - make envelope-coefficients, calibrate at slow, vco_step
+     - partly: trial kicks settle in 28 to 110 ns (schematic, section 4.3) and the model gives 0.63 to 0.99; code 63 at tt and slow reads 0.63 to 0.67 and the start still stops the master (note 1.40)
+   * - D4
+     - The regulator's and the Q buffer's margins were measured with a 1 mH
+       bench inductor standing in for the master's envelope.
+     - serious
+     - Multi-tone injection in a transient on the running master, at rdrive
+       and rgate (voltage and current) and at qsense, codes 0 and 63 in one
+       transient; the stand-in is gone.
+     - igen_loop, qbuf_loop, tests/test_measure.py
+     - bench yes, figures no: no margin at code 0, code 63 as in design notes section 7 (note 1.47)
+   * - D5
+     - CI's CPU time depends on the machine, 11,957 to 19,858 CPU seconds for
+       one commit.
+     - serious
+     - Each bench prints cpu_s; calibrate and the running-master loop
+       benches run trapezoidal at reltol 3e-3 with a 150 ps largest step,
+       and segments at reltol 3e-3 with a 1.0 us record, shown against gear
+       at reltol 1e-4 and 50 ps (design notes section 2).
+     - the CI run and the side-by-side reference run (README)
+     - @D5_FIG@
+   * - D6
+     - The master's spur reached the output at -46 dBc through the drawn
+       core's wiring.
+     - serious
+     - The master's nodes drawn in one piece on each master cell, the slave
+       cell's nets between vss tracks, VF decoupling at the master, and the
+       spur row at -60 dBc.
+     - calibrate spur_dbc at every corner
+     - @D6_FIG@
+   * - D7
+     - THD was read before the output settled (-46.4 against -53.4 dBc 50 ns
+       later).
+     - minor
+     - calibrate reads two successive windows and fails unless they agree
+       within 1 dB.
+     - calibrate thd_dbc, tests/test_measure.py
+     - yes: -56.35 and -56.04 dBc at tt, -56.90 and -57.60 dBc at tt and 100 C (run of 7e66adb at tt, extracted core); @D7_FIG@
+
+8. Review of the changed Q loop
+===============================
+
+One reviewer, given the specification, the changed plan and the design
+notes of the drawn circuit, worked cases through the amplitude loop by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Passes
+   * - Q1
+     - A proportional path from the first pair into the pass gates puts its
+       pole on the crossover and clips after a kick.
+     - serious
+     - Its own pair (0.56 mS) into a resistor in series with an integrating
+       capacitor. The pole with the gates sits at 26 to 30 MHz, and the
+       model carries the pole and the clip.
+     - tests/test_envelope.py (pole on the crossover loses damping),
+       make envelope-coefficients
+     - yes: tests pass; pole 26 to 30 MHz
+   * - Q2
+     - No width excess both starts the master at fast code 63 and keeps the
+       kick small.
+     - serious
+     - The excess is chosen for the start at fast: 12% gives 53 mV at fast
+       code 63, and the loop recovers from near the rail after each trial
+       kick.
+     - vco_start at fast, calibrate waveform at slow
+     - yes at fast code 63: 738.5 mVpp settled (run of c501dc0, extracted core); the start rows stay open
+   * - Q3
+     - The damping ratio scales with the amplitude, so low draws ring.
+     - serious
+     - The model is evaluated at 400 mVpp as well as at rest, and the
+       mismatch sweep prints damping and settling per draw.
+     - make envelope-coefficients, make mismatch-sweep
+     - no: 0.37 to 0.40 at 400 mVpp on the model; sweep in design notes section 8
+   * - Q4
+     - Moving the reference off VQ breaks the loop's cancellation.
+     - serious
+     - The reference and holders stay on VQ. The model carries the path as
+       k_q (0.14 to 0.17) with the Q buffer's lag, and k_q m = 0.4 stays
+       under 1.
+     - qbuf_loop on the running master, make envelope-coefficients
+     - model yes (k_q m = 0.4); qbuf_loop at code 63 crosses three times (note 1.47)
+   * - Q5
+     - Transient loop benches of the whole circuit do not fit the CPU
+       budget.
+     - serious
+     - Each loop bench holds the drawn core with its neighbours, starts
+       once, runs both codes in one transient and injects in successive
+       windows.
+     - igen_loop and qbuf_loop cpu_s in the CI run
+     - @Q5_FIG@
