@@ -35,11 +35,14 @@ T_STOP      = 4.1e-6       # done by 3.75 us leaves the settling time and two wi
 THD_AGREE_DB = 1.0
 # The transient runs trapezoidal at reltol 3e-3 with KLU, which .noise can't
 # use, so the held deck keeps the configuration's options. Steps sit at the
-# 150 ps maximum nearly throughout, and a 200 ps maximum moved the rejection
-# by 2.6 dB. FROST_TRANSIENT_OPTIONS and FROST_MAX_STEP give the reference
-# run (gear, reltol 1e-4, 50 ps) that the design notes compare against.
+# 100 ps maximum nearly throughout. With a 150 ps maximum the search at tt
+# ended one code above the reference's (code 38 and 201.46 MHz against 37
+# and 199.29 MHz, design notes section 2.3), and a 200 ps maximum moved the
+# rejection by 2.6 dB.
+# FROST_TRANSIENT_OPTIONS and FROST_MAX_STEP give the reference run (gear,
+# reltol 1e-4, 50 ps) that the design notes compare against.
 TRANSIENT_OPTIONS = os.environ.get("FROST_TRANSIENT_OPTIONS", "method=trap reltol=3e-3 klu")
-MAX_STEP    = os.environ.get("FROST_MAX_STEP", "150p")
+MAX_STEP    = os.environ.get("FROST_MAX_STEP", "100p")
 GAIN_TOL_DB = 0.3
 
 # a DC net of frost_top whose value moves with the mismatch draw, printed
