@@ -134,36 +134,56 @@ corner. The table is generated from the sign-off run that it names.
 
 .. include:: results.rst
 
+THD and the master's spur are read from the same held output after
+calibration, with the 200 mVpp 40 MHz tone and the 500 MHz tone applied.
+THD is read in two successive 100 ns windows that must agree within 1 dB,
+the first opening 150 ns after done: -55.8 dBc at tt, -62.9 dBc at slow and -55.1 dBc at fast (sign-off run of 457412b, extracted core), the two windows agreeing within 0.01 to 0.89 dB at every corner and sample. The master runs on at
+its calibrated frequency after done, and its spur at the slave's output,
+read at the master's measured frequency over whole periods of it, is
+-83.5 dBc at tt, -79.2 dBc at slow, -74.4 dBc at fast, -79.1 dBc at slow and 100 C and -77.9 to -83.0 dBc in the four samples (same run), against -60 dBc. At 200 MHz the spur falls on the tone's
+fifth-harmonic bin, so it enters THD as well.
+
 Rows not met stand in signoff/pending with their best figures and the
-attempts made. Their best figures so far are these.
+attempts made. The figures of the sign-off run of 457412b (extracted core)
+and the best so far are these.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Best figure
-     - Run
+     - Sign-off run of 457412b
+     - Best so far
    * - cutoff
-     - 224.29 MHz at slow (tt, fast, slow at 100 C and the samples at 198.1
-       to 200.0 MHz)
-     - sign-off runs of 13936a8 and 79850f5, extracted core
-   * - qbuf_phase_margin
-     - 17.3 deg (worst of the corners)
-     - sign-off runs of 13936a8 and 79850f5, extracted core
-   * - igen_phase_margin
-     - -4.6 deg (worst of the corners)
-     - sign-off runs of 13936a8 and 79850f5, extracted core
+     - 233.89 MHz at slow (code 63); tt, fast, slow at 100 C and the samples
+       at 197.2 to 201.8 MHz
+     - 224.29 MHz at slow (sign-off runs of 13936a8 and 79850f5)
+   * - qbuf_phase_margin, igen_phase_margin
+     - no figure at any corner on the running master (code 0 unread); at
+       code 63 -99.5 deg (Q buffer, tt) and 40.9 to 60.7 deg before the
+       residual check (regulator)
+     - 17.3 and 1.1 deg with the 1 mH stand-in (sign-off run of 79850f5)
    * - vco_starts, vco_start_time, q_supply_settles
+     - 547.9 to 738.5 mVpp at tt and fast, starting in 345 to 520 ns, VQM
+       settled in 364 to 477 ns; no settled amplitude at slow
      - 509 to 719 mVpp, start 243 to 582 ns, Q supply settled 209 to 499 ns,
-       every case settled
-     - vco_start with Vd of 96 mV, schematic core (design notes 1.16)
+       every case settled (schematic core, design notes 1.16)
+   * - vco_starts_mismatch
+     - code 63: samples 2 and 4 stopped, sample 1 restarting, sample 3 at
+       716.6 mVpp
+     - the first circuit, 1 of 4 samples unsettled
+   * - slave_q_supply_low, slave_q_supply_high
+     - 1.644 to 1.749 V least and 2.721 to 2.762 V greatest over the corners
+     - 1.8 V least not yet met; 2.698 V greatest at fast (extracted core,
+       doubled tail)
    * - q_supply_follows_step, vco_follows_step
-     - 57 to 403 ns and 59 to 229 ns
-     - sign-off runs of 13936a8 and 79850f5, extracted core
+     - 152 to 234 ns and 20.2 to 151.2 ns
+     - this run (57 to 403 ns and 59.0 to 229.1 ns before)
 
-The cause common to these rows is the master's amplitude loop. After each
-kick the master stops for 50 to 100 ns and restarts slowly, and the loops
-through VQM have little margin (design notes, sections 4.3 and 7).
+The cause common to these rows is the master's amplitude loop. After the
+start kick the master stops for 300 to 400 ns, after each upward code step
+at slow its swing falls under the slicer's threshold for a clock, and the
+loops through VQM give no margin at code 0 (design notes, notes 1.40,
+1.43 and 1.47).
 
 3. Curves
 =========

@@ -620,7 +620,35 @@ each upward code step the master's amplitude falls to about 300 mVpp some
 80 ns after the kick, and the slicer, whose input is coupled through XCS
 (54 fF) into its own self-bias of about 10 kohm, drops edges at that
 amplitude, so the windows read slow and the search climbs. The master does
-not stop there; the slicer misses it. The path stays at 5 pF and the
+not stop there; the slicer misses it.
+
+The sign-off run of 457412b shows it in the slow corner's waveform. The
+edges counted in each 40 ns clock after each code step, from the step on,
+were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step to code
+     - Edges per clock from the step
+   * - 32 (from the coarse trial at 63)
+     - 1, 2, 2, 6, 6, 7, 6, 6, 6, 6, 6
+   * - 48
+     - 0, 8, 1, 6, 8, 7, 8, 7, 8, 7, 8, 8
+   * - 56
+     - 1, 8, 4, 2, 9, 8, 9, 8, 9, 8, 9, 8
+   * - 60
+     - 3, 8, 7, 1, 8, 9, 9, 9, 9, 9, 9, 9
+   * - 62
+     - 5, 9, 8, 0, 8, 9, 9, 9, 9, 10, 9, 9
+   * - 63
+     - 9, 9, 9, 0, 7, 10, 9, 9, 10, 9, 9, 10
+
+After every upward step the count falls to 0 to 2 in the third or fourth
+clock, 80 to 160 ns after the step (rising edges of vco_clk), and the
+counting window takes it in,
+so each of these trials reads slow and the search ends at code
+63 and 233.9 MHz. The path stays at 5 pF and the
 cutoff row stays open at slow. The next candidates are a slicer that
 counts down to 200 mVpp and a loop that does not undershoot after an
 upward step at slow.
@@ -965,10 +993,12 @@ calibrate settings are those of section 2.1 and were not changed here.
 2.3 Settings of the circuit with the proportional path
 ------------------------------------------------------
 
-calibrate and the running-master loop benches step trapezoidally at most
-150 ps at reltol 3e-3, and segments at most 100 ps at reltol 3e-3 with
-a 1.0 us record (1.1 us before). Each was run at tt beside its reference
-at gear, reltol 1e-4 and 50 ps, on the same circuit (extracted core).
+calibrate steps trapezoidally at most 100 ps at reltol 3e-3 with a 4.1 us
+record (reltol 1e-3 and 3.95 us before), the running-master loop benches
+at most 150 ps at reltol 3e-3, and segments at most 100 ps at reltol 3e-3
+with a 1.0 us record (1.1 us before). Each was run at tt against its
+reference at gear, reltol 1e-4 and 50 ps, on the same circuit (extracted
+core).
 
 .. list-table::
    :header-rows: 1
@@ -988,12 +1018,87 @@ at gear, reltol 1e-4 and 50 ps, on the same circuit (extracted core).
    * - segments: CPU time
      - 506 s
      - 1357 s
-@CAL_REF_ROWS@
-The earlier settings (trapezoidal at reltol 1e-3 and 1.1 us) ran beside
-them and gave equal segments figures in about 590 CPU seconds. Each figure
-moves by less than a tenth of its margin. The three ran together with
+   * - calibrate at tt: code, cutoff (190 to 210 MHz)
+     - 37, 199.28 MHz
+     - 37, 199.29 MHz
+   * - calibrate at tt: rejection (at least 30 dB)
+     - 46.94 dB
+     - 47.13 dB
+   * - calibrate at tt: passband error (at most 1 dB)
+     - 0.111 dB
+     - 0.113 dB
+   * - calibrate at tt: THD (at most -38 dBc), both windows
+     - -55.77 dBc
+     - -55.42 and -55.70 dBc
+   * - calibrate at tt: noise (at most 400 uVrms)
+     - 239.26 uVrms
+     - 239.30 uVrms
+   * - calibrate at tt: power (at most 50 mW)
+     - 43.66 mW
+     - 43.66 mW
+   * - calibrate at tt: spur (at most -60 dBc)
+     - -83.48 dBc
+     - -75.61 dBc
+   * - calibrate at tt: CPU time
+     - 1531 s
+     - 4370 s
+   * - calibrate at tt and 100 C, 150 ps: code, cutoff
+     - 52, 201.37 MHz
+     - 51, 199.12 MHz
+The trapezoidal calibrate figures at tt are those of the sign-off run of
+457412b (100 ps); the reference ran at tt and at tt and 100 C beside
+other runs, so its CPU time compares only roughly. The earlier segments settings (trapezoidal at
+reltol 1e-3 and 1.1 us) ran beside the segments pair and gave equal
+figures in about 590 CPU seconds. Each figure moves by less than a tenth
+of its margin but two. At 150 ps the search ended one code above the
+reference's at both temperatures (38 against 37 at 27 C, 201.46 against
+199.29 MHz), so calibrate's largest step went back to 100 ps, where the
+code and cutoff agree. The spur moves by 7.9 dB between the two, more
+than a tenth of the margin; both lie 15 dB or more under the -60 dBc row,
+where the spur is a few microvolts and the solver's own error is of its
+size. The three ran together with
 other simulations on the machine, so their CPU times compare with each
-other only. @LOOP_REF@
+other only.
+
+The running-master loop benches were run at tt at 150 ps and reltol 3e-3
+and beside their reference (gear, reltol 1e-4, 50 ps), on the same
+schedule. Neither row has a margin to take a tenth of, so the table gives
+the figures themselves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench: figure at code 63
+     - Trapezoidal
+     - Reference
+   * - qbuf_loop: worst margin, crossover
+     - -99.54 deg, 7.190 MHz
+     - -100.68 deg, 7.188 MHz
+   * - qbuf_loop: loop gain at 1, 13 and 95 MHz
+     - 8.32, 15.68, -9.04 dB
+     - 8.60, 15.68, -9.05 dB
+   * - igen_loop: margin before the residual check, crossover
+     - 45.64 deg, 5.803 MHz
+     - 45.23 deg, 5.782 MHz
+   * - igen_loop: loop gain at 2, 6 and 50 MHz
+     - 11.95, -0.37, -18.28 dB
+     - 10.60, -0.37, -16.06 dB
+   * - igen_loop: residual spread over the tones
+     - 0.18 to 1.33
+     - 0.012 to 0.106
+   * - CPU time, igen_loop and qbuf_loop
+     - 620 and 569 s
+     - 2328 and 2185 s
+
+The Q buffer's loop reads the same at both settings, within 0.3 dB and
+1.2 deg at every tone. The regulator's margin moves by 0.4 deg, but the
+trapezoidal run carries ten times the reference's residual in the bins
+beside the tones, so at 150 ps the bench gives no figure at code 63 where
+the reference misses only the 50 MHz tone. The trapezoidal steps leave a
+residual of their own at the regulator's break; a figure from igen_loop
+needs the reference's settings or a larger injection, which is open with
+note 1.47. The runs at the two settings did not run side by side (the
+reference ran with less beside it), so their CPU times are rough.
 
 3. Departures from the plan
 ===========================
@@ -2200,6 +2305,52 @@ transients took 639 to 746 CPU seconds each, 5,695 s in all. The aim is
 thus met by two of the three runs, with no margin against the spread of
 this machine.
 
+The circuit with the proportional path and the doubled replica runs
+heavier. .ci/run on a clean clone of commit 457412b, alone on this
+machine's 8 cores, passed (SIGNOFF OPEN for frost with every miss in
+signoff/pending, the three faults caught, SIGNOFF PASS for frost_core) in
+3,958 s of wall time, with 24,219 s of user and 93 s of system time for
+its children, 24,312 CPU seconds. signoff run took 3,538 s on
+signoff/frost.toml (its spec group 3,101 s, the faults 436 s) and 374 s on
+signoff/frost_core.toml. .ci/run now prints the CPU seconds of each bench
+run from its log; summed by bench they are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU seconds
+   * - calibrate
+     - 8
+     - 11,790
+   * - vco_start
+     - 7
+     - 2,615
+   * - vco_step
+     - 3
+     - 2,190
+   * - igen_loop, qbuf_loop (running master)
+     - 3 and 3
+     - 1,534 and 1,489
+   * - segments
+     - 3
+     - 1,231
+   * - core_start (frost_core)
+     - 3
+     - 1,039
+   * - fbuf_loop
+     - 3
+     - 926
+   * - planted faults (fbuf_loop, model, logic_bench)
+     - 7
+     - 763
+   * - flow, dac_transfer, logic_bench, model, logic_reset
+     - 9
+     - 532
+
+@REF_NOTES@
+
 10. Crossings
 =============
 
@@ -2287,6 +2438,72 @@ the three corners, because their loops close through the current generator
 core_start gives no figure at the three 100 C crossings, because the master
 restarts late after the kick and is not settled by the end of the record
 (note 1.33). The core is drawn and was not changed here.
+
+10.1 Crossings with the proportional path
+-----------------------------------------
+
+make crossings was run again on the circuit with the proportional path
+(commit 9c6462f, extracted core) for dac_transfer, fbuf_loop, segments and
+core_start (make crossings CROSSING_BENCHES="dac_transfer fbuf_loop
+segments"). The Q buffer's and the regulator's running-master benches
+were left out at the crossings: at the three corners they give no margin
+at code 0 (note 1.47), and the six crossings would have cost about 7,000
+CPU seconds more. Their rows stay pending with the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block (bench, limit)
+     - ss_cold_high
+     - ff_hot_low
+     - ss_hot
+     - ff_cold
+     - ss_bcs
+     - ff_wcs
+   * - DAC and string (dac_transfer: gm step max 1.6%, VF code 0 1.84 to 1.88 V, code 63 2.68 to 2.72 V)
+     - 1.41%, 1.861 V, 2.701 V
+     - 1.20%, 1.856 V, 2.694 V
+     - 1.42%, 1.861 V, 2.700 V
+     - 1.13%, 1.858 V, 2.696 V
+     - 1.46%, 1.859 V, 2.697 V
+     - 1.21%, 1.859 V, 2.698 V
+   * - VF buffer (fbuf_loop, min 50 deg)
+     - 61.1 deg
+     - 67.8 deg
+     - 64.7 deg
+     - 65.9 deg
+     - 64.6 deg
+     - 65.6 deg
+   * - master core (core_start, 150 to 800 mVpp)
+     - 531.0 to 648.7 mVpp
+     - 588.3 to 756.2 mVpp
+     - 561.8 to 664.8 mVpp
+     - 564.2 to 699.9 mVpp
+     - 530.7 to 668.2 mVpp
+     - 591.9 to 710.5 mVpp
+   * - core_start settling
+     - 348 to 503 ns
+     - 358 to 660 ns
+     - 481 to 881 ns
+     - 110 to 138 ns
+     - 341 to 371 ns
+     - 435 to 769 ns
+   * - slave ladder and segments (segments: ratio 1.15 to 1.21, tracking within 1%, shape max 0.05 dB)
+     - 1.178, +0.58%, 0.004 dB
+     - 1.163, +0.80%, 0.009 dB
+     - 1.179, +0.63%, 0.010 dB
+     - 1.163, +0.77%, 0.005 dB
+     - 1.166, +0.85%, 0.004 dB
+     - 1.176, +0.55%, 0.011 dB
+
+Every figure of these four benches holds its limit at every crossing.
+core_start now settles at the three 100 C crossings that gave no figure
+before (note 1.33), and fbuf_loop reads at ff_cold and ss_bcs, where VQM
+at code 0 sits at 1.8167 and 1.8256 V. The master's own start takes up to
+881 ns at ss_hot, which no row of the core judges. The segments' tracking
+rose from 0.27 to 0.54% to 0.55 to 0.85%, inside the 1% row; the CPU times
+were 11 to 239 s for dac_transfer, 298 to 362 s for fbuf_loop and 385 to
+486 s for core_start, with three runs at a time beside other work.
 
 11. Planted faults
 ==================

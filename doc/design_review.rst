@@ -406,7 +406,7 @@ The table gives each finding, its fix and the run that covers it.
      - The proportional path of D3, so that the master survives the trial
        kicks.
      - calibrate at slow
-     - no: slow ends at @CUT_SLOW@ in the sign-off run of @RUN@ (design notes 1.43); the row stays in signoff/pending
+     - no: slow ends at code 63 and 233.9 MHz in the sign-off run of 457412b (design notes 1.43); the row stays in signoff/pending
    * - D2
      - slave_q_supply_low was made a stretch row because VQM sat near 1.8 V
        at code 0.
@@ -415,7 +415,7 @@ The table gives each finding, its fix and the run that covers it.
        which starts the master at fast code 63 with 53 mV of excess and keeps
        the resting VQM at 1.81 V or more at code 0 (design notes 4.3).
      - vco_start vq_min_v at every corner
-     - no: binding, missed at 1.685, 1.644 and 1.749 V (tt, slow, fast, sign-off run of @RUN@); in signoff/pending
+     - no: binding, missed at 1.685, 1.644 and 1.749 V (tt, slow, fast, sign-off run of 457412b); in signoff/pending
    * - D3
      - The amplitude loop had no designed damping: the master left each kick
        near its rail and stopped for 50 to 100 ns.
@@ -452,7 +452,7 @@ The table gives each finding, its fix and the run that covers it.
        cell's nets between vss tracks, VF decoupling at the master, and the
        spur row at -60 dBc.
      - calibrate spur_dbc at every corner
-     - @D6_FIG@
+     - yes: -74.4 to -83.5 dBc over tt, slow, fast, slow at 100 C and the four samples (sign-off run of 457412b, extracted core)
    * - D7
      - THD was read before the output settled (-46.4 against -53.4 dBc 50 ns
        later).
@@ -460,7 +460,7 @@ The table gives each finding, its fix and the run that covers it.
      - calibrate reads two successive windows and fails unless they agree
        within 1 dB.
      - calibrate thd_dbc, tests/test_measure.py
-     - yes: -56.35 and -56.04 dBc at tt, -56.90 and -57.60 dBc at tt and 100 C (run of 7e66adb at tt, extracted core); @D7_FIG@
+     - yes: -56.35 and -56.04 dBc at tt, -56.90 and -57.60 dBc at tt and 100 C (run of 7e66adb at tt, extracted core); in the sign-off run of 457412b the two windows agree within 0.01 to 0.89 dB at every corner and sample, THD -54.7 to -62.9 dBc
 
 8. Review of the changed Q loop
 ===============================

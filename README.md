@@ -34,45 +34,53 @@ The datasheet (doc/datasheet.rst) gives every row with its least, typical
 and greatest figure, its margin and the source of each figure, with the
 main curves. The table below gives the main figures of the same sign-off
 run (`signoff run signoff/frost.toml` from `.ci/run`) on a clean clone of
-commit 79850f5. Every whole-circuit bench in it runs the extracted core
-(master VCO, current generator and one slave cell) with the schematics of
-the other blocks. Slow is ss at 0 C and 3.0 V, fast is ff at 100 C and
-3.6 V. Slow at 100 C is the cutoff_slow_hot row, where the range bit takes
-the segments out.
+commit 457412b. Every whole-circuit bench in it runs the extracted core
+(master VCO, current generator with its proportional path, and one slave
+cell) with the schematics of the other blocks. Slow is ss at 0 C and 3.0 V,
+fast is ff at 100 C and 3.6 V. Slow at 100 C is the cutoff_slow_hot row,
+where the range bit takes the segments out.
 
 | Figure | Unit | Limit | tt | slow | fast | slow at 100 C |
 |---|---|---|---|---|---|---|
-| Rejection, 40 MHz against 500 MHz | dB | >= 30 | 47.0 | 42.7 | 48.7 | 42.9 |
-| Cutoff after calibration | MHz | 190 to 210 | 199.0 | **224.3** | 198.8 | 198.9 |
-| Code found, segments out |  |  | 37, no | 60, no | 29, no | 55, yes |
+| Rejection, 40 MHz against 500 MHz | dB | >= 30 | 46.9 | 37.6 | 50.2 | 44.2 |
+| Cutoff after calibration | MHz | 190 to 210 | 199.3 | **233.9** | 200.9 | 201.8 |
+| Code found, segments out |  |  | 37, no | 63, no | 30, no | 56, yes |
 | Calibration time | us | <= 4.0 | 3.63 | 3.63 | 3.63 | 3.63 |
-| Passband error, 1 to 150 MHz | dB | <= 1.0 | 0.10 | 0.11 | 0.30 | 0.09 |
-| THD, 200 mVpp at 40 MHz | dBc | <= -38 | -45.5 | -51.7 | -44.6 | -45.0 |
-| Output noise, 1 to 200 MHz | uVrms | <= 400 | 239.0 | 213.0 | 281.0 | 284.3 |
-| Power, both supplies (row at tt) | mW | <= 50 | 37.1 | 50.4 | 44.3 | 39.2 |
-| F buffer phase margin | deg | >= 50 | 65.7 | 64.3 | 66.7 | |
-| Q buffer phase margin | deg | >= 50 | **21.4** | **26.1** | **17.3** | |
-| Regulator phase margin | deg | >= 50 | **-0.7** | **-4.6** | **1.1** | |
-| Model cutoff against the transistor ladder | % | <= 3 | 0.25 | 0.22 | 0.25 | |
+| Passband error, 1 to 150 MHz | dB | <= 1.0 | 0.11 | 0.09 | 0.33 | 0.12 |
+| THD, 200 mVpp at 40 MHz | dBc | <= -38 | -55.8 | -62.8 | -55.1 | -57.9 |
+| Master's spur at the output | dBc | <= -60 | -83.5 | -79.2 | -74.4 | -79.1 |
+| Output noise, 1 to 200 MHz | uVrms | <= 400 | 239.3 | 210.2 | 280.5 | 283.2 |
+| Power, both supplies (row at tt) | mW | <= 50 | 43.7 | 66.4 | 53.0 | 47.7 |
+| F buffer phase margin | deg | >= 50 | 65.2 | 63.5 | 66.3 | |
+| Q buffer phase margin | deg | >= 50 | **none** | **none** | **none** | |
+| Regulator phase margin | deg | >= 50 | **none** | **none** | **none** | |
+| Master amplitude, codes 0 and 63 | mVpp | 150 to 800 | 547.9, 697.1 | **none** | 587.8, 738.5 | |
+| Master start time, codes 0 and 63 | ns | <= 300 | **419, 520** | **none** | **345, 500** | |
+| Q supply settling, codes 0 and 63 | ns | <= 400 | **455, 477** | **none** | 364, **470** | |
+| Slave Q supply, least and greatest | V | 1.8 to 2.7 | **1.685, 2.749** | **1.644, 2.721** | **1.749, 2.762** | |
+| Q supply after a code step | ns | <= 120 | **182 to 219** | **177 to 234** | **152 to 204** | |
+| Frequency after a code step | ns | <= 120 | **78.4 to 138.3** | **95.0 to 151.2** | 20.2 to 69.0 | |
+| Model cutoff against the transistor ladder | % | <= 3 | 0.12 | 0.10 | 0.11 | |
 | Model dynamic range (stretch) | dB | >= 50 | 59.6 | 60.3 | 56.7 | |
 | Segment speed-up, cutoff ratio |  | 1.15 to 1.21 | 1.171 | 1.178 | 1.163 | |
 | VF at code 0 and 63 | V | 1.84 to 1.88, 2.68 to 2.72 | 1.860, 2.699 | 1.861, 2.701 | 1.855, 2.692 | |
 | Largest gm step between codes | % | <= 1.6 | 1.27 | 1.41 | 1.20 | |
 
-Figures in bold miss their rows. The four fixed-seed mismatch samples at tt
-ended at 198.1, 200.0, 199.0 and 198.4 MHz, all at code 37 with error
-clear. At the slow corner the master stops for 50 to 100 ns after each
-trial kick, so every window reads slow and the search climbs to code 60
-(design notes 1.34 and 1.36). The same cause leaves the master's start-up
-rows unmet: vco_start settles only at fast (573 and 708 mVpp, starting in
-327 to 491 ns against 300 ns), and vco_step settles the frequency within
-120 ns only at tt. The Q buffer and regulator margins are low because
-their loops close through VQM (design notes, section 7). The logic bench
-ran 965 checks with no failure, the Icarus reset test left no output
-unknown, and the stock OpenROAD flow routed the search logic with no
-violation and 0.326 ns of setup and 0.112 ns of hold slack at its slow
-and fast corners with a 5% derate. Every row not met stands in
-signoff/pending with its records.
+Figures in bold miss their rows, and "none" marks a run that gave no
+figure. The four fixed-seed mismatch samples at tt ended at 197.2, 201.4,
+198.7 and 200.0 MHz with error clear. At the slow corner the master's
+swing falls under the slicer's threshold for a clock 80 to 160 ns after
+each upward code step, so the windows read slow and the search climbs to
+code 63 (design notes 1.43). After the start kick the master stops for
+300 to 400 ns (design notes 1.40), which leaves the start rows unmet and
+takes VQ under 1.8 V at code 0; at slow the master at code 63 has not
+restarted by the end of the record. The Q buffer and regulator loops,
+now measured by multi-tone injection on the running master, give no
+figure at code 0 and none that passes the residual check at code 63
+(design notes section 7 and note 1.47). The logic bench ran with no
+failure, the Icarus reset test left no output unknown, and the stock
+OpenROAD flow routed the search logic with no violation. Every row not
+met stands in signoff/pending with its records.
 
 The three planted faults of this configuration were each caught by the
 same run: a ladder capacitor at the wrong size by the model's cutoff
@@ -85,21 +93,12 @@ caught by LVS.
 
 ![frost_core layout](doc/frost_core_layout.png)
 
-That run took 2,044 s of wall time on 8 cores, and the times that
-`.ci/run` prints give 12,418 s of user and 77 s of system time for its
-children, 12,494 CPU seconds, over the 12,000 that fit 120 minutes on 2
-cores. A second `.ci/run` on a clean clone of commit d65c75d, whose
-circuits, benches and figures are the same (later commits change only
-documents), passed in 1,854 s with 11,187 s of user and 69 s of system
-time, 11,256 CPU seconds, under it. A third run, of commit 6003e10 (the
-same circuits, with the benches' vcm reference placed from frost_inv and
-equal figures), passed in 1,984 s with 11,957 CPU seconds, 43 s under it.
-The eight calibrate transients took 610 to 716 CPU seconds each in the
-second run and 715 to 822 s in the first, so the same work varies by
-about 10% from run to run on this machine, and the aim is met without
-margin (design notes, section 9). Every transient bench steps
-trapezoidally at most 100 ps at reltol 1e-3 with KLU (design notes,
-sections 2.1 and 2.2).
+That `.ci/run` took 3,958 s of wall time on this machine's 8 cores
+(signoff run 3,538 s on signoff/frost.toml and 374 s on
+signoff/frost_core.toml), and the times that it prints give 24,219 s of
+user and 93 s of system time for its children, 24,312 CPU seconds. Each
+bench run prints its CPU seconds; the eight calibrate transients took
+11,790 of them (1,412 to 1,531 s each). @REF_TEXT@
 
 ## 3. Getting started
 
