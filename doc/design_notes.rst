@@ -2349,7 +2349,27 @@ run from its log; summed by bench they are:
      - 9
      - 532
 
-@REF_NOTES@
+.ci/run on a clean clone of commit 799a5c6, the reference for the cut,
+ran next on the same machine, alone, and passed in 3,554 s of wall time
+with 21,925 s of user and 94 s of system time, 22,019 CPU seconds
+(signoff run 3,206 s on signoff/frost.toml, 325 s on
+signoff/frost_core.toml). Its eight calibrate transients took 1,183 to
+1,425 CPU seconds each, 10,502 s with the held decks, against 610 to
+822 s each in the earlier runs of the same deck recorded above, so this
+machine runs the same work about 1.8 times slower than the one those runs
+used. Side by side, the run of 457412b takes 2,293 CPU seconds (10%) more
+than the reference rather than a third less. Its calibrate takes 1,288 s
+more: the circuit holds twice the replica and reference devices, the
+proportional path and the decoupling, the record is 4.1 us against
+3.95 us for the second THD window, and reltol 3e-3 saved little at a
+100 ps step, while the 150 ps step that would have cut a third of the
+steps moved the search by one code (section 2.3). The two running-master
+loop benches take 3,023 s (the reference's .ac benches print no CPU time
+of their own), and segments about 14% less than before (section 2.3). The cut and the
+11,000 CPU-second budget are not met; the levers left are calibrate's
+step with a check that keeps the code (a finer step only near each count
+window), fewer saved nodes, and benches that hold the core with its
+neighbours for the start and step rows.
 
 10. Crossings
 =============

@@ -443,7 +443,7 @@ The table gives each finding, its fix and the run that covers it.
        and segments at reltol 3e-3 with a 1.0 us record, shown against gear
        at reltol 1e-4 and 50 ps (design notes section 2).
      - the CI run and the side-by-side reference run (README)
-     - @D5_FIG@
+     - no: cpu_s printed for every bench run; the clean-clone run of 457412b took 24,312 CPU seconds against 22,019 for 799a5c6 run next on the same machine, 10% more (design notes section 9)
    * - D6
      - The master's spur reached the output at -46 dBc through the drawn
        core's wiring.
@@ -520,4 +520,4 @@ notes of the drawn circuit, worked cases through the amplitude loop by hand.
        once, runs both codes in one transient and injects in successive
        windows.
      - igen_loop and qbuf_loop cpu_s in the CI run
-     - @Q5_FIG@
+     - no: igen_loop and qbuf_loop take 1,534 and 1,489 CPU seconds over the three corners in the run of 457412b, inside a whole run 10% over the reference

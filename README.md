@@ -98,7 +98,16 @@ That `.ci/run` took 3,958 s of wall time on this machine's 8 cores
 signoff/frost_core.toml), and the times that it prints give 24,219 s of
 user and 93 s of system time for its children, 24,312 CPU seconds. Each
 bench run prints its CPU seconds; the eight calibrate transients took
-11,790 of them (1,412 to 1,531 s each). @REF_TEXT@
+11,790 of them (1,412 to 1,531 s each). `.ci/run` on a clean clone of commit 799a5c6,
+the reference that the run time was to be cut against, ran next on the
+same machine, alone, and passed in 3,554 s of wall time with 21,925 s of
+user and 94 s of system time, 22,019 CPU seconds; its eight calibrate runs
+took 10,502 of them. The run of 457412b thus takes 10% more CPU time than
+the reference, not the third less that was aimed at, and both lie far over
+the 11,000 CPU seconds that fit 120 minutes on 2 cores (design notes,
+section 9). Calibrate steps trapezoidally at most 100 ps at reltol 3e-3
+with KLU, segments likewise, and the running-master loop benches at most
+150 ps (design notes, section 2.3).
 
 ## 3. Getting started
 
