@@ -34,7 +34,6 @@ A_FLOOR      = 1e-4
 TRANSIENT    = "method=trap reltol=1e-3 klu"
 
 
-
 def preamble(env, title):
     return (f"{title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
             f".include {env['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n")

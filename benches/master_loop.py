@@ -57,7 +57,9 @@ INJECTION_TOL = 0.02       # measured injection against its set amplitude
 # 0.8 dB or 5.7 deg.
 SPREAD_MAX    = 0.1
 
-# Trapezoidal steps of at most 150 ps at reltol 3e-3 with KLU, as calibrate.
+# Trapezoidal steps of at most 150 ps at reltol 3e-3 with KLU. At tt the Q
+# buffer's loop gain reads within 0.3 dB of the reference, and the regulator's
+# records carry ten times its residual (design notes section 2.3).
 # FROST_TRANSIENT_OPTIONS and FROST_MAX_STEP give the reference run (gear,
 # reltol 1e-4, 50 ps) that the design notes compare against.
 TRANSIENT_OPTIONS = os.environ.get("FROST_TRANSIENT_OPTIONS", "method=trap reltol=3e-3 klu")
@@ -81,7 +83,6 @@ TWO_PI       = 6.283185307179586
 def fail(message):
     print(f"master_loop: {message}", file=sys.stderr)
     sys.exit(1)
-
 
 
 # ============================================================================

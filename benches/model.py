@@ -66,7 +66,6 @@ def fail(message):
     sys.exit(1)
 
 
-
 def own_cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_SELF)
     return usage.ru_utime + usage.ru_stime
