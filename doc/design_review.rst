@@ -438,10 +438,11 @@ The table gives each finding, its fix and the run that covers it.
      - CI's CPU time depends on the machine, 11,957 to 19,858 CPU seconds for
        one commit.
      - serious
-     - Each bench prints cpu_s; calibrate and the running-master loop
-       benches run trapezoidal at reltol 3e-3 with a 150 ps largest step,
-       and segments at reltol 3e-3 with a 1.0 us record, shown against gear
-       at reltol 1e-4 and 50 ps (design notes section 2).
+     - Each bench prints cpu_s; calibrate runs trapezoidal at reltol 3e-3
+       with a 100 ps largest step (150 ps moved the search by one code),
+       the running-master loop benches at 150 ps, and segments at reltol
+       3e-3 with a 1.0 us record, shown against gear at reltol 1e-4 and
+       50 ps (design notes section 2.3).
      - the CI run and the side-by-side reference run (README)
      - no: cpu_s printed for every bench run; the clean-clone run of 457412b took 24,312 CPU seconds against 22,019 for 799a5c6 run next on the same machine, 10% more (design notes section 9)
    * - D6
