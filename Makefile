@@ -5,7 +5,7 @@ CONFIG  := signoff/frost.toml
 COSIM   := build/rtl/frost_search_cosim.so
 SOURCES := rtl/frost_search.sv rtl/frost_search_cosim.sv
 
-.PHONY: all cosim layout layout-png datasheet test calibrate vco-start vco-step mismatch-sweep loops crossings envelope-coefficients forced-offset model-sweeps signoff clean
+.PHONY: all cosim layout extracted layout-png datasheet test calibrate merged-calibrate vco-start vco-step mismatch-sweep loops crossings envelope-coefficients forced-offset model-sweeps signoff clean
 
 all: cosim layout
 
@@ -21,6 +21,14 @@ layout: build/gds/frost_core.gds
 # also writes build/gds/frost_gm.gds
 build/gds/frost_core.gds: layout/frost_core.py
 	$${PYTHON_EXE:-python3} layout/frost_core.py
+
+# Magic's netlist of the drawn core, then the same with each set of parallel
+# fingers merged into one device (design notes section 9)
+extracted: build/extracted/frost_core_merged.spice
+
+build/extracted/frost_core_merged.spice: build/gds/frost_core.gds layout/merge_fingers.py $(wildcard circuits/*.spice)
+	signoff extract signoff/frost_core.toml frost_core
+	python3 layout/merge_fingers.py build/extracted/frost_core.spice $@
 
 layout-png: layout
 	klayout -zz -r layout/plot_layout.py
@@ -40,6 +48,11 @@ test: $(COSIM)
 # ---------------------------------------------------------------- benches
 calibrate: $(COSIM)
 	signoff sim $(CONFIG) calibrate --corner tt --samples 0
+
+# calibrate at tt and its four samples on the merged core netlist, outside CI
+merged-calibrate: $(COSIM) extracted
+	signoff sim $(CONFIG) calibrate --corner tt --samples 4 -j 5 \
+		-D core_netlist=build/extracted/frost_core_merged.spice --out build/merged_calibrate
 
 vco-start:
 	signoff sim $(CONFIG) vco_start --corner tt --samples 0

@@ -28,10 +28,11 @@ AMP_GUARD   = 0.010        # 20 mVpp, small enough not to compress
 T_RAMP      = 10e-9
 T_RESET     = 20e-9
 T_ENABLE    = 60e-9
-T_SETTLE    = 150e-9       # after done, before the first window: THD in 100 ns windows
-                           # moved by 1 to 3 dB up to 140 ns after done (tt, 27 and 100 C)
+T_SETTLE    = 200e-9       # after done, before the first window: THD in 100 ns windows
+                           # moved by 1 to 3 dB up to 140 ns after done (tt, 27 and 100 C),
+                           # and by 1.7 dB 150 ns after done at slow and 100 C
 T_WINDOW    = 100e-9       # whole periods of 40, 180 and 500 MHz
-T_STOP      = 4.1e-6       # done by 3.75 us leaves the settling time and two windows
+T_STOP      = 4.4e-6       # done by 4.0 us, the row's limit, leaves the settling time and two windows
 THD_AGREE_DB = 1.0
 # The transient runs trapezoidal at reltol 3e-3 with KLU, which .noise can't
 # use, so the held deck keeps the configuration's options. Steps sit at the

@@ -12,8 +12,8 @@ module logic_bench_tb;
     localparam real TARGET_MHZ    = 200.0;
     localparam real THRESHOLD     = 129.0;   // TARGET_COUNT + ROUND_OFFSET
     localparam real COARSE_KEEP   = 68.0;    // THRESHOLD / 2 + 3, rounded up
-    localparam int  DONE_CYCLE    = 90;
-    localparam real DONE_LIMIT    = 3640.0;  // ns from enable
+    localparam int  DONE_CYCLE    = 96;
+    localparam real DONE_LIMIT    = 3880.0;  // ns from enable, 97 cycles with an asynchronous enable
     localparam int  KICK_CYCLE    = 3;
     localparam int  KICK_LENGTH   = 2 + 6 * 1;   // start kick, then one cycle opening each bit trial
     localparam int  TIMEOUT       = 200;

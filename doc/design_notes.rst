@@ -731,6 +731,36 @@ search is over by then and the THD and spur windows open 150 ns after
 done, so no figure moves; the gap is left open with the slicer's threshold
 of note 1.43.
 
+1.49 Later bit windows for the slow corner
+------------------------------------------
+
+The dip of note 1.43 ends within 160 ns of each upward step at slow, and
+the bit windows opened 120 ns after the step. Each bit trial now settles 4
+cycles instead of 3 (one kick cycle, then three more), so its window opens
+at 160 ns. The start wait went from 5 to 4 cycles, which keeps the start
+and the coarse trial as they were. Done rises 96 cycles (3.84 us) after a
+synchronous enable instead of 90, 97 cycles (3.88 us) at worst, and
+calibrate reads 3.87 us, so the calibration-time row keeps 130 ns of its
+4.0 us. calibrate at slow (run of
+the working tree with the merged core netlist of section 9, outside the
+configuration) then ended at code 52 and 201.20 MHz, against code 63 and
+233.9 MHz before, and slow at 100 C at code 56 and 201.85 MHz with the
+segments out.
+
+At slow and 100 C that run failed the THD check. The two windows read
+-57.17 and -58.87 dBc, 150 and 250 ns after done. THD over a 100 ns window
+sliding in 10 ns steps moved by 0.6 dB between 100 and 160 ns after done
+and by under 0.4 dB from 160 ns on, so the first window now opens 200 ns
+after done and the record ends at 4.4 us. A run that is done by 4.0 us, the
+row's limit, still has both windows.
+
+A slicer that counts down to a smaller swing was tried first. XRS and XRD
+were made four times longer (388 um, patched into the schematic and the
+extracted netlist alike), which should lower the self-bias loss at the
+slicer's input. At slow vco_clk then gave no edge at all from enable to
+the end of the record, so the search read every trial slow. The cause was
+not looked into, and the resistors went back to 97 um.
+
 2. Calibrate run time and solver settings
 =========================================
 
@@ -1120,10 +1150,12 @@ The trickle into VQM is matched by half its current into the replica
 supply, so that the mirror gives it back and the Q supply carries none of
 it in operation.
 
-The search takes 90 clock cycles from a synchronous enable (section 5), not
+The search takes 96 clock cycles from a synchronous enable (section 5), not
 the 85 of the first plan. Each trial needs one cycle after its window closes
-to read the count before the next code is set, and each trial settles for
-three cycles instead of two (design note 1.9).
+to read the count before the next code is set (design note 1.9), and each
+bit trial settles for four cycles instead of two, so that its window opens
+after the slow corner's dip (note 1.49). The total is 3.88 us at worst,
+over the plan's budget of 3.8 us and within the 4.0 us row.
 
 The kick, beyond the two cycles after enable, is also asserted for the first
 two settle cycles of each later trial (design notes 1.7 and 1.9).
@@ -1634,7 +1666,7 @@ three ran beside other work.
 
 The search runs from the clock edge that first samples a rising enable. The
 table gives the phases in 25 MHz clock cycles. The clear of the coarse
-trial's count falls on the last three cycles of the start phase, which carry
+trial's count falls on the last four cycles of the start phase, which carry
 no kick, so the start phase still takes 10 cycles.
 
 .. list-table::
@@ -1646,20 +1678,20 @@ no kick, so the start phase still takes 10 cycles.
    * - enable synchroniser
      - 2 (3 when enable meets a clock edge)
      - 100000, 0
-   * - start: kick 2, wait 5, settle 3
+   * - start: kick 2, wait 4, settle 4
      - 10
      - 111111, 0
    * - coarse trial: window 4, read 1
      - 5
      - 111111, 0
-   * - six bits: kick 1, settle 2, window 8, read 1
-     - 6 x 12
+   * - six bits: kick 1, settle 3, window 8, read 1
+     - 6 x 13
      - trial code, coarse held
    * - load final code, assert done
      - 1
      - final
    * - total from enable
-     - 90 (91), 3.60 us (3.64 us)
+     - 96 (97), 3.84 us (3.88 us)
      -
 
 The coarse bit is set at the read of the coarse trial and the first bit
@@ -2370,6 +2402,97 @@ of their own), and segments about 14% less than before (section 2.3). The cut an
 step with a check that keeps the code (a finer step only near each count
 window), fewer saved nodes, and benches that hold the core with its
 neighbours for the start and step rows.
+
+9.1 Merged fingers
+------------------
+
+Magic extracts every finger of the drawn core as its own transistor, 457
+of them, where the schematic has about 90 devices with ng set. Each PSP
+instance costs the same per time step whatever its width, so the core's
+fingers take about half of calibrate's time. layout/merge_fingers.py
+writes Magic's netlist again with each set of parallel fingers (same
+model, gate, bulk, length and finger width, drain and source the same two
+nets in either order) as one device of the summed width, areas and
+perimeters and ng equal to the count, which is how the kit's subcircuit
+describes a multi-finger device. Every wiring capacitor and resistor is
+kept. The merged netlist holds 90 transistors, and signoff accepts it as
+the cell's extraction (it matches the schematic). tests/test_merge_fingers.py
+checks the sums, a finger drawn the other way round, devices that must stay
+apart, and garbled or missing input.
+
+A 600 ns piece of calibrate's deck at tt took 164 CPU seconds on Magic's
+netlist and 78 s on the merged one, and 141 s with the slave ladder taken
+out instead, so the ladder is not where the time goes. The table compares
+runs of the working tree (search as in commit 457412b) on the merged
+netlist with the sign-off run of 457412b on Magic's, both with eight runs
+sharing the machine's eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Merged
+     - Magic's
+   * - calibrate tt: code, cutoff
+     - 38, 201.49 MHz
+     - 37, 199.28 MHz
+   * - calibrate slow: code, cutoff, master
+     - 63, 233.94 MHz, 232.92 MHz
+     - 63, 233.89 MHz, 233.12 MHz
+   * - calibrate fast: code, cutoff, master
+     - 30, 200.95 MHz, 200.56 MHz
+     - 30, 200.91 MHz, 200.62 MHz
+   * - THD tt, slow, fast (dBc)
+     - -56.07, -62.86, -55.09
+     - -55.77, -62.85, -55.07
+   * - spur tt, slow, fast (dBc)
+     - -76.8, -79.6, -87.2
+     - -83.5, -79.2, -74.4
+   * - noise tt, slow, fast (uVrms)
+     - 239.2, 211.1, 281.7
+     - 239.3, 210.2, 280.5
+   * - vco_start tt: amplitude, start, VQM settling
+     - 547.6 and 706.2 mVpp, 419 and 520 ns, 455 and 480 ns
+     - 547.9 and 697.1 mVpp, 419 and 520 ns, 455 and 477 ns
+   * - vco_step tt: frequencies, frequency settling
+     - 270.94, 222.92, 245.36 MHz, 78.6 to 139.3 ns
+     - 271.15, 223.06, 245.53 MHz, 78.4 to 138.3 ns
+   * - CPU seconds: calibrate transient tt, slow, fast
+     - 847, 811, 843
+     - 1,491, 1,387, 1,380
+   * - CPU seconds: vco_start tt, vco_step tt
+     - 238, 515
+     - 396, 750
+
+At equal codes the master runs 0.03 to 0.09% slower on the merged netlist
+and the cutoff moves by 0.05 MHz. At tt the trial at code 38 counted 128
+edges on the merged netlist and 129 on Magic's (vco_clk's edges in the 320
+ns from 120 ns after the step, read from the saved waveforms), one either
+side of the threshold of 129, so the search kept code 38 on one and code 37
+on the other, 2.2 MHz apart and both inside the row. The spur readings
+move by up to 13 dB between the two netlists at equal codes; they lie 14 to
+27 dB under the row on both, and section 2.3 found the same spread between
+solver settings. Every other figure moves by under a tenth of its margin.
+
+The mismatch samples are another matter. A run is one sample and ngspice
+draws each instance's mismatch in turn, so the merged netlist gives each
+seed another die. calibrate on the merged netlist with the later bit
+windows of note 1.49 (working tree, tt and its four samples) read 201.79,
+198.01 and 201.46 MHz for samples 1, 2 and 4, and sample 3 ended with
+error set. Its master at code 63 ran from 300 to 580 ns after the start
+kick and then decayed to no edge by 660 ns, while VQM stayed at 2.620 V
+from 475 ns on, so this die's offset lies outside the window of section
+4.2 at code 63 and the loop holds it there. Its coarse window counted
+under a quarter of the target, which sets error, and the search went on
+with the segments out to code 23 and 201.46 MHz. A one-cycle start kick in
+place of two gave the same result for that sample. On Magic's netlist the
+same seeds draw dice that calibrate (section 9's runs), and the 20-draw
+sweep of section 8 already had two masters dead and four restarting at
+code 63. The sign-off therefore stays on Magic's netlist, where the row
+cutoff_mismatch is met, and the merge waits for the offset window of
+section 4.2 to cover three sigma; with it, the whole run's calibrate
+would take about 40% less CPU time. make merged-calibrate repeats the
+merged run.
 
 10. Crossings
 =============

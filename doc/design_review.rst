@@ -522,3 +522,67 @@ notes of the drawn circuit, worked cases through the amplitude loop by hand.
        windows.
      - igen_loop and qbuf_loop cpu_s in the CI run
      - no: igen_loop and qbuf_loop take 1,534 and 1,489 CPU seconds over the three corners in the run of 457412b, inside a whole run 10% over the reference
+
+9. Review of the changed search sequence
+========================================
+
+One reviewer, given only the specification and the plan with the later bit
+windows of design note 1.49 (each window opens 160 ns after its step, 96
+to 97 cycles and 3.88 us at worst), worked cases through the sequence by
+hand. The cycle count was confirmed. The table lists the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Passes
+   * - S1
+     - The dip after an upward step at slow ends at 160 ns on the nominal
+       die, exactly when the window opens. A dip 10 ns longer costs 4 of
+       128 edges, and a draw with less damping ends 2 codes high or more.
+     - serious
+     - Remove the dip with the amplitude loop's damping at code 63, slow,
+       and keep 40 ns between the dip's end and the window.
+     - calibrate at slow with mismatch samples (design note 1.49)
+     - no: slow samples 2 and 3 end at code 63 (233.2 and 234.6 MHz), dips reaching 200 ns after the step; the loop's damping stays open (D3)
+   * - S2
+     - The loop is sized to settle within 200 ns, which lies 40 ns inside
+       the new window.
+     - serious
+     - Size the loop to settle within 120 ns.
+     - vco_step, make envelope-coefficients
+     - no: open with D3
+   * - S3
+     - Rows written against the window's opening at 120 ns must not be
+       moved to 160 ns.
+     - serious
+     - q_supply_follows_step and vco_follows_step keep 120 ns.
+     - vco_step
+     - yes: both rows keep 120 ns and stay in signoff/pending
+   * - S4
+     - The first bit trial steps from code 63 down to 32 with the
+       segments just taken out, a step vco_step does not cover.
+     - serious
+     - Add that step to vco_step in both segment states.
+     - not built
+     - no
+   * - S5
+     - A stop that ends before 160 ns is now unseen, and one that overlaps
+       the window's start pushes the code high with error clear.
+     - serious
+     - Count the first and the last two cycles of each window apart and set
+       error when they differ by more than 2 edges.
+     - not built
+     - no
+   * - S6
+     - 3.88 us leaves 3% of the 4 us row, which a clock 3.1% slow uses up.
+       The specification gives no clock tolerance.
+     - minor
+     - Assert done in the last read cycle (96 cycles at worst).
+     - logic_bench (96 cycles, 3,833 ns), calibrate cal_time_us
+     - yes at 25 MHz: 3.87 us in calibrate

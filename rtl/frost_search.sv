@@ -4,10 +4,13 @@
 
 module frost_search #(
     parameter int KICK_CYCLES      = 2,
-    parameter int WAIT_CYCLES      = 5,
-    parameter int SETTLE_CYCLES    = 3,
-    // One kick cycle opens each bit trial. The drawn master still stops for
-    // a while after it at the slow corner, which can cost a window its edges.
+    // The coarse trial waits 4 and settles 4 cycles after the start kick.
+    parameter int WAIT_CYCLES      = 4,
+    // One kick cycle opens each bit trial, and its window opens 4 cycles
+    // (160 ns) after the code step. At the slow corner the master's swing
+    // dips under the slicer's reach 80 to 160 ns after an upward step, and a
+    // window opening at 120 ns took that dip in and read slow.
+    parameter int SETTLE_CYCLES    = 4,
     parameter int TRIAL_KICKS      = 1,
     parameter int COARSE_CYCLES    = 4,
     parameter int COUNT_CYCLES     = 8,
