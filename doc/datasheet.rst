@@ -137,26 +137,22 @@ corner. The table is generated from the sign-off run that it names.
 THD and the master's spur are read from the same held output after
 calibration, with the 200 mVpp 40 MHz tone and the 500 MHz tone applied.
 THD is read in two successive 100 ns windows that must agree within 1 dB,
-the first opening 150 ns after done: -55.8 dBc at tt, -62.9 dBc at slow and -55.1 dBc at fast (sign-off run of 457412b, extracted core), the two windows agreeing within 0.01 to 0.89 dB at every corner and sample. The master runs on at
+the first opening 200 ns after done: -55.8 dBc at tt, -58.3 dBc at slow and -55.0 dBc at fast (sign-off run of 0a3c598, extracted core), the two windows agreeing within 0.01 to 0.27 dB at every corner and sample. The master runs on at
 its calibrated frequency after done, and its spur at the slave's output,
 read at the master's measured frequency over whole periods of it, is
--83.5 dBc at tt, -79.2 dBc at slow, -74.4 dBc at fast, -79.1 dBc at slow and 100 C and -77.9 to -83.0 dBc in the four samples (same run), against -60 dBc. At 200 MHz the spur falls on the tone's
+-89.1 dBc at tt, -77.3 dBc at slow, -75.1 dBc at fast, -74.8 dBc at slow and 100 C and -73.9 to -79.7 dBc in the four samples (same run), against -60 dBc. At 200 MHz the spur falls on the tone's
 fifth-harmonic bin, so it enters THD as well.
 
 Rows not met stand in signoff/pending with their best figures and the
-attempts made. The figures of the sign-off run of 457412b (extracted core)
+attempts made. The figures of the sign-off run of 0a3c598 (extracted core)
 and the best so far are these.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Sign-off run of 457412b
+     - Sign-off run of 0a3c598
      - Best so far
-   * - cutoff
-     - 233.89 MHz at slow (code 63); tt, fast, slow at 100 C and the samples
-       at 197.2 to 201.8 MHz
-     - 224.29 MHz at slow (sign-off runs of 13936a8 and 79850f5)
    * - qbuf_phase_margin, igen_phase_margin
      - no figure at any corner on the running master (code 0 unread); at
        code 63 -99.5 deg (Q buffer, tt) and 40.9 to 60.7 deg before the
@@ -181,15 +177,16 @@ and the best so far are these.
 
 The cause common to these rows is the master's amplitude loop. After the
 start kick the master stops for 300 to 400 ns, after each upward code step
-at slow its swing falls under the slicer's threshold for a clock, and the
-loops through VQM give no margin at code 0 (design notes, notes 1.40,
-1.43 and 1.47).
+at slow its swing falls under the slicer's threshold for a clock, which the
+bit windows now open after on the nominal die but not on every mismatch
+draw, and the loops through VQM give no margin at code 0 (design notes,
+notes 1.40, 1.43, 1.47 and 1.49).
 
 3. Curves
 =========
 
 The response at the held code is shown below at the three corners with the
-design response. The slow corner's search ends high (row cutoff).
+design response.
 
 .. image:: plots/response.png
 
@@ -243,7 +240,7 @@ VDDA and VDDL are brought up with rst_n low and enable low. After rst_n is
 released, a rising edge of enable starts the search. The search first kicks
 the master, which returns VQM to VF, then makes the coarse trial for the
 range bit and six bit trials, each with one kick cycle, a wait and a count
-over 8 clocks. done rises 3.63 us after enable at every corner, within the
+over 8 clocks. done rises 3.87 us after enable at every corner, within the
 4 us row, and the code stays held until rst_n falls.
 
 4.2 Error

@@ -754,6 +754,21 @@ and by under 0.4 dB from 160 ns on, so the first window now opens 200 ns
 after done and the record ends at 4.4 us. A run that is done by 4.0 us, the
 row's limit, still has both windows.
 
+The sign-off run of 0a3c598 (Magic's netlist of the core) ended at code
+52 and 201.16 MHz at slow, 56 and 201.81 MHz at slow and 100 C, 38 and
+201.46 MHz at tt, 29 and 199.19 MHz at fast, and 199.66 to 201.36 MHz in
+the four samples at tt, with error clear and done 3.87 us after enable in
+every run. The cutoff row left signoff/pending.
+
+The later window has no margin on every die. calibrate at slow with four
+mismatch samples on the merged netlist of section 9.1 (working tree,
+outside the configuration) ended at code 52 in samples 1 and 4 (201.30 and
+201.17 MHz), at code 63 and 233.17 MHz in sample 2, whose dips after the
+steps to 56, 60, 62 and 63 ran 120 to 200 ns after the step, and at code
+63 with error set in sample 3. The dip itself is the amplitude loop's
+undershoot, and its fix stays with the loop's damping (design review D3
+and S1).
+
 A slicer that counts down to a smaller swing was tried first. XRS and XRD
 were made four times longer (388 um, patched into the schematic and the
 extracted netlist alike), which should lower the self-bias loss at the
@@ -2403,6 +2418,21 @@ step with a check that keeps the code (a finer step only near each count
 window), fewer saved nodes, and benches that hold the core with its
 neighbours for the start and step rows.
 
+.ci/run on a clean clone of commit 0a3c598 (bit windows 160 ns after the
+step, calibrate's record 4.4 us) passed in 4,072 s of wall time on the
+same 8 cores, alone (SIGNOFF OPEN for frost with every miss in
+signoff/pending, the three faults caught; SIGNOFF PASS for frost_core),
+with 24,627 s of user and 101 s of system time for its children, 24,728
+CPU seconds. signoff run took 3,649 s on signoff/frost.toml and 379 s on
+signoff/frost_core.toml. Summed by bench: calibrate 11,426 (eight runs,
+1,402 to 1,459 s each), vco_start 2,872, vco_step 2,422, igen_loop 1,664,
+qbuf_loop 1,456, segments 1,406, core_start 1,040, fbuf_loop 783, the
+planted F buffer fault 764, and 686 for the rest. Every bench but
+calibrate is unchanged against 457412b and gave equal figures, so their
+CPU seconds show this machine's spread between runs (vco_start 2,872
+against 2,615, segments 1,406 against 1,231). Against the reference this
+is 12% more, and the cut and the budget stay unmet.
+
 9.1 Merged fingers
 ------------------
 
@@ -2486,7 +2516,7 @@ from 475 ns on, so this die's offset lies outside the window of section
 under a quarter of the target, which sets error, and the search went on
 with the segments out to code 23 and 201.46 MHz. A one-cycle start kick in
 place of two gave the same result for that sample. On Magic's netlist the
-same seeds draw dice that calibrate (section 9's runs), and the 20-draw
+same seeds draw dice that calibrate (sign-off run of 0a3c598), and the 20-draw
 sweep of section 8 already had two masters dead and four restarting at
 code 63. The sign-off therefore stays on Magic's netlist, where the row
 cutoff_mismatch is met, and the merge waits for the offset window of

@@ -404,9 +404,10 @@ The table gives each finding, its fix and the run that covers it.
        after the slow corner ended at 224.3 MHz, so CI no longer failed on it.
      - serious
      - The proportional path of D3, so that the master survives the trial
-       kicks.
-     - calibrate at slow
-     - no: slow ends at code 63 and 233.9 MHz in the sign-off run of 457412b (design notes 1.43); the row stays in signoff/pending
+       kicks, and bit windows that open 160 ns after the step, past the
+       slow corner's dip (design notes 1.49).
+     - calibrate at every corner and sample
+     - yes: slow ends at code 52 and 201.16 MHz, every corner and sample at 199.19 to 201.81 MHz (sign-off run of 0a3c598, extracted core); the row left signoff/pending. Slow mismatch samples on the merged netlist still end at code 63 in 2 of 4 (S1)
    * - D2
      - slave_q_supply_low was made a stretch row because VQM sat near 1.8 V
        at code 0.
@@ -415,7 +416,7 @@ The table gives each finding, its fix and the run that covers it.
        which starts the master at fast code 63 with 53 mV of excess and keeps
        the resting VQM at 1.81 V or more at code 0 (design notes 4.3).
      - vco_start vq_min_v at every corner
-     - no: binding, missed at 1.685, 1.644 and 1.749 V (tt, slow, fast, sign-off run of 457412b); in signoff/pending
+     - no: binding, missed at 1.685, 1.644 and 1.749 V (tt, slow, fast, sign-off run of 0a3c598); in signoff/pending
    * - D3
      - The amplitude loop had no designed damping: the master left each kick
        near its rail and stopped for 50 to 100 ns.
@@ -444,7 +445,7 @@ The table gives each finding, its fix and the run that covers it.
        3e-3 with a 1.0 us record, shown against gear at reltol 1e-4 and
        50 ps (design notes section 2.3).
      - the CI run and the side-by-side reference run (README)
-     - no: cpu_s printed for every bench run; the clean-clone run of 457412b took 24,312 CPU seconds against 22,019 for 799a5c6 run next on the same machine, 10% more (design notes section 9)
+     - no: cpu_s printed for every bench run; the clean-clone run of 0a3c598 took 24,728 CPU seconds against 22,019 for 799a5c6 run on the same machine, 12% more; merging the core's parallel fingers cuts calibrate by about 40% but draws a failing mismatch sample (design notes 9 and 9.1)
    * - D6
      - The master's spur reached the output at -46 dBc through the drawn
        core's wiring.
@@ -453,7 +454,7 @@ The table gives each finding, its fix and the run that covers it.
        cell's nets between vss tracks, VF decoupling at the master, and the
        spur row at -60 dBc.
      - calibrate spur_dbc at every corner
-     - yes: -74.4 to -83.5 dBc over tt, slow, fast, slow at 100 C and the four samples (sign-off run of 457412b, extracted core)
+     - yes: -73.9 to -89.1 dBc over tt, slow, fast, slow at 100 C and the four samples (sign-off run of 0a3c598, extracted core)
    * - D7
      - THD was read before the output settled (-46.4 against -53.4 dBc 50 ns
        later).
@@ -461,7 +462,7 @@ The table gives each finding, its fix and the run that covers it.
      - calibrate reads two successive windows and fails unless they agree
        within 1 dB.
      - calibrate thd_dbc, tests/test_measure.py
-     - yes: -56.35 and -56.04 dBc at tt, -56.90 and -57.60 dBc at tt and 100 C (run of 7e66adb at tt, extracted core); in the sign-off run of 457412b the two windows agree within 0.01 to 0.89 dB at every corner and sample, THD -54.7 to -62.9 dBc
+     - yes: -56.35 and -56.04 dBc at tt, -56.90 and -57.60 dBc at tt and 100 C (run of 7e66adb at tt, extracted core); in the sign-off run of 0a3c598 the first window opens 200 ns after done (note 1.49) and the two agree within 0.01 to 0.27 dB at every corner and sample, THD -54.7 to -58.6 dBc
 
 8. Review of the changed Q loop
 ===============================
@@ -521,7 +522,7 @@ notes of the drawn circuit, worked cases through the amplitude loop by hand.
        once, runs both codes in one transient and injects in successive
        windows.
      - igen_loop and qbuf_loop cpu_s in the CI run
-     - no: igen_loop and qbuf_loop take 1,534 and 1,489 CPU seconds over the three corners in the run of 457412b, inside a whole run 10% over the reference
+     - no: igen_loop and qbuf_loop take 1,664 and 1,456 CPU seconds over the three corners in the sign-off run of 0a3c598, inside a whole run 12% over the reference
 
 9. Review of the changed search sequence
 ========================================
@@ -585,4 +586,4 @@ hand. The cycle count was confirmed. The table lists the findings.
      - minor
      - Assert done in the last read cycle (96 cycles at worst).
      - logic_bench (96 cycles, 3,833 ns), calibrate cal_time_us
-     - yes at 25 MHz: 3.87 us in calibrate
+     - yes at 25 MHz: 3.87 us in every calibrate run of the sign-off run of 0a3c598

@@ -34,7 +34,7 @@ The datasheet (doc/datasheet.rst) gives every row with its least, typical
 and greatest figure, its margin and the source of each figure, with the
 main curves. The table below gives the main figures of the same sign-off
 run (`signoff run signoff/frost.toml` from `.ci/run`) on a clean clone of
-commit 457412b. Every whole-circuit bench in it runs the extracted core
+commit 0a3c598. Every whole-circuit bench in it runs the extracted core
 (master VCO, current generator with its proportional path, and one slave
 cell) with the schematics of the other blocks. Slow is ss at 0 C and 3.0 V,
 fast is ff at 100 C and 3.6 V. Slow at 100 C is the cutoff_slow_hot row,
@@ -42,15 +42,15 @@ where the range bit takes the segments out.
 
 | Figure | Unit | Limit | tt | slow | fast | slow at 100 C |
 |---|---|---|---|---|---|---|
-| Rejection, 40 MHz against 500 MHz | dB | >= 30 | 46.9 | 37.6 | 50.2 | 44.2 |
-| Cutoff after calibration | MHz | 190 to 210 | 199.3 | **233.9** | 200.9 | 201.8 |
-| Code found, segments out |  |  | 37, no | 63, no | 30, no | 56, yes |
-| Calibration time | us | <= 4.0 | 3.63 | 3.63 | 3.63 | 3.63 |
-| Passband error, 1 to 150 MHz | dB | <= 1.0 | 0.11 | 0.09 | 0.33 | 0.12 |
-| THD, 200 mVpp at 40 MHz | dBc | <= -38 | -55.8 | -62.8 | -55.1 | -57.9 |
-| Master's spur at the output | dBc | <= -60 | -83.5 | -79.2 | -74.4 | -79.1 |
-| Output noise, 1 to 200 MHz | uVrms | <= 400 | 239.3 | 210.2 | 280.5 | 283.2 |
-| Power, both supplies (row at tt) | mW | <= 50 | 43.7 | 66.4 | 53.0 | 47.7 |
+| Rejection, 40 MHz against 500 MHz | dB | >= 30 | 48.7 | 47.1 | 48.7 | 44.2 |
+| Cutoff after calibration | MHz | 190 to 210 | 201.5 | 201.2 | 199.2 | 201.8 |
+| Code found, segments out |  |  | 38, no | 52, no | 29, no | 56, yes |
+| Calibration time | us | <= 4.0 | 3.87 | 3.87 | 3.87 | 3.87 |
+| Passband error, 1 to 150 MHz | dB | <= 1.0 | 0.12 | 0.04 | 0.32 | 0.12 |
+| THD, 200 mVpp at 40 MHz | dBc | <= -38 | -55.8 | -58.3 | -55.0 | -58.6 |
+| Master's spur at the output | dBc | <= -60 | -89.1 | -77.3 | -75.1 | -74.8 |
+| Output noise, 1 to 200 MHz | uVrms | <= 400 | 238.2 | 222.8 | 281.5 | 283.2 |
+| Power, both supplies (row at tt) | mW | <= 50 | 44.7 | 45.5 | 52.1 | 47.7 |
 | F buffer phase margin | deg | >= 50 | 65.2 | 63.5 | 66.3 | |
 | Q buffer phase margin | deg | >= 50 | **none** | **none** | **none** | |
 | Regulator phase margin | deg | >= 50 | **none** | **none** | **none** | |
@@ -67,11 +67,15 @@ where the range bit takes the segments out.
 | Largest gm step between codes | % | <= 1.6 | 1.27 | 1.41 | 1.20 | |
 
 Figures in bold miss their rows, and "none" marks a run that gave no
-figure. The four fixed-seed mismatch samples at tt ended at 197.2, 201.4,
+figure. The four fixed-seed mismatch samples at tt ended at 199.7, 201.4,
 198.7 and 200.0 MHz with error clear. At the slow corner the master's
 swing falls under the slicer's threshold for a clock 80 to 160 ns after
-each upward code step, so the windows read slow and the search climbs to
-code 63 (design notes 1.43). After the start kick the master stops for
+each upward code step (design notes 1.43), so each bit window now opens
+160 ns after its step and done rises after 96 cycles (note 1.49). On a
+netlist whose mismatch draws differ (design notes 9.1), two of four slow
+samples still ended at code 63 and one tt sample ended with error set, so
+the cutoff rows hold on these draws with no margin for a longer dip or a
+die outside the offset window. After the start kick the master stops for
 300 to 400 ns (design notes 1.40), which leaves the start rows unmet and
 takes VQ under 1.8 V at code 0; at slow the master at code 63 has not
 restarted by the end of the record. The Q buffer and regulator loops,
@@ -93,21 +97,25 @@ caught by LVS.
 
 ![frost_core layout](doc/frost_core_layout.png)
 
-That `.ci/run` took 3,958 s of wall time on this machine's 8 cores
-(signoff run 3,538 s on signoff/frost.toml and 374 s on
-signoff/frost_core.toml), and the times that it prints give 24,219 s of
-user and 93 s of system time for its children, 24,312 CPU seconds. Each
-bench run prints its CPU seconds; the eight calibrate transients took
-11,790 of them (1,412 to 1,531 s each). `.ci/run` on a clean clone of commit 799a5c6,
-the reference that the run time was to be cut against, ran next on the
+That `.ci/run` took 4,072 s of wall time on this machine's 8 cores
+(signoff run 3,649 s on signoff/frost.toml and 379 s on
+signoff/frost_core.toml), and the times that it prints give 24,627 s of
+user and 101 s of system time for its children, 24,728 CPU seconds. Each
+bench run prints its CPU seconds; the eight calibrate runs took 11,426 of
+them (1,402 to 1,459 s each). `.ci/run` on a clean clone of commit
+799a5c6, the reference that the run time was to be cut against, ran on the
 same machine, alone, and passed in 3,554 s of wall time with 21,925 s of
-user and 94 s of system time, 22,019 CPU seconds; its eight calibrate runs
-took 10,502 of them. The run of 457412b thus takes 10% more CPU time than
-the reference, not the third less that was aimed at, and both lie far over
-the 11,000 CPU seconds that fit 120 minutes on 2 cores (design notes,
-section 9). Calibrate steps trapezoidally at most 100 ps at reltol 3e-3
-with KLU, segments likewise, and the running-master loop benches at most
-150 ps (design notes, section 2.3).
+user and 94 s of system time, 22,019 CPU seconds. The run of 0a3c598
+thus takes 12% more CPU time than the reference, not the third less that
+was aimed at, and both lie far over the 11,000 CPU seconds that fit 120
+minutes on 2 cores (design notes, section 9). Calibrate steps
+trapezoidally at most 100 ps at reltol 3e-3 with KLU, segments likewise,
+and the running-master loop benches at most 150 ps (design notes, section
+2.3). The core's netlist with its parallel fingers merged takes about 40%
+less CPU time in calibrate with the master's frequency within 0.1% at
+equal codes, but it draws other mismatch samples, one of which fails
+calibration, so the sign-off stays on Magic's netlist (design notes 9.1,
+`make merged-calibrate`).
 
 ## 3. Getting started
 
@@ -138,6 +146,8 @@ the core's layout, runs the tests, then `signoff run` on
 signoff/frost.toml and signoff/frost_core.toml, prints signoff/pending and
 the CPU time of the whole run. Longer records are make targets outside CI:
 `make vco-step`, `make mismatch-sweep` (20 fixed-seed draws of the master),
+`make merged-calibrate` (calibrate at tt and its samples on the core's
+netlist with parallel fingers merged),
 `make loops` (the three supply loops at the three corners), `make crossings`
 (each block's shortest bench at the crossings of the specified ranges),
 `make envelope-coefficients` (the envelope model's coefficients from the
