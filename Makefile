@@ -23,7 +23,7 @@ build/gds/frost_core.gds: layout/frost_core.py
 	$${PYTHON_EXE:-python3} layout/frost_core.py
 
 # Magic's netlist of the drawn core, then the same with each set of parallel
-# fingers merged into one device (design notes section 9)
+# fingers merged into one device (design notes 9.1)
 extracted: build/extracted/frost_core_merged.spice
 
 build/extracted/frost_core_merged.spice: build/gds/frost_core.gds layout/merge_fingers.py $(wildcard circuits/*.spice)
