@@ -2437,7 +2437,7 @@ is 12% more, and the cut and the budget stay unmet.
 ------------------
 
 Magic extracts every finger of the drawn core as its own transistor, 457
-of them, where the schematic has about 90 devices with ng set. Each PSP
+of them, where the schematic gives many of them as one device with ng set. Each PSP
 instance costs the same per time step whatever its width, so the core's
 fingers take about half of calibrate's time. layout/merge_fingers.py
 writes Magic's netlist again with each set of parallel fingers (same
