@@ -42,6 +42,8 @@ module logic_bench_tb;
     real       vco_start  = 0.0;     // ns
     real       vco_stop   = 1.0e12;  // ns
     real       vco_gain   = 1.18;    // frequency ratio with the segments out
+    real       gap_start  = -1.0;    // ns, a stop of the VCO from here
+    real       gap_end    = -1.0;    // ns, to here
 
     function automatic real vco_mhz(input int value, input bit segments_out);
         real frequency;
@@ -59,7 +61,8 @@ module logic_bench_tb;
         vco_clk = 1'b0;
         #0.037;
         forever begin
-            if (vco_kind != DEAD && $realtime >= vco_start && $realtime < vco_stop)
+            if (vco_kind != DEAD && $realtime >= vco_start && $realtime < vco_stop
+                    && !($realtime >= gap_start && $realtime < gap_end))
                 #(500.0 / vco_mhz(int'(code), coarse)) vco_clk = ~vco_clk;
             else
                 #0.1;
@@ -210,6 +213,7 @@ module logic_bench_tb;
     int         late_runs, late_flagged, late_low, late_high;
     real        late_delay;
     real        count_read;
+    int         split_read;
     real        frequencies [5] = '{90.0, 150.0, 200.0, 333.3, 450.0};
     real        late_bases [2]  = '{120.0, 150.0};
     real        edge_tops [8]   = '{205.0, 209.0, 210.5, 211.5, 212.0, 213.0, 215.0, 220.0};
@@ -217,6 +221,32 @@ module logic_bench_tb;
     logic [5:0] held_code;
     logic       held_coarse;
     logic [7:0] held_rise, held_fall;
+
+    // A stop of the VCO placed against the window of one bit trial: trial 0
+    // is bit 5. Each trial's kick rises 4 cycles (160 ns) before its window.
+    task automatic gap_case(input string name, input int trial, input real from_ns, input real to_ns,
+                            input bit flagged);
+        int low, high;
+        fork
+            calibrate(6.4, -1.0);
+            begin
+                repeat (trial + 2) @(posedge kick);
+                gap_start = $realtime + 4.0 * CLK_PERIOD + from_ns;
+                gap_end   = $realtime + 4.0 * CLK_PERIOD + to_ns;
+            end
+        join
+        low  = lowest_result(coarse);
+        high = highest_result(coarse);
+        check(done == 1'b1, $sformatf("%s: done not set", name));
+        if (flagged)
+            check(error == 1'b1, $sformatf("%s: error not set, code %0d", name, code));
+        else
+            check(error == 1'b0 && int'(code) >= low && int'(code) <= high,
+                  $sformatf("%s: error %0d, code %0d, expected %0d to %0d", name, error, code, low, high));
+        $display("  %-28s code %2d  expected %2d..%2d  error %0d", name, code, low, high, error);
+        gap_start = -1.0;
+        gap_end   = -1.0;
+    endtask
 
     // count of the first bit window, after the coarse trial
     task automatic read_first_count();
@@ -226,6 +256,7 @@ module logic_bench_tb;
                 repeat (2) @(negedge dut.gate);
                 #(CLK_PERIOD - 1.0);
                 count_read = real'(dut.count);
+                split_read = int'(dut.split);
             end
         join
     endtask
@@ -322,6 +353,8 @@ module logic_bench_tb;
         foreach (frequencies[i]) begin
             vco_base = frequencies[i];
             read_first_count();
+            check(split_read >= -2 && split_read <= 2,
+                  $sformatf("split at %0.1f MHz: %0d, expected -2 to 2", vco_base, split_read));
             check(magnitude(count_read - true_count(0, 1'b0)) < 1.0,
                   $sformatf("count at %0.1f MHz: %0.0f, expected %0.1f", vco_base, count_read, true_count(0, 1'b0)));
             $display("  count at %6.1f MHz        %4.0f  expected %6.1f", vco_base, count_read, true_count(0, 1'b0));
@@ -385,6 +418,18 @@ module logic_bench_tb;
             $display("  late VCO, %5.1f MHz base     %0d runs, %0d flagged, the rest code %0d..%0d",
                      vco_base, late_runs, late_flagged, late_low, late_high);
         end
+
+        // A stop that overlaps the start or the end of a window loses edges
+        // from the first or the last two cycles and sets error. One that ends
+        // before the window opens costs nothing.
+        vco_kind  = EXPONENTIAL;
+        vco_base  = 120.0;
+        vco_slope = 2.25;
+        gap_case("stop over a window's start", 0, -20.0, 10.0, 1'b1);
+        gap_case("stop into bit 2's window", 3, -60.0, 30.0, 1'b1);
+        gap_case("stop over a window's end", 1, 300.0, 340.0, 1'b1);
+        gap_case("stop before the window", 0, -100.0, -40.0, 1'b0);
+        gap_case("stop before bit 2's window", 3, -120.0, -30.0, 1'b0);
 
         // held after done
         vco_base = 120.0;

@@ -89,7 +89,7 @@ above (fsense to vf, qsense to vq, rsense to rsup).
    * - error
      - output
      - VDDL
-     - high when the search railed or the master was dead
+     - high when the search railed or the master stopped in a window
    * - code[5:0], coarse
      - output
      - VDDL
@@ -247,7 +247,9 @@ over 8 clocks. done rises 3.87 us after enable at every corner, within the
 ---------
 
 error rises when a count window finds the master stopped or under a
-quarter of the target count, and at done when the search ends on the rail
+quarter of the target count, or its first and last two cycles more than 2
+edges apart (a stop or dip at the window's edge), and at done when the
+search ends on the rail
 that no code can mend (code 63 with the segments out, or code 0 with them
 in). With error high the code is not valid, and every row that the held
 code feeds fails.

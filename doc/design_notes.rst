@@ -776,6 +776,75 @@ slicer's input. At slow vco_clk then gave no edge at all from enable to
 the end of the record, so the search read every trial slow. The cause was
 not looked into, and the resistors went back to 97 um.
 
+1.50 A stop at the window's start read high with error clear
+------------------------------------------------------------
+
+With the bit windows at 160 ns (note 1.49), a stop of the master that
+ends before the window opens costs nothing, but one that overlaps the
+window's start only lowers the count, so the trial reads slow and the
+search ends high with error clear (design review S5). The logic bench
+now stops its VCO model against a bit trial's window in five places. The
+search as it was (commit 4538d6c) missed three of them, each with error
+clear where error must be set. A stop over the start of bit 5's window and
+one over the end of bit 4's window ended at codes 39 and 40, inside the
+expected 39 to 40, and one running 30 ns into bit 2's window ended at code
+44, four codes high.
+
+The search now counts the first and the last two cycles of each window
+apart (section 5.2) and sets error when the two differ by more than 2
+edges. The logic bench passes with it (980 checks, no failure), and the
+planted logic fault still gives 24 failures. In the calibrate runs of the
+working tree (extracted core) at tt, slow, slow at 100 C and fast and in the
+four samples at tt, the codes, cutoffs and error are those of the sign-off
+run of 0a3c598. Counting vco_clk's edges in those waveforms over each
+window, from the kick edges and 25 MHz, gave a split of at most 1 edge in
+every window, against the limit of 2. Those runs used the first form of
+the counters below; the form kept differs only in its gates.
+
+The first form used one 8-bit up/down counter for each edge. The flow then
+failed. The falling-edge counter missed setup by 0.394 ns against the 2.22
+ns vco_clk period, and detailed placement failed at 91% utilisation of the
+120 um core. The counters now count up only, like the window counters, with
+6-bit head and tail counters and Gray copies of the tail counters alone. The
+logic area grew from 7,442 to 13,267 um^2 (synthesis) and the core from 120
+to 160 um, and the flow gives 0.332 ns setup and 0.109 ns hold slack with no
+route violation (flow bench, working tree).
+
+1.51 The master drifts after the segments are taken out
+-------------------------------------------------------
+
+In vco_step's step 6 (63 to 32 with the segments taken out, note 4.5) the
+master's frequency settles within 90 to 105 ns but then falls from about
+300 ns after the step, by 1.4% at tt, 1.0% at slow and 1.8% at fast by the
+end of the trial. A run of the same
+deck at tt with the record 1.54 us longer and the segment's bottom plates
+saved (working tree, outside the configuration) shows the cause. With the
+segments out, the weak PMOS that parks each bottom plate at VF (0.45 by 20
+um, gate on seg) charges the plate from 0 V to VF (2.146 V) at about 4.3 mV
+per ns. The frequency holds 222.2 MHz while the plate is under 1 V and then
+falls to 218.3 MHz by 900 ns after the step, 1.8% in all, where it stays
+(218.27 MHz 2 us after the step). The likely reason is the keeper's own channel, which
+the plate sees as more capacitance as its drain nears VF. That was not
+looked into further.
+
+The search should not be moved by it. At tt the frequency is within 0.1%
+of its final value when bit 4's window opens, 680 ns after the step, bit
+5's trial decides 16 codes at once, and the held state has the plates at
+VF as the search's last trials do. The later code steps move VF, and with
+it the plates' target, by less than the first step, which was not run. A keeper with less channel area would both
+shorten and shrink the drift but adds loss to every segment when it is out,
+so it was left as it is. vco_follows_step stays open, now also on step 6.
+
+1.52 vco_step has no operating point at code 63 at slow
+-------------------------------------------------------
+
+Started at code 63, vco_step's operating point did not converge at slow,
+neither directly nor through gmin and source stepping (singular matrix at
+the Q buffer's tail node), and the transient fallback failed with a time
+step too small. At tt it converged. The bench now takes its operating
+point at code 47 and sets code 63 1 ns later, before the start kick. The
+cause at code 63 was not found.
+
 2. Calibrate run time and solver settings
 =========================================
 
@@ -1573,6 +1642,47 @@ The frequency follows within the 120 ns row at fast; at tt and slow the
 largest steps take up to 138 and 151 ns, and VQM settles in 152 to 234 ns
 at every corner, so both step rows stay open.
 
+The search's first bit trial steps from code 63 down to 32 in the same
+cycle as the range bit is set (design review S4). vco_step now starts at
+code 63 with the segments in, as the search does, so its first four steps
+run 63 to 47, 47 to 55, 55 to 47 and 47 to 63. Step 5 is 63 to 32 with
+the segments left in, and step 6 is 63 to 32 with the segments taken out
+at the same edge. A 31-code step back up to 63 with a two-clock kick lies
+between them and is not read. The record grew from 2.42 to 3.86 us. The
+table gives the working tree's runs (extracted core) at the three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VQM within 5 mV, steps 1 to 6 (ns)
+     - Frequency within 0.5%, steps 1 to 5 (ns)
+     - Frequency at code 32, segments in / out (MHz)
+     - CPU (s)
+   * - tt
+     - 182, 201, 184, 219, 153, 98
+     - 125.0, 138.8, 135.3, 80.0, 74.0
+     - 187.63 / 220.94
+     - 682
+   * - slow
+     - 177, 203, 181, 234, 103, 97
+     - 132.4, 150.6, 140.5, 95.9, 77.2
+     - 151.61 / 180.17
+     - 584
+   * - fast
+     - 193, 205, 196, 152, 177, 121
+     - 70.2, 44.7, 64.5, 40.5, 77.7
+     - 204.31 / 238.37
+     - 680
+
+The master kept running through both new steps at every corner, at 565 to
+636 mVpp at the end of the trial. At tt and slow the two 63-to-32 steps
+settle sooner than the steps of 16 codes, and at fast step 5's frequency
+takes 77.7 ns, its longest. With the segments out, though, the frequency drifts
+down again from about 300 ns after the step and has not settled by the end
+of the trial (note 1.51), so step 6 gives no frequency figure and the row
+fails on it at every corner as well.
+
 4.6 Forced offset and mismatch samples
 --------------------------------------
 
@@ -1751,10 +1861,27 @@ that follow from them are listed below.
    * - counters
      - 8 bits each, saturating at 255
      - sum reads 510 at the top; 450 MHz reads 288
+   * - SPLIT_CYCLES
+     - 2
+     - head and tail of each window, in cycles
+   * - SPLIT_LIMIT
+     - 2
+     - largest head count less tail count, both edges, either sign
 
 error is set by a dead or late window (no edges between the clear and the
-gate), by a final code of 111111 with the segments out, and by a final code
-of 000000 with the segments in.
+gate), by a window whose head and tail counts differ by more than
+SPLIT_LIMIT, by a final code of 111111 with the segments out, and by a
+final code of 000000 with the segments in. A window that sets error also
+reads too slow.
+
+Each edge has a split counter beside its window counter. It counts up while
+head is set and down while tail is set. head and tail are set in the clk
+domain for the first and the last two cycles of the window and pass
+through the same two vco_clk flops as the gate, so the three windows are
+delayed alike. The split counter moves one edge at a time and is read
+through its Gray copy with the count. A master running steadily gives the
+two halves within one edge for each edge, so a split over 2 edges is a stop
+or a dip that overlaps the window's start or end (note 1.50).
 
 5.3 Range segments
 ------------------

@@ -570,16 +570,16 @@ hand. The cycle count was confirmed. The table lists the findings.
        segments just taken out, a step vco_step does not cover.
      - serious
      - Add that step to vco_step in both segment states.
-     - not built
-     - no
+     - vco_step steps 5 and 6 (design note 4.5)
+     - no: the master keeps running through both steps at tt, slow and fast, but with the segments out its frequency drifts 1.5% from 300 ns after the step and does not settle within the trial (note 1.51)
    * - S5
      - A stop that ends before 160 ns is now unseen, and one that overlaps
        the window's start pushes the code high with error clear.
      - serious
      - Count the first and the last two cycles of each window apart and set
        error when they differ by more than 2 edges.
-     - not built
-     - no
+     - logic_bench stop cases, calibrate's vco_clk waveforms (design note 1.50)
+     - yes: the search before the check missed three of the five stop cases; with it the logic bench passes and calibrate at tt, slow, slow at 100 C, fast and the four samples keeps its codes with error clear, every window's split within 1 edge
    * - S6
      - 3.88 us leaves 3% of the 4 us row, which a clock 3.1% slow uses up.
        The specification gives no clock tolerance.
@@ -587,3 +587,70 @@ hand. The cycle count was confirmed. The table lists the findings.
      - Assert done in the last read cycle (96 cycles at worst).
      - logic_bench (96 cycles, 3,833 ns), calibrate cal_time_us
      - yes at 25 MHz: 3.87 us in every calibrate run of the sign-off run of 0a3c598
+
+10. Review of the window split check
+====================================
+
+One reviewer, given only the specification and the search section of the
+plan with the split check of design note 1.50, worked cases through it by
+hand. The cycle count, the window's opening at 160 ns, the target and
+thresholds, the counters' range at 450 MHz and the split of a steady master
+(within one edge for each edge) were confirmed. The table lists the
+findings and what was done with each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Passes
+   * - R1
+     - The 120 ns of the step rows is not in the specification, and the
+       master misses it by up to 114 ns, so the rows hold the release.
+     - serious
+     - Read the settling at the window's opening instead.
+     - not taken: q_supply_follows_step and vco_follows_step are the
+       design's own rows, set at the window's first opening, and a row is
+       never eased (S3)
+     - no: both rows stay in signoff/pending
+   * - R2
+     - A dip at slow that ends 15 ns into the window costs 4 edges. With
+       the quantisation against it the split reads -2, error stays clear
+       and the code ends 2 LSB high.
+     - serious
+     - Settle 4 and window 7 cycles, with the target scaled to 112, so the
+       window opens 40 ns clear of the dip.
+     - not built; the dip itself is S1 and D3
+     - no: calibrate's nominal dies show the slow dip over before the
+       window (split within 1 edge), the merged netlist's slow samples do
+       not (note 1.49)
+   * - R3
+     - After done the held code is one more step, and the master settles
+       up to 151 ns later, past the 4 us row.
+     - minor
+     - Let the row read done with the held code applied.
+     - calibrate cal_time_us reads done, and the THD and spur windows open
+       200 ns after it
+     - yes as the row reads it: 3.87 us
+   * - R4
+     - The plan does not say that the head and tail counts are cleared,
+       and counts left from the last window would set error.
+     - minor
+     - Clear them with the window count, released on vco_clk.
+     - built so: the head and tail counters share the window counters'
+       clear; logic_bench checks the split of the first bit window at five
+       frequencies
+     - yes
+   * - R5
+     - A search that ends at 000000 with the segments out, or 111111 with
+       them in, sets no error, so a range gap would hold the cutoff high.
+     - minor
+     - Set error at those two ends as well.
+     - not built: the gap needs the range with the segments in to span
+       less than 1.26 from code 1 to 63, and the master spans 1.45 from
+       code 32 to 63 alone at tt and 1.54 at slow (vco_step steps 4 and 5)
+     - yes by the measured range

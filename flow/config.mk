@@ -25,9 +25,9 @@ export TNS_END_PERCENT    = 100
 
 # ---------------------------------------------------------------- floorplan
 # The power ring sits 20 um inside the die and needs a core of 100 um or
-# more. A 120 um core puts the cells at about 55 % utilisation.
-export DIE_AREA           = 0 0 160 160
-export CORE_AREA          = 20 20 140 140
+# more. A 160 um core puts the cells at about 58 % utilisation.
+export DIE_AREA           = 0 0 200 200
+export CORE_AREA          = 20 20 180 180
 export PLACE_DENSITY      = 0.65
 export MAKE_TRACKS        = $(FROST_FLOW)/make_tracks.tcl
 

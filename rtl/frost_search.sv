@@ -24,7 +24,13 @@ module frost_search #(
     // the scaled threshold, so a master that barely reaches the target at the
     // top code still leaves the bit trials room above it.
     parameter int COARSE_MARGIN    = 3,
-    parameter int DEAD_COUNT       = TARGET_COUNT / 4
+    parameter int DEAD_COUNT       = TARGET_COUNT / 4,
+    // The first and the last two cycles of each window are counted apart as
+    // well. A master that runs steadily gives counts at most one edge apart
+    // for each edge, two in all; a stop or dip that overlaps the window's
+    // start or end shows as a larger difference and sets error.
+    parameter int SPLIT_CYCLES     = 2,
+    parameter int SPLIT_LIMIT      = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -41,6 +47,7 @@ module frost_search #(
     localparam int COARSE_KEEP = (THRESHOLD * COARSE_CYCLES + COARSE_MARGIN * COUNT_CYCLES
                                   + COUNT_CYCLES - 1) / COUNT_CYCLES;
     localparam int COARSE_DEAD = DEAD_COUNT * COARSE_CYCLES / COUNT_CYCLES;
+    localparam logic signed [8:0] SPLIT_MAX = 9'(SPLIT_LIMIT);
 
     typedef enum logic [2:0] {
         IDLE,
@@ -87,8 +94,12 @@ module frost_search #(
 
     // window result
     logic [7:0] rise_gray, fall_gray;
+    logic [5:0] rise_head, fall_head, rise_tail_gray, fall_tail_gray;
     logic       running_before;
     logic [8:0] count;
+    logic [7:0]        head_count, tail_count;
+    logic signed [8:0] split;
+    logic              split_failed;
     logic       coarse_trial;
     logic       window_failed;
     logic       too_slow;
@@ -97,12 +108,18 @@ module frost_search #(
 
     assign count = {1'b0, gray_to_binary(rise_gray)} + {1'b0, gray_to_binary(fall_gray)};
 
+    // first two cycles' edges less the last two cycles', both edges
+    assign head_count   = 8'(rise_head) + 8'(fall_head);
+    assign tail_count   = gray_to_binary(8'(rise_tail_gray)) + gray_to_binary(8'(fall_tail_gray));
+    assign split        = $signed({1'b0, head_count}) - $signed({1'b0, tail_count});
+    assign split_failed = split > SPLIT_MAX || split < -SPLIT_MAX;
+
     always_comb begin
         if (coarse_trial) begin
-            window_failed = !running_before || count < 9'(COARSE_DEAD);
+            window_failed = !running_before || split_failed || count < 9'(COARSE_DEAD);
             too_slow      = window_failed || count < 9'(COARSE_KEEP);
         end else begin
-            window_failed = !running_before || count < 9'(DEAD_COUNT);
+            window_failed = !running_before || split_failed || count < 9'(DEAD_COUNT);
             too_slow      = window_failed || count < 9'(THRESHOLD);
         end
     end
@@ -117,6 +134,8 @@ module frost_search #(
     logic [3:0] timer;
     logic [2:0] bit_index;
     logic       gate;
+    logic       head;   // first SPLIT_CYCLES of the window
+    logic       tail;   // last SPLIT_CYCLES of the window
     logic       clear;
 
     always_ff @(posedge clk or negedge reset_n) begin
@@ -131,6 +150,8 @@ module frost_search #(
             error        <= 1'b0;
             kick         <= 1'b0;
             gate         <= 1'b0;
+            head         <= 1'b0;
+            tail         <= 1'b0;
             clear        <= 1'b0;
         end else begin
             clear <= 1'b0;
@@ -171,6 +192,7 @@ module frost_search #(
                         state <= COUNTING;
                         kick  <= 1'b0;
                         gate  <= 1'b1;
+                        head  <= 1'b1;
                         timer <= coarse_trial ? 4'(COARSE_CYCLES - 1) : 4'(COUNT_CYCLES - 1);
                     end else begin
                         if (timer == 4'(SETTLE_CYCLES - TRIAL_KICKS))
@@ -178,13 +200,21 @@ module frost_search #(
                         timer <= timer - 4'd1;
                     end
 
-                COUNTING:
+                // The timer reads the cycles left, so head falls after the
+                // first SPLIT_CYCLES and tail rises for the last ones.
+                COUNTING: begin
+                    if (timer == 4'((coarse_trial ? COARSE_CYCLES : COUNT_CYCLES) - SPLIT_CYCLES))
+                        head <= 1'b0;
+                    if (timer == 4'(SPLIT_CYCLES))
+                        tail <= 1'b1;
                     if (timer == 0) begin
                         state <= READING;
                         gate  <= 1'b0;
+                        tail  <= 1'b0;
                     end else begin
                         timer <= timer - 4'd1;
                     end
+                end
 
                 // The count is taken one cycle after the gate falls. The vco_clk side
                 // needs three VCO periods to stop and update its Gray copies, which
@@ -256,41 +286,79 @@ module frost_search #(
 
     // Each edge has its own gate synchroniser, so the two windows end on
     // independent edges and the sum resolves one edge, not a pair.
+    // head and tail pass through the same two flops as gate, so the three
+    // windows are delayed alike.
     logic [1:0] rise_sync, fall_sync;
+    logic [1:0] rise_head_sync, fall_head_sync, rise_tail_sync, fall_tail_sync;
     logic       rise_gate, fall_gate;
 
     always_ff @(posedge vco_clk or negedge rst_n)
-        if (!rst_n) rise_sync <= '0;
-        else        rise_sync <= {rise_sync[0], gate};
+        if (!rst_n) begin
+            rise_sync      <= '0;
+            rise_head_sync <= '0;
+            rise_tail_sync <= '0;
+        end else begin
+            rise_sync      <= {rise_sync[0], gate};
+            rise_head_sync <= {rise_head_sync[0], head};
+            rise_tail_sync <= {rise_tail_sync[0], tail};
+        end
 
     always_ff @(negedge vco_clk or negedge rst_n)
-        if (!rst_n) fall_sync <= '0;
-        else        fall_sync <= {fall_sync[0], gate};
+        if (!rst_n) begin
+            fall_sync      <= '0;
+            fall_head_sync <= '0;
+            fall_tail_sync <= '0;
+        end else begin
+            fall_sync      <= {fall_sync[0], gate};
+            fall_head_sync <= {fall_head_sync[0], head};
+            fall_tail_sync <= {fall_tail_sync[0], tail};
+        end
 
     assign rise_gate = rise_sync[1];
     assign fall_gate = fall_sync[1];
 
-    // edge counters, saturating, each with a Gray copy for the clk domain
+    // Edge counters, saturating, each with a Gray copy for the clk domain.
+    // The head and tail counters beside them count the window's first and
+    // last two cycles. Two cycles at 450 MHz give 36 edges of each kind, and
+    // they hold at 63. The head counters stop at least three clk cycles
+    // before the read, so they need no Gray copies.
     logic [7:0] rise_count, fall_count;
+    logic [5:0] rise_tail, fall_tail;
 
     always_ff @(posedge vco_clk or negedge rise_reset_n)
         if (!rise_reset_n) begin
-            rise_count <= '0;
-            rise_gray  <= '0;
+            rise_count     <= '0;
+            rise_gray      <= '0;
+            rise_head      <= '0;
+            rise_tail      <= '0;
+            rise_tail_gray <= '0;
         end else begin
             if (rise_gate && !(&rise_count))
                 rise_count <= rise_count + 8'd1;
-            rise_gray <= rise_count ^ (rise_count >> 1);
+            if (rise_head_sync[1] && !(&rise_head))
+                rise_head <= rise_head + 6'd1;
+            if (rise_tail_sync[1] && !(&rise_tail))
+                rise_tail <= rise_tail + 6'd1;
+            rise_gray      <= rise_count ^ (rise_count >> 1);
+            rise_tail_gray <= rise_tail ^ (rise_tail >> 1);
         end
 
     always_ff @(negedge vco_clk or negedge fall_reset_n)
         if (!fall_reset_n) begin
-            fall_count <= '0;
-            fall_gray  <= '0;
+            fall_count     <= '0;
+            fall_gray      <= '0;
+            fall_head      <= '0;
+            fall_tail      <= '0;
+            fall_tail_gray <= '0;
         end else begin
             if (fall_gate && !(&fall_count))
                 fall_count <= fall_count + 8'd1;
-            fall_gray <= fall_count ^ (fall_count >> 1);
+            if (fall_head_sync[1] && !(&fall_head))
+                fall_head <= fall_head + 6'd1;
+            if (fall_tail_sync[1] && !(&fall_tail))
+                fall_tail <= fall_tail + 6'd1;
+            fall_gray      <= fall_count ^ (fall_count >> 1);
+            fall_tail_gray <= fall_tail ^ (fall_tail >> 1);
         end
 
     // Edges between the clear and the window show that the VCO ran for the
