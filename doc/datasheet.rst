@@ -137,21 +137,21 @@ corner. The table is generated from the sign-off run that it names.
 THD and the master's spur are read from the same held output after
 calibration, with the 200 mVpp 40 MHz tone and the 500 MHz tone applied.
 THD is read in two successive 100 ns windows that must agree within 1 dB,
-the first opening 200 ns after done: -55.8 dBc at tt, -58.3 dBc at slow and -55.0 dBc at fast (sign-off run of 0a3c598, extracted core), the two windows agreeing within 0.01 to 0.27 dB at every corner and sample. The master runs on at
+the first opening 200 ns after done: -55.8 dBc at tt, -58.3 dBc at slow and -55.0 dBc at fast (sign-off run of a88a2f3, extracted core), the two windows agreeing within 0.01 to 0.27 dB at every corner and sample. The master runs on at
 its calibrated frequency after done, and its spur at the slave's output,
 read at the master's measured frequency over whole periods of it, is
 -89.1 dBc at tt, -77.3 dBc at slow, -75.1 dBc at fast, -74.8 dBc at slow and 100 C and -73.9 to -79.7 dBc in the four samples (same run), against -60 dBc. At 200 MHz the spur falls on the tone's
 fifth-harmonic bin, so it enters THD as well.
 
 Rows not met stand in signoff/pending with their best figures and the
-attempts made. The figures of the sign-off run of 0a3c598 (extracted core)
+attempts made. The figures of the sign-off run of a88a2f3 (extracted core)
 and the best so far are these.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Sign-off run of 0a3c598
+     - Sign-off run of a88a2f3
      - Best so far
    * - qbuf_phase_margin, igen_phase_margin
      - no figure at any corner on the running master (code 0 unread); at
@@ -172,8 +172,11 @@ and the best so far are these.
      - 1.8 V least not yet met; 2.698 V greatest at fast (extracted core,
        doubled tail)
    * - q_supply_follows_step, vco_follows_step
-     - 152 to 234 ns and 20.2 to 151.2 ns
-     - this run (57 to 403 ns and 59.0 to 229.1 ns before)
+     - 97 to 234 ns; frequency 40.5 to 150.6 ns in steps 1 to 5, and no
+       figure after the step that takes the segments out, where the
+       master drifts 1.0 to 1.8%
+     - 152 to 234 ns and 20.2 to 151.2 ns over the 16- and 8-code steps
+       (sign-off run of 0a3c598)
 
 The cause common to these rows is the master's amplitude loop. After the
 start kick the master stops for 300 to 400 ns, after each upward code step

@@ -2560,6 +2560,28 @@ CPU seconds show this machine's spread between runs (vco_start 2,872
 against 2,615, segments 1,406 against 1,231). Against the reference this
 is 12% more, and the cut and the budget stay unmet.
 
+The runs of this section so far were made on one machine. .ci/run on a
+clean clone of commit a88a2f3 (window split check, vco_step with the
+63-to-32 steps) ran on another machine of the same kind, with 8 cores,
+alone, and passed in 2,594 s of wall time (SIGNOFF OPEN for frost with
+every miss in signoff/pending, the three faults caught; SIGNOFF PASS for
+frost_core), with 14,891 s of user and 80 s of system time for its
+children, 14,971 CPU seconds. signoff run took 2,354 s on
+signoff/frost.toml and 208 s on signoff/frost_core.toml. Summed by bench:
+calibrate 7,115 (eight runs, 883 to 898 s each), vco_step 2,039, vco_start
+1,510, igen_loop 850, qbuf_loop 752, segments 665, core_start 583, the
+planted F buffer fault 450, fbuf_loop 438 and 435 for the rest. .ci/run on
+a clean clone of the reference 799a5c6 ran next on the same machine,
+alone, and passed in 1,791 s of wall time with 10,707 s of user and 65 s
+of system time, 10,771 CPU seconds. This machine runs the same work about
+twice as fast as the first, so only runs side by side compare. a88a2f3
+takes 39% more CPU time than the reference. vco_step's longer record
+(3.86 against 2.42 us) accounts for about 760 s of it, taking CPU time in
+proportion to the record, and the rest is the
+changes measured above (calibrate's 4.4 us record and larger circuit, the
+running-master loop benches). The cut of a third and the 11,000
+CPU-second budget stay unmet.
+
 9.1 Merged fingers
 ------------------
 

@@ -34,7 +34,7 @@ The datasheet (doc/datasheet.rst) gives every row with its least, typical
 and greatest figure, its margin and the source of each figure, with the
 main curves. The table below gives the main figures of the same sign-off
 run (`signoff run signoff/frost.toml` from `.ci/run`) on a clean clone of
-commit 0a3c598. Every whole-circuit bench in it runs the extracted core
+commit a88a2f3. Every whole-circuit bench in it runs the extracted core
 (master VCO, current generator with its proportional path, and one slave
 cell) with the schematics of the other blocks. Slow is ss at 0 C and 3.0 V,
 fast is ff at 100 C and 3.6 V. Slow at 100 C is the cutoff_slow_hot row,
@@ -58,8 +58,8 @@ where the range bit takes the segments out.
 | Master start time, codes 0 and 63 | ns | <= 300 | **419, 520** | **none** | **345, 500** | |
 | Q supply settling, codes 0 and 63 | ns | <= 400 | **455, 477** | **none** | 364, **470** | |
 | Slave Q supply, least and greatest | V | 1.8 to 2.7 | **1.685, 2.749** | **1.644, 2.721** | **1.749, 2.762** | |
-| Q supply after a code step | ns | <= 120 | **182 to 219** | **177 to 234** | **152 to 204** | |
-| Frequency after a code step | ns | <= 120 | **78.4 to 138.3** | **95.0 to 151.2** | 20.2 to 69.0 | |
+| Q supply after a code step | ns | <= 120 | **98 to 219** | **97 to 234** | **121 to 205** | |
+| Frequency after a code step | ns | <= 120 | **none** (74.0 to 138.8 in steps 1 to 5) | **none** (77.2 to 150.6) | **none** (40.5 to 77.7) | |
 | Model cutoff against the transistor ladder | % | <= 3 | 0.12 | 0.10 | 0.11 | |
 | Model dynamic range (stretch) | dB | >= 50 | 59.6 | 60.3 | 56.7 | |
 | Segment speed-up, cutoff ratio |  | 1.15 to 1.21 | 1.171 | 1.178 | 1.163 | |
@@ -78,11 +78,16 @@ the cutoff rows hold on these draws with no margin for a longer dip or a
 die outside the offset window. After the start kick the master stops for
 300 to 400 ns (design notes 1.40), which leaves the start rows unmet and
 takes VQ under 1.8 V at code 0; at slow the master at code 63 has not
-restarted by the end of the record. The Q buffer and regulator loops,
+restarted by the end of the record. vco_step now also steps from code 63
+to 32 as the search's first bit trial does. With the segments taken out
+at that step the master's frequency drifts 1.0 to 1.8% from 300 ns on, as
+the segments' bottom plates charge to VF, so that step gives no settling
+figure (design notes 1.51). The Q buffer and regulator loops,
 now measured by multi-tone injection on the running master, give no
 figure at code 0 and none that passes the residual check at code 63
 (design notes section 7 and note 1.47). The logic bench ran with no
-failure, the Icarus reset test left no output unknown, and the stock
+failure, including stops of the master at a window's edge, which now set
+error (note 1.50), the Icarus reset test left no output unknown, and the stock
 OpenROAD flow routed the search logic with no violation. Every row not
 met stands in signoff/pending with its records.
 
@@ -97,17 +102,17 @@ caught by LVS.
 
 ![frost_core layout](doc/frost_core_layout.png)
 
-That `.ci/run` took 4,072 s of wall time on this machine's 8 cores
-(signoff run 3,649 s on signoff/frost.toml and 379 s on
-signoff/frost_core.toml), and the times that it prints give 24,627 s of
-user and 101 s of system time for its children, 24,728 CPU seconds. Each
-bench run prints its CPU seconds; the eight calibrate runs took 11,426 of
-them (1,402 to 1,459 s each). `.ci/run` on a clean clone of commit
-799a5c6, the reference that the run time was to be cut against, ran on the
-same machine, alone, and passed in 3,554 s of wall time with 21,925 s of
-user and 94 s of system time, 22,019 CPU seconds. The run of 0a3c598
-thus takes 12% more CPU time than the reference, not the third less that
-was aimed at, and both lie far over the 11,000 CPU seconds that fit 120
+That `.ci/run` took 2,594 s of wall time on this machine's 8 cores
+(signoff run 2,354 s on signoff/frost.toml and 208 s on
+signoff/frost_core.toml), and the times that it prints give 14,891 s of
+user and 80 s of system time for its children, 14,971 CPU seconds. Each
+bench run prints its CPU seconds; the eight calibrate runs took 7,115 of
+them (883 to 898 s each). `.ci/run` on a clean clone of commit 799a5c6,
+the reference that the run time was to be cut against, ran next on the
+same machine, alone, and passed in 1,791 s of wall time with 10,707 s of
+user and 65 s of system time, 10,771 CPU seconds. The run of a88a2f3
+thus takes 39% more CPU time than the reference, not the third less that
+was aimed at, and lies 36% over the 11,000 CPU seconds that fit 120
 minutes on 2 cores (design notes, section 9). Calibrate steps
 trapezoidally at most 100 ps at reltol 3e-3 with KLU, segments likewise,
 and the running-master loop benches at most 150 ps (design notes, section
