@@ -2582,6 +2582,15 @@ changes measured above (calibrate's 4.4 us record and larger circuit, the
 running-master loop benches). The cut of a third and the 11,000
 CPU-second budget stay unmet.
 
+.ci/run on a clean clone of c8d9eac, which changes only documents, the
+datasheet's generated table and plots and signoff/pending's reasons after
+a88a2f3, then passed on the same machine, alone, in 3,134 s of wall time
+with 16,416 s of user and 85 s of system time, 16,501 CPU seconds
+(signoff run 2,831 s and 269 s). Every figure of values.csv equals the run
+of a88a2f3. The same work took 10% more CPU time, and vco_step alone 3,195
+against 2,039 s, so the machine's spread between runs is as large as the
+changes compared here.
+
 9.1 Merged fingers
 ------------------
 
