@@ -69,7 +69,8 @@ above (fsense to vf, qsense to vq, rsense to rsup).
    * - vb
      - input
      - VDDA
-     - bias voltage, 1.2 V through 1 kohm
+     - bias voltage, 1.2 V through 1 kohm. VF and the code range scale with
+       vb, and the range is verified at 1.2 V only.
    * - clk
      - input
      - VDDL
@@ -244,7 +245,10 @@ released, a rising edge of enable starts the search. The search first kicks
 the master, which returns VQM to VF, then makes the coarse trial for the
 range bit and six bit trials, each with one kick cycle, a wait and a count
 over 8 clocks. done rises 3.87 us after enable at every corner, within the
-4 us row, and the code stays held until rst_n falls.
+4 us row, and the code stays held until rst_n falls. The held code does
+not follow temperature, so the cutoff row holds at the die temperature at
+which the search ran. The search must be run again (rst_n low, then a
+rising edge of enable) after the die temperature changes.
 
 4.2 Error
 ---------

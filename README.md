@@ -43,7 +43,7 @@ where the range bit takes the segments out.
 | Figure | Unit | Limit | tt | slow | fast | slow at 100 C |
 |---|---|---|---|---|---|---|
 | Rejection, 40 MHz against 500 MHz | dB | >= 30 | 48.7 | 47.1 | 48.7 | 44.2 |
-| Cutoff after calibration | MHz | 190 to 210 | 201.5 | 201.2 | 199.2 | 201.8 |
+| Cutoff after calibration at that corner | MHz | 190 to 210 | 201.5 | 201.2 | 199.2 | 201.8 |
 | Code found, segments out |  |  | 38, no | 52, no | 29, no | 56, yes |
 | Calibration time | us | <= 4.0 | 3.87 | 3.87 | 3.87 | 3.87 |
 | Passband error, 1 to 150 MHz | dB | <= 1.0 | 0.12 | 0.04 | 0.32 | 0.12 |
