@@ -2591,6 +2591,20 @@ of a88a2f3. The same work took 10% more CPU time, and vco_step alone 3,195
 against 2,039 s, so the machine's spread between runs is as large as the
 changes compared here.
 
+.ci/run on a clean clone of 509da40, which changes only the datasheet and
+the README after 8e1b366, ran on another machine of the same kind, with 8
+cores, alone, and passed in 3,252 s of wall time (SIGNOFF OPEN for frost
+with every miss in signoff/pending, the three faults caught; SIGNOFF PASS
+for frost_core), with 18,059 s of user and 99 s of system time for its
+children, 18,158 CPU seconds (signoff run 2,883 s and 338 s). The results
+table that doc/results_table.py makes from its folders equals the one from
+the run of a88a2f3. Summed by bench: calibrate 8,444 (eight runs, 1,033 to
+1,102 s each), vco_step 2,619, vco_start 1,682, igen_loop 1,008, qbuf_loop
+958, core_start 904, segments 743, fbuf_loop 581, the planted F buffer
+fault 565 and 499 for the rest. The reference 799a5c6 was not run on this
+machine, so this figure is compared with no reference run beside it. The
+CPU-time budget stays unmet.
+
 9.1 Merged fingers
 ------------------
 

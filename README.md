@@ -113,10 +113,14 @@ same machine, alone, and passed in 1,791 s of wall time with 10,707 s of
 user and 65 s of system time, 10,771 CPU seconds. The run of a88a2f3
 thus takes 39% more CPU time than the reference, not the third less that
 was aimed at, and lies 36% over the 11,000 CPU seconds that fit 120
-minutes on 2 cores (design notes, section 9). The final `.ci/run`, on a
-clean clone of c8d9eac (documents only after a88a2f3), passed in 3,134 s
-of wall time with 16,501 CPU seconds and every figure equal, 10% more CPU
-time for the same work. Calibrate steps
+minutes on 2 cores (design notes, section 9). `.ci/run` on a clean clone
+of c8d9eac (documents only after a88a2f3) passed in 3,134 s of wall time
+with 16,501 CPU seconds and every figure equal, 10% more CPU time for the
+same work. `.ci/run` on a clean clone of 509da40 (documents only after
+c8d9eac) passed on another machine of the same kind, with 8 cores, alone,
+in 3,252 s of wall time with 18,158 CPU seconds and the results table
+equal. The reference was not run on that machine, so that figure has no
+side-by-side comparison. Calibrate steps
 trapezoidally at most 100 ps at reltol 3e-3 with KLU, segments likewise,
 and the running-master loop benches at most 150 ps (design notes, section
 2.3). The core's netlist with its parallel fingers merged takes about 40%
