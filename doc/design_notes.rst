@@ -2075,8 +2075,9 @@ direction of every device. The rows are listed below from the bottom.
    * - 4
      - segment switches XMXP to XMXN, each under its segment, with the
        twelve common-mode reference devices, twelve replica holders, Vd
-       amplifier and bias between them; then the regulator pair and tail, the Vd mirror NMOS and the
-       kick level shifter
+       amplifier and bias between them; then the regulator tail and pair,
+       each device of the pair in two parts of eight fingers with a tie
+       before each part, the Vd mirror NMOS and the kick level shifter
    * - 5
      - segment plate biases XBXP to XBXN, each above its switch, with
        common-mode reference and holder PMOS between them (wells on vf and vq)
@@ -2091,8 +2092,17 @@ direction of every device. The rows are listed below from the bottom.
        regulator's integrating capacitor XCI
 
 Each group of PMOS devices on one well net shares one NWell with its own
-tie, and every device lies within 18 um of a tie. A thick-oxide row is
-covered by one ThickGateOx shape.
+tie. Along each transistor row a tie stands before any device that would
+end more than 18 um past the last tie, and a device wider than 36 um is
+drawn as the fewest equal parts, each a whole share of its fingers, that
+are no wider, with a tie before each part. Only the regulator pair XMA1 and
+XMA2 (16 fingers, 70.4 um) is that wide. tests/test_latchup.py grows the
+substrate ties as the kit's deck does for rule LU.b and fails on any part
+of the N+ active left more than 20 um away; the kit's deck flags only an
+active that lies wholly out of reach. The farthest N+ active in
+frost_core, at the middle of each part of the pair, lies 19.2 um from its
+nearest tie (0.1 um growth steps, on the GDS of ``make layout``). A
+thick-oxide row is covered by one ThickGateOx shape.
 
 Every pin is strapped on Metal1. A pin on the drain side of its row rises on
 Metal2 into the channel above and one on the source side drops on Metal4

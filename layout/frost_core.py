@@ -293,6 +293,7 @@ PORTS = ["vf", "vqm", "vq", "kick", "vco_clk", "rsup", "rsense", "rdrive", "rgat
 DEVICE_GAP = 1.0      # between devices in a row
 WELL_GAP   = 2.5      # between wells of different nets
 TAP_PITCH  = 18.0     # latch-up: every active within 20 um of a tie
+PART_WIDTH = 2 * TAP_PITCH   # a wider device is drawn in parts, with a tie before each
 ROW_MARGIN = 0.6
 TRACK      = 1.0      # channel track pitch
 WIRE       = 0.3
@@ -451,6 +452,31 @@ def device_cell(name):
     return capacitor_cell(*capacitor_table[name]) + (None,)
 
 
+def parts(name):
+    """Names of the parts that a device is drawn in.
+
+    A MOS device wider than PART_WIDTH is drawn as the fewest equal parts, each
+    a whole share of its fingers, that are no wider, so that place_row puts a
+    tie before each part: a tie at each end of a wide device would leave the
+    middle of its active out of the 20 um reach."""
+    if name not in mos_table:
+        return [name]
+    _, kind, w, l, ng, drain, gate, source, bulk = mos_table[name]
+    pcell = {"nh": "nmosHV", "ph": "pmosHV", "nl": "nmos", "pl": "pmos"}[kind]
+    for count in [k for k in range(1, ng + 1) if ng % k == 0]:
+        params = {"w": um(w / count), "l": um(l), "ng": str(ng // count)}
+        if layout.create_cell(pcell, "SG13_dev", params).dbbox().width() <= PART_WIDTH:
+            break
+    else:
+        sys.exit(f"frost_core.py: one finger of {name} is wider than {PART_WIDTH} um")
+    if count == 1:
+        return [name]
+    names = [f"{name}_{index}" for index in range(1, count + 1)]
+    for part in names:
+        mos_table[part] = (part, kind, w / count, l, ng // count, drain, gate, source, bulk)
+    return names
+
+
 cells = {}
 
 
@@ -592,6 +618,7 @@ def draw(name, plan, ports):
     """Draws one top cell from its rows and writes it to build/gds/NAME.gds."""
     global top
     top = layout.create_cell(name)
+    plan = [(flip, [part for device in names for part in parts(device)]) for flip, names in plan]
 
     # rows are placed with empty channels to find each channel's nets, then
     # again with the channels sized and each unit cell's two rows starting

@@ -98,7 +98,9 @@ buffer's margin, and an off-by-one bit trial by the logic bench (design
 notes, section 11). The drawn core (signoff/frost_core.toml) is DRC-clean
 and LVS-matched, its extracted netlist meets core_vco_starts at every
 corner, and its planted layout fault, a mirror drain on the wrong net, is
-caught by LVS.
+caught by LVS. The kit's deck flags only an N+ active that lies wholly more
+than 20 um from a substrate tie (rule LU.b), so tests/test_latchup.py
+checks every part of it (design notes, section 6.1).
 
 ![frost_core layout](doc/frost_core_layout.png)
 
