@@ -2235,8 +2235,8 @@ against 1.178 (note 1.28).
 6.4 Checks
 ----------
 
-The table gives the results of ``signoff run signoff/frost_core.toml``.
-Mismatch was not simulated.
+The table gives the results of ``signoff run signoff/frost_core.toml`` in
+the clean-clone CI run of 3a2656b. Mismatch was not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -2245,13 +2245,16 @@ Mismatch was not simulated.
      - Result
    * - DRC, KLayout deck of the PDK
      - no violation in frost_core or frost_gm
+   * - Latch-up reach, tests/test_latchup.py (same CI run)
+     - every part of the N+ active in frost_core and frost_gm within 20 um
+       of a substrate tie
    * - LVS
-     - frost_core: 135 devices and 16 ports match; frost_gm: 12 devices and
+     - frost_core: 174 devices and 18 ports match; frost_gm: 12 devices and
        7 ports match
    * - planted fault layout_mirror_drain
      - caught by LVS
    * - pex
-     - 2119 fF of wiring in frost_core, 38.3 fF in frost_gm
+     - 2769 fF of wiring in frost_core, 38.3 fF in frost_gm
 
 The core_start bench holds the extracted core with the Q buffer on vqm, a
 kit buffer on vco_clk and a ladder output node on the slave cell, raises
@@ -2268,22 +2271,22 @@ amplitude stays within 10% of its final value.
      - VF = 1.86 V
      - VF = 2.70 V
    * - tt
-     - 542.0 mVpp, settled in 572 ns
-     - 619.4 mVpp, settled in 576 ns
+     - 553.4 mVpp, settled in 313 ns
+     - 669.1 mVpp, settled in 353 ns
    * - slow
-     - 522.3 mVpp, settled in 712 ns
-     - 598.2 mVpp, settled in 827 ns
+     - 529.8 mVpp, settled in 441 ns
+     - 649.6 mVpp, settled in 632 ns
    * - fast
-     - 564.3 mVpp, settled in 476 ns
-     - 653.6 mVpp, settled in 598 ns
+     - 589.8 mVpp, settled in 217 ns
+     - 728.1 mVpp, settled in 340 ns
 
-In every run the master starts during the kick, stops within 110 ns of its
-end and starts again later (note 1.30), which sets the settling times. The
-record ends at 1.2 us with a 50 ps maximum step and saves the two VCO nodes
-and vqm. At slow the amplitude still rings by about 10% at the end, and a
-1.5 us record moved the settled figures by less than 0.6%. The whole
-sign-off run took 1255 CPU seconds, nearly all of it in this bench, against
-about 2000 for the bench alone with a 1.5 us record at a 25 ps step.
+In that run the master swings during the kick in every case but fast at
+VF = 2.70 V, where it reaches 21 mVpp. In every case its swing is under
+20 mVpp in 10 ns windows from 0 to 80 ns after the kick's end until 140
+to 510 ns after it (note 1.30), which sets the settling times. The record
+ends at 1.2 us, with trapezoidal steps of at most 100 ps at reltol 1e-3,
+and saves the two VCO nodes and vqm. The bench's three runs took 643 CPU
+seconds and the whole sign-off run of frost_core 234 s of wall time.
 
 7. Supply loop benches
 ======================
@@ -2697,14 +2700,20 @@ from 475 ns on, so this die's offset lies outside the window of section
 4.2 at code 63 and the loop holds it there. Its coarse window counted
 under a quarter of the target, which sets error, and the search went on
 with the segments out to code 23 and 201.46 MHz. A one-cycle start kick in
-place of two gave the same result for that sample. On Magic's netlist the
-same seeds draw dice that calibrate (sign-off run of 0a3c598), and the 20-draw
-sweep of section 8 already had two masters dead and four restarting at
-code 63. The sign-off therefore stays on Magic's netlist, where the row
-cutoff_mismatch is met, and the merge waits for the offset window of
-section 4.2 to cover three sigma; with it, the whole run's calibrate
-would take about 40% less CPU time. make merged-calibrate repeats the
-merged run.
+place of two gave the same result for that sample. On Magic's netlist of
+the earlier layout the same seeds drew dice that calibrate (sign-off runs
+of 0a3c598 and a88a2f3), and the 20-draw sweep of section 8 already had
+two masters dead and four restarting at code 63. The layout of section
+6.1, with a tie between the parts of each regulator pair device, reorders
+Magic's devices, so each seed draws another die. On those draws sample 3
+stops in the same way: its master at code 63 runs for 296 ns after the
+start kick and stops with VQM at 2.62 to 2.63 V, the coarse window sets
+error, and the search ends at code 23 with the segments out and 200.4 MHz
+(sign-off run of 3a2656b). The row cutoff_mismatch therefore fails on both
+netlists and stands in signoff/pending. The sign-off still runs Magic's
+netlist, and the merge, which would take about 40% less CPU time in the
+whole run's calibrate, waits for the offset window of section 4.2 to cover
+three sigma. make merged-calibrate repeats the merged run.
 
 10. Crossings
 =============

@@ -34,7 +34,7 @@ The datasheet (doc/datasheet.rst) gives every row with its least, typical
 and greatest figure, its margin and the source of each figure, with the
 main curves. The table below gives the main figures of the same sign-off
 run (`signoff run signoff/frost.toml` from `.ci/run`) on a clean clone of
-commit a88a2f3. Every whole-circuit bench in it runs the extracted core
+commit 3a2656b. Every whole-circuit bench in it runs the extracted core
 (master VCO, current generator with its proportional path, and one slave
 cell) with the schematics of the other blocks. Slow is ss at 0 C and 3.0 V,
 fast is ff at 100 C and 3.6 V. Slow at 100 C is the cutoff_slow_hot row,
@@ -42,24 +42,24 @@ where the range bit takes the segments out.
 
 | Figure | Unit | Limit | tt | slow | fast | slow at 100 C |
 |---|---|---|---|---|---|---|
-| Rejection, 40 MHz against 500 MHz | dB | >= 30 | 48.7 | 47.1 | 48.7 | 44.2 |
-| Cutoff after calibration at that corner | MHz | 190 to 210 | 201.5 | 201.2 | 199.2 | 201.8 |
-| Code found, segments out |  |  | 38, no | 52, no | 29, no | 56, yes |
+| Rejection, 40 MHz against 500 MHz | dB | >= 30 | 46.9 | 47.1 | 50.1 | 44.2 |
+| Cutoff after calibration at that corner | MHz | 190 to 210 | 199.3 | 201.2 | 200.9 | 201.8 |
+| Code found, segments out |  |  | 37, no | 52, no | 30, no | 56, yes |
 | Calibration time | us | <= 4.0 | 3.87 | 3.87 | 3.87 | 3.87 |
-| Passband error, 1 to 150 MHz | dB | <= 1.0 | 0.12 | 0.04 | 0.32 | 0.12 |
-| THD, 200 mVpp at 40 MHz | dBc | <= -38 | -55.8 | -58.3 | -55.0 | -58.6 |
-| Master's spur at the output | dBc | <= -60 | -89.1 | -77.3 | -75.1 | -74.8 |
-| Output noise, 1 to 200 MHz | uVrms | <= 400 | 238.2 | 222.8 | 281.5 | 283.2 |
-| Power, both supplies (row at tt) | mW | <= 50 | 44.7 | 45.5 | 52.1 | 47.7 |
-| F buffer phase margin | deg | >= 50 | 65.2 | 63.5 | 66.3 | |
+| Passband error, 1 to 150 MHz | dB | <= 1.0 | 0.11 | 0.04 | 0.33 | 0.12 |
+| THD, 200 mVpp at 40 MHz | dBc | <= -38 | -55.8 | -58.3 | -55.1 | -58.6 |
+| Master's spur at the output | dBc | <= -60 | -76.1 | -76.0 | -77.4 | -75.2 |
+| Output noise, 1 to 200 MHz | uVrms | <= 400 | 239.2 | 222.8 | 280.5 | 283.2 |
+| Power, both supplies (row at tt) | mW | <= 50 | 43.7 | 45.5 | 53.0 | 47.7 |
+| F buffer phase margin | deg | >= 50 | 65.2 | 63.5 | 66.4 | |
 | Q buffer phase margin | deg | >= 50 | **none** | **none** | **none** | |
 | Regulator phase margin | deg | >= 50 | **none** | **none** | **none** | |
-| Master amplitude, codes 0 and 63 | mVpp | 150 to 800 | 547.9, 697.1 | **none** | 587.8, 738.5 | |
-| Master start time, codes 0 and 63 | ns | <= 300 | **419, 520** | **none** | **345, 500** | |
-| Q supply settling, codes 0 and 63 | ns | <= 400 | **455, 477** | **none** | 364, **470** | |
-| Slave Q supply, least and greatest | V | 1.8 to 2.7 | **1.685, 2.749** | **1.644, 2.721** | **1.749, 2.762** | |
-| Q supply after a code step | ns | <= 120 | **98 to 219** | **97 to 234** | **121 to 205** | |
-| Frequency after a code step | ns | <= 120 | **none** (74.0 to 138.8 in steps 1 to 5) | **none** (77.2 to 150.6) | **none** (40.5 to 77.7) | |
+| Master amplitude, codes 0 and 63 | mVpp | 150 to 800 | 548.5, 660.6 | **none** | 587.8, 729.9 | |
+| Master start time, codes 0 and 63 | ns | <= 300 | **408, 470** | **none** | **327, 441** | |
+| Q supply settling, codes 0 and 63 | ns | <= 400 | **421, 466** | **none** | 344, **407** | |
+| Slave Q supply, least and greatest | V | 1.8 to 2.7 | **1.696, 2.731** | **1.652, 2.726** | **1.762, 2.743** | |
+| Q supply after a code step | ns | <= 120 | **97 to 187** | **98 to 221** | **118 to 134** | |
+| Frequency after a code step | ns | <= 120 | **none** (74.4 to 87.6 in steps 1 to 5) | **none** (84.2 to 124.8) | **none** (17.6 to 78.4) | |
 | Model cutoff against the transistor ladder | % | <= 3 | 0.12 | 0.10 | 0.11 | |
 | Model dynamic range (stretch) | dB | >= 50 | 59.6 | 60.3 | 56.7 | |
 | Segment speed-up, cutoff ratio |  | 1.15 to 1.21 | 1.171 | 1.178 | 1.163 | |
@@ -67,29 +67,36 @@ where the range bit takes the segments out.
 | Largest gm step between codes | % | <= 1.6 | 1.27 | 1.41 | 1.20 | |
 
 Figures in bold miss their rows, and "none" marks a run that gave no
-figure. The four fixed-seed mismatch samples at tt ended at 199.7, 201.4,
-198.7 and 200.0 MHz with error clear. At the slow corner the master's
-swing falls under the slicer's threshold for a clock 80 to 160 ns after
-each upward code step (design notes 1.43), so each bit window now opens
-160 ns after its step and done rises after 96 cycles (note 1.49). On a
-netlist whose mismatch draws differ (design notes 9.1), two of four slow
-samples still ended at code 63 and one tt sample ended with error set, so
-the cutoff rows hold on these draws with no margin for a longer dip or a
-die outside the offset window. After the start kick the master stops for
-300 to 400 ns (design notes 1.40), which leaves the start rows unmet and
-takes VQ under 1.8 V at code 0; at slow the master at code 63 has not
-restarted by the end of the record. vco_step now also steps from code 63
-to 32 as the search's first bit trial does. With the segments taken out
-at that step the master's frequency drifts 1.0 to 1.8% from 300 ns on, as
-the segments' bottom plates charge to VF, so that step gives no settling
-figure (design notes 1.51). The Q buffer and regulator loops,
-now measured by multi-tone injection on the running master, give no
-figure at code 0 and none that passes the residual check at code 63
-(design notes section 7 and note 1.47). The logic bench ran with no
-failure, including stops of the master at a window's edge, which now set
-error (note 1.50), the Icarus reset test left no output unknown, and the stock
-OpenROAD flow routed the search logic with no violation. Every row not
-met stands in signoff/pending with its records.
+figure. Of the four fixed-seed mismatch samples at tt, samples 1, 2 and 4
+ended at 199.5, 202.1 and 199.5 MHz with error clear. Sample 3's master at
+code 63 ran for 296 ns after the start kick and then stopped, with VQM
+held at 2.62 to 2.63 V, so the coarse window found no oscillation and set
+error. The search went on with the segments out to code 23 and 200.4 MHz,
+and the row cutoff_mismatch, which needs error clear, fails there and
+stands in signoff/pending. The core's layout now draws each device of the
+regulator pair in two parts with a tie between them (design notes 6.1),
+which reorders Magic's extracted devices and so gives each seed another
+die; the same stop had already shown on the merged netlist's sample 3
+(design notes 9.1). At the slow corner the master's swing falls under the
+slicer's threshold for a clock 80 to 160 ns after each upward code step
+(design notes 1.43), so each bit window now opens 160 ns after its step
+and done rises after 96 cycles (note 1.49). The cutoff rows hold with no
+margin for a longer dip or a die outside the offset window (design notes
+4.2). After the start kick the master stops for 300 to 400 ns (design
+notes 1.40), which leaves the start rows unmet and takes VQ under 1.8 V at
+code 0; at slow the master at code 63 has not restarted by the end of the
+record. vco_step now also steps from code 63 to 32 as the search's first
+bit trial does. With the segments taken out at that step the master's
+frequency drifts from 300 ns on as the segments' bottom plates charge to
+VF (1.0 to 1.8% in the sign-off run of a88a2f3), so that step gives no
+settling figure (design notes 1.51). The Q buffer and regulator loops, now
+measured by multi-tone injection on the running master, give no figure at
+code 0 and none that passes the residual check at code 63 (design notes
+section 7 and note 1.47). The logic bench ran with no failure, including
+stops of the master at a window's edge, which now set error (note 1.50),
+the Icarus reset test left no output unknown, and the stock OpenROAD flow
+routed the search logic with no violation. Every row not met stands in
+signoff/pending with its records.
 
 The three planted faults of this configuration were each caught by the
 same run: a ladder capacitor at the wrong size by the model's cutoff
