@@ -2618,6 +2618,28 @@ fault 565 and 499 for the rest. The reference 799a5c6 was not run on this
 machine, so this figure is compared with no reference run beside it. The
 CPU-time budget stays unmet.
 
+On a third machine of the same kind, with 8 cores, .ci/run ran twice, each
+time alone. On a clean clone of 3a2656b, whose core layout draws each
+regulator pair device in two parts with a tie between them (section 6.1),
+it failed in 3,160 s of wall time, with SIGNOFF FAIL for frost because
+cutoff_mismatch failed at tt sample 3 (section 9.1) and SIGNOFF PASS for
+frost_core, and took 18,891 s of user and 95 s of system time for its
+children, 18,986 CPU seconds (signoff run 2,881 s and 234 s). On a clean
+clone of 0de71c0, which adds that run's figures to the documents and the
+row to signoff/pending, it passed in 2,964 s (SIGNOFF OPEN for frost with
+every miss in signoff/pending and the three faults caught; SIGNOFF PASS for
+frost_core) with 16,181 s of user and 86 s of system time, 16,266 CPU
+seconds (signoff run 2,664 s and 271 s), and the results table that
+doc/results_table.py makes from its folders equals the one from 3a2656b.
+Summed by bench in the second run: calibrate 7,288 (eight runs, 890 to
+929 s each), vco_step 2,432, vco_start 1,631, igen_loop 904, qbuf_loop
+839, segments 758, core_start 748, the planted F buffer fault 571,
+fbuf_loop 493 and 454 for the rest. In the first run calibrate took
+9,870 s (1,198 to 1,259 s a run) for the same decks, so the spread between
+two runs on one machine is again as large as a change would have to be to
+show. The reference 799a5c6 was not run on this machine. The CPU-time
+budget stays unmet.
+
 9.1 Merged fingers
 ------------------
 

@@ -129,7 +129,13 @@ same work. `.ci/run` on a clean clone of 509da40 (documents only after
 c8d9eac) passed on another machine of the same kind, with 8 cores, alone,
 in 3,252 s of wall time with 18,158 CPU seconds and the results table
 equal. The reference was not run on that machine, so that figure has no
-side-by-side comparison. Calibrate steps
+side-by-side comparison. On a third machine of the same kind, with 8
+cores, `.ci/run` on a clean clone of 3a2656b (the core's layout with a tie
+inside the regulator pair) failed in 3,160 s of wall time with 18,986 CPU
+seconds, as cutoff_mismatch failed at tt sample 3 (above), and on a clean
+clone of 0de71c0 (its figures in the documents and that row in
+signoff/pending) passed in 2,964 s with 16,266 CPU seconds and the results
+table equal. Calibrate steps
 trapezoidally at most 100 ps at reltol 3e-3 with KLU, segments likewise,
 and the running-master loop benches at most 150 ps (design notes, section
 2.3). The core's netlist with its parallel fingers merged takes about 40%
