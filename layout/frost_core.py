@@ -52,6 +52,7 @@ Q_P    = INVERTERS[("frost_inv_q", "ph")]
 
 # MOS: name, type, w, l, ng, drain, gate, source, bulk (um)
 # types: nh, ph thick oxide; nl, pl thin oxide
+PCELLS = {"nh": "nmosHV", "ph": "pmosHV", "nl": "nmos", "pl": "pmos"}
 
 # unit transconductor, nets named as in frost_gm
 GM = [
@@ -351,7 +352,7 @@ def shapes_of(cell, name):
 
 
 def mos_cell(name, kind, w, l, ng, drain, gate, source, bulk):
-    pcell = {"nh": "nmosHV", "ph": "pmosHV", "nl": "nmos", "pl": "pmos"}[kind]
+    pcell = PCELLS[kind]
     device = layout.create_cell(pcell, "SG13_dev", {"w": um(w), "l": um(l), "ng": str(ng)})
     cell = layout.create_cell(name)
     cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
@@ -462,7 +463,7 @@ def parts(name):
     if name not in mos_table:
         return [name]
     _, kind, w, l, ng, drain, gate, source, bulk = mos_table[name]
-    pcell = {"nh": "nmosHV", "ph": "pmosHV", "nl": "nmos", "pl": "pmos"}[kind]
+    pcell = PCELLS[kind]
     for count in [k for k in range(1, ng + 1) if ng % k == 0]:
         params = {"w": um(w / count), "l": um(l), "ng": str(ng // count)}
         if layout.create_cell(pcell, "SG13_dev", params).dbbox().width() <= PART_WIDTH:
