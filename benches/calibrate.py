@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
+import replica_offset  # noqa: E402
 from spice_run import RunError, child_cpu_seconds, echoed, run, signoff_environment, spiceinit  # noqa: E402
 
 # ============================================================================
@@ -178,9 +179,28 @@ def tone_gain_db(t, vin, vout, freq, window):
                          / measure.tone_amplitude(t, vin, freq, periods=periods))
 
 
+def offset_argument(arguments):
+    """The replica offset in volts from --replica-offset-mv MV, or None."""
+    if not arguments:
+        return None
+    if len(arguments) != 2 or arguments[0] != "--replica-offset-mv":
+        fail("usage: calibrate.py [--replica-offset-mv MV]")
+    try:
+        return float(arguments[1]) * 1e-3
+    except ValueError:
+        fail(f"--replica-offset-mv takes millivolts, not {arguments[1]!r}")
+
+
 def main():
+    offset = offset_argument(sys.argv[1:])
     env = signoff_environment("SIGNOFF_VDD", "SIGNOFF_VDD_LOGIC")
     folder = Path(env["SIGNOFF_DIR"])
+    # The forced offset goes into a copy of the netlist, after signoff has
+    # matched the extraction against the schematic.
+    if offset is not None:
+        forced = folder / "cells_forced.spice"
+        forced.write_text(replica_offset.force(Path(env["SIGNOFF_NETLIST"]).read_text(), offset))
+        env["SIGNOFF_NETLIST"] = str(forced)
     # ngspice drops trtol to 1 for any XSPICE device, which only shortens the
     # steps here, because the logic's own events already set breakpoints.
     spiceinit(folder, env["PDK_ROOT"], extra=["set xtrtol=7"])
@@ -281,6 +301,8 @@ def main():
         "cpu_held_s":         cpu_held,
         "cpu_s":              cpu_transient + cpu_held,
     }
+    if offset is not None:
+        figures["replica_offset_mv"] = offset * 1e3
     try:
         figures["thd_dbc"] = measure.settled_thd_dbc(*thd_windows, THD_AGREE_DB)
     except ValueError as unsettled:
@@ -305,5 +327,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RunError, ValueError) as error:
+    except (RunError, ValueError, replica_offset.OffsetError) as error:
         fail(str(error))

@@ -36,7 +36,7 @@ XMV2  vg    vr   vtail vss sg13_hv_nmos w=4u l=2u ng=1
 XMV3  vdio  vdio vdda vdda sg13_hv_pmos w=2u l=2u ng=1
 XMV4  vg    vdio vdda vdda sg13_hv_pmos w=2u l=2u ng=1
 XMVF  pd    vg   vr   vss  sg13_hv_nmos w=4u l=1u ng=1   $ follower keeps the loop one-pole
-XRREF vr    vss  vss  rppd w=1u l=40u b=11        $ twelve units of Rd, Vd = 96 mV
+XRREF vr    vss  vss  rppd w=1u l=40u b=10        $ eleven units of Rd, Vd = 105 mV
 XCV   vg    vss  cap_cmim w=10u l=10u           $ dominant pole
 
 * the same current around cmr. Each half of the string is one unit of Rref,

@@ -15,8 +15,8 @@ XMNB  nb   nb   vss  vss  sg13_hv_nmos w=2u  l=2u    ng=1
 
 * sinks: tail 40 uA, branch sinks 40 uA, bias legs 20 uA, long for matching
 XMNT  tail nb   vss  vss  sg13_hv_nmos w=4u  l=2u    ng=2
-XMN9  fle  nb   vss  vss  sg13_hv_nmos w=4u  l=2u    ng=2
-XMN10 ng   nb   vss  vss  sg13_hv_nmos w=4u  l=2u    ng=2
+XMN9  fle  nb   vss  vss  sg13_hv_nmos w=8u  l=4u    ng=4
+XMN10 ng   nb   vss  vss  sg13_hv_nmos w=8u  l=4u    ng=4
 XMNS  vbp  nb   vss  vss  sg13_hv_nmos w=2u  l=2u    ng=1
 XMNP  pb   nb   vss  vss  sg13_hv_nmos w=2u  l=2u    ng=1
 
@@ -33,13 +33,15 @@ XMNB2 vbn  vbn  vn1  vss  sg13_hv_nmos w=2u  l=0.45u ng=1
 * ============================================================================
 * First stage
 * ============================================================================
-* input pair, 20 uA each, gates only on vin and qsense
-XM1   fa   qsense tail vss sg13_hv_nmos w=8u  l=1u    ng=2
-XM2   fb   vin    tail vss sg13_hv_nmos w=8u  l=1u    ng=2
+* input pair, 20 uA each, gates only on vin and qsense. The pair, the
+* folding sources and XMN9, XMN10 are long for matching, because VQ's
+* offset from VQM moves the replica's cmr (design notes 4.2).
+XM1   fa   qsense tail vss sg13_hv_nmos w=16u l=2u    ng=4
+XM2   fb   vin    tail vss sg13_hv_nmos w=16u l=2u    ng=4
 
 * folding sources, 60 uA each, wide for low saturation voltage
-XMP3  fa   fl   vdda vdda sg13_hv_pmos w=24u l=1u    ng=4
-XMP4  fb   fl   vdda vdda sg13_hv_pmos w=24u l=1u    ng=4
+XMP3  fa   fl   vdda vdda sg13_hv_pmos w=48u l=2u    ng=8
+XMP4  fb   fl   vdda vdda sg13_hv_pmos w=48u l=2u    ng=8
 
 * cascodes, keep fa and fb equal while g swings
 XMP5  fl   pb   fa   vdda sg13_hv_pmos w=12u l=0.45u ng=2

@@ -209,7 +209,7 @@ RESISTORS = [
     ("XRS",   0.5, 97.0, 15, "sin",   "smid"),
     ("XRD",   0.5, 97.0, 15, "dn",    "dmid"),
     ("XRB",   0.5, 60.0, 10, "vdda",  "bias"),
-    ("XRREF", 1.0, 40.0, 11, "vr",    "vss"),
+    ("XRREF", 1.0, 40.0, 10, "vr",    "vss"),
     ("XRDH",  1.0, 40.0, 0,  "rhi",   "cmr"),
     ("XRDL",  1.0, 40.0, 0,  "cmr",   "rlo"),
     ("XRKU",  0.5, 60.0, 10, "vdda",  "kickhv"),
