@@ -138,60 +138,57 @@ corner. The table is generated from the sign-off run that it names.
 THD and the master's spur are read from the same held output after
 calibration, with the 200 mVpp 40 MHz tone and the 500 MHz tone applied.
 THD is read in two successive 100 ns windows that must agree within 1 dB,
-the first opening 200 ns after done: -55.8 dBc at tt, -58.3 dBc at slow and -55.1 dBc at fast (sign-off run of 3a2656b, extracted core), the two windows agreeing within 0.01 to 0.22 dB at every corner and sample. The master runs on at
+the first opening 200 ns after done: -54.6 dBc at tt, -57.6 dBc at slow and -53.8 dBc at fast (sign-off run of 7e2542f, extracted core), the two windows agreeing within 0.003 to 0.25 dB at every corner and sample. The master runs on at
 its calibrated frequency after done, and its spur at the slave's output,
 read at the master's measured frequency over whole periods of it, is
--76.1 dBc at tt, -76.0 dBc at slow, -77.4 dBc at fast, -75.2 dBc at slow and 100 C and -74.1 to -81.6 dBc in samples 1, 2 and 4 (same run; sample 3 ended with error set), against -60 dBc. At 200 MHz the spur falls on the tone's
+-84.3 dBc at tt, -75.5 dBc at slow, -74.1 dBc at fast, -79.6 dBc at slow and 100 C and -75.5 to -81.0 dBc in the four samples (same run), against -60 dBc. At 200 MHz the spur falls on the tone's
 fifth-harmonic bin, so it enters THD as well.
 
 Rows not met stand in signoff/pending with their best figures and the
-attempts made. The figures of the sign-off run of 3a2656b (extracted core)
+attempts made. The figures of the sign-off run of 7e2542f (extracted core)
 and the best so far are these.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Sign-off run of 3a2656b
+     - Sign-off run of 7e2542f
      - Best so far
    * - qbuf_phase_margin, igen_phase_margin
-     - no figure at any corner on the running master (code 0 unread); at
-       code 63 -98.9 deg (Q buffer, tt) and 40.3 to 55.9 deg before the
-       residual check (regulator)
+     - no figure at any corner on the running master; at code 63 -119.2
+       deg (Q buffer, tt) and 41.4 to 78.4 deg before the residual check
+       (regulator)
      - 17.3 and 1.1 deg with the 1 mH stand-in (sign-off run of 79850f5)
    * - vco_starts, vco_start_time, q_supply_settles
-     - 548.5 to 729.9 mVpp at tt and fast, starting in 327 to 470 ns, VQM
-       settled in 344 to 466 ns; no settled amplitude at slow
+     - 594.9 to 787.5 mVpp at tt and fast, starting in 292 to 424 ns, VQM
+       settled in 307 to 407 ns; no settled amplitude at slow, where code 63
+       is growing again at 257.5 mVpp when the record ends
      - 509 to 719 mVpp, start 243 to 582 ns, Q supply settled 209 to 499 ns,
        every case settled (schematic core, design notes 1.16)
    * - vco_starts_mismatch
-     - code 63: samples 2 and 3 stopped, sample 1 unsettled at 901.0 mVpp
-       at the end of the record, sample 4 at 795.4 mVpp
+     - code 0 settled in every sample (545.4 to 662.4 mVpp); code 63:
+       samples 1 to 3 unsettled at 759.9, 182.0 and 627.5 mVpp at the end
+       of the record, sample 4 settled at 957.3 mVpp
      - the first circuit, 1 of 4 samples unsettled
-   * - cutoff_mismatch
-     - sample 3 ended with error set, its master stopped at code 63 (code
-       23 with the segments out, 200.4 MHz); samples 1, 2 and 4 at 199.5 to
-       202.1 MHz
-     - every sample with error clear, 198.7 to 201.4 MHz, on the dies that
-       the seeds drew from the earlier layout (sign-off run of a88a2f3)
    * - slave_q_supply_low, slave_q_supply_high
-     - 1.652 to 1.762 V least and 2.726 to 2.743 V greatest over the corners
+     - 1.653 to 1.770 V least and 2.732 to 2.744 V greatest over the corners
      - 1.8 V least not yet met; 2.698 V greatest at fast (extracted core,
        doubled tail)
    * - q_supply_follows_step, vco_follows_step
-     - 97 to 221 ns; frequency 17.6 to 124.8 ns in steps 1 to 5, and no
+     - 94 to 203 ns; frequency 18.5 to 121.5 ns in steps 1 to 5, and no
        figure after the step that takes the segments out, where the
        master drifts
-     - 152 to 234 ns and 20.2 to 151.2 ns over the 16- and 8-code steps
-       (sign-off run of 0a3c598)
+     - 94 to 203 ns (this run) and 20.2 to 151.2 ns over the 16- and 8-code
+       steps (sign-off run of 0a3c598)
 
 The cause common to these rows is the master's amplitude loop. After the
 start kick the master stops for 300 to 400 ns, after each upward code step
 at slow its swing falls under the slicer's threshold for a clock, which the
 bit windows now open after on the nominal die but not on every mismatch
-draw, the loops through VQM give no margin at code 0, and on a die
-outside the offset window the master stops at code 63 (design notes,
-notes 1.40, 1.43, 1.47 and 1.49, sections 4.2 and 9.1).
+draw, and the loops through VQM give no margin at code 0 (design notes,
+notes 1.40, 1.43, 1.47 and 1.49). At code 63 the replica's offset spreads
+the master's amplitude over the row's window and past it (design notes
+4.2).
 
 3. Curves
 =========

@@ -1234,6 +1234,11 @@ The trickle into VQM is matched by half its current into the replica
 supply, so that the mirror gives it back and the Q supply carries none of
 it in operation.
 
+Vd is 105 mV, not the plan's 96 mV, so that the window of replica offset
+in which the master runs at code 63 takes more of the measured spread,
+and the Q buffer's matching devices are four times their first area
+(section 4.2).
+
 The search takes 96 clock cycles from a synchronous enable (section 5), not
 the 85 of the first plan. Each trial needs one cycle after its window closes
 to read the count before the next code is set (design note 1.9), and each
@@ -1296,15 +1301,17 @@ inverters' PMOS overdrive at rest and delta the sum of offsets referred to
 the replica input, the amplitude settles where A^2 = 2 Vd^2 - 4 Vov delta.
 
 Vd is the drop of one current on one rppd unit (1 um by 40 um) on each side
-of cmr. The current is vb / Rref, where Rref is twelve such units in series
+of cmr. The current is vb / Rref, where Rref is eleven such units in series
 whose top a five-transistor amplifier and an NMOS follower hold at vb. Vd =
-vb Rd / Rref is therefore a resistor ratio and does not move with VF. A
+vb Rd / Rref is therefore a resistor ratio and does not move with VF. It is
+105.3 to 105.6 mV at tt, slow and fast (DC run of the whole circuit at code
+63). A
 difference between the current into the upper half and the current out of
 the lower half flows into cmr, which is a few hundred ohms.
 
 The table below gives Vd, the regulator's systematic offset and the error
 of the 1:2 mirror from DC runs of frost_igen alone (standalone, schematic,
-tt, 27 C, VF = VQ = VQM forced, the circuit as committed). The mirror error
+tt, 27 C, VF = VQ = VQM forced), made when Rref was twelve units. The mirror error
 compares the current into VQM, less the trickle, with twice the pass
 current.
 
@@ -1354,13 +1361,14 @@ least 50.
 4.2 Offset budget
 -----------------
 
-The terms of delta below are estimated from the kit's mismatch parameters
-(threshold 7 mV um for hv NMOS and 4.5 mV um for hv PMOS, per device) and
-the sizes as built. A pair counts both devices. The regulator's load enters
-through the ratio of its gm to the pair's (about 0.45), and a mirror error
-of 1% counts as 2 mV. The replica and the common-mode reference are
-doubled against the first circuit, and the regulator's pair and load have
-four times its area.
+The terms of delta below are estimated from the kit's threshold mismatch
+(7 mV um for hv NMOS and 4.5 mV um for hv PMOS, per device) and the sizes
+as built. A pair counts both devices. The regulator's load enters through
+the ratio of its gm to the pair's (about 0.45), and a mirror error of 1%
+counts as 2 mV. The Q buffer's offset moves VQ against VQM, and the
+common-mode reference and the holders, whose Q inverters run from VQ, move
+cmr by 0.18 times it (a DC run of the whole circuit at tt, code 63, with
+VQM forced at 2.65 and 2.70 V and qsense moved by 5 mV).
 
 .. list-table::
    :header-rows: 1
@@ -1392,24 +1400,43 @@ four times its area.
    * - Vd halves
      - current copies and the two Rd
      - 0.29
+   * - Q buffer, through cmr
+     - input pair 16 um by 2 um, folding sources 48 um by 2 um, XMN9 and
+       XMN10 8 um by 4 um
+     - 0.45
    * - Total, root sum of squares
      -
-     - 1.83
+     - 1.88
 
-Three sigma is 5.5 mV, against 7.1 mV for the first circuit. The runs of
-section 4.6 measured the amplitude's sensitivity: with A the peak of one
-node (a quarter of the differential peak-to-peak), A^2 falls by k = 5.2 V
-times delta. The amplitude row's window of 150 to 800 mVpp then spans,
-around the nominal amplitude A_nom,
+The kit also draws each device's length and width (3 nm) and mobility,
+which the table leaves out. At a gate length of 0.45 um the length term
+alone moves one finger's current by about 0.7%, while the mirror's current
+exceeds the master's resting draw by only 15 to 17 uA at code 63 (the DC
+run below), so the spread is larger than the table gives. A DC operating point of the whole circuit at tt, code 63,
+with VQM forced (a run outside the project's benches, made before the Vd
+and Q buffer changes below) measured each draw's margin m, the offset that
+the replica can take before the mirror's current falls under the master's
+resting draw. At VQM = 2.65 V it was 5.7 mV on the nominal die, and 5.6 mV
+on average with a standard deviation of 2.7 mV over 24 draws. VQ's offset
+from VQM was 5.3 mV of standard deviation there. With one group's mismatch
+alone switched on (four or five draws each) the replica gave the largest
+spread, about 2.5 mV, the master's cells 1.2 mV and every other group
+0.7 mV or less.
 
-   delta = (A_nom^2 - A^2) / k.
-
-For 612 mVpp at code 63 (schematic, tt; A_nom = 153 mV) that is +4.2 mV
-towards 150 mVpp and -3.2 mV towards 800 mVpp. The budget's three sigma of
-5.5 mV fits neither side. Doubling the replica and the reference again would
-bring three sigma to about 4.9 mV for about 1.6 mA more from VF and VQ,
-still outside the window's -3.2 mV. The forced runs of section 4.6 show
-what three sigma does.
+A die whose offset exceeds its margin has no amplitude to settle at, and
+the loop holds VQM where the master stays stopped. Below the margin the
+amplitude settles where A^2 = k (m - delta), with A the peak of one node
+and k about 5 V at code 63. The margin grows as Vd^2 and the amplitude
+with it, so Vd is set by both ends of the window. The calibrate bench with
+the replica offset forced between the Vd string and cmr (tt, extracted
+core, nominal die) sets the dead side. With Vd at 96 mV (commit 708c3a0)
+the coarse trial at code 63 found the master running at +5.25 mV and
+stopped at +5.5 mV. With Vd at 105 mV (eleven units of Rd in Rref) and the
+Q buffer's offset halved (a standard deviation of 2.5 mV in VQ over 16
+draws of the DC run), it runs at +6.0 mV and stops at +6.5 mV (commit
+7e2542f), and the row cutoff_forced_offset holds the search at +5.5 mV.
+The other side is the amplitude row: at fast code 63 the master settles at
+787.5 mVpp against 800 mVpp (sign-off run of 7e2542f).
 
 4.3 Amplitude loop
 ------------------
@@ -1441,7 +1468,8 @@ the current generator alone with its gate and error forced gives the
 mirror's gm_m, the regulator's G and clip, the gate and integrating
 capacitances and the proportional resistor, and the core closed through
 its neighbours gives the rest amplitude, VQM and the Q buffer's lag. The
-table gives the run of the committed circuit.
+table gives the run made with Vd at 96 mV and the Q buffer before section
+4.2's change.
 
 .. list-table::
    :header-rows: 1
@@ -2236,7 +2264,7 @@ against 1.178 (note 1.28).
 ----------
 
 The table gives the results of ``signoff run signoff/frost_core.toml`` in
-the clean-clone CI run of 3a2656b. Mismatch was not simulated.
+the clean-clone CI run of 7e2542f. Mismatch was not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -2254,7 +2282,7 @@ the clean-clone CI run of 3a2656b. Mismatch was not simulated.
    * - planted fault layout_mirror_drain
      - caught by LVS
    * - pex
-     - 2769 fF of wiring in frost_core, 38.3 fF in frost_gm
+     - 2767 fF of wiring in frost_core, 38.3 fF in frost_gm
 
 The core_start bench holds the extracted core with the Q buffer on vqm, a
 kit buffer on vco_clk and a ladder output node on the slave cell, raises
@@ -2271,22 +2299,22 @@ amplitude stays within 10% of its final value.
      - VF = 1.86 V
      - VF = 2.70 V
    * - tt
-     - 553.4 mVpp, settled in 313 ns
-     - 669.1 mVpp, settled in 353 ns
+     - 600.8 mVpp, settled in 275 ns
+     - 723.9 mVpp, settled in 301 ns
    * - slow
-     - 529.8 mVpp, settled in 441 ns
-     - 649.6 mVpp, settled in 632 ns
+     - 576.2 mVpp, settled in 408 ns
+     - 703.0 mVpp, settled in 586 ns
    * - fast
-     - 589.8 mVpp, settled in 217 ns
-     - 728.1 mVpp, settled in 340 ns
+     - 635.6 mVpp, settled in 187 ns
+     - 784.3 mVpp, settled in 301 ns
 
 In that run the master swings during the kick in every case but fast at
-VF = 2.70 V, where it reaches 21 mVpp. In every case its swing is under
-20 mVpp in 10 ns windows from 0 to 80 ns after the kick's end until 140
-to 510 ns after it (note 1.30), which sets the settling times. The record
+VF = 2.70 V, where it reaches 21 mVpp. In every case its swing falls under
+20 mVpp in 10 ns windows within 80 ns of the kick's end and stays there
+until 110 to 460 ns after it (note 1.30), which sets the settling times. The record
 ends at 1.2 us, with trapezoidal steps of at most 100 ps at reltol 1e-3,
-and saves the two VCO nodes and vqm. The bench's three runs took 643 CPU
-seconds and the whole sign-off run of frost_core 234 s of wall time.
+and saves the two VCO nodes and vqm. The bench's three runs took 827 CPU
+seconds and the whole sign-off run of frost_core 305 s of wall time.
 
 7. Supply loop benches
 ======================
@@ -2622,7 +2650,7 @@ On a third machine of the same kind, with 8 cores, .ci/run ran twice, each
 time alone. On a clean clone of 3a2656b, whose core layout draws each
 regulator pair device in two parts with a tie between them (section 6.1),
 it failed in 3,160 s of wall time, with SIGNOFF FAIL for frost because
-cutoff_mismatch failed at tt sample 3 (section 9.1) and SIGNOFF PASS for
+cutoff_mismatch failed at tt sample 3 and SIGNOFF PASS for
 frost_core, and took 18,891 s of user and 95 s of system time for its
 children, 18,986 CPU seconds (signoff run 2,881 s and 234 s). On a clean
 clone of 0de71c0, which adds that run's figures to the documents and the
@@ -2638,6 +2666,19 @@ fbuf_loop 493 and 454 for the rest. In the first run calibrate took
 9,870 s (1,198 to 1,259 s a run) for the same decks, so the spread between
 two runs on one machine is again as large as a change would have to be to
 show. The reference 799a5c6 was not run on this machine. The CPU-time
+budget stays unmet.
+
+On a fourth machine of the same kind, with 8 cores, .ci/run on a clean
+clone of 7e2542f (Vd of 105 mV, the matched Q buffer and the calibrate run
+with the replica offset forced, section 4.2) passed alone in 3,211 s of
+wall time (SIGNOFF OPEN for frost with every miss in signoff/pending and
+the three faults caught; SIGNOFF PASS for frost_core), with 18,977 s of
+user and 97 s of system time for its children, 19,075 CPU seconds
+(signoff run 2,870 s and 305 s). Summed by bench: calibrate 8,463 (eight
+runs, 1,024 to 1,085 s each), vco_step 2,445, vco_start 1,938, igen_loop
+1,023, the forced-offset calibrate 914, qbuf_loop 888, core_start 827,
+segments 796, fbuf_loop 589, the planted F buffer fault 547 and 479 for
+the rest. The reference 799a5c6 was not run on this machine. The CPU-time
 budget stays unmet.
 
 9.1 Merged fingers
@@ -2713,29 +2754,15 @@ solver settings. Every other figure moves by under a tenth of its margin.
 
 The mismatch samples are another matter. A run is one sample and ngspice
 draws each instance's mismatch in turn, so the merged netlist gives each
-seed another die. calibrate on the merged netlist with the later bit
-windows of note 1.49 (working tree, tt and its four samples) read 201.79,
-198.01 and 201.46 MHz for samples 1, 2 and 4, and sample 3 ended with
-error set. Its master at code 63 ran from 300 to 580 ns after the start
-kick and then decayed to no edge by 660 ns, while VQM stayed at 2.620 V
-from 475 ns on, so this die's offset lies outside the window of section
-4.2 at code 63 and the loop holds it there. Its coarse window counted
-under a quarter of the target, which sets error, and the search went on
-with the segments out to code 23 and 201.46 MHz. A one-cycle start kick in
-place of two gave the same result for that sample. On Magic's netlist of
-the earlier layout the same seeds drew dice that calibrate (sign-off runs
-of 0a3c598 and a88a2f3), and the 20-draw sweep of section 8 already had
-two masters dead and four restarting at code 63. The layout of section
-6.1, with a tie between the parts of each regulator pair device, reorders
-Magic's devices, so each seed draws another die. On those draws sample 3
-stops in the same way: its master at code 63 runs for 296 ns after the
-start kick and stops with VQM at 2.62 to 2.63 V, the coarse window sets
-error, and the search ends at code 23 with the segments out and 200.4 MHz
-(sign-off run of 3a2656b). The row cutoff_mismatch therefore fails on both
-netlists and stands in signoff/pending. The sign-off still runs Magic's
-netlist, and the merge, which would take about 40% less CPU time in the
-whole run's calibrate, waits for the offset window of section 4.2 to cover
-three sigma. make merged-calibrate repeats the merged run.
+seed another die. calibrate on the merged netlist of an earlier circuit
+(Vd of 96 mV, the bit windows of note 1.49, tt and its four samples) read
+201.79, 198.01 and 201.46 MHz for samples 1, 2 and 4. Sample 3's master at
+code 63 ran from 300 to 580 ns after the start kick and then decayed to no
+edge by 660 ns, while VQM stayed at 2.620 V, so its coarse window counted
+under a quarter of the target and set error. That die lay outside the
+offset window of section 4.2, which has since been widened, and the merged
+netlist has not been run with the present circuit. The sign-off runs
+Magic's netlist, and make merged-calibrate repeats the merged run.
 
 10. Crossings
 =============

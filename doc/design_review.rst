@@ -463,6 +463,13 @@ The table gives each finding, its fix and the run that covers it.
        within 1 dB.
      - calibrate thd_dbc, tests/test_measure.py
      - yes: -56.35 and -56.04 dBc at tt, -56.90 and -57.60 dBc at tt and 100 C (run of 7e66adb at tt, extracted core); in the sign-off run of 0a3c598 the first window opens 200 ns after done (note 1.49) and the two agree within 0.01 to 0.27 dB at every corner and sample, THD -54.7 to -58.6 dBc
+   * - D8
+     - At code 63 a die whose replica offset exceeds the window stops the
+       master and sets error (tt sample 3).
+     - serious
+     - Vd 105 mV, Q buffer offset halved (design notes 4.2).
+     - calibrate samples, cutoff_forced_offset
+     - yes (sign-off run of 7e2542f)
 
 8. Review of the changed Q loop
 ===============================

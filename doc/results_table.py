@@ -25,19 +25,20 @@ CONFIGS = {
 
 # what each bench simulates, for the source column
 SOURCES = {
-    "calibrate":    "extracted core",
-    "vco_start":    "extracted core",
-    "vco_step":     "extracted core",
-    "fbuf_loop":    "extracted core",
-    "qbuf_loop":    "extracted core",
-    "igen_loop":    "extracted core",
-    "segments":     "extracted core",
-    "core_start":   "extracted core",
-    "dac_transfer": "schematic",
-    "model":        "model",
-    "logic_bench":  "logic (Verilator)",
-    "logic_reset":  "logic (Icarus)",
-    "flow":         "OpenROAD flow",
+    "calibrate":         "extracted core",
+    "calibrate_offset":  "extracted core, replica offset forced",
+    "vco_start":         "extracted core",
+    "vco_step":          "extracted core",
+    "fbuf_loop":         "extracted core",
+    "qbuf_loop":         "extracted core",
+    "igen_loop":         "extracted core",
+    "segments":          "extracted core",
+    "core_start":        "extracted core",
+    "dac_transfer":      "schematic",
+    "model":             "model",
+    "logic_bench":       "logic (Verilator)",
+    "logic_reset":       "logic (Icarus)",
+    "flow":              "OpenROAD flow",
 }
 
 
