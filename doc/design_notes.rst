@@ -2673,13 +2673,20 @@ clone of 7e2542f (Vd of 105 mV, the matched Q buffer and the calibrate run
 with the replica offset forced, section 4.2) passed alone in 3,211 s of
 wall time (SIGNOFF OPEN for frost with every miss in signoff/pending and
 the three faults caught; SIGNOFF PASS for frost_core), with 18,977 s of
-user and 97 s of system time for its children, 19,075 CPU seconds
-(signoff run 2,870 s and 305 s). Summed by bench: calibrate 8,463 (eight
-runs, 1,024 to 1,085 s each), vco_step 2,445, vco_start 1,938, igen_loop
-1,023, the forced-offset calibrate 914, qbuf_loop 888, core_start 827,
-segments 796, fbuf_loop 589, the planted F buffer fault 547 and 479 for
-the rest. The reference 799a5c6 was not run on this machine. The CPU-time
-budget stays unmet.
+user and 97 s of system time for its children, 19,075 CPU seconds (signoff
+run 2,870 s and 305 s). Summed by bench: calibrate 8,463 (eight runs,
+1,024 to 1,085 s each), vco_step 2,445, vco_start 1,938, igen_loop 1,023,
+the forced-offset calibrate 914, qbuf_loop 888, core_start 827, segments
+796, fbuf_loop 589, the planted F buffer fault 547 and 479 for the rest.
+On the same machine, alone, a clean clone of a9f664e (the documents with
+those figures) passed in 2,760 s (signoff run 2,464 s and 256 s) with
+16,046 s of user and 84 s of system time, 16,131 CPU seconds, and the
+results table equal: calibrate 6,934 (843 to 887 s a run), vco_step 2,283,
+vco_start 1,570, the forced-offset calibrate 850, igen_loop 820, qbuf_loop
+748, core_start 714, segments 713, fbuf_loop 486, the planted F buffer
+fault 458 and 406 for the rest. The runs of the two commits, whose
+circuits are the same, differ by 18% in CPU time. The reference 799a5c6
+was not run on this machine. The CPU-time budget stays unmet.
 
 9.1 Merged fingers
 ------------------

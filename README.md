@@ -126,20 +126,23 @@ reference was not run on that machine, so that figure has no side-by-side
 comparison. On a third machine of the same kind, with 8 cores, `.ci/run`
 on a clean clone of 3a2656b (the core's layout with a tie inside the
 regulator pair) failed in 3,160 s of wall time with 18,986 CPU seconds, as
-cutoff_mismatch failed at tt sample 3, and on a clean clone of
-0de71c0 (its figures in the documents and that row in signoff/pending)
-passed in 2,964 s with 16,266 CPU seconds and the results table equal. On
-a fourth machine of the same kind, with 8 cores, alone, `.ci/run` on a
-clean clone of 7e2542f (Vd of 105 mV, the matched Q buffer and the
-forced-offset calibrate) passed in 3,211 s of wall time with 18,977 s of
-user and 97 s of system time for its children, 19,075 CPU seconds; the
-nine calibrate runs took 9,378 of them (914 to 1,085 s each). The
-reference was not run on that machine. Calibrate steps trapezoidally at
-most 100 ps at reltol 3e-3 with KLU, segments likewise, and the
-running-master loop benches at most 150 ps (design notes, section 2.3).
-The core's netlist with its parallel fingers merged takes about 40% less
-CPU time in calibrate with the master's frequency within 0.1% at equal
-codes, but it draws other mismatch samples, one of which failed
+cutoff_mismatch failed at tt sample 3, and on a clean clone of 0de71c0
+(its figures in the documents and that row in signoff/pending) passed in
+2,964 s with 16,266 CPU seconds and the results table equal. On a fourth
+machine of the same kind, with 8 cores, alone, `.ci/run` on a clean clone
+of 7e2542f (Vd of 105 mV, the matched Q buffer and the forced-offset
+calibrate) passed in 3,211 s of wall time with 18,977 s of user and 97 s
+of system time for its children, 19,075 CPU seconds; the nine calibrate
+runs took 9,378 of them (914 to 1,085 s each). On the same machine, alone,
+`.ci/run` on a clean clone of a9f664e (the documents with those figures)
+passed in 2,760 s of wall time with 16,131 CPU seconds and the results
+table equal; its nine calibrate runs took 7,784 of them (843 to 887 s
+each). The reference was not run on that machine. Calibrate steps
+trapezoidally at most 100 ps at reltol 3e-3 with KLU, segments likewise,
+and the running-master loop benches at most 150 ps (design notes, section
+2.3). The core's netlist with its parallel fingers merged takes about 40%
+less CPU time in calibrate with the master's frequency within 0.1% at
+equal codes, but it draws other mismatch samples, one of which failed
 calibration with Vd at 96 mV, so the sign-off stays on Magic's netlist
 (design notes 9.1, `make merged-calibrate`).
 
