@@ -21,7 +21,7 @@ def force(text, volts):
         raise OffsetError(f"offset {volts!r} is not a number of volts")
     lines = text.splitlines()
     subckt = None
-    found = {}
+    found = []
     for index, line in enumerate(lines):
         fields = line.split()
         if not fields:
@@ -33,21 +33,21 @@ def force(text, volts):
             subckt = None
         elif subckt in PREFIXES and keyword.startswith("x") and "rppd" in fields:
             prefix = PREFIXES[subckt]
-            ends = set(fields[1:3])
             for side in ("rhi", "rlo"):
-                if ends == {prefix + "cmr", prefix + side}:
-                    found.setdefault(subckt, []).append(index)
-    holders = [name for name, rows in found.items() if len(rows) == 2]
-    if len(holders) != 1 or sum(len(rows) for rows in found.values()) != 2:
+                if set(fields[1:3]) == {prefix + "cmr", prefix + side}:
+                    found.append((subckt, side, index))
+    # one resistor on each side of cmr, both in the same subcircuit
+    if len(found) != 2 or {side for _, side, _ in found} != {"rhi", "rlo"} or found[0][0] != found[1][0]:
         raise OffsetError("the netlist does not hold exactly one pair of Vd resistors on cmr "
-                          f"(found {sum(len(rows) for rows in found.values())})")
-    prefix = PREFIXES[holders[0]]
+                          f"(found {len(found)})")
+    prefix = PREFIXES[found[0][0]]
     cmr, moved = prefix + "cmr", prefix + "cmr_forced"
-    for index in found[holders[0]]:
+    rows = [index for _, _, index in found]
+    for index in rows:
         fields = lines[index].split()
         fields[1:3] = [moved if node == cmr else node for node in fields[1:3]]
         lines[index] = " ".join(fields)
     # the source goes in after the second resistor, inside the same subcircuit
-    at = max(found[holders[0]]) + 1
+    at = max(rows) + 1
     lines.insert(at, f"VFORCED {moved} {cmr} dc {volts:.6g}")
     return "\n".join(lines) + "\n"

@@ -67,6 +67,7 @@ XRDL  cmr rlo vss rppd w=1u l=40u b=0
     ".subckt other a b\nX17 xgen_cmr xgen_rhi vss rppd\nX36 xgen_rlo xgen_cmr vss rppd\n.ends other\n",
     ".subckt frost_core a b\nX17 xgen_cmr xgen_rhi vss rppd\nX36 xgen_rlo xgen_cmr vss rppd\n"
     "X37 xgen_rlo xgen_cmr vss rppd\n.ends frost_core\n",
+    ".subckt frost_core a b\nX17 xgen_cmr xgen_rhi vss rppd\nX36 xgen_rhi xgen_cmr vss rppd\n.ends frost_core\n",
 ])
 def test_force_fails_on_a_netlist_without_exactly_one_pair(text):
     with pytest.raises(replica_offset.OffsetError):
